@@ -1,0 +1,40 @@
+* ug_top Ullgate switch macro
+
+.include ug_tline.spice
+.include ug_shunt.spice
+.include ug_ireg.spice
+.include ug_pgate.spice
+
+.subckt ug_top ant tx rx vddio vdd gnd iref pd en iso_tx iso_rx vdd_seq seq_rst_n
++ z1=60 z2=50 z3=120 d3=90 z5=90
+
+* TX BRANCH
+xtl1t ant at gnd ug_tline z0={z1} deg=90
+xtl2t at tx gnd ug_tline z0={z2} deg=90
+xq1 at b1 byp1 iso_tx pd vbase vdd vddio gnd ug_shunt
+xq2 tx b2 byp2 iso_tx pd vbase vdd vddio gnd ug_shunt
+
+* RX BRANCH
+xtl1r ant ar gnd ug_tline z0={z1} deg=90
+xtl2r ar rx gnd ug_tline z0={z2} deg=90
+xq3 ar b3 byp3 iso_rx pd vbase vdd vddio gnd ug_shunt
+xq4 rx b4 byp4 iso_rx pd vbase vdd vddio gnd ug_shunt
+
+* SHORTED STUBS ON THE SHUNT NODES
+xtl3a at gnd gnd ug_tline z0={z3} deg={d3}
+xtl3b tx gnd gnd ug_tline z0={z3} deg={d3}
+xtl3c ar gnd gnd ug_tline z0={z3} deg={d3}
+xtl3d rx gnd gnd ug_tline z0={z3} deg={d3}
+
+* BASE STUBS, shorted at 140 GHz by the bypass in each shunt
+xtl5a b1 byp1 gnd ug_tline z0={z5} deg=90
+xtl5b b2 byp2 gnd ug_tline z0={z5} deg=90
+xtl5c b3 byp3 gnd ug_tline z0={z5} deg=90
+xtl5d b4 byp4 gnd ug_tline z0={z5} deg=90
+
+* BASE DRIVE AND SEQUENCER SUPPLY
+xreg vbase en pd iref vdd vddio gnd ug_ireg
+xpg vdd pd vdd_seq seq_rst_n gnd ug_pgate
+cwire_vbase vbase gnd 60f   $ estimate, vbase route to four shunts
+cwire_pd pd gnd 30f         $ estimate, pd route to five shifters
+.ends ug_top
