@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below was accepted and the
+plan was changed. A second reading of the plan added case R1. The last column names the bench or run that covers the
+finding. Where that bench does not exist yet, the finding is also on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A route criterion of "both pairs under half their current" flags every gap, where the current splits over four
+       bases, and the state before wake-up.
+     - blocks route
+     - Both paths count as made only when all four HBTs carry under 0.1 mA at once, from the first rise of ready on.
+       End-of-state checks keep 0.2 to 0.5 mA for the isolating pair and 1 uA for the passing pair.
+     - route bench, rows route and route_typical
+   * - DR2
+     - At each toggle the discharged bypasses of the new pair share charge with vbase, and all four base currents stay
+       under 0.1 mA for about 1 ns.
+     - blocks route
+     - A reservoir of at least 10 pF on vbase inside ug_ireg and a bypass of about 0.1 pF in each ug_shunt.
+     - route bench, 10 ps step over the first 5 ns of each gap, lowest isolating-pair current printed per toggle
+   * - DR3
+     - A ground-referenced second stage holds the pass gate while a 1 ns rail edge moves its source, a 10 to 15%
+       current step. The 25 kohm reference node lags the rail by about 5 ns.
+     - blocks ripple
+     - PMOS common-source second stage with its source on vddio, and about 2 pF from the reference node to vddio.
+     - ripple bench at every corner
+   * - DR4
+     - About 20 sequencer flip-flops leak 2.3 to 2.5 uA at ff, 1.32 V and 125 C before any other leakage.
+     - blocks powerdown_current
+     - ug_pgate switches the sequencer supply off with an sg13_hv header and releases seq_rst_n about 50 ns after
+       vdd_seq is up. pd gates every level-shifter input.
+     - pd bench at the fast corner, whole macro on both supplies with the output buffers on vdd_seq. The run with the
+       routed sequencer as kit transistors waits for the flow.
+   * - DR5
+     - At the slow corner and 125 C the off shunts with their stubs cost 1.0 dB and the isolated branch 1.2 dB, so the
+       loss closes at 2.9 dB before extraction.
+     - risks insertion_loss
+     - Nx and the TL1, TL3 and TL5 impedances are sized at slow and 125 C first, and the bypass is a cap_rfcmim near
+       series resonance.
+     - sparam bench at every corner and temperature, and the line sweep in doc/line_sweep.md
+   * - DR6
+     - A 60 ohm rsil damping resistor drops 34 to 43 mV at 0.5 mA at 125 C. A short bench mirror sinks 10% more iref.
+     - risks damping_drop
+     - Damping resistor of 40 ohm or less at 27 C, and a long-channel iref mirror in every bench.
+     - drive bench at every corner. The crossings run (wcs resistors at 125 C, iref 10% high) is not run yet.
+   * - DR7
+     - The pass gate slews 1.5 to 1.8 V at about 8.6 V/us at the slow corner, so wake-up takes 250 to 290 ns, not 200.
+     - risks settle, model_wakeup
+     - The slew phase is budgeted, stage-two current is the knob, and the model will carry a slew phase.
+     - wake bench (settle_ns, pass-gate slew rate and swing). The model row waits for the model.
+   * - DR8
+     - A pd pulse shorter than a clock cycle, or pd with the clock stopped, never reaches a synchronised-only state
+       machine, so ready stays high.
+     - risks sequencer_bench
+     - pd resets every flip-flop of ug_seq asynchronously, its release is synchronised, tr is synchronised, and a tr
+       change is taken once the running step ends. Built into the RTL.
+     - The sequencer's self-checking bench, which comes later and stands on the pending list.
+   * - DR9
+     - With vddio up before the core supply, the cross-coupled shifters start in random states.
+     - minor
+     - A weak always-on sg13_hv NMOS in each ug_ls holds its output low. Built into ug_ls.
+     - The supply-order run, which comes later and stands on the pending list.
+   * - R1
+     - From the TX state the core supply is removed while vddio stays up. Both shifter inputs fall, the latch keeps its
+       on state against the weak NMOS, and the isolating pair keeps its base current with pd unable to act.
+     - blocks supply order
+     - Each ug_ls has a core-loss detector on vddio (an NMOS gated by vdd against a long PMOS that conducts only in the
+       on state), which turns on a clamp stronger than the latch load and flips the shifter off.
+     - A single-block run of ug_ls at ss, 3.0 V, -40 C and ff, 3.6 V, 125 C removes vdd from the on state and reads
+       the output low. The supply-ramp bench of the whole macro comes later and stands on the pending list.
