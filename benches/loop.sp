@@ -1,0 +1,65 @@
+Ullgate base-current regulator loop gain by double injection
+.include ../spice/ug_top.spice
+
+* SUPPLIES
+vio vio_src 0 {vdd}
+rio vio_src vddio 1
+vcore core_src 0 {vcore}
+rcore core_src vdd 1
+
+* REFERENCE CURRENT
+ibias vddio nref 20u
+xmref nref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsink iref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* CONTROLS, TX STATE
+vlow low_src 0 0
+vhigh high_src 0 {vcore}
+xbpd pd low_src vdd 0 sg13g2_buf_2
+xben en high_src vdd_seq 0 sg13g2_buf_2
+xbtx iso_tx low_src vdd_seq 0 sg13g2_buf_2
+xbrx iso_rx high_src vdd_seq 0 sg13g2_buf_2
+
+* MACRO
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+rant ant 0 50
+rtx tx 0 50
+rrx rx 0 50
+
+* PROBE ACROSS THE GATE STRAP
+* The voltage source sits across the strap, so the pair acts as a series source. Only its current
+* is read in the current run, where its voltage is zero and the strap carries nothing.
+vprobe xtop.xreg.vgp xtop.xreg.vg dc 0 ac 0
+iprobe 0 xtop.xreg.vgp dc 0 ac 0
+
+.control
+save v(xtop.xreg.vg) v(xtop.xreg.vgp) i(vprobe)
+op
+
+* voltage injection
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 10 1 1g
+let tv = -v(xtop.xreg.vg) / v(xtop.xreg.vgp)
+
+* current injection
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 10 1 1g
+let ix = i(vprobe)
+let ti = ix / (1 - ix)
+
+* combined loop gain
+let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let gain_db = db(tloop)
+let phase_deg = 180 / pi * cph(tloop)
+meas ac dc_gain_db find gain_db at=1
+meas ac ugf_hz when gain_db=0 fall=1
+meas ac phase_ugf find phase_deg when gain_db=0 fall=1
+meas ac phase_dc find phase_deg at=1
+let pm_deg = 180 + phase_ugf - phase_dc
+echo "pm_deg = $&pm_deg"
+let ugf_mhz = ugf_hz / 1e6
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+.end
