@@ -1,0 +1,48 @@
+Ullgate base current with square ripple on the I/O rail
+.include ../spice/ug_top.spice
+
+* SUPPLIES
+vio vio_src 0 pulse({vdd-0.025} {vdd+0.025} 100n 1n 1n 499n 1u)
+rio vio_src vddio 1
+vcore core_src 0 {vcore}
+rcore core_src vdd 1
+
+* REFERENCE CURRENT
+ibias vddio nref 20u
+xmref nref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsink iref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* CONTROLS, TX STATE
+vlow low_src 0 0
+vhigh high_src 0 {vcore}
+xbpd pd low_src vdd 0 sg13g2_buf_2
+xben en high_src vdd_seq 0 sg13g2_buf_2
+xbtx iso_tx low_src vdd_seq 0 sg13g2_buf_2
+xbrx iso_rx high_src vdd_seq 0 sg13g2_buf_2
+
+* MACRO
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+rant ant 0 50
+rtx tx 0 50
+rrx rx 0 50
+
+* PAIR CURRENT AND PASS DEVICE
+* The pass device's saturation voltage comes from its own PSP instance, so VDS - VDSAT is read
+* the way the model decides saturation.
+.save @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i] v(vddio)
+.save @n.xtop.xreg.xpass.nsg13_hv_pmos[vds] @n.xtop.xreg.xpass.nsg13_hv_pmos[vdss]
+
+.control
+tran 0.5n 3.1u
+let pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
+let headroom = @n.xtop.xreg.xpass.nsg13_hv_pmos[vds] - @n.xtop.xreg.xpass.nsg13_hv_pmos[vdss]
+meas tran pair_max max pair from=1.1u to=3.1u
+meas tran pair_min min pair from=1.1u to=3.1u
+meas tran pair_mean avg pair from=1.1u to=3.1u
+meas tran sat_min min headroom from=1.1u to=3.1u
+let pair_pp_pct = 100 * (pair_max - pair_min) / pair_mean
+let pass_sat_mv = 1e3 * sat_min
+echo "pair_pp_pct = $&pair_pp_pct"
+echo "pass_sat_mv = $&pass_sat_mv"
+.endc
+.end
