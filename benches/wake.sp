@@ -28,12 +28,12 @@ rtx tx 0 50
 rrx rx 0 50
 
 * PAIR CURRENT AND PASS GATE
-.save @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i] v(en) v(xtop.xreg.vg)
+.save @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i] v(en) v(xtop.xreg.vgp)
 
 .control
 tran 0.5n 1.2u
 let pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
-let gate = v(xtop.xreg.vg)
+let gate = v(xtop.xreg.vgp)
 meas tran t_en when v(en)=0.6 rise=1
 meas tran pair_final avg pair from=1.0u to=1.2u
 let error = abs(pair / pair_final - 1)

@@ -81,8 +81,8 @@ xsink3 vg nb gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsink4 vg nb gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * COMPENSATION
-xcc vg cz cap_cmim w=24u l=24u                     $ 0.86 pF
-xrz cz o1 gnd rppd w=1u l=12u                      $ near 1/gm of stage two
+xcc vg cz cap_cmim w=22u l=22u                     $ 0.73 pF, UGF 12 to 19 MHz over the corners
+xrz cz o1 gnd rppd w=1u l=20u                      $ 5.2 kohm, near 1/gm of stage two
 
 * RESERVOIR
 xcres vbase gnd cap_cmim w=88u l=88u               $ 11.6 pF, 10 pF at the low cap corner
