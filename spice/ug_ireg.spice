@@ -8,61 +8,62 @@
 xls en pd enl enlb vdd vddio gnd ug_ls
 
 * SENSE AND PASS
-xrs vddio vs gnd rppd w=4u l=9.2u                 $ 625 ohm, one unit of the reference string
+xrs vddio vs gnd rppd w=4u l=9.35u                 $ 625 ohm, one unit of the reference string
 xpass vbase vgp vs vs sg13_hv_pmos w=200u l=0.5u as=68p ad=68p ps=400.68u pd=400.68u   $ VDSAT near 0.25 V at 0.8 mA
 
 * The strap splits the pass gate from the stage-two output so that the loop probe can sit between them.
 xstrap vg vgp gnd rsil w=2u l=2u                  $ about 10 ohm
 
 * REFERENCE STRING, 40 units of the sense resistor
-xrref1 vddio r1 gnd rppd w=4u l=9.2u
-xrref2 r1 r2 gnd rppd w=4u l=9.2u
-xrref3 r2 r3 gnd rppd w=4u l=9.2u
-xrref4 r3 r4 gnd rppd w=4u l=9.2u
-xrref5 r4 r5 gnd rppd w=4u l=9.2u
-xrref6 r5 r6 gnd rppd w=4u l=9.2u
-xrref7 r6 r7 gnd rppd w=4u l=9.2u
-xrref8 r7 r8 gnd rppd w=4u l=9.2u
-xrref9 r8 r9 gnd rppd w=4u l=9.2u
-xrref10 r9 r10 gnd rppd w=4u l=9.2u
-xrref11 r10 r11 gnd rppd w=4u l=9.2u
-xrref12 r11 r12 gnd rppd w=4u l=9.2u
-xrref13 r12 r13 gnd rppd w=4u l=9.2u
-xrref14 r13 r14 gnd rppd w=4u l=9.2u
-xrref15 r14 r15 gnd rppd w=4u l=9.2u
-xrref16 r15 r16 gnd rppd w=4u l=9.2u
-xrref17 r16 r17 gnd rppd w=4u l=9.2u
-xrref18 r17 r18 gnd rppd w=4u l=9.2u
-xrref19 r18 r19 gnd rppd w=4u l=9.2u
-xrref20 r19 r20 gnd rppd w=4u l=9.2u
-xrref21 r20 r21 gnd rppd w=4u l=9.2u
-xrref22 r21 r22 gnd rppd w=4u l=9.2u
-xrref23 r22 r23 gnd rppd w=4u l=9.2u
-xrref24 r23 r24 gnd rppd w=4u l=9.2u
-xrref25 r24 r25 gnd rppd w=4u l=9.2u
-xrref26 r25 r26 gnd rppd w=4u l=9.2u
-xrref27 r26 r27 gnd rppd w=4u l=9.2u
-xrref28 r27 r28 gnd rppd w=4u l=9.2u
-xrref29 r28 r29 gnd rppd w=4u l=9.2u
-xrref30 r29 r30 gnd rppd w=4u l=9.2u
-xrref31 r30 r31 gnd rppd w=4u l=9.2u
-xrref32 r31 r32 gnd rppd w=4u l=9.2u
-xrref33 r32 r33 gnd rppd w=4u l=9.2u
-xrref34 r33 r34 gnd rppd w=4u l=9.2u
-xrref35 r34 r35 gnd rppd w=4u l=9.2u
-xrref36 r35 r36 gnd rppd w=4u l=9.2u
-xrref37 r36 r37 gnd rppd w=4u l=9.2u
-xrref38 r37 r38 gnd rppd w=4u l=9.2u
-xrref39 r38 r39 gnd rppd w=4u l=9.2u
-xrref40 r39 vref gnd rppd w=4u l=9.2u
+xrref1 vddio r1 gnd rppd w=4u l=9.35u
+xrref2 r1 r2 gnd rppd w=4u l=9.35u
+xrref3 r2 r3 gnd rppd w=4u l=9.35u
+xrref4 r3 r4 gnd rppd w=4u l=9.35u
+xrref5 r4 r5 gnd rppd w=4u l=9.35u
+xrref6 r5 r6 gnd rppd w=4u l=9.35u
+xrref7 r6 r7 gnd rppd w=4u l=9.35u
+xrref8 r7 r8 gnd rppd w=4u l=9.35u
+xrref9 r8 r9 gnd rppd w=4u l=9.35u
+xrref10 r9 r10 gnd rppd w=4u l=9.35u
+xrref11 r10 r11 gnd rppd w=4u l=9.35u
+xrref12 r11 r12 gnd rppd w=4u l=9.35u
+xrref13 r12 r13 gnd rppd w=4u l=9.35u
+xrref14 r13 r14 gnd rppd w=4u l=9.35u
+xrref15 r14 r15 gnd rppd w=4u l=9.35u
+xrref16 r15 r16 gnd rppd w=4u l=9.35u
+xrref17 r16 r17 gnd rppd w=4u l=9.35u
+xrref18 r17 r18 gnd rppd w=4u l=9.35u
+xrref19 r18 r19 gnd rppd w=4u l=9.35u
+xrref20 r19 r20 gnd rppd w=4u l=9.35u
+xrref21 r20 r21 gnd rppd w=4u l=9.35u
+xrref22 r21 r22 gnd rppd w=4u l=9.35u
+xrref23 r22 r23 gnd rppd w=4u l=9.35u
+xrref24 r23 r24 gnd rppd w=4u l=9.35u
+xrref25 r24 r25 gnd rppd w=4u l=9.35u
+xrref26 r25 r26 gnd rppd w=4u l=9.35u
+xrref27 r26 r27 gnd rppd w=4u l=9.35u
+xrref28 r27 r28 gnd rppd w=4u l=9.35u
+xrref29 r28 r29 gnd rppd w=4u l=9.35u
+xrref30 r29 r30 gnd rppd w=4u l=9.35u
+xrref31 r30 r31 gnd rppd w=4u l=9.35u
+xrref32 r31 r32 gnd rppd w=4u l=9.35u
+xrref33 r32 r33 gnd rppd w=4u l=9.35u
+xrref34 r33 r34 gnd rppd w=4u l=9.35u
+xrref35 r34 r35 gnd rppd w=4u l=9.35u
+xrref36 r35 r36 gnd rppd w=4u l=9.35u
+xrref37 r36 r37 gnd rppd w=4u l=9.35u
+xrref38 r37 r38 gnd rppd w=4u l=9.35u
+xrref39 r38 r39 gnd rppd w=4u l=9.35u
+xrref40 r39 vref gnd rppd w=4u l=9.35u
 
 * The reference node is held to the rail, so a fast rail edge reaches both inputs together.
 xcref vref vddio cap_cmim w=36u l=36u              $ 1.9 pF
 xswref iref enlb vref vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA at a few mV
 
 * BIAS
+* The bias runs from the rail through rhigh, because all of iref must pass through the reference string.
 xbsw bt enlb vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrb bt nb gnd rhigh w=1u l=140u                    $ about 10 uA into the diode
+xrb bt nb gnd rhigh w=1u l=140u                    $ about 11 uA into the diode
 xnb nb nb gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnboff nb enlb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
