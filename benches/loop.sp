@@ -58,6 +58,11 @@ meas ac ugf_hz when gain_db=0 fall=1
 meas ac phase_ugf find phase_deg when gain_db=0 fall=1
 meas ac phase_dc find phase_deg at=1
 let pm_deg = 180 + phase_ugf - phase_dc
+
+* A loop that is positive at DC gets a negative margin, so a wrong sign cannot pass.
+if abs(phase_dc) > 90
+  let pm_deg = -abs(pm_deg)
+end
 echo "pm_deg = $&pm_deg"
 let ugf_mhz = ugf_hz / 1e6
 echo "ugf_mhz = $&ugf_mhz"
