@@ -1,0 +1,49 @@
+Ullgate S-parameters in the TX and RX states
+.include ../spice/ug_top.spice
+
+.param isotx=0 isorx=1
+
+* SUPPLIES
+vio vio_src 0 {vdd}
+rio vio_src vddio 1
+vcore core_src 0 {vcore}
+rcore core_src vdd 1
+
+* REFERENCE CURRENT SINK
+* Long channel keeps the mirror within 1% of 20 uA over the iref pin voltage
+iref_src vddio mref 20u
+xmref mref mref 0 0 sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmout iref mref 0 0 sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* CONTROLS THROUGH KIT BUFFERS
+vtx tx_src 0 {isotx*vcore}
+vrx rx_src 0 {isorx*vcore}
+ven en_src 0 {vcore}
+xbtx iso_tx tx_src vdd_seq 0 sg13g2_buf_2
+xbrx iso_rx rx_src vdd_seq 0 sg13g2_buf_2
+xben en en_src vdd_seq 0 sg13g2_buf_2
+xbpd pd 0 vdd 0 sg13g2_buf_2
+
+* RF PORTS
+v1 ant 0 dc 0 ac 1 portnum 1 z0 50
+v2 tx 0 dc 0 ac 1 portnum 2 z0 50
+v3 rx 0 dc 0 ac 1 portnum 3 z0 50
+
+xdut ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* TX STATE
+sp lin 121 110e9 170e9
+wrdata sparam_tx.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
+
+* RX STATE
+alterparam isotx=1
+alterparam isorx=0
+reset
+sp lin 121 110e9 170e9
+wrdata sparam_rx.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
+.endc
+.end
