@@ -1,0 +1,32 @@
+* ug_pgate switched core supply and power-on reset of the sequencer
+
+.subckt ug_pgate vdd pd vdd_seq seq_rst_n gnd
+
+* HEADER
+* Thick-oxide device because its off-leakage sets the power-down current, and
+* 20 um so that a 1.08 V gate still carries the sequencer at ss and -40 C.
+xhead vdd_seq pd vdd vdd sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* DECOUPLING
+xcdec vdd_seq gnd cap_cmim w=40u l=40u   $ about 2.4 pF, holds clock-edge charge
+
+* RESET DELAY
+* The clear device also drains vdd_seq through xrdel in power-down, so the reset
+* restarts from zero even after a short pulse of pd.
+xrdel vdd_seq rc gnd rppd w=0.5u l=60u b=1   $ about 32 kohm, rppd for its small temperature drift
+xcdel rc gnd cap_cmim w=36u l=36u             $ about 2 pF, 44 to 70 ns to the inverter threshold
+xclr rc pd gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* RESET BUFFER ON VDD_SEQ
+* Long first stage to keep crossbar current low on the slow RC ramp
+xi1p rcb rc vdd_seq vdd_seq sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi1n rcb rc gnd gnd sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi2p seq_rst_n rcb vdd_seq vdd_seq sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xi2n seq_rst_n rcb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WIRE LOADS
+cw_rc rc gnd 5f              $ estimate, delay node
+cw_rcb rcb gnd 3f            $ estimate, between stages
+cw_rst seq_rst_n gnd 20f     $ estimate, reset route into the sequencer
+cw_seq vdd_seq gnd 100f      $ estimate, switched rail across the sequencer
+.ends ug_pgate
