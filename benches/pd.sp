@@ -1,0 +1,61 @@
+Ullgate power-down current of the whole macro on both supplies
+.include ../spice/ug_top.spice
+
+* SUPPLIES
+vio vio_src 0 pwl(0 0 50n {vdd})
+rio vio_src vddio 1
+vcore core_src 0 pwl(0 0 50n {vcore})
+rcore core_src vdd 1
+vdrive drive_src 0 pwl(0 0 50n {vcore})   $ the chip's own core rail for the pd driver, not counted
+rdrive drive_src vdrive 1
+
+* REFERENCE SINK
+vbias bias_sup 0 pwl(0 0 50n {vdd})   $ bench supply of the reference, not counted
+ibias bias_sup nbias 20u
+xmb nbias nbias 0 0 sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ long channel, flat at any iref voltage
+xmr iref nbias 0 0 sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* RF PORTS
+rant ant 0 50
+rtx tx 0 50
+rrx rx 0 50
+
+* PD ASSERTED
+xbpd pd vdrive vdrive 0 sg13g2_buf_2
+
+* SEQUENCER ON VDD_SEQ
+* Twenty kit registers stand in for the sequencer's flip-flops, and three of them
+* drive the output buffers, so their leakage reaches the header as it would.
+xff1 q1 qn1 clk qn1 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff2 q2 qn2 clk qn2 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff3 q3 qn3 clk qn3 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff4 q4 qn4 clk qn4 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff5 q5 qn5 clk qn5 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff6 q6 qn6 clk qn6 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff7 q7 qn7 clk qn7 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff8 q8 qn8 clk qn8 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff9 q9 qn9 clk qn9 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff10 q10 qn10 clk qn10 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff11 q11 qn11 clk qn11 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff12 q12 qn12 clk qn12 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff13 q13 qn13 clk qn13 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff14 q14 qn14 clk qn14 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff15 q15 qn15 clk qn15 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff16 q16 qn16 clk qn16 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff17 q17 qn17 clk qn17 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff18 q18 qn18 clk qn18 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff19 q19 qn19 clk qn19 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xff20 q20 qn20 clk qn20 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+vclk clk 0 0   $ clock stopped in power-down
+xben en q1 vdd_seq 0 sg13g2_buf_2
+xbtx iso_tx q2 vdd_seq 0 sg13g2_buf_2
+xbrx iso_rx q3 vdd_seq 0 sg13g2_buf_2
+
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+
+.tran 1n 2u
+.meas tran io_ua avg par('-i(vio) * 1e6') from=1.5u to=2u
+.meas tran core_ua avg par('-i(vcore) * 1e6') from=1.5u to=2u
+.meas tran seq_mv find par('v(vdd_seq) * 1e3') at=2u
+.meas tran idd_ua param='io_ua + core_ua'
+.end

@@ -1,0 +1,176 @@
+Ullgate routing with the sequencer acting: pd release, then TX, RX, TX, RX
+.include ../spice/ug_top.spice
+
+* SUPPLIES
+vio vio_src 0 {vdd}
+rio vio_src vddio 1
+vcore core_src 0 {vcore}
+rcore core_src vdd 1
+
+* REFERENCE SINK
+vbias bias_sup 0 {vdd}   $ bench supply of the reference
+ibias bias_sup nbias 20u
+xmb nbias nbias 0 0 sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ long channel, flat at any iref voltage
+xmr iref nbias 0 0 sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* RF PORTS
+rant ant 0 50
+rtx tx 0 50
+rrx rx 0 50
+
+* CLOCK AND PINS
+vclk clk 0 pulse(0 {vcore} 5n 100p 100p 4.9n 10n)
+vpd pd_src 0 pwl(0 {vcore} 30n {vcore} 31n 0)
+xbpd pd pd_src vdd 0 sg13g2_buf_2
+vtr tr 0 pwl(0 {vcore} 1202n {vcore} 1203n 0 1802n 0 1803n {vcore} 2402n {vcore} 2403n 0)
+
+* SEQUENCER
+* gap_sel and wake_sel are tied low for a gap of 2 and a wait of 64 cycles.
+* One threshold for the bridge, because an unknown state between two thresholds
+* reaches Icarus as a second rising edge of the clock.
+.model to_logic adc_bridge(in_low={0.5*vcore} in_high={0.5*vcore} rise_delay=10p fall_delay=10p)
+.model to_core dac_bridge(out_low=0 out_high={vcore} t_rise=50p t_fall=50p)
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/ug_seq_cosim.vvp"]
+ain [clk seq_rst_n pd tr 0 0 0 0] [dclk drst dpd dtr dgap1 dgap0 dwake1 dwake0] to_logic
+aseq [dclk drst dpd dtr dgap1 dgap0 dwake1 dwake0] [den diso_tx diso_rx dready] sequencer
+aout [den diso_tx diso_rx dready] [en_c iso_tx_c iso_rx_c ready] to_core
+xben en en_c vdd_seq 0 sg13g2_buf_2
+xbtx iso_tx iso_tx_c vdd_seq 0 sg13g2_buf_2
+xbrx iso_rx iso_rx_c vdd_seq 0 sg13g2_buf_2
+rready ready 0 1meg
+
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+
+* TIMESTEP GRID
+* Breakpoints every 10 ps over the first 8 ns of each gap, which PWL corners force and
+* a repeating pulse does not. The control section checks that the gaps fall inside.
+.include route_grid.inc
+rgrid grid 0 1k
+
+.control
+save v(ready) @r.xtop.xtl5a.r6[i] @r.xtop.xtl5b.r6[i] @r.xtop.xtl5c.r6[i] @r.xtop.xtl5d.r6[i]
+tran 100p 3u 0 1n
+
+* BASE CURRENTS
+* Taken in the last section of each TL5 ladder, next to the base, where the
+* bypass charging current of the gap no longer flows.
+let ib1 = @r.xtop.xtl5a.r6[i]
+let ib2 = @r.xtop.xtl5b.r6[i]
+let ib3 = @r.xtop.xtl5c.r6[i]
+let ib4 = @r.xtop.xtl5d.r6[i]
+let tx_pair = (ib1 + ib2 - abs(ib1 - ib2)) / 2
+let rx_pair = (ib3 + ib4 - abs(ib3 - ib4)) / 2
+let tx_high = (ib1 + ib2 + abs(ib1 - ib2)) / 2
+let rx_high = (ib3 + ib4 + abs(ib3 - ib4)) / 2
+let any_high = (tx_high + rx_high + abs(tx_high - rx_high)) / 2
+
+* STEP TIMES
+* A step that never came keeps the negative start value and fails the run below.
+let t_ready = -1
+let t_gap1 = -1
+let t_gap2 = -1
+let t_gap3 = -1
+let t_set1 = -1
+let t_set2 = -1
+let t_set3 = -1
+meas tran t_ready when v(ready)=0.5 rise=1
+meas tran t_gap1 when v(ready)=0.5 fall=1
+meas tran t_gap2 when v(ready)=0.5 fall=2
+meas tran t_gap3 when v(ready)=0.5 fall=3
+meas tran t_set1 when v(ready)=0.5 rise=2
+meas tran t_set2 when v(ready)=0.5 rise=3
+meas tran t_set3 when v(ready)=0.5 rise=4
+let t_end = 2.999u
+let state_end = vector(4)
+let state_end[0] = t_gap1 - 1n
+let state_end[1] = t_gap2 - 1n
+let state_end[2] = t_gap3 - 1n
+let state_end[3] = t_end
+let gap_start = vector(3)
+let gap_start[0] = t_gap1
+let gap_start[1] = t_gap2
+let gap_start[2] = t_gap3
+let gap_end = vector(3)
+let gap_end[0] = t_set1
+let gap_end[1] = t_set2
+let gap_end[2] = t_set3
+let window_end = vector(3)
+let window_end[0] = t_gap2
+let window_end[1] = t_gap3
+let window_end[2] = t_end
+
+* STATES
+* TX passes in states 1 and 3, RX in states 2 and 4
+let misrouted = 0
+let missing = (t_ready lt 0) + (t_gap1 lt 0) + (t_gap2 lt 0) + (t_gap3 lt 0) + (t_set1 lt 0) + (t_set2 lt 0) + (t_set3 lt 0)
+if missing > 0
+  let misrouted = misrouted + 10
+  echo "the sequencer missed $&missing of its steps"
+end
+let n = length(time)
+let step = time[1,n-1] - time[0,n-2]
+let k = 0
+while k < 4
+  let at_end = state_end[k]
+  meas tran q1 find ib1 at=$&at_end
+  meas tran q2 find ib2 at=$&at_end
+  meas tran q3 find ib3 at=$&at_end
+  meas tran q4 find ib4 at=$&at_end
+  if k - 2*floor(k/2) = 0
+    let iso_a = q3
+    let iso_b = q4
+    let pass_a = q1
+    let pass_b = q2
+  else
+    let iso_a = q1
+    let iso_b = q2
+    let pass_a = q3
+    let pass_b = q4
+  end
+  let wrong = (iso_a lt 0.2m) + (iso_a gt 0.5m) + (iso_b lt 0.2m) + (iso_b gt 0.5m) + (abs(pass_a) gt 1u) + (abs(pass_b) gt 1u)
+  if wrong > 0
+    let misrouted = misrouted + 1
+    echo "state $&k misrouted at its end: $&q1 $&q2 $&q3 $&q4 A"
+  end
+  let k = k + 1
+end
+
+* TOGGLES
+* Both paths count as made when every base is under 0.1 mA at once, from the
+* first ready onward. Each gap must also have been resolved in 10 ps steps.
+let k = 0
+while k < 3
+  let from = gap_start[k]
+  let upto = window_end[k]
+  if k = 0
+    let from = t_ready
+  end
+  let inside = (time ge from) * (time lt upto)
+  let made = vecmax(inside * (any_high lt 0.1m))
+  let early = gap_start[k]
+  let late = early + 5n
+  let fine = (time[0,n-2] ge early) * (time[0,n-2] lt late)
+  let coarse = vecmax(fine * step)
+  if made > 0
+    let misrouted = misrouted + 1
+    echo "toggle $&k made both paths at once"
+  end
+  if coarse > 10.5p
+    let misrouted = misrouted + 1
+    echo "toggle $&k was not resolved in 10 ps steps: $&coarse s"
+  end
+  let from = gap_start[k]
+  let upto = gap_end[k]
+  if k - 2*floor(k/2) = 0
+    meas tran low min rx_pair from=$&from to=$&upto
+  else
+    meas tran low min tx_pair from=$&from to=$&upto
+  end
+  let k = k + 1
+  let low_ma = low * 1e3
+  echo "iso_min_ma_$&k = $&low_ma"
+end
+
+echo "misrouted = $&misrouted"
+.endc
+.end
