@@ -41,12 +41,6 @@ rready ready 0 1meg
 
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
 
-* TIMESTEP GRID
-* Breakpoints every 10 ps over the first 8 ns of each gap, which PWL corners force and
-* a repeating pulse does not. The control section checks that the gaps fall inside.
-.include route_grid.inc
-rgrid grid 0 1k
-
 .control
 save v(ready) @r.xtop.xtl5a.r6[i] @r.xtop.xtl5b.r6[i] @r.xtop.xtl5c.r6[i] @r.xtop.xtl5d.r6[i]
 tran 100p 3u 0 1n
@@ -54,10 +48,10 @@ tran 100p 3u 0 1n
 * BASE CURRENTS
 * Taken in the last section of each TL5 ladder, next to the base, where the
 * bypass charging current of the gap no longer flows.
-let ib1 = @r.xtop.xtl5a.r6[i]
-let ib2 = @r.xtop.xtl5b.r6[i]
-let ib3 = @r.xtop.xtl5c.r6[i]
-let ib4 = @r.xtop.xtl5d.r6[i]
+let ib1 = -@r.xtop.xtl5a.r6[i]
+let ib2 = -@r.xtop.xtl5b.r6[i]
+let ib3 = -@r.xtop.xtl5c.r6[i]
+let ib4 = -@r.xtop.xtl5d.r6[i]
 let tx_pair = (ib1 + ib2 - abs(ib1 - ib2)) / 2
 let rx_pair = (ib3 + ib4 - abs(ib3 - ib4)) / 2
 let tx_high = (ib1 + ib2 + abs(ib1 - ib2)) / 2
@@ -137,7 +131,8 @@ end
 
 * TOGGLES
 * Both paths count as made when every base is under 0.1 mA at once, from the
-* first ready onward. Each gap must also have been resolved in 10 ps steps.
+* first ready onward. Each gap must also have been resolved in 10 ps steps,
+* which the 1 ns step limit does not give yet, so such a gap counts as a fault.
 let k = 0
 while k < 3
   let from = gap_start[k]
