@@ -13,10 +13,11 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-rtl: build/ug_seq.vvp
-build/ug_seq.vvp: rtl/ug_seq.sv
+# Icarus image of the sequencer for the route bench's d_cosim
+rtl: build/ug_seq_cosim.vvp
+build/ug_seq_cosim.vvp: rtl/ug_seq.sv benches/ug_seq_cosim.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ rtl/ug_seq.sv
+	iverilog -g2012 -s ug_seq_cosim -o $@ rtl/ug_seq.sv benches/ug_seq_cosim.sv
 
 # Headline S-parameters at the typical corner
 sim: all
