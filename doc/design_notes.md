@@ -1,0 +1,14 @@
+# Design failures and their fixes
+
+Each note gives what failed, why, and what changed. All were met on the schematic in single-bench runs at one corner.
+
+- Level shifter kept its on state when the core supply was removed with vddio up. Both input NMOS devices fall off with the core supply, so the latch holds. We added a core-loss detector and clamp to ug_ls (case R1 of the design review).
+- Regulator unity-gain frequency was 9.8 MHz at the slow corner, under the 10 MHz target. The Miller capacitor went from 0.86 to 0.73 pF and the nulling resistor from 3.1 to 5.2 kohm, which gives 11.6 to 19.3 MHz with 65 to 69 degrees of margin.
+- The sense resistor came out at 616 ohm because of its contact resistance. The rppd unit was lengthened from 9.2 to 9.35 um.
+- The first phase-margin formula took the phase at 10 kHz as the DC phase and printed 143 degrees. The loop sweep now starts at 1 Hz.
+- The regulator bias could not be mirrored from iref, because every bit of the pin current must flow through Rref. The bias now comes from vddio through an rhigh resistor into an NMOS diode, and is cut in power-down.
+- With all lines at 50 ohm the insertion loss at the slow corner and 125 C was 3.12 dB. The sweep of line impedances chose TL1 55 ohm, TL3 120 ohm at 60 degrees and TL5 100 ohm, which gives 2.64 dB there.
+- The sequencer clock was counted twice through d_cosim. An unknown state between two bridge thresholds reached Icarus as a second rising edge. The adc_bridge now has one threshold.
+- Kit resistors and capacitors written with r and c prefixes were read as ideal elements. They are instanced with an x prefix.
+- The reset delay of ug_pgate was 161 ns at the slow corner with an rhigh resistor. An rppd resistor with a 2 pF capacitor gives 44 to 70 ns.
+- scikit-rf 1.3.0 imports typing_extensions without declaring it, so a fresh virtual environment failed. It is pinned in requirements.txt.
