@@ -22,7 +22,27 @@ rrx rx 0 50
 vclk clk 0 pulse(0 {vcore} 5n 100p 100p 4.9n 10n)
 vpd pd_src 0 pwl(0 {vcore} 30n {vcore} 31n 0)
 xbpd pd pd_src vdd 0 sg13g2_buf_2
-vtr tr 0 pwl(0 {vcore} 1202n {vcore} 1203n 0 1802n 0 1803n {vcore} 2402n {vcore} 2403n 0)
+.param tog1=1202n tog2=1802n tog3=2402n
+vtr tr 0 pwl(0 {vcore} {tog1} {vcore} {tog1+1n} 0 {tog2} 0 {tog2+1n} {vcore} {tog3} {vcore} {tog3+1n} 0)
+
+* STEP PACER
+* The gap of each toggle must be resolved in 10 ps steps. A PWL with corners
+* every 10 ps, or an abrupt pacer, cuts the step to femtoseconds at its first
+* corner, where the HBT's charge error estimate runs away ("timestep too
+* small"). Instead two 8 GHz sines in quadrature, each on its own capacitor
+* and connected to nothing else, run from 10 to 50 ns after each tr edge; the
+* truncation-error control then holds the step near 6 ps in that window, which
+* covers the sequencer's gap 24 ns after the edge. Their envelope rises and
+* falls over 2 ns so that no step is cut abruptly. They load no node of the
+* macro; the step check below still measures the steps that were taken.
+.param fpace=8e9
+.func rise(x) {0.5 - 0.5*cos(pi*min(max(x, 0), 1))}
+.func gate(t, t0) {rise((t - t0 - 10n)/2n) * rise((t0 + 50n - t)/2n)}
+.func pwin(t) {gate(t, tog1) + gate(t, tog2) + gate(t, tog3)}
+bpa pace_a 0 v = pwin(time) * sin(2*pi*fpace*(time - tog1))
+bpb pace_b 0 v = pwin(time) * cos(2*pi*fpace*(time - tog1))
+cpa pace_a 0 1p
+cpb pace_b 0 1p
 
 * SEQUENCER
 * gap_sel and wake_sel are tied low for a gap of 2 and a wait of 64 cycles.
@@ -131,8 +151,8 @@ end
 
 * TOGGLES
 * Both paths count as made when every base is under 0.1 mA at once, from the
-* first ready onward. Each gap must also have been resolved in 10 ps steps,
-* which the 1 ns step limit does not give yet, so such a gap counts as a fault.
+* first ready onward. Each gap must also have been resolved in 10 ps steps
+* over its first 5 ns (the step pacer above), else it counts as a fault.
 let k = 0
 while k < 3
   let from = gap_start[k]

@@ -1,8 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below was accepted and the
-plan was changed. A second reading of the plan added case R1. The last column names the bench or run that covers the
+The plan was reviewed before design work. Each finding below was accepted and the plan was changed. A second reading of the plan added case R1. The last column names the bench or run that covers the
 finding. Where that bench does not exist yet, the finding is also on the pending list.
 
 .. list-table::
@@ -26,7 +25,8 @@ finding. Where that bench does not exist yet, the finding is also on the pending
        under 0.1 mA for about 1 ns.
      - blocks route
      - A reservoir of at least 10 pF on vbase inside ug_ireg and a bypass of about 0.1 pF in each ug_shunt.
-     - route bench, 10 ps step over the first 5 ns of each gap, lowest isolating-pair current printed per toggle
+     - route bench, 10 ps step over the first 5 ns of each gap (held by a step pacer in the bench), lowest
+       isolating-pair current printed per toggle
    * - DR3
      - A ground-referenced second stage holds the pass gate while a 1 ns rail edge moves its source, a 10 to 15%
        current step. The 25 kohm reference node lags the rail by about 5 ns.
@@ -75,5 +75,5 @@ finding. Where that bench does not exist yet, the finding is also on the pending
      - blocks supply order
      - Each ug_ls has a core-loss detector on vddio (an NMOS gated by vdd against a long PMOS that conducts only in the
        on state), which turns on a clamp stronger than the latch load and flips the shifter off.
-     - A single-block run of ug_ls at ss, 3.0 V, -40 C and ff, 3.6 V, 125 C removes vdd from the on state and reads
-       the output low. The supply-ramp bench of the whole macro comes later and stands on the pending list.
+     - ls_supply bench and own row shifter_core_loss at every corner: ug_ls alone, vdd removed from the on state,
+       output read low. The supply-ramp bench of the whole macro comes later and stands on the pending list.
