@@ -68,7 +68,8 @@ finding. Where that bench does not exist yet, the finding is also on the pending
      - With vddio up before the core supply, the cross-coupled shifters start in random states.
      - minor
      - A weak always-on sg13_hv NMOS in each ug_ls holds its output low. Built into ug_ls.
-     - The supply-order run, which comes later and stands on the pending list.
+     - supply bench, row supply_ramp_off at every corner: vddio ramps up with the core supply down, in both orders
+       of ramps.
    * - R1
      - From the TX state the core supply is removed while vddio stays up. Both shifter inputs fall, the latch keeps its
        on state against the weak NMOS, and the isolating pair keeps its base current with pd unable to act.
@@ -76,4 +77,6 @@ finding. Where that bench does not exist yet, the finding is also on the pending
      - Each ug_ls has a core-loss detector on vddio (an NMOS gated by vdd against a long PMOS that conducts only in the
        on state), which turns on a clamp stronger than the latch load and flips the shifter off.
      - ls_supply bench and own row shifter_core_loss at every corner: ug_ls alone, vdd removed from the on state,
-       output read low. The supply-ramp bench of the whole macro comes later and stands on the pending list.
+       output read low. supply bench, rows supply_ramp_off and supply_ramp_active: the whole macro loses each rail
+       from the TX state. With the clamp taken out of a copy, one run at the typical corner read 0.40 mA on the RX
+       pair after the core supply was lost.
