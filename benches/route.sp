@@ -124,12 +124,17 @@ end
 let n = length(time)
 let step = time[1,n-1] - time[0,n-2]
 let k = 0
+* Base currents at a state's end are means over its last clock cycle. Each
+* clock edge sets off a ringing of the ladder currents, up to 0.15 mA on an on
+* base and a few uA on an off base, while no supply or control of the bench
+* moves, so a single sample would judge that ringing, not the base current.
 while k < 4
   let at_end = state_end[k]
-  meas tran q1 find ib1 at=$&at_end
-  meas tran q2 find ib2 at=$&at_end
-  meas tran q3 find ib3 at=$&at_end
-  meas tran q4 find ib4 at=$&at_end
+  let cycle_start = at_end - 10n
+  meas tran q1 avg ib1 from=$&cycle_start to=$&at_end
+  meas tran q2 avg ib2 from=$&cycle_start to=$&at_end
+  meas tran q3 avg ib3 from=$&cycle_start to=$&at_end
+  meas tran q4 avg ib4 from=$&cycle_start to=$&at_end
   if k - 2*floor(k/2) = 0
     let iso_a = q3
     let iso_b = q4

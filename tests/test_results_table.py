@@ -1,0 +1,48 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parents[1] / "scripts"))
+import results_table  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "results"
+
+
+@pytest.fixture(autouse=True)
+def in_cases(monkeypatch):
+    monkeypatch.chdir(CASES)
+
+
+def table():
+    lines = results_table.render("config.toml", "values.csv").splitlines()
+    return {line.split(" | ")[0].strip("| "): line.split(" | ") for line in lines[2:]}
+
+
+def test_min_row_takes_the_lowest_in_both_orders():
+    # the lower value comes second at typical and first at slow
+    assert table()["gain"][2:5] == ["21.5", "20.5", "-"]
+
+
+def test_max_row_takes_the_highest_in_both_orders():
+    # the higher value comes second at typical and first at fast
+    assert table()["loss"][2:5] == ["2.5", "-", "2.9"]
+
+
+def test_limits_sources_and_rows_without_figures():
+    rows = table()
+    assert rows["gain"][1] == "at least 20 dB"
+    assert rows["loss"][1] == "at most 3 dB"
+    assert rows["loss"][5] == "schematic |"
+    assert rows["unbuilt"][2:] == ["-", "-", "-", "not built |"]
+    assert rows["loss_stretch (stretch, gates nothing)"][2:5] == ["2.5", "-", "2.9"]
+
+
+def test_missing_values_fail():
+    with pytest.raises(FileNotFoundError):
+        results_table.render("config.toml", "absent.csv")
+
+
+def test_garbled_values_fail():
+    with pytest.raises(ValueError):
+        results_table.render("config.toml", "garbled.csv")

@@ -23,7 +23,7 @@ Ullgate is a D-band transmit/receive switch macro for a 140 GHz imaging radar in
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/ullgate.toml` on a clean clone (the CI run described under Running). Every figure is from the schematic: the core is not drawn or extracted yet, and the real-number model is not built yet. Each cell gives the worst value over the temperatures run at that corner. A dash means the row is not judged at that corner.
+The figures below come from the CI run named under the table, a whole `signoff run signoff/ullgate.toml` on a clean clone. Every figure is from the schematic, because the core is not drawn or extracted yet and the real-number model is not built yet. Each cell gives the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged at that corner. The table is written by `scripts/results_table.py` from that run's `spec/values.csv`.
 
 RESULTS_TABLE
 
