@@ -5,17 +5,15 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("typical", "slow", "fast")
 
-
-def rows(config_path):
-    """Every [[spec]] row of a configuration and of the files it includes, in order."""
+def entries(config_path, key):
+    """Every [[key]] table of a configuration and of the files it includes, in order."""
     config = tomllib.loads(Path(config_path).read_text())
     found = []
     include = config.get("include")
     if include:
-        found += rows(Path(include))
-    return found + config.get("spec", [])
+        found += entries(Path(include), key)
+    return found + config.get(key, [])
 
 
 def limit(row):
@@ -34,7 +32,7 @@ def worst(row, values):
     return min(values) if "min" in row and "max" not in row else max(values)
 
 
-def read_values(values_path):
+def read_values(values_path, corners):
     table = {}
     with open(values_path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -42,7 +40,7 @@ def read_values(values_path):
             raise ValueError(f"{values_path}: unexpected header {reader.fieldnames}")
         for record in reader:
             corner = record["where"].split()[0]
-            if corner not in CORNERS:
+            if corner not in corners:
                 raise ValueError(f"{values_path}: unknown corner in {record['where']!r}")
             value = float(record["value"])
             entry = table.setdefault(record["row"], {})
@@ -52,13 +50,16 @@ def read_values(values_path):
 
 
 def render(config_path, values_path):
-    table = read_values(values_path)
-    lines = ["| row | limit | typical | slow | fast | source |", "|---|---|---|---|---|---|"]
-    for row in rows(config_path):
+    corners = [corner["name"] for corner in entries(config_path, "corner")]
+    if not corners:
+        raise ValueError(f"{config_path}: no [[corner]]")
+    table = read_values(values_path, corners)
+    lines = ["| row | limit | " + " | ".join(corners) + " | source |", "|---" * (len(corners) + 3) + "|"]
+    for row in entries(config_path, "spec"):
         name = row["name"] + (" (stretch, gates nothing)" if row.get("stretch") else "")
         measured = table.get(row["name"], {})
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             values = measured.get(corner)
             cells.append(f"{worst(row, values):.4g}" if values else "-")
         source = ", ".join(sorted(measured.get("netlist", []))) or "not built"

@@ -1,5 +1,14 @@
 kind = "models"
 
+[[corner]]
+name = "typical"
+
+[[corner]]
+name = "slow"
+
+[[corner]]
+name = "fast"
+
 [[spec]]
 name = "gain"
 figure = "amp.gain_db"
