@@ -1,6 +1,7 @@
 * ug_top Ullgate switch macro
 
 .include ug_tline.spice
+.include ug_ls.spice
 .include ug_shunt.spice
 .include ug_ireg.spice
 .include ug_pgate.spice
@@ -12,14 +13,14 @@
 * TX BRANCH
 xtl1t ant at gnd ug_tline z0={z1} deg=90
 xtl2t at tx gnd ug_tline z0={z2} deg=90
-xq1 at b1 byp1 iso_tx pd vbase vdd vddio gnd ug_shunt
-xq2 tx b2 byp2 iso_tx pd vbase vdd vddio gnd ug_shunt
+xq1 at b1 byp1 onb1 vbase gnd ug_shunt
+xq2 tx b2 byp2 onb2 vbase gnd ug_shunt
 
 * RX BRANCH
 xtl1r ant ar gnd ug_tline z0={z1} deg=90
 xtl2r ar rx gnd ug_tline z0={z2} deg=90
-xq3 ar b3 byp3 iso_rx pd vbase vdd vddio gnd ug_shunt
-xq4 rx b4 byp4 iso_rx pd vbase vdd vddio gnd ug_shunt
+xq3 ar b3 byp3 onb3 vbase gnd ug_shunt
+xq4 rx b4 byp4 onb4 vbase gnd ug_shunt
 
 * SHORTED STUBS ON THE SHUNT NODES
 xtl3a at gnd gnd ug_tline z0={z3} deg={d3}
@@ -32,6 +33,20 @@ xtl5a b1 byp1 gnd ug_tline z0={z5} deg=90
 xtl5b b2 byp2 gnd ug_tline z0={z5} deg=90
 xtl5c b3 byp3 gnd ug_tline z0={z5} deg=90
 xtl5d b4 byp4 gnd ug_tline z0={z5} deg=90
+
+* LEVEL SHIFTERS, one beside each shunt cell
+xls1 iso_tx pd on1 onb1 vdd vddio gnd ug_ls
+xls2 iso_tx pd on2 onb2 vdd vddio gnd ug_ls
+xls3 iso_rx pd on3 onb3 vdd vddio gnd ug_ls
+xls4 iso_rx pd on4 onb4 vdd vddio gnd ug_ls
+cwire_onb1 onb1 gnd 5f   $ estimate, shifter output to both driver gates
+cwire_onb2 onb2 gnd 5f
+cwire_onb3 onb3 gnd 5f
+cwire_onb4 onb4 gnd 5f
+cwire_on1 on1 gnd 2f     $ estimate
+cwire_on2 on2 gnd 2f
+cwire_on3 on3 gnd 2f
+cwire_on4 on4 gnd 2f
 
 * BASE DRIVE AND SEQUENCER SUPPLY
 xreg vbase en pd iref vdd vddio gnd ug_ireg
