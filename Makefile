@@ -2,8 +2,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
 
-.PHONY: all sim test rtl venv own-tests signoff
+.PHONY: all sim test rtl venv own-tests signoff layout picture
 
 all: venv rtl
 
@@ -19,16 +21,29 @@ build/ug_seq_cosim.vvp: rtl/ug_seq.sv benches/ug_seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s ug_seq_cosim -o $@ rtl/ug_seq.sv benches/ug_seq_cosim.sv
 
+# Drawn shunt cell, rebuilt every time because a planted fault patches its script
+layout:
+	$(PYTHON_EXE) layout/ug_shunt.py
+
+picture: layout
+	$(PYTHON_EXE) layout/ug_shunt_png.py
+
 # Headline S-parameters at the typical corner
-sim: all
+sim: all layout
 	signoff sim signoff/ullgate.toml sparam --corner typical
 
 own-tests: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run signoff/ullgate.toml | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+# Every configuration in signoff/ runs whole and must end in PASS or OPEN
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all layout
+	status=0; for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config | tee $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 # The main function may never stand on the pending list
 test: own-tests signoff
