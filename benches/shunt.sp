@@ -22,7 +22,7 @@ xdut e b byp onb vbase 0 ug_shunt
 xtl5 b byp 0 ug_tline z0=100 deg=90
 xtl3 e 0 0 ug_tline z0=120 deg=60
 
-.save v(xdut.drv) v(byp) v(b) v(e) @r.xtl5.r1[i]
+.save v(xdut.drv) v(byp) @r.xtl5.r1[i]
 
 .control
 tran 1n 200n

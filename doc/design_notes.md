@@ -1,6 +1,6 @@
 # Design failures and their fixes
 
-Each note gives what failed, why, and what changed. All were met on the schematic in single-bench runs at one corner.
+Each note gives what failed, why, and what changed. All were met in single-bench runs at one corner, on the schematic unless the note names the extracted cell.
 
 - Level shifter kept its on state when the core supply was removed with vddio up. Both input NMOS devices fall off with the core supply, so the latch holds. We added a core-loss detector and clamp to ug_ls (case R1 of the design review).
 - Regulator unity-gain frequency was 9.8 MHz at the slow corner, under the 10 MHz target. The Miller capacitor went from 0.86 to 0.73 pF and the nulling resistor from 3.1 to 5.2 kohm, which gives 11.6 to 19.3 MHz with 65 to 69 degrees of margin.
@@ -14,3 +14,5 @@ Each note gives what failed, why, and what changed. All were met on the schemati
 - scikit-rf 1.3.0 imports typing_extensions without declaring it, so a fresh virtual environment failed. It is pinned in requirements.txt.
 - The route bench could not resolve the gaps in 10 ps steps, so every toggle counted as a fault. With the step limited to 1 ns the largest step in a gap was 0.23 ns. A flat PWL with corners every 10 ps, and then a pacer of sines that started abruptly, both stopped the run with "timestep too small" in the HBT at the first corner, because a breakpoint cuts the step to femtoseconds and the VBIC charge error estimate then runs away (also with self-heating off). The bench now carries a step pacer: two 8 GHz sines in quadrature on their own capacitors, connected to nothing in the macro, with a 2 ns raised-cosine envelope from 10 to 50 ns after each tr edge. The truncation-error control keeps the step near 6 ps there, and the route row is met at the typical corner with the lowest isolating-pair current at 0.17 mA in each toggle.
 - With the pacer in place, the first TX state of the route bench ended at the slow corner with -1.27 uA on the passing pair, over the 1 uA bound for a passing device. The sample 1 ns before the gap fell on a ringing that every clock edge sets off in the ladder currents once the step is a few ps (the base node steps about 6 mV within 0.4 ps while no supply or control moves, and an on base rings by up to 0.15 mA). The end of each state is now judged on the mean base current over its last clock cycle, which is -0.2 nA for that pair.
+- The first drawn ug_shunt raised the insertion loss at the slow corner and 125 C from 2.64 dB to 3.26 dB on the extracted cell (`signoff sim signoff/ullgate.toml sparam --corner slow -j 2`), over the 3.0 dB limit, and cut the return loss from 25.1 to 12.9 dB. The emitter had 10.0 fF to ground and the base 4.3 fF. Most of the emitter's share came from a via stack up to TopMetal2 along the whole 18.5 um emitter bar, whose upper metals couple to the collector bar and the ground sheet beside it. The base's came from a 27 um Metal2 route from the base bar to the north edge. In a copy of that slow, 125 C deck run by hand, deleting the emitter capacitor alone gave 2.72 dB and deleting the base capacitor alone 3.05 dB. Shorter stacks were then extracted from copies of the layout script. With 8 via columns in the middle of the bar the emitter had 5.9 fF under a strap as wide as the bar and 4.9 fF under a 4 um strap, 4 columns with a single TopVia2 gave 4.3 fF, and the PCell with no stack at all has 3.4 fF. We kept 8 columns and the 4 um strap, so that two TopVia2 carry the emitter current. The base port now sits at the west end of the base bar (1.4 fF). The same run then gives 2.78 dB and 19.0 dB of return loss.
+- The first DRC run of ug_shunt found four kinds of error. The emitter stack's centre was off the 5 nm grid. The ptap1 rows that merge with the npn13G2's own substrate ring need the ring's pSD enclosure of 0.2 um (npnG2.c), so they get their own pSD. The via stack at the MIM's bottom-plate feed left Metal1 notches in the guard ring, so the gap is filled first. The pSD of the tap row and of the MIM guard ring were 0.23 um apart (pSD.b), so the gap is filled with pSD.
