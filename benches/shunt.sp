@@ -13,7 +13,7 @@ ibase vddio vbase pwl(0 0 20n 0 30n 0.5m)
 cres vbase 0 10p   $ reservoir of ug_ireg
 
 * SWITCH CONTROL
-* The level shifter's pull-down is about 1 kohm.
+* 1 kohm stands in for the level shifter's output.
 vctl ctl 0 pwl(0 {vdd} 5n {vdd} 6n 0)
 rctl ctl onb 1k
 
