@@ -20,7 +20,7 @@ rctl ctl onb 1k
 * CELL WITH ITS OWN STUBS
 xdut e b byp onb vbase 0 ug_shunt
 xtl5 b byp 0 ug_tline z0=100 deg=90
-xtl3 e 0 0 ug_tline z0=120 deg=60
+xtl3 e 0 0 ug_tline z0=120 deg=40
 
 .save v(xdut.drv) v(byp) @r.xtl5.r1[i]
 

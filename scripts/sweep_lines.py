@@ -18,6 +18,7 @@ import sparam_read  # noqa: E402
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
 STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+EXTRACTED = ROOT / "build/extracted/ug_shunt.spice"
 LINES = ("z1", "z2", "z3", "d3", "z5")
 
 
@@ -43,9 +44,21 @@ def header(entry, temperature):
     return "\n".join(lines) + "\n"
 
 
+def macro(folder, extracted):
+    """ug_top for the sweep, with the drawn shunt cell's extracted netlist in place of its schematic."""
+    text = (ROOT / "spice/ug_top.spice").read_text().replace(".include ", f".include {ROOT}/spice/")
+    if extracted:
+        if not EXTRACTED.is_file():
+            sys.exit(f"sweep_lines: {EXTRACTED} is missing; run signoff extract signoff/ug_shunt.toml")
+        text, count = re.subn(r"^\.include \S*/ug_shunt\.spice$", f".include {EXTRACTED}", text, flags=re.M)
+        if count != 1:
+            sys.exit("sweep_lines: ug_top does not include ug_shunt.spice")
+    (folder / "ug_top.spice").write_text(text)
+
+
 def deck(entry, temperature, lines):
     body = (ROOT / "benches/sparam.sp").read_text().split("\n", 1)[1]
-    body = body.replace(".include ../spice/ug_top.spice", f".include {ROOT}/spice/ug_top.spice\n.include {STDCELLS}")
+    body = body.replace(".include ../spice/ug_top.spice", f".include ug_top.spice\n.include {STDCELLS}")
     overrides = " ".join(f"{name}={value}" for name, value in lines.items())
     body, count = re.subn(r"^(xdut .* ug_top)$", rf"\1 {overrides}", body, flags=re.M)
     if count != 1:
@@ -80,8 +93,9 @@ def main():
     parser.add_argument("--z1", type=values, default=[55])
     parser.add_argument("--z2", type=values, default=[50])
     parser.add_argument("--z3", type=values, default=[120])
-    parser.add_argument("--d3", type=values, default=[60])
+    parser.add_argument("--d3", type=values, default=[40])
     parser.add_argument("--z5", type=values, default=[100])
+    parser.add_argument("--schematic", action="store_true", help="the shunt cell's schematic, not its extracted netlist")
     arguments = parser.parse_args()
 
     entry = corner(arguments.corner)
@@ -90,6 +104,7 @@ def main():
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         spiceinit(folder)
+        macro(folder, not arguments.schematic)
         for point in grid:
             lines = dict(zip(LINES, (f"{value:g}" for value in point)))
             result = simulate(entry, arguments.temp, lines, folder)

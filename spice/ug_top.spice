@@ -7,8 +7,9 @@
 .include ug_pgate.spice
 
 .subckt ug_top ant tx rx vddio vdd gnd iref pd en iso_tx iso_rx vdd_seq seq_rst_n
-+ z1=55 z2=50 z3=120 d3=60 z5=100
-* Line impedances and stub length chosen at ss, wcs passives and 125 C, where the loss is worst
++ z1=55 z2=50 z3=120 d3=40 z5=100
+* Line impedances and stub length chosen at ss, wcs passives and 125 C, where the loss is worst,
+* with the extracted shunt cell, whose emitter capacitance shortens TL3
 
 * TX BRANCH
 xtl1t ant at gnd ug_tline z0={z1} deg=90

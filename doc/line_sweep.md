@@ -1,26 +1,81 @@
 # Line impedance sweep
 
-The insertion loss row is tightest at the slow corner (ss, hbt wcs, cap wcs, res wcs) at 125 C, so the line impedances of ug_top were chosen there first and then checked at every corner and temperature. All figures below are from the schematic, through the sparam bench (ports of 50 ohm, 110 to 170 GHz, TX and RX states) and scripts/sparam_read.py, with ug_shunt as drawn in spice/ug_shunt.spice (Nx = 10, 8 x 8 um cap_rfcmim bypass, 30 ohm rsil). Each line is the ug_tline ladder with Q = 20 at 140 GHz.
+The insertion loss row is tightest at the slow corner (ss, hbt wcs, cap wcs, res wcs) at 125 C, so the line impedances of ug_top are chosen there first and then checked at every corner and temperature. Each line is the ug_tline ladder with Q = 20 at 140 GHz. The sweeps run the sparam bench (ports of 50 ohm, 110 to 170 GHz, TX and RX states) through `scripts/sweep_lines.py`, which uses the kit sections and parameters of the named corner, overrides the line parameters on the ug_top instance and reads the result with `scripts/sparam_read.py`. By default it simulates the drawn shunt cell from `build/extracted/ug_shunt.spice` (written by `signoff extract signoff/ug_shunt.toml`), and with `--schematic` from spice/ug_shunt.spice. ug_ireg and ug_pgate are the real schematic blocks of the sparam bench.
 
-The sweep was made by `scripts/sweep_lines.py`, which runs the sparam bench with the kit sections and parameters of the named corner and overrides the line parameters on the ug_top instance:
+## Chosen values
+
+| parameter | line | value |
+|---|---|---|
+| z1 | TL1t, TL1r, ANT to the first shunt node, 90 degrees | 55 ohm |
+| z2 | TL2t, TL2r, first to second shunt node, 90 degrees | 50 ohm |
+| z3, d3 | TL3, shorted stub on each shunt node | 120 ohm, 40 degrees at 140 GHz |
+| z5 | TL5, base stub from the HBT base to the bypass, 90 degrees | 100 ohm |
+
+TL3 was 60 degrees until the cell was drawn. The extracted cell adds 4.9 fF from the emitter to ground and 1.4 fF from the base to the emitter and to ground, so a shorter stub is needed to resonate the off device.
+
+## Retune on the extracted cell
+
+With the first drawn cell and the schematic's lines (d3 = 60) the loss at the slow corner and 125 C rose from 2.637 dB to 2.783 dB and the return loss fell from 25.1 to 19.0 dB. The grid below was run at that corner on the extracted cell:
 
 ```
 build/venv/bin/python scripts/sweep_lines.py --corner slow --temp 125 \
-    --z1 50,55,60,65,70 --z3 80,100,120,140 --z5 50,70,90,110 --d3 70,80,90
+    --z1 50,55,60 --z2 45,50 --z3 100,120,140 --d3 40,45,50,55,60 --z5 100
 ```
 
-Note that ug_ireg and ug_pgate were not yet in the project when the sweep was run. Stand-ins were used for both: the bases were fed by a bench current source of 0.8 mA into vbase with the 10 pF reservoir, and vdd_seq was tied to vdd. The base path is a DC bias behind the PMOS switch, the damping resistor and the bypass, so the regulator's own circuit is not expected to move these figures. The sweep must be rerun once the real blocks are included.
+Its best points were 2.712 dB (z3 = 140, d3 = 40) and 2.722 dB (z3 = 120, d3 = 40), with z1 = 55 and z2 = 50 in both. At z1 = 55, z2 = 50, z3 = 120 and z5 = 100 the stub length gives:
 
-## Parameters
+| d3 (degrees) | insertion loss (dB) | isolation (dB) | return loss (dB) |
+|---|---|---|---|
+| 40 | 2.722 | 27.34 | 25.69 |
+| 45 | 2.725 | 27.30 | 24.33 |
+| 50 | 2.737 | 27.24 | 22.54 |
+| 55 | 2.757 | 27.16 | 20.54 |
+| 60 | 2.783 | 27.08 | 18.96 |
 
-| parameter | line | meaning |
+A second grid (z1 = 55, z2 = 50, z3 of 120, 140 and 160, d3 of 30, 35 and 40, z5 of 100, 120 and 140) reached 2.682 dB at z3 = 160 and z5 = 140. The ladder holds Q = 20 at every impedance, so it does not charge a high-impedance line for its narrow conductor, and a 140 to 160 ohm line on this back end would lose far more than that. We keep 120 ohm for TL3 and 100 ohm for TL5, as before.
+
+The stub length at every corner and temperature, extracted cell, z1 = 55, z2 = 50, z3 = 120, z5 = 100 (`--corner C --temp T --d3 30,35,40,45,60`):
+
+| corner | temp (C) | d3 = 30 | d3 = 35 | d3 = 40 | d3 = 45 | d3 = 60 |
+|---|---|---|---|---|---|---|
+| typical | -40 | 2.285 | 2.268 | 2.257 | 2.252 | 2.276 |
+| typical | 27 | 2.323 | 2.306 | 2.295 | 2.290 | 2.316 |
+| typical | 125 | 2.405 | 2.389 | 2.378 | 2.374 | 2.403 |
+| slow | -40 | 2.600 | 2.586 | 2.579 | 2.581 | 2.631 |
+| slow | 27 | 2.643 | 2.628 | 2.622 | 2.624 | 2.677 |
+| slow | 125 | 2.741 | 2.728 | 2.722 | 2.725 | 2.783 |
+| fast | -40 | 2.002 | 1.985 | 1.972 | 1.964 | 1.969 |
+| fast | 27 | 2.038 | 2.021 | 2.008 | 1.999 | 2.005 |
+| fast | 125 | 2.110 | 2.093 | 2.080 | 2.071 | 2.079 |
+
+These are insertion losses in dB. At d3 = 40 the isolation is 27.34 dB or more and the return loss 25.69 dB or more at every corner and temperature, so we chose 40 degrees, which is best at the worst case.
+
+## The insertion-loss stretch goal
+
+The stretch goal of 2.5 dB is met at the typical and fast corners and missed at the slow corner at every temperature (2.58 to 2.72 dB on the extracted cell). Three attempts were made to reach it:
+
+1. Emitter capacitance of the layout. The drawn cell's emitter stack was cut from the whole bar to 8 via columns under a 4 um strap, which took the emitter from 10.0 fF to 4.9 fF (design notes). A single TopVia2 would save about 0.6 fF more, and the PCell alone has 3.4 fF, so at most 1.5 fF are left to win in the layout. Deleting the emitter's whole wiring capacitance in a copy of the first cell's deck moved the loss by about 0.5 dB per 10 fF, so 1.5 fF is worth under 0.08 dB.
+2. The line retune above: 2.722 dB at realistic impedances, and 2.682 dB at 160 and 140 ohm stubs.
+3. The device size. Nx was set to 8 and 9 in a copy of the extracted netlist (its wiring kept as drawn for Nx = 10), at d3 of 40, 50 and 60 and z1 of 55 and 60:
+
+| Nx | best insertion loss (dB) | its isolation (dB) |
 |---|---|---|
-| z1 | TL1t, TL1r | ANT to the first shunt node, 90 degrees |
-| z2 | TL2t, TL2r | first to second shunt node, 90 degrees |
-| z3, d3 | TL3 | shorted stub on each shunt node, impedance and length at 140 GHz |
-| z5 | TL5 | base stub from the HBT base to the bypass, 90 degrees |
+| 8 | 2.716 (z1 = 60, d3 = 50) | 24.77 |
+| 9 | 2.716 (z1 = 55, d3 = 40) | 26.14 |
+| 10 | 2.722 (z1 = 55, d3 = 40) | 27.34 |
 
-## Results at slow and 125 C
+A smaller device lowers the off capacitance but raises the on-resistance of the isolated branch, and the two nearly cancel, so the isolation margin cannot be traded for loss this way.
+
+The floor is set by the lines. Two quarter-wave lines with Q = 20 in the through path lose pi/(4Q) neper each, 0.68 dB together, and the stubs on four shunt nodes and the isolated branch add the rest. At the slow corner and 125 C the goal stays out of reach by about 0.2 dB with Q = 20 lines, so it is printed as unmet. It gates nothing.
+
+## First sweep on the schematic
+
+This sweep was run before the cell was drawn, with ug_shunt's schematic and two stand-ins: the bases were fed by a bench current source of 0.8 mA into vbase with the 10 pF reservoir, because ug_ireg was not in the project yet, and vdd_seq was tied to vdd. It chose z1, z2, z3 and z5 and a stub of 60 degrees. With today's script the same grid is:
+
+```
+build/venv/bin/python scripts/sweep_lines.py --schematic --corner slow --temp 125 \
+    --z1 50,55,60,65,70 --z3 80,100,120,140 --z5 50,70,90,110 --d3 70,80,90
+```
 
 With every line at 50 ohm and d3 = 90 degrees the insertion loss is 3.12 dB, over the 3.0 dB limit. The grid (240 points) gave the lowest loss reachable for each value of one parameter with the others free:
 
@@ -53,17 +108,7 @@ The shorter TL3 resonates the off capacitance better. The stub length was swept 
 
 The ladder holds Q = 20 at every impedance, so it does not charge a high-impedance line for its narrow conductor. We therefore stop at 120 ohm for TL3 and 100 ohm for TL5, where the last steps gain under 0.02 dB.
 
-## Chosen values
-
-| parameter | value |
-|---|---|
-| z1 | 55 ohm |
-| z2 | 50 ohm |
-| z3 | 120 ohm |
-| d3 | 60 degrees |
-| z5 | 100 ohm |
-
-The chosen lines at every corner and temperature, against the limits of 3.0 dB insertion loss, 18 dB isolation and 8 dB return loss:
+The lines chosen then (d3 = 60) at every corner and temperature, against the limits of 3.0 dB insertion loss, 18 dB isolation and 8 dB return loss:
 
 | corner | temp (C) | insertion loss (dB) | isolation (dB) | return loss (dB) |
 |---|---|---|---|---|
@@ -79,7 +124,7 @@ The chosen lines at every corner and temperature, against the limits of 3.0 dB i
 
 The slow corner at 125 C keeps 0.36 dB for extraction. The 2.5 dB stretch goal is met at the typical and fast corners and missed at the slow corner at every temperature (2.49 to 2.64 dB).
 
-## Device checks
+### Device checks on the schematic
 
 These were run at z1 = 55, z3 = 120, z5 = 100 and d3 = 75 before the stub length was settled.
 
