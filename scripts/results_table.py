@@ -1,7 +1,7 @@
 """Prints the README's table of results from a signoff run's spec/values.csv."""
 
+import argparse
 import csv
-import sys
 import tomllib
 from pathlib import Path
 
@@ -14,6 +14,36 @@ def entries(config_path, key):
     if include:
         found += entries(Path(include), key)
     return found + config.get(key, [])
+
+
+def drawn_cells(config_path):
+    """Cells that the configuration simulates from their layout."""
+    config = tomllib.loads(Path(config_path).read_text())
+    library = config.get("library", {})
+    drawn = set(library.get("cells", [])) if library.get("layout") else set()
+    for cell in config.get("cell", []):
+        if cell.get("layout"):
+            drawn.add(cell["name"])
+        elif "layout" in cell:
+            drawn.discard(cell["name"])
+    return drawn
+
+
+def subcircuits(deck, seen=None):
+    """Names of the subcircuits that a deck defines, through its .include lines."""
+    deck = Path(deck)
+    seen = set() if seen is None else seen
+    if deck in seen:
+        return set()
+    seen.add(deck)
+    names = set()
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1])
+        elif len(words) >= 2 and words[0].lower() == ".include":
+            names |= subcircuits(deck.parent / words[1].strip("\"'"), seen)
+    return names
 
 
 def limit(row):
@@ -49,25 +79,48 @@ def read_values(values_path, corners):
     return table
 
 
-def render(config_path, values_path):
+def source(row, measured, benches, drawn):
+    """Extracted where the row's bench holds a drawn cell or signoff ran a layout, else schematic."""
+    if not measured:
+        return "not built"
+    netlists = measured["netlist"]
+    deck = benches.get(row["figure"].split(".")[0])
+    held = sorted(drawn & subcircuits(deck)) if deck else []
+    if held:
+        return "extracted " + ", ".join(held)
+    return "extracted" if netlists == {"layout"} else ", ".join(sorted(netlists))
+
+
+def render(config_path, values_path, schematic_path=None):
     corners = [corner["name"] for corner in entries(config_path, "corner")]
     if not corners:
         raise ValueError(f"{config_path}: no [[corner]]")
     table = read_values(values_path, corners)
-    lines = ["| row | limit | " + " | ".join(corners) + " | source |", "|---" * (len(corners) + 3) + "|"]
+    schematic = read_values(schematic_path, corners) if schematic_path else None
+    benches = {bench["name"]: bench["deck"] for bench in entries(config_path, "bench") if "deck" in bench}
+    drawn = drawn_cells(config_path)
+
+    heading = ["row", "limit", *corners, "source"]
+    if schematic is not None:
+        heading += [f"schematic, {corner}" for corner in corners]
+    lines = ["| " + " | ".join(heading) + " |", "|---" * len(heading) + "|"]
     for row in entries(config_path, "spec"):
         name = row["name"] + (" (stretch, gates nothing)" if row.get("stretch") else "")
         measured = table.get(row["name"], {})
-        cells = []
-        for corner in corners:
-            values = measured.get(corner)
-            cells.append(f"{worst(row, values):.4g}" if values else "-")
-        source = ", ".join(sorted(measured.get("netlist", []))) or "not built"
-        lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {source} |")
+        cells = [name, limit(row)]
+        cells += [f"{worst(row, measured[corner]):.4g}" if corner in measured else "-" for corner in corners]
+        cells.append(source(row, measured, benches, drawn))
+        if schematic is not None:
+            before = schematic.get(row["name"], {})
+            cells += [f"{worst(row, before[corner]):.4g}" if corner in before else "-" for corner in corners]
+        lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: results_table.py CONFIG VALUES_CSV")
-    print(render(sys.argv[1], sys.argv[2]))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config")
+    parser.add_argument("values")
+    parser.add_argument("--schematic", help="values.csv of a run on the schematics, printed beside")
+    arguments = parser.parse_args()
+    print(render(arguments.config, arguments.values, arguments.schematic))

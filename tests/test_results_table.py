@@ -14,9 +14,9 @@ def in_cases(monkeypatch):
     monkeypatch.chdir(CASES)
 
 
-def table():
-    lines = results_table.render("config.toml", "values.csv").splitlines()
-    return {line.split(" | ")[0].strip("| "): line.split(" | ") for line in lines[2:]}
+def table(schematic=None):
+    lines = results_table.render("config.toml", "values.csv", schematic).splitlines()
+    return {line.split(" | ")[0].strip("| "): [cell.strip("| ") for cell in line.split(" | ")] for line in lines[2:]}
 
 
 def test_min_row_takes_the_lowest_in_both_orders():
@@ -29,20 +29,43 @@ def test_max_row_takes_the_highest_in_both_orders():
     assert table()["loss"][2:5] == ["2.5", "-", "2.9"]
 
 
-def test_limits_sources_and_rows_without_figures():
+def test_limits_and_rows_without_figures():
     rows = table()
     assert rows["gain"][1] == "at least 20 dB"
     assert rows["loss"][1] == "at most 3 dB"
-    assert rows["loss"][5] == "schematic |"
-    assert rows["unbuilt"][2:] == ["-", "-", "-", "not built |"]
+    assert rows["unbuilt"][2:] == ["-", "-", "-", "not built"]
     assert rows["loss_stretch (stretch, gates nothing)"][2:5] == ["2.5", "-", "2.9"]
+
+
+def test_source_follows_the_drawn_cell_through_includes():
+    rows = table()
+    assert rows["gain"][5] == "extracted drawn_cell"
+    assert rows["bias"][5] == "schematic"
+
+
+def test_schematic_figures_stand_beside_in_both_orders():
+    rows = table("schematic.csv")
+    # gain's lower value comes second at typical and first at slow, loss's higher second and first
+    assert rows["gain"][6:9] == ["22.5", "21.5", "-"]
+    assert rows["loss"][6:9] == ["2.3", "-", "2.7"]
+    assert rows["bias"][6:9] == ["-", "-", "-"]
+    assert len(rows["gain"]) == 9
 
 
 def test_missing_values_fail():
     with pytest.raises(FileNotFoundError):
         results_table.render("config.toml", "absent.csv")
+    with pytest.raises(FileNotFoundError):
+        results_table.render("config.toml", "values.csv", "absent.csv")
 
 
 def test_garbled_values_fail():
     with pytest.raises(ValueError):
         results_table.render("config.toml", "garbled.csv")
+    with pytest.raises(ValueError):
+        results_table.render("config.toml", "values.csv", "garbled.csv")
+
+
+def test_missing_deck_fails():
+    with pytest.raises(FileNotFoundError):
+        results_table.subcircuits("absent.sp")

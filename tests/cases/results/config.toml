@@ -5,3 +5,21 @@ name = "unbuilt"
 figure = "model.error_pct"
 max = 15
 unit = "%"
+
+[[spec]]
+name = "bias"
+figure = "bias.current_ua"
+max = 10
+unit = "uA"
+
+[[bench]]
+name = "amp"
+deck = "amp.sp"
+
+[[bench]]
+name = "bias"
+deck = "bias.sp"
+
+[[cell]]
+name = "drawn_cell"
+layout = "drawn_cell.gds"

@@ -1,0 +1,4 @@
+.include drawn_cell.spice
+.subckt top in out
+xcell in out drawn_cell
+.ends top
