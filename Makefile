@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all sim test rtl venv own-tests signoff
+.PHONY: all sim test rtl venv own-tests signoff crossings
 
 all: venv rtl
 
@@ -33,3 +33,18 @@ signoff: all
 # The main function may never stand on the pending list
 test: own-tests signoff
 	! grep -Eq '^\S*route_typical' signoff/pending
+
+# Crossings of the specification's ranges, outside CI. Every bench runs at every crossing even when
+# one misses a row, and the target fails at the end if any run failed or missed.
+CROSSINGS := slow slow_cold_split fast_hot_low slow_bcs_cold slow_bcs_hot fast_wcs_cold fast_wcs_hot slow_hot_iref
+CROSSING_BENCHES := drive loop ripple wake sparam ls_supply
+
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  echo "crossing $$corner"; \
+	  signoff sim crossings/ullgate_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || { status=1; echo "  failed, see build/crossings/$$corner.log"; }; \
+	  grep -E '^row ' build/crossings/$$corner.log | sed 's/^/  /'; \
+	done; exit $$status

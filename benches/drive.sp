@@ -9,7 +9,8 @@ rcore core_src vdd 1
 
 * REFERENCE CURRENT
 * A 20 um channel keeps the sink within a few percent from 0.8 V to 2.9 V on its drain.
-ibias vddio nref 20u
+.param iref_ua = 20   $ a corner may set it
+ibias vddio nref {iref_ua*1u}
 xmref nref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsink iref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

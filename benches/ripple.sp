@@ -8,7 +8,8 @@ vcore core_src 0 {vcore}
 rcore core_src vdd 1
 
 * REFERENCE CURRENT
-ibias vddio nref 20u
+.param iref_ua = 20   $ a corner may set it
+ibias vddio nref {iref_ua*1u}
 xmref nref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsink iref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -11,7 +11,8 @@ rcore core_src vdd 1
 
 * REFERENCE CURRENT SINK
 * Long channel keeps the mirror within 1% of 20 uA over the iref pin voltage
-iref_src vddio mref 20u
+.param iref_ua = 20   $ a corner may set it
+iref_src vddio mref {iref_ua*1u}
 xmref mref mref 0 0 sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmout iref mref 0 0 sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
