@@ -34,8 +34,8 @@ signoff: all
 test: own-tests signoff
 	! grep -Eq '^\S*route_typical' signoff/pending
 
-# Crossings of the specification's ranges, outside CI. Every bench runs at every crossing even when
-# one misses a row, and the target fails at the end if any run failed or missed.
+# Crossings of the specification's ranges, outside CI. Every crossing runs even when one misses a
+# row, and the target fails at the end if any binding row was missed or not measured.
 CROSSINGS := slow slow_cold_split fast_hot_low slow_bcs_cold slow_bcs_hot fast_wcs_cold fast_wcs_hot slow_hot_iref
 CROSSING_BENCHES := drive loop ripple wake sparam ls_supply
 

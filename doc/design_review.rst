@@ -51,7 +51,8 @@ finding. Where that bench does not exist yet, the finding is also on the pending
      - A 60 ohm rsil damping resistor drops 34 to 43 mV at 0.5 mA at 125 C. A short bench mirror sinks 10% more iref.
      - risks damping_drop
      - Damping resistor of 40 ohm or less at 27 C, and a long-channel iref mirror in every bench.
-     - drive bench at every corner. The crossings run (wcs resistors at 125 C, iref 10% high) is not run yet.
+     - drive bench at every corner, and the crossing slow_hot_iref of ``make crossings`` (wcs resistors at 125 C,
+       iref 10% high), which gave 18.8 mV at 0.437 mA on the schematic.
    * - DR7
      - The pass gate slews 1.5 to 1.8 V at about 8.6 V/us at the slow corner, so wake-up takes 250 to 290 ns, not 200.
      - risks settle, model_wakeup

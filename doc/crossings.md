@@ -1,0 +1,196 @@
+# Crossings
+
+The three corners of the specification move process, passives, supply and temperature together. The crossings move them against each other within the specification's ranges (3.0 to 3.6 V on vddio, 1.08 to 1.32 V on the core supply, -40 to 125 C), and each block's shortest bench is run once at each of them: drive, loop, ripple, wake, sparam and ls_supply. The route bench is left out because one run takes up to 12 minutes.
+
+Every binding row was met at every crossing, so no block was changed and no crossing became a row of its own. The only miss is the insertion-loss stretch goal with slow devices at 125 C, as at the slow corner. All figures are from the schematic (ug_shunt, ug_ireg and ug_pgate as SPICE, nothing extracted).
+
+## Running
+
+`make crossings` runs every crossing in turn with
+
+```
+signoff sim crossings/ullgate_crossings.toml drive loop ripple wake sparam ls_supply --corner NAME --samples 0 -j 2
+```
+
+and writes one log for each crossing under `build/crossings/`. The configuration includes signoff/ullgate.toml and adds the corners below, so CI never runs them. The target fails when a binding row is missed or cannot be measured at any crossing. The run recorded here was made on commit 17c3313 and took 5 minutes on 2 cores.
+
+## Crossings
+
+| crossing | MOS | HBT | resistors | capacitors | temp (C) | vddio (V) | core (V) | iref (uA) |
+|---|---|---|---|---|---|---|---|---|
+| slow | ss | wcs | wcs | wcs | -40 | 3.0 | 1.08 | 20 |
+| slow_cold_split | ss | wcs | wcs | wcs | -40 | 3.6 | 1.08 | 20 |
+| fast_hot_low | ff | bcs | bcs | bcs | 125 | 3.0 | 1.08 | 20 |
+| slow_bcs_cold | ss | wcs | bcs | bcs | -40 | 3.0 | 1.08 | 20 |
+| slow_bcs_hot | ss | wcs | bcs | bcs | 125 | 3.0 | 1.08 | 20 |
+| fast_wcs_cold | ff | bcs | wcs | wcs | -40 | 3.6 | 1.32 | 20 |
+| fast_wcs_hot | ff | bcs | wcs | wcs | 125 | 3.6 | 1.32 | 20 |
+| slow_hot_iref | ss | wcs | wcs | wcs | 125 | 3.0 | 1.08 | 22 |
+
+We chose the supplies as follows:
+
+- The locked slow corner is already slow and cold, so it is run again here unchanged. slow_cold_split raises vddio to 3.6 V with the core at 1.08 V, where the level shifters' core-driven NMOS devices are weakest against their vddio latch.
+- fast_hot_low puts both supplies at the bottom of their ranges with fast devices at 125 C.
+- In the passive crossings, slow devices keep the low supplies of the slow corner and fast devices the high supplies of the fast corner, so each differs from a locked corner only in its passives and temperature.
+- slow_hot_iref is the slow corner at 125 C, where the rsil damping resistors are highest, with the reference current 10% high.
+
+## How the rows apply at an added corner
+
+- The S-parameter rows carry their own temperatures (`at`), so the sparam bench runs at -40, 27 and 125 C at every crossing and a cold and a hot crossing with the same devices give the same figures. The tables give the worst of the three.
+- pass_headroom carries 3.0 V and -40 C, so at every crossing it is judged there with the crossing's devices and passives. The ripple bench also prints the headroom at the crossing's own supply and temperature, which the tables give in a separate line.
+- Rows with `corners` (the mismatch, power-down, active-power and route_typical rows) are not judged at an added corner in a `signoff run`. `signoff sim --corner` puts the named corner in place of each row's own, so the mismatch row would run its 30 samples at every crossing, and the target passes `--samples 0` to leave it out.
+- The benches with a reference source take the current from `.param iref_ua = 20`. signoff writes a corner's params both before and after the deck, and ngspice keeps the last definition, so a corner that sets iref_ua overrides the default and every other corner keeps 20 uA. The drive bench at slow_hot_iref was checked to carry `.param iref_ua=22` after the deck.
+
+## Results
+
+### slow
+
+| row | limit | figure | unit |
+|---|---|---|---|
+| insertion_loss | at most 3.0 | 2.637 at 125 C | dB |
+| isolation | at least 18 | 27.32 at 125 C | dB |
+| return_loss | at least 8 | 25.08 at 125 C | dB |
+| ripple | at most 5 | 1.68 | % |
+| pass_headroom, 3.0 V and -40 C | at least 100 | 832 | mV |
+| pass headroom at the crossing's own supply and temperature | - | 832 | mV |
+| settle | at most 500 | 223.8 | ns |
+| base_current | at most 0.5 | 0.4000 | mA |
+| damping_drop | at most 30 | 10.46 | mV |
+| loop_phase_margin | at least 50 | 69.4 (UGF 11.6 MHz) | deg |
+| shifter_core_loss | at most 0.1 | 2.3e-08 | V |
+| shifter output in the on state | - | 2.969 | V |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.637 at 125 C | dB |
+
+### slow_cold_split
+
+| row | limit | figure | unit |
+|---|---|---|---|
+| insertion_loss | at most 3.0 | 2.637 at 125 C | dB |
+| isolation | at least 18 | 27.33 at 125 C | dB |
+| return_loss | at least 8 | 25.08 at 125 C | dB |
+| ripple | at most 5 | 1.59 | % |
+| pass_headroom, 3.0 V and -40 C | at least 100 | 832 | mV |
+| pass headroom at the crossing's own supply and temperature | - | 1432 | mV |
+| settle | at most 500 | 221.0 | ns |
+| base_current | at most 0.5 | 0.4002 | mA |
+| damping_drop | at most 30 | 10.46 | mV |
+| loop_phase_margin | at least 50 | 71.2 (UGF 14.0 MHz) | deg |
+| shifter_core_loss | at most 0.1 | 1.6e-08 | V |
+| shifter output in the on state | - | 3.557 | V |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.637 at 125 C | dB |
+
+### fast_hot_low
+
+| row | limit | figure | unit |
+|---|---|---|---|
+| insertion_loss | at most 3.0 | 1.998 at 125 C | dB |
+| isolation | at least 18 | 33.41 at 125 C | dB |
+| return_loss | at least 8 | 26.10 at -40 C | dB |
+| ripple | at most 5 | 1.86 | % |
+| pass_headroom, 3.0 V and -40 C | at least 100 | 1047 | mV |
+| pass headroom at the crossing's own supply and temperature | - | 1003 | mV |
+| settle | at most 500 | 145.3 | ns |
+| base_current | at most 0.5 | 0.3997 | mA |
+| damping_drop | at most 30 | 13.56 | mV |
+| loop_phase_margin | at least 50 | 63.8 (UGF 16.3 MHz) | deg |
+| shifter_core_loss | at most 0.1 | 7.8e-08 | V |
+| shifter output in the on state | - | 2.971 | V |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 1.998 at 125 C | dB |
+
+### slow_bcs_cold
+
+| row | limit | figure | unit |
+|---|---|---|---|
+| insertion_loss | at most 3.0 | 2.633 at 125 C | dB |
+| isolation | at least 18 | 27.33 at 125 C | dB |
+| return_loss | at least 8 | 25.14 at 125 C | dB |
+| ripple | at most 5 | 1.96 | % |
+| pass_headroom, 3.0 V and -40 C | at least 100 | 928 | mV |
+| pass headroom at the crossing's own supply and temperature | - | 928 | mV |
+| settle | at most 500 | 148.1 | ns |
+| base_current | at most 0.5 | 0.4001 | mA |
+| damping_drop | at most 30 | 8.24 | mV |
+| loop_phase_margin | at least 50 | 65.1 (UGF 17.9 MHz) | deg |
+| shifter_core_loss | at most 0.1 | 2.3e-08 | V |
+| shifter output in the on state | - | 2.969 | V |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.633 at 125 C | dB |
+
+### slow_bcs_hot
+
+| row | limit | figure | unit |
+|---|---|---|---|
+| insertion_loss | at most 3.0 | 2.633 at 125 C | dB |
+| isolation | at least 18 | 27.33 at 125 C | dB |
+| return_loss | at least 8 | 25.14 at 125 C | dB |
+| ripple | at most 5 | 1.89 | % |
+| pass_headroom, 3.0 V and -40 C | at least 100 | 928 | mV |
+| pass headroom at the crossing's own supply and temperature | - | 875 | mV |
+| settle | at most 500 | 146.8 | ns |
+| base_current | at most 0.5 | 0.3990 | mA |
+| damping_drop | at most 30 | 13.53 | mV |
+| loop_phase_margin | at least 50 | 64.1 (UGF 14.7 MHz) | deg |
+| shifter_core_loss | at most 0.1 | 6.1e-08 | V |
+| shifter output in the on state | - | 2.970 | V |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.633 at 125 C | dB |
+
+### fast_wcs_cold
+
+| row | limit | figure | unit |
+|---|---|---|---|
+| insertion_loss | at most 3.0 | 1.999 at 125 C | dB |
+| isolation | at least 18 | 33.41 at 125 C | dB |
+| return_loss | at least 8 | 26.04 at -40 C | dB |
+| ripple | at most 5 | 1.70 | % |
+| pass_headroom, 3.0 V and -40 C | at least 100 | 950 | mV |
+| pass headroom at the crossing's own supply and temperature | - | 1550 | mV |
+| settle | at most 500 | 218.3 | ns |
+| base_current | at most 0.5 | 0.4003 | mA |
+| damping_drop | at most 30 | 10.47 | mV |
+| loop_phase_margin | at least 50 | 71.8 (UGF 15.2 MHz) | deg |
+| shifter_core_loss | at most 0.1 | 2.4e-08 | V |
+| shifter output in the on state | - | 3.559 | V |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 1.999 at 125 C | dB |
+
+### fast_wcs_hot
+
+| row | limit | figure | unit |
+|---|---|---|---|
+| insertion_loss | at most 3.0 | 1.999 at 125 C | dB |
+| isolation | at least 18 | 33.41 at 125 C | dB |
+| return_loss | at least 8 | 26.04 at -40 C | dB |
+| ripple | at most 5 | 1.41 | % |
+| pass_headroom, 3.0 V and -40 C | at least 100 | 950 | mV |
+| pass headroom at the crossing's own supply and temperature | - | 1502 | mV |
+| settle | at most 500 | 222.0 | ns |
+| base_current | at most 0.5 | 0.4001 | mA |
+| damping_drop | at most 30 | 17.23 | mV |
+| loop_phase_margin | at least 50 | 69.3 (UGF 13.0 MHz) | deg |
+| shifter_core_loss | at most 0.1 | 7.8e-08 | V |
+| shifter output in the on state | - | 3.563 | V |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 1.999 at 125 C | dB |
+
+### slow_hot_iref
+
+| row | limit | figure | unit |
+|---|---|---|---|
+| insertion_loss | at most 3.0 | 2.629 at 125 C | dB |
+| isolation | at least 18 | 27.49 at 125 C | dB |
+| return_loss | at least 8 | 25.13 at 125 C | dB |
+| ripple | at most 5 | 1.72 | % |
+| pass_headroom, 3.0 V and -40 C | at least 100 | 739 | mV |
+| pass headroom at the crossing's own supply and temperature | - | 677 | mV |
+| settle | at most 500 | 226.6 | ns |
+| base_current | at most 0.5 | 0.4368 | mA |
+| damping_drop | at most 30 | 18.80 | mV |
+| loop_phase_margin | at least 50 | 67.6 (UGF 10.0 MHz) | deg |
+| shifter_core_loss | at most 0.1 | 6.1e-08 | V |
+| shifter output in the on state | - | 2.970 | V |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.629 at 125 C | dB |
+
+## Findings
+
+- The lowest phase margin is 63.8 degrees, with fast devices at 125 C and low supplies (fast_hot_low), against 65.0 degrees at the fast corner.
+- The highest damping drop is 18.8 mV at slow_hot_iref, where the base current is 0.437 mA. The drive bench's 30 mismatch samples at that crossing, run once with `signoff sim crossings/ullgate_crossings.toml drive --corner slow_hot_iref -j 2`, reached 0.450 mA and 19.3 mV at most.
+- The settling time stays under 227 ns everywhere. The crossings with best-case capacitors settle fastest (145 to 148 ns).
+- The lowest pass-device headroom at a crossing's own conditions is 677 mV at slow_hot_iref. The row's own condition gives at least 739 mV at every crossing.
+- The level shifter reaches 2.97 V at 3.0 V and 3.56 V at 3.6 V in the on state, and is pulled under 0.1 uV once its core supply is lost, at every crossing.
