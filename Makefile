@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test rtl venv own-tests signoff layout picture
+.PHONY: all sim test rtl venv own-tests signoff layout picture crossings
 
 all: venv rtl
 
@@ -48,3 +48,18 @@ signoff: all layout
 # The main function may never stand on the pending list
 test: own-tests signoff
 	! grep -Eq '^\S*route_typical' signoff/pending
+
+# Crossings of the specification's ranges, outside CI. Every crossing runs even when one misses a
+# row, and the target fails at the end if any binding row was missed or not measured.
+CROSSINGS := slow slow_cold_split fast_hot_low slow_bcs_cold slow_bcs_hot fast_wcs_cold fast_wcs_hot slow_hot_iref
+CROSSING_BENCHES := drive loop ripple wake sparam ls_supply
+
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  echo "crossing $$corner"; \
+	  signoff sim crossings/ullgate_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || { status=1; echo "  failed, see build/crossings/$$corner.log"; }; \
+	  grep -E '^row ' build/crossings/$$corner.log | sed 's/^/  /'; \
+	done; exit $$status

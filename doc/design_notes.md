@@ -16,3 +16,4 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - With the pacer in place, the first TX state of the route bench ended at the slow corner with -1.27 uA on the passing pair, over the 1 uA bound for a passing device. The sample 1 ns before the gap fell on a ringing that every clock edge sets off in the ladder currents once the step is a few ps (the base node steps about 6 mV within 0.4 ps while no supply or control moves, and an on base rings by up to 0.15 mA). The end of each state is now judged on the mean base current over its last clock cycle, which is -0.2 nA for that pair.
 - The first drawn ug_shunt raised the insertion loss at the slow corner and 125 C from 2.64 dB to 3.26 dB on the extracted cell (`signoff sim signoff/ullgate.toml sparam --corner slow -j 2`), over the 3.0 dB limit, and cut the return loss from 25.1 to 12.9 dB. The emitter had 10.0 fF to ground and the base 4.3 fF. Most of the emitter's share came from a via stack up to TopMetal2 along the whole 18.5 um emitter bar, whose upper metals couple to the collector bar and the ground sheet beside it. The base's came from a 27 um Metal2 route from the base bar to the north edge. In a copy of that slow, 125 C deck run by hand, deleting the emitter capacitor alone gave 2.72 dB and deleting the base capacitor alone 3.05 dB. Shorter stacks were then extracted from copies of the layout script. With 8 via columns in the middle of the bar the emitter had 5.9 fF under a strap as wide as the bar and 4.9 fF under a 4 um strap, 4 columns with a single TopVia2 gave 4.3 fF, and the PCell with no stack at all has 3.4 fF. We kept 8 columns and the 4 um strap, so that two TopVia2 carry the emitter current. The base port now sits at the west end of the base bar (1.4 fF). The same run then gives 2.78 dB and 19.0 dB of return loss.
 - The first DRC run of ug_shunt found four kinds of error. The emitter stack's centre was off the 5 nm grid. The ptap1 rows that merge with the npn13G2's own substrate ring need the ring's pSD enclosure of 0.2 um (npnG2.c), so they get their own pSD. The via stack at the MIM's bottom-plate feed left Metal1 notches in the guard ring, so the gap is filled first. The pSD of the tap row and of the MIM guard ring were 0.23 um apart (pSD.b), so the gap is filled with pSD.
+- An error amplifier with its inputs swapped, tried as a planted fault, latched the regulator off (0.04 nA a base at the typical corner), so the loop bench found no unity-gain crossing and printed no margin. The row then fails as not measured, which is no catch for a fault check, instead of with a negative margin. The planted loop fault is a Miller capacitor drawn at a tenth of its area instead, which reads -6.0 to 0.3 degrees over the three corners.
