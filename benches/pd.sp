@@ -20,12 +20,17 @@ rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50
 
-* PD ASSERTED
-xbpd pd vdrive vdrive 0 sg13g2_buf_2
+* PD
+* Power-up into power-down with the clock stopped, then pd released into the TX
+* state, then pd asserted again from TX with the clock running.
+vpd pd_src 0 pwl(0 {vcore} 2u {vcore} 2.001u 0 2.6u 0 2.601u {vcore})
+xbpd pd pd_src vdrive 0 sg13g2_buf_2
+vclk clk 0 pulse(0 {vcore} 2.005u 100p 100p 4.9n 10n)
 
 * SEQUENCER ON VDD_SEQ
-* Twenty kit registers stand in for the sequencer's flip-flops, and three of them
-* drive the output buffers, so their leakage reaches the header as it would.
+* Twenty kit registers stand in for the sequencer's flip-flops. Seventeen toggle
+* at every clock edge, and three hold the TX state and drive the output buffers,
+* so their leakage reaches the header as it would.
 xff1 q1 qn1 clk qn1 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
 xff2 q2 qn2 clk qn2 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
 xff3 q3 qn3 clk qn3 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
@@ -43,19 +48,46 @@ xff14 q14 qn14 clk qn14 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
 xff15 q15 qn15 clk qn15 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
 xff16 q16 qn16 clk qn16 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
 xff17 q17 qn17 clk qn17 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
-xff18 q18 qn18 clk qn18 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
-xff19 q19 qn19 clk qn19 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
-xff20 q20 qn20 clk qn20 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
-vclk clk 0 0   $ clock stopped in power-down
-xben en q1 vdd_seq 0 sg13g2_buf_2
-xbtx iso_tx q2 vdd_seq 0 sg13g2_buf_2
-xbrx iso_rx q3 vdd_seq 0 sg13g2_buf_2
+von on_src 0 {vcore}
+xfen q_en qn_en clk on_src seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xftx q_tx qn_tx clk 0 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xfrx q_rx qn_rx clk on_src seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
+xben en q_en vdd_seq 0 sg13g2_buf_2
+xbtx iso_tx q_tx vdd_seq 0 sg13g2_buf_2
+xbrx iso_rx q_rx vdd_seq 0 sg13g2_buf_2
 
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
 
-.tran 1n 2u
-.meas tran io_ua avg par('-i(vio) * 1e6') from=1.5u to=2u
-.meas tran core_ua avg par('-i(vcore) * 1e6') from=1.5u to=2u
-.meas tran seq_mv find par('v(vdd_seq) * 1e3') at=2u
-.meas tran idd_ua param='io_ua + core_ua'
+.control
+save v(vdd_seq) v(xtop.vbase) i(vio) i(vcore) @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
+tran 1n 6u
+
+* FROM POWER-UP
+meas tran io_up avg i(vio) from=1.5u to=2u
+meas tran core_up avg i(vcore) from=1.5u to=2u
+let up_ua = -1e6 * (io_up + core_up)
+
+* TX STATE
+* The RX pair must carry its current before pd, else the entry proves nothing.
+let rx_pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
+meas tran tx_pair avg rx_pair from=2.5u to=2.6u
+let tx_pair_ma = tx_pair * 1e3
+
+* FROM TX WITH THE CLOCK RUNNING
+* Read 3 us after pd, once vbase and vdd_seq have decayed
+meas tran io_tx avg i(vio) from=5.5u to=6u
+meas tran core_tx avg i(vcore) from=5.5u to=6u
+meas tran io_early avg i(vio) from=4.5u to=5u
+meas tran core_early avg i(vcore) from=4.5u to=5u
+let tx_ua = -1e6 * (io_tx + core_tx)
+let early_ua = -1e6 * (io_early + core_early)
+meas tran seq_v find v(vdd_seq) at=6u
+
+let idd_ua = (up_ua + tx_ua + abs(up_ua - tx_ua)) / 2
+echo "pd_from_powerup_ua = $&up_ua"
+echo "pd_tx_pair_ma = $&tx_pair_ma"
+echo "pd_from_tx_early_ua = $&early_ua"
+echo "pd_from_tx_ua = $&tx_ua"
+echo "idd_ua = $&idd_ua"
+.endc
 .end

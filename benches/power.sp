@@ -60,4 +60,9 @@ xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
 .meas tran io_mw avg par('-i(vio) * v(vddio) * 1e3') from=1u to=1.2u
 .meas tran core_mw avg par('-i(vcore) * v(vdd) * 1e3') from=1u to=1.2u
 .meas tran active_mw param='io_mw + core_mw'
+
+* SEQUENCER SUPPLY DROP
+* From the core supply pin of the macro to vdd_seq, worst at the clock edges
+.meas tran seq_drop_mv max par('(v(vdd) - v(vdd_seq)) * 1e3') from=1u to=1.2u
+.meas tran seq_mean_drop_mv avg par('(v(vdd) - v(vdd_seq)) * 1e3') from=1u to=1.2u
 .end

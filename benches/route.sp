@@ -59,19 +59,26 @@ xbtx iso_tx iso_tx_c vdd_seq 0 sg13g2_buf_2
 xbrx iso_rx iso_rx_c vdd_seq 0 sg13g2_buf_2
 rready ready 0 1meg
 
+* SEQUENCER LOAD ON VDD_SEQ
+* d_cosim draws no supply current, so a kit resistor of about 15 kohm draws from
+* vdd_seq the mean current of twenty registers toggling at every clock edge (70
+* to 100 uA over the corners), and the buffers' high level carries the header's
+* drop. Clocked kit cells there held every step near 5 ps and ran 12 times
+* slower. The clock-edge dip of vdd_seq is judged in the power bench.
+xlseq vdd_seq 0 0 rppd w=1u l=56u
+
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
 
 .control
-save v(ready) @r.xtop.xtl5a.r6[i] @r.xtop.xtl5b.r6[i] @r.xtop.xtl5c.r6[i] @r.xtop.xtl5d.r6[i]
+save v(ready) v(iso_tx) v(iso_rx) @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
 tran 100p 3u 0 1n
 
 * BASE CURRENTS
-* Taken in the last section of each TL5 ladder, next to the base, where the
-* bypass charging current of the gap no longer flows.
-let ib1 = -@r.xtop.xtl5a.r6[i]
-let ib2 = -@r.xtop.xtl5b.r6[i]
-let ib3 = -@r.xtop.xtl5c.r6[i]
-let ib4 = -@r.xtop.xtl5d.r6[i]
+* Taken in the first section of each TL5 ladder, next to the base
+let ib1 = -@r.xtop.xtl5a.r1[i]
+let ib2 = -@r.xtop.xtl5b.r1[i]
+let ib3 = -@r.xtop.xtl5c.r1[i]
+let ib4 = -@r.xtop.xtl5d.r1[i]
 let tx_pair = (ib1 + ib2 - abs(ib1 - ib2)) / 2
 let rx_pair = (ib3 + ib4 - abs(ib3 - ib4)) / 2
 let tx_high = (ib1 + ib2 + abs(ib1 - ib2)) / 2
@@ -87,6 +94,9 @@ let t_gap3 = -1
 let t_set1 = -1
 let t_set2 = -1
 let t_set3 = -1
+let t_rel1 = -1
+let t_rel2 = -1
+let t_rel3 = -1
 meas tran t_ready when v(ready)=0.5 rise=1
 meas tran t_gap1 when v(ready)=0.5 fall=1
 meas tran t_gap2 when v(ready)=0.5 fall=2
@@ -94,6 +104,9 @@ meas tran t_gap3 when v(ready)=0.5 fall=3
 meas tran t_set1 when v(ready)=0.5 rise=2
 meas tran t_set2 when v(ready)=0.5 rise=3
 meas tran t_set3 when v(ready)=0.5 rise=4
+meas tran t_rel1 when v(iso_rx)=0.6 fall=1
+meas tran t_rel2 when v(iso_tx)=0.6 fall=1
+meas tran t_rel3 when v(iso_rx)=0.6 fall=2
 let t_end = 2.999u
 let state_end = vector(4)
 let state_end[0] = t_gap1 - 1n
@@ -108,6 +121,10 @@ let gap_end = vector(3)
 let gap_end[0] = t_set1
 let gap_end[1] = t_set2
 let gap_end[2] = t_set3
+let release = vector(3)
+let release[0] = t_rel1
+let release[1] = t_rel2
+let release[2] = t_rel3
 let window_end = vector(3)
 let window_end[0] = t_gap2
 let window_end[1] = t_gap3
@@ -116,7 +133,7 @@ let window_end[2] = t_end
 * STATES
 * TX passes in states 1 and 3, RX in states 2 and 4
 let misrouted = 0
-let missing = (t_ready lt 0) + (t_gap1 lt 0) + (t_gap2 lt 0) + (t_gap3 lt 0) + (t_set1 lt 0) + (t_set2 lt 0) + (t_set3 lt 0)
+let missing = (t_ready lt 0) + (t_gap1 lt 0) + (t_gap2 lt 0) + (t_gap3 lt 0) + (t_set1 lt 0) + (t_set2 lt 0) + (t_set3 lt 0) + (t_rel1 lt 0) + (t_rel2 lt 0) + (t_rel3 lt 0)
 if missing > 0
   let misrouted = misrouted + 10
   echo "the sequencer missed $&missing of its steps"
@@ -125,9 +142,9 @@ let n = length(time)
 let step = time[1,n-1] - time[0,n-2]
 let k = 0
 * Base currents at a state's end are means over its last clock cycle. Each
-* clock edge sets off a ringing of the ladder currents, up to 0.15 mA on an on
-* base and a few uA on an off base, while no supply or control of the bench
-* moves, so a single sample would judge that ringing, not the base current.
+* clock edge is a breakpoint that cuts the step, and that alone sets off a
+* numerical ringing of the ladder currents, up to 0.15 mA on an on base and a
+* few uA on an off base, so a single sample would judge that ringing.
 while k < 4
   let at_end = state_end[k]
   let cycle_start = at_end - 10n
@@ -180,15 +197,48 @@ while k < 3
     echo "toggle $&k was not resolved in 10 ps steps: $&coarse s"
   end
   let from = gap_start[k]
-  let upto = gap_end[k]
+  let upto = release[k]
   if k - 2*floor(k/2) = 0
     meas tran low min rx_pair from=$&from to=$&upto
+    let out_a = ib3
+    let out_b = ib4
   else
     meas tran low min tx_pair from=$&from to=$&upto
+    let out_a = ib1
+    let out_b = ib2
+  end
+
+  * The pair released at the end of the gap must be off before ready rises.
+  * Its base current reverses for a few ns while the pull-down removes the
+  * stored charge, so both signs count. Means over 1 ns keep the clock-edge
+  * ringing out.
+  let start_a = out_a[0,n-2] * step
+  let start_b = out_b[0,n-2] * step
+  let t_off = release[k]
+  let w_start = release[k]
+  let w_last = gap_end[k] + 10n
+  while w_start < w_last
+    let w_end = w_start + 1n
+    let inside = (time[0,n-2] ge w_start) * (time[0,n-2] lt w_end)
+    let span = mean(inside * step) + 1e-30
+    let mean_a = mean(inside * start_a) / span
+    let mean_b = mean(inside * start_b) / span
+    if (abs(mean_a) gt 1u) + (abs(mean_b) gt 1u) > 0
+      let t_off = w_end
+    end
+    let w_start = w_end
+  end
+  let off_ns = (t_off - release[k]) * 1e9
+  let margin_ns = (gap_end[k] - t_off) * 1e9
+  if t_off > gap_end[k]
+    let misrouted = misrouted + 1
+    echo "toggle $&k made its path after ready"
   end
   let k = k + 1
   let low_ma = low * 1e3
   echo "iso_min_ma_$&k = $&low_ma"
+  echo "release_to_off_ns_$&k = $&off_ns"
+  echo "off_before_ready_ns_$&k = $&margin_ns"
 end
 
 echo "misrouted = $&misrouted"

@@ -26,24 +26,25 @@ vpd pd_src 0 pwl(0 {vcore} 11u {vcore} 11.001u 0 24u 0 24.001u {vcore} 34u {vcor
 xbpd pd pd_src vdd 0 sg13g2_buf_2
 
 * SEQUENCER OUTPUTS ON VDD_SEQ
-* Bench sources stand in for ug_seq. Its buffers lose their supply with vdd_seq.
-ven en_c 0 pwl(0 0 11.5u 0 11.501u {vcore} 24u {vcore} 24.001u 0 34.5u 0 34.501u {vcore} 41u {vcore} 41.001u 0)
-vrx iso_rx_c 0 pwl(0 0 12.5u 0 12.501u {vcore} 24u {vcore} 24.001u 0 35.5u 0 35.501u {vcore} 41u {vcore} 41.001u 0)
-xben en en_c vdd_seq 0 sg13g2_buf_2
+* Bench sources stand in for ug_seq, which raises en and iso_rx on one clock
+* edge. Its buffers lose their supply with vdd_seq.
+ven on_c 0 pwl(0 0 11.5u 0 11.501u {vcore} 24u {vcore} 24.001u 0 34.5u 0 34.501u {vcore} 41u {vcore} 41.001u 0)
+xben en on_c vdd_seq 0 sg13g2_buf_2
 xbtx iso_tx 0 vdd_seq 0 sg13g2_buf_2
-xbrx iso_rx iso_rx_c vdd_seq 0 sg13g2_buf_2
+xbrx iso_rx on_c vdd_seq 0 sg13g2_buf_2
 
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
 
 .control
-save v(vddio) v(vdd) @r.xtop.xtl5a.r6[i] @r.xtop.xtl5b.r6[i] @r.xtop.xtl5c.r6[i] @r.xtop.xtl5d.r6[i]
+save v(vddio) v(vdd) @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
 tran 2n 47u 0 10n
 
 * BASE CURRENTS
-let ib1 = -@r.xtop.xtl5a.r6[i]
-let ib2 = -@r.xtop.xtl5b.r6[i]
-let ib3 = -@r.xtop.xtl5c.r6[i]
-let ib4 = -@r.xtop.xtl5d.r6[i]
+* Taken in the first section of each TL5 ladder, next to the base
+let ib1 = -@r.xtop.xtl5a.r1[i]
+let ib2 = -@r.xtop.xtl5b.r1[i]
+let ib3 = -@r.xtop.xtl5c.r1[i]
+let ib4 = -@r.xtop.xtl5d.r1[i]
 let tx_high = (abs(ib1) + abs(ib2) + abs(ib1 - ib2)) / 2
 let rx_high = (abs(ib3) + abs(ib4) + abs(ib3 - ib4)) / 2
 let any_high = (tx_high + rx_high + abs(tx_high - rx_high)) / 2
@@ -70,6 +71,14 @@ while k < 5
   end
   let k = k + 1
 end
+
+* TX ENTRIES
+meas tran entry_a max any_high from=11.5u to=14.5u
+meas tran entry_b max any_high from=34.5u to=37.5u
+let entry_a_ma = entry_a * 1e3
+let entry_b_ma = entry_b * 1e3
+echo "entry_peak_ma_a = $&entry_a_ma"
+echo "entry_peak_ma_b = $&entry_b_ma"
 
 * TX STATES
 * The RX pair must carry its current before each supply is lost, else the

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work. Each finding below was accepted and the plan was changed. A second reading of the plan added case R1. The last column names the bench or run that covers the
-finding. Where that bench does not exist yet, the finding is also on the pending list.
+The plan was reviewed before design work. Each finding below was accepted and the plan was changed. A second reading of the plan added case R1. A reading of the schematic macro's netlists and of the
+benches' waveforms added R2 to R8. The last column names the bench or run that covers the finding. Where that bench does not exist yet, the finding is also on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -80,3 +80,56 @@ finding. Where that bench does not exist yet, the finding is also on the pending
        output read low. supply bench, rows supply_ramp_off and supply_ramp_active: the whole macro loses each rail
        from the TX state. With the clamp taken out of a copy, one run at the typical corner read 0.40 mA on the RX
        pair after the core supply was lost.
+   * - R2
+     - Twenty registers toggling at 100 MHz on vdd_seq pulled it to 0.889 V at the slow corner, 0.956 V on average,
+       through the 20 um header of ug_pgate. The flow times the logic at 1.08 V, and the route bench's co-simulated
+       sequencer drew no supply current, so no bench loaded the header at slow.
+     - risks flow timing
+     - Header 200 um wide and 15 pF of decoupling on vdd_seq. The route bench loads vdd_seq with a kit resistor that
+       draws the registers' mean current, so the shifters see the real high level.
+     - power bench and own row sequencer_supply_drop at every corner (at most 50 mV). pd bench, row
+       powerdown_current, for the wider header's leakage.
+   * - R3
+     - ready rose on the clock edge that released the outgoing pair, and that pair carried base current for about
+       4 ns more at typical, so the selected port was still shorted while ready was high. The turn-off edge is set by
+       the weak latch load of ug_ls, whose node also carries the core-loss detector's gate.
+     - blocks route
+     - ug_seq holds ready low for two cycles after the release. The edge itself is unchanged, so the core-loss hold
+       of ug_ls stays as it was.
+     - route bench, rows route and route_typical: a toggle whose released pair still carries over 1 uA (1 ns means,
+       either sign) when ready rises counts as misrouted, and the time from the release to that point is printed
+       per toggle. ls_supply and supply benches for the core-loss hold.
+   * - R4
+     - The supply bench raised en 1 us before iso_rx, which ug_seq never does. vbase charged toward the rail with no
+       load and dumped into the bases when iso_rx rose, and the row read one sample 2 us later.
+     - bench fault
+     - en and iso_rx rise on one edge, as in ug_seq, and the bench prints the highest base current over each TX
+       entry.
+     - supply bench, rows supply_ramp_off and supply_ramp_active at every corner.
+   * - R5
+     - No estimated wire loads in ug_ls, on enl and enlb of ug_ireg (six gates), or on the en, iso_tx and iso_rx
+       routes of ug_top.
+     - minor
+     - Estimated loads added to each.
+     - every bench, through spice/ug_top.spice.
+   * - R6
+     - The pd bench only powered up into power-down with the clock stopped. Entry from the TX state, with 11.6 pF
+       on vbase and live registers behind the header, was never run.
+     - risks powerdown_current
+     - The pd bench now also releases pd into TX and asserts it again from TX with the clock running. The row takes
+       the higher of the two currents, the second read 3 us after pd.
+     - pd bench at the fast corner, row powerdown_current.
+   * - R7
+     - The route bench said it took base current next to the base, but r6 of ug_tline sits next to the bypass (r1
+       is next to port a, the base). ug_pgate's delay resistor said about 32 kohm where b=1 gives about 62 kohm.
+       Benches took base current in different sections.
+     - minor
+     - Comments mended. Every bench takes base current in r1, next to the base, where only the half-section
+       capacitance at the base pin is added to it.
+     - drive, ripple, wake, route, supply and pd benches.
+   * - R8
+     - Inside the pacer window every clock edge put about 0.15 mA spikes on the on bases in the route bench
+       (typical, 1220 to 1260 ns), although the clock reaches the macro only through the bridge.
+     - none, numerical
+     - None. The spikes are numerical (design notes). State ends are judged on means over a clock cycle.
+     - tests/cases/clock_edge.sp, one gap rerun with the clock running and held still, outside CI.

@@ -14,12 +14,17 @@ module ug_seq (
   output logic       ready
 );
 
-  typedef enum logic [1:0] {
-    OFF    = 2'd0,
-    WAKE   = 2'd1,
-    STEADY = 2'd2,
-    GAP    = 2'd3
+  typedef enum logic [2:0] {
+    OFF    = 3'd0,
+    WAKE   = 3'd1,
+    STEADY = 3'd2,
+    GAP    = 3'd3,
+    MAKE   = 3'd4
   } state_t;
+
+  // The released pair's base current takes up to about 15 ns to die at ss and
+  // -40 C, so ready waits two cycles after the release.
+  localparam logic [8:0] MAKE_CYCLES = 9'd1;
 
   logic       clear_n;
   logic [1:0] run_sync;
@@ -108,13 +113,24 @@ module ug_seq (
 
         GAP:
           if (count == '0) begin
-            state <= STEADY;
-            ready <= 1'b1;
+            state <= MAKE;
+            count <= MAKE_CYCLES;
             if (selected) iso_tx <= 1'b0;
             else          iso_rx <= 1'b0;
           end else begin
             count <= count - 9'd1;
           end
+
+        MAKE:
+          if (count == '0) begin
+            state <= STEADY;
+            ready <= 1'b1;
+          end else begin
+            count <= count - 9'd1;
+          end
+
+        default:
+          state <= OFF;
       endcase
     end
 

@@ -99,4 +99,6 @@ cw_vref vref gnd 20f   $ estimate
 cw_vg vg gnd 30f       $ estimate, pass gate route
 cw_o1 o1 gnd 10f       $ estimate
 cw_nb nb gnd 20f       $ estimate, bias line to tail and sinks
+cw_enl enl gnd 15f     $ estimate, enable to the two stage clamps
+cw_enlb enlb gnd 25f   $ estimate, enable to the reference, bias and vbase switches
 .ends ug_ireg

@@ -29,4 +29,13 @@ xhold out vddio gnd gnd sg13_hv_nmos w=0.3u l=60u as=0.102p ad=0.102p ps=1.28u p
 xdetp lost outb vddio vddio sg13_hv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ sub-uA, on state only
 xdetn lost vdd gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclamp out lost gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* WIRE LOADS
+cw_inb inb gnd 1f     $ estimate
+cw_nor1 nor1 gnd 0.5f
+cw_on on gnd 2f       $ estimate, NOR output to the inverter and a latch pull-down
+cw_onb onb gnd 1f
+cw_out out gnd 2f     $ estimate, cross-coupling inside the cell
+cw_outb outb gnd 2f   $ estimate, cross-coupling and detector gate
+cw_lost lost gnd 1f
 .ends ug_ls

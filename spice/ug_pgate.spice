@@ -3,17 +3,18 @@
 .subckt ug_pgate vdd pd vdd_seq seq_rst_n gnd
 
 * HEADER
-* Thick-oxide device because its off-leakage sets the power-down current, and
-* 20 um so that a 1.08 V gate still carries the sequencer at ss and -40 C.
-xhead vdd_seq pd vdd vdd sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* Thick oxide for its off-leakage in power-down (15 nA at ff and 125 C). A 1.08 V
+* gate leaves it barely above threshold at ss and -40 C, so it is 200 um wide to
+* hold the sequencer's drop near 10 mV there.
+xhead vdd_seq pd vdd vdd sg13_hv_pmos w=200u l=0.45u as=68p ad=68p ps=400.68u pd=400.68u
 
 * DECOUPLING
-xcdec vdd_seq gnd cap_cmim w=40u l=40u   $ about 2.4 pF, holds clock-edge charge
+xcdec vdd_seq gnd cap_cmim w=100u l=100u   $ about 15 pF, carries the clock-edge charge of the registers
 
 * RESET DELAY
 * The clear device also drains vdd_seq through xrdel in power-down, so the reset
 * restarts from zero even after a short pulse of pd.
-xrdel vdd_seq rc gnd rppd w=0.5u l=60u b=1   $ about 32 kohm, rppd for its small temperature drift
+xrdel vdd_seq rc gnd rppd w=0.5u l=60u b=1   $ about 62 kohm with its bend, rppd for its small temperature drift
 xcdel rc gnd cap_cmim w=36u l=36u             $ about 2 pF, 44 to 70 ns to the inverter threshold
 xclr rc pd gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

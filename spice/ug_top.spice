@@ -53,4 +53,7 @@ xreg vbase en pd iref vdd vddio gnd ug_ireg
 xpg vdd pd vdd_seq seq_rst_n gnd ug_pgate
 cwire_vbase vbase gnd 60f   $ estimate, vbase route to four shunts
 cwire_pd pd gnd 30f         $ estimate, pd route to five shifters
+cwire_en en gnd 20f         $ estimate, en route into ug_ireg
+cwire_iso_tx iso_tx gnd 40f   $ estimate, route to the shifters of both TX shunts
+cwire_iso_rx iso_rx gnd 40f   $ estimate, route to the shifters of both RX shunts
 .ends ug_top

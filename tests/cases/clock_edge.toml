@@ -1,0 +1,5 @@
+include = "signoff/ullgate.toml"
+
+[[bench]]
+name = "clock_edge"
+deck = "tests/cases/clock_edge.sp"

@@ -14,3 +14,7 @@ Each note gives what failed, why, and what changed. All were met on the schemati
 - scikit-rf 1.3.0 imports typing_extensions without declaring it, so a fresh virtual environment failed. It is pinned in requirements.txt.
 - The route bench could not resolve the gaps in 10 ps steps, so every toggle counted as a fault. With the step limited to 1 ns the largest step in a gap was 0.23 ns. A flat PWL with corners every 10 ps, and then a pacer of sines that started abruptly, both stopped the run with "timestep too small" in the HBT at the first corner, because a breakpoint cuts the step to femtoseconds and the VBIC charge error estimate then runs away (also with self-heating off). The bench now carries a step pacer: two 8 GHz sines in quadrature on their own capacitors, connected to nothing in the macro, with a 2 ns raised-cosine envelope from 10 to 50 ns after each tr edge. The truncation-error control keeps the step near 6 ps there, and the route row is met at the typical corner with the lowest isolating-pair current at 0.17 mA in each toggle.
 - With the pacer in place, the first TX state of the route bench ended at the slow corner with -1.27 uA on the passing pair, over the 1 uA bound for a passing device. The sample 1 ns before the gap fell on a ringing that every clock edge sets off in the ladder currents once the step is a few ps (the base node steps about 6 mV within 0.4 ps while no supply or control moves, and an on base rings by up to 0.15 mA). The end of each state is now judged on the mean base current over its last clock cycle, which is -0.2 nA for that pair.
+- The 20 um header of ug_pgate let vdd_seq fall to 0.889 V at the slow corner, 0.956 V on average, while the twenty registers of the power bench toggled at 100 MHz (figures of the design review's power-bench run at slow). A 1.08 V gate leaves the thick-oxide device barely above threshold at ss and -40 C, and no bench loaded the header there, because the sequencer of the route bench is co-simulated and draws no current. The header is now 200 um wide and the decoupling 15 pF. The power bench at slow reads 23.9 mV for the largest drop below the core supply and 9.2 mV on average (`signoff sim signoff/ullgate.toml power --corner slow`, schematic), and the drop is an own row at every corner.
+- Twenty registers, or two clocked kit drivers, on vdd_seq of the route bench held the step near 5 ps everywhere, because every clock edge then disturbs the macro. A 400 ns cut of the route deck took 399 s against 33 s without them (ngspice on the deck that `signoff sim` wrote, typical). The route bench now loads vdd_seq with a kit resistor that draws the registers' mean current, and the clock-edge dip is judged in the power bench.
+- In a deck that reruns a transient in a control loop, a save given before reset was dropped, so every probed current came back as one number and the measures read 0. The save now follows the reset.
+- Inside the step pacer's window every clock edge of the route bench put spikes of up to 0.15 mA on the on bases. They are numerical. In the route bench at typical (a copy that also writes the waveforms) the current of an on base jumps by 143 uA within 15 ps of the clock's breakpoint at 1215 ns, while the clock is still under 0.2 V and far from the bridge's 0.6 V threshold, so nothing in the circuit has moved yet. A short rerun of a gap with a clock that drives only a resistor (`signoff sim tests/cases/clock_edge.toml clock_edge --corner typical`) reads 32 uA peak-to-peak on an on base over one clock cycle, and 2.8 uA with the clock held still. The lowest isolating-pair current of its gap is 0.198 mA with the clock running and 0.199 mA with it held. The route bench therefore judges state ends on means over a clock cycle and the released pair on 1 ns means, and no circuit change was made.
