@@ -17,3 +17,7 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - The first drawn ug_shunt raised the insertion loss at the slow corner and 125 C from 2.64 dB to 3.26 dB on the extracted cell (`signoff sim signoff/ullgate.toml sparam --corner slow -j 2`), over the 3.0 dB limit, and cut the return loss from 25.1 to 12.9 dB. The emitter had 10.0 fF to ground and the base 4.3 fF. Most of the emitter's share came from a via stack up to TopMetal2 along the whole 18.5 um emitter bar, whose upper metals couple to the collector bar and the ground sheet beside it. The base's came from a 27 um Metal2 route from the base bar to the north edge. In a copy of that slow, 125 C deck run by hand, deleting the emitter capacitor alone gave 2.72 dB and deleting the base capacitor alone 3.05 dB. Shorter stacks were then extracted from copies of the layout script. With 8 via columns in the middle of the bar the emitter had 5.9 fF under a strap as wide as the bar and 4.9 fF under a 4 um strap, 4 columns with a single TopVia2 gave 4.3 fF, and the PCell with no stack at all has 3.4 fF. We kept 8 columns and the 4 um strap, so that two TopVia2 carry the emitter current. The base port now sits at the west end of the base bar (1.4 fF). The same run then gives 2.78 dB and 19.0 dB of return loss.
 - The first DRC run of ug_shunt found four kinds of error. The emitter stack's centre was off the 5 nm grid. The ptap1 rows that merge with the npn13G2's own substrate ring need the ring's pSD enclosure of 0.2 um (npnG2.c), so they get their own pSD. The via stack at the MIM's bottom-plate feed left Metal1 notches in the guard ring, so the gap is filled first. The pSD of the tap row and of the MIM guard ring were 0.23 um apart (pSD.b), so the gap is filled with pSD.
 - An error amplifier with its inputs swapped, tried as a planted fault, latched the regulator off (0.04 nA a base at the typical corner), so the loop bench found no unity-gain crossing and printed no margin. The row then fails as not measured, which is no catch for a fault check, instead of with a negative margin. The planted loop fault is a Miller capacitor drawn at a tenth of its area instead, which reads -6.0 to 0.3 degrees over the three corners.
+- The 20 um header of ug_pgate let vdd_seq fall to 0.889 V at the slow corner, 0.956 V on average, while the twenty registers of the power bench toggled at 100 MHz (figures of the design review's power-bench run at slow). A 1.08 V gate leaves the thick-oxide device barely above threshold at ss and -40 C, and no bench loaded the header there, because the sequencer of the route bench is co-simulated and draws no current. The header is now 200 um wide and the decoupling 15 pF. The power bench at slow reads 23.9 mV for the largest drop below the core supply and 9.2 mV on average (`signoff sim signoff/ullgate.toml power --corner slow`, schematic), and the drop is an own row at every corner.
+- Twenty registers, or two clocked kit drivers, on vdd_seq of the route bench held the step near 5 ps everywhere, because every clock edge then disturbs the macro. A 400 ns cut of the route deck took 399 s against 33 s without them (ngspice on the deck that `signoff sim` wrote, typical). The route bench now loads vdd_seq with a kit resistor that draws the registers' mean current, and the clock-edge dip is judged in the power bench.
+- In a deck that reruns a transient in a control loop, a save given before reset was dropped, so every probed current came back as one number and the measures read 0. The save now follows the reset.
+- Inside the step pacer's window every clock edge of the route bench put spikes of up to 0.15 mA on the on bases. They are numerical. In the route bench at typical (a copy that also writes the waveforms) the current of an on base jumps by 143 uA within 15 ps of the clock's breakpoint at 1215 ns, while the clock is still under 0.2 V and far from the bridge's 0.6 V threshold, so nothing in the circuit has moved yet. A short rerun of a gap with a clock that drives only a resistor (`signoff sim tests/cases/clock_edge.toml clock_edge --corner typical`) reads 32 uA peak-to-peak on an on base over one clock cycle, and 2.8 uA with the clock held still. The lowest isolating-pair current of its gap is 0.198 mA with the clock running and 0.199 mA with it held. The route bench therefore judges state ends on means over a clock cycle and the released pair on 1 ns means, and no circuit change was made.
