@@ -54,7 +54,7 @@ test: own-tests signoff
 CROSSINGS := slow slow_cold_split fast_hot_low slow_bcs_cold slow_bcs_hot fast_wcs_cold fast_wcs_hot slow_hot_iref
 CROSSING_BENCHES := drive loop ripple wake sparam ls_supply
 
-crossings: all
+crossings: all layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
@@ -62,4 +62,6 @@ crossings: all
 	  signoff sim crossings/ullgate_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || { status=1; echo "  failed, see build/crossings/$$corner.log"; }; \
 	  grep -E '^row ' build/crossings/$$corner.log | sed 's/^/  /'; \
-	done; exit $$status
+	done; \
+	python3 scripts/crossings_tables.py build/crossings $(CROSSINGS) > build/crossings/tables.md || status=1; \
+	echo "tables for doc/crossings.md in build/crossings/tables.md"; exit $$status

@@ -121,8 +121,9 @@ benches' waveforms added R2 to R8. The last column names the bench or run that c
        the higher of the two currents, the second read 3 us after pd.
      - pd bench at the fast corner, row powerdown_current.
    * - R7
-     - The route bench said it took base current next to the base, but r6 of ug_tline sits next to the bypass (r1
-       is next to port a, the base). ug_pgate's delay resistor said about 32 kohm where b=1 gives about 62 kohm.
+     - ug_shunt's switch said under 0.1 V at 0.5 mA, where the line sweep records 0.35 to 0.48 V. The route bench
+       said it took base current next to the base, but r6 of ug_tline sits next to the bypass (r1 is next to port
+       a, the base). ug_pgate's delay resistor said about 32 kohm where b=1 gives about 62 kohm.
        Benches took base current in different sections.
      - minor
      - Comments mended. Every bench takes base current in r1, next to the base, where only the half-section

@@ -2,7 +2,7 @@
 
 The three corners of the specification move process, passives, supply and temperature together. The crossings move them against each other within the specification's ranges (3.0 to 3.6 V on vddio, 1.08 to 1.32 V on the core supply, -40 to 125 C), and each block's shortest bench is run once at each of them: drive, loop, ripple, wake, sparam and ls_supply. The route bench is left out because one run takes up to 12 minutes.
 
-Every binding row was met at every crossing, so no block was changed and no crossing became a row of its own. The only miss is the insertion-loss stretch goal with slow devices at 125 C, as at the slow corner. All figures are from the schematic (ug_shunt, ug_ireg and ug_pgate as SPICE, nothing extracted).
+Every binding row was met at every crossing, so no block was changed and no crossing became a row of its own. The only miss is the insertion-loss stretch goal with slow devices at 125 C, as at the slow corner. The shunt cell is the extracted ug_shunt (the layout key of signoff/ullgate.toml), and ug_ireg, ug_pgate and the rest of the macro are schematic.
 
 ## Running
 
@@ -12,7 +12,7 @@ Every binding row was met at every crossing, so no block was changed and no cros
 signoff sim crossings/ullgate_crossings.toml drive loop ripple wake sparam ls_supply --corner NAME --samples 0 -j 2
 ```
 
-and writes one log for each crossing under `build/crossings/`. The configuration includes signoff/ullgate.toml and adds the corners below, so CI never runs them. The target fails when a binding row is missed or cannot be measured at any crossing. The run recorded here was made on commit 17c3313 and took 5 minutes on 2 cores.
+and writes one log for each crossing under `build/crossings/`. The configuration includes signoff/ullgate.toml and adds the corners below, so CI never runs them. The target fails when a binding row is missed or cannot be measured at any crossing. The target then writes the tables under Results from those logs with `scripts/crossings_tables.py` into `build/crossings/tables.md`, and they are copied here from it unchanged. The run recorded here was made on commit 2b51d70 (the extracted shunt cell, the 40 degree TL3 stub and the repairs R2 to R8 of the design review) and took 3 minutes on 2 cores. An earlier run on commit 17c3313, all schematic and with the 60 degree stub, met the same rows; its worst insertion loss was 2.637 dB at slow.
 
 ## Crossings
 
@@ -47,150 +47,151 @@ We chose the supplies as follows:
 
 | row | limit | figure | unit |
 |---|---|---|---|
-| insertion_loss | at most 3.0 | 2.637 at 125 C | dB |
-| isolation | at least 18 | 27.32 at 125 C | dB |
-| return_loss | at least 8 | 25.08 at 125 C | dB |
-| ripple | at most 5 | 1.68 | % |
+| insertion_loss | at most 3.0 | 2.722 at 125 C | dB |
+| isolation | at least 18 | 27.34 at 125 C | dB |
+| return_loss | at least 8 | 25.69 at 125 C | dB |
+| ripple | at most 5 | 1.64 | % |
 | pass_headroom, 3.0 V and -40 C | at least 100 | 832 | mV |
 | pass headroom at the crossing's own supply and temperature | - | 832 | mV |
-| settle | at most 500 | 223.8 | ns |
+| settle | at most 500 | 224.2 | ns |
 | base_current | at most 0.5 | 0.4000 | mA |
 | damping_drop | at most 30 | 10.46 | mV |
 | loop_phase_margin | at least 50 | 69.4 (UGF 11.6 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 2.3e-08 | V |
+| shifter_core_loss | at most 0.1 | 7.4e-09 | V |
 | shifter output in the on state | - | 2.969 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.637 at 125 C | dB |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.722 at 125 C, missed | dB |
 
 ### slow_cold_split
 
 | row | limit | figure | unit |
 |---|---|---|---|
-| insertion_loss | at most 3.0 | 2.637 at 125 C | dB |
-| isolation | at least 18 | 27.33 at 125 C | dB |
-| return_loss | at least 8 | 25.08 at 125 C | dB |
-| ripple | at most 5 | 1.59 | % |
+| insertion_loss | at most 3.0 | 2.722 at 125 C | dB |
+| isolation | at least 18 | 27.34 at 125 C | dB |
+| return_loss | at least 8 | 25.69 at 125 C | dB |
+| ripple | at most 5 | 1.55 | % |
 | pass_headroom, 3.0 V and -40 C | at least 100 | 832 | mV |
 | pass headroom at the crossing's own supply and temperature | - | 1432 | mV |
-| settle | at most 500 | 221.0 | ns |
+| settle | at most 500 | 221.3 | ns |
 | base_current | at most 0.5 | 0.4002 | mA |
 | damping_drop | at most 30 | 10.46 | mV |
 | loop_phase_margin | at least 50 | 71.2 (UGF 14.0 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 1.6e-08 | V |
+| shifter_core_loss | at most 0.1 | 1.1e-09 | V |
 | shifter output in the on state | - | 3.557 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.637 at 125 C | dB |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.722 at 125 C, missed | dB |
 
 ### fast_hot_low
 
 | row | limit | figure | unit |
 |---|---|---|---|
-| insertion_loss | at most 3.0 | 1.998 at 125 C | dB |
-| isolation | at least 18 | 33.41 at 125 C | dB |
-| return_loss | at least 8 | 26.10 at -40 C | dB |
-| ripple | at most 5 | 1.86 | % |
+| insertion_loss | at most 3.0 | 2.080 at 125 C | dB |
+| isolation | at least 18 | 33.47 at 125 C | dB |
+| return_loss | at least 8 | 26.79 at -40 C | dB |
+| ripple | at most 5 | 1.83 | % |
 | pass_headroom, 3.0 V and -40 C | at least 100 | 1047 | mV |
 | pass headroom at the crossing's own supply and temperature | - | 1003 | mV |
-| settle | at most 500 | 145.3 | ns |
+| settle | at most 500 | 145.5 | ns |
 | base_current | at most 0.5 | 0.3997 | mA |
 | damping_drop | at most 30 | 13.56 | mV |
 | loop_phase_margin | at least 50 | 63.8 (UGF 16.3 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 7.8e-08 | V |
+| shifter_core_loss | at most 0.1 | 6.7e-08 | V |
 | shifter output in the on state | - | 2.971 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 1.998 at 125 C | dB |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.080 at 125 C | dB |
 
 ### slow_bcs_cold
 
 | row | limit | figure | unit |
 |---|---|---|---|
-| insertion_loss | at most 3.0 | 2.633 at 125 C | dB |
-| isolation | at least 18 | 27.33 at 125 C | dB |
-| return_loss | at least 8 | 25.14 at 125 C | dB |
-| ripple | at most 5 | 1.96 | % |
+| insertion_loss | at most 3.0 | 2.718 at 125 C | dB |
+| isolation | at least 18 | 27.34 at 125 C | dB |
+| return_loss | at least 8 | 25.76 at 125 C | dB |
+| ripple | at most 5 | 1.91 | % |
 | pass_headroom, 3.0 V and -40 C | at least 100 | 928 | mV |
 | pass headroom at the crossing's own supply and temperature | - | 928 | mV |
-| settle | at most 500 | 148.1 | ns |
+| settle | at most 500 | 148.4 | ns |
 | base_current | at most 0.5 | 0.4001 | mA |
 | damping_drop | at most 30 | 8.24 | mV |
 | loop_phase_margin | at least 50 | 65.1 (UGF 17.9 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 2.3e-08 | V |
+| shifter_core_loss | at most 0.1 | 7.4e-09 | V |
 | shifter output in the on state | - | 2.969 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.633 at 125 C | dB |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.718 at 125 C, missed | dB |
 
 ### slow_bcs_hot
 
 | row | limit | figure | unit |
 |---|---|---|---|
-| insertion_loss | at most 3.0 | 2.633 at 125 C | dB |
-| isolation | at least 18 | 27.33 at 125 C | dB |
-| return_loss | at least 8 | 25.14 at 125 C | dB |
-| ripple | at most 5 | 1.89 | % |
+| insertion_loss | at most 3.0 | 2.718 at 125 C | dB |
+| isolation | at least 18 | 27.34 at 125 C | dB |
+| return_loss | at least 8 | 25.76 at 125 C | dB |
+| ripple | at most 5 | 1.87 | % |
 | pass_headroom, 3.0 V and -40 C | at least 100 | 928 | mV |
 | pass headroom at the crossing's own supply and temperature | - | 875 | mV |
-| settle | at most 500 | 146.8 | ns |
+| settle | at most 500 | 147.3 | ns |
 | base_current | at most 0.5 | 0.3990 | mA |
 | damping_drop | at most 30 | 13.53 | mV |
 | loop_phase_margin | at least 50 | 64.1 (UGF 14.7 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 6.1e-08 | V |
+| shifter_core_loss | at most 0.1 | 5.2e-08 | V |
 | shifter output in the on state | - | 2.970 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.633 at 125 C | dB |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.718 at 125 C, missed | dB |
 
 ### fast_wcs_cold
 
 | row | limit | figure | unit |
 |---|---|---|---|
-| insertion_loss | at most 3.0 | 1.999 at 125 C | dB |
-| isolation | at least 18 | 33.41 at 125 C | dB |
-| return_loss | at least 8 | 26.04 at -40 C | dB |
-| ripple | at most 5 | 1.70 | % |
+| insertion_loss | at most 3.0 | 2.081 at 125 C | dB |
+| isolation | at least 18 | 33.46 at 125 C | dB |
+| return_loss | at least 8 | 26.72 at -40 C | dB |
+| ripple | at most 5 | 1.65 | % |
 | pass_headroom, 3.0 V and -40 C | at least 100 | 950 | mV |
 | pass headroom at the crossing's own supply and temperature | - | 1550 | mV |
-| settle | at most 500 | 218.3 | ns |
+| settle | at most 500 | 218.4 | ns |
 | base_current | at most 0.5 | 0.4003 | mA |
 | damping_drop | at most 30 | 10.47 | mV |
 | loop_phase_margin | at least 50 | 71.8 (UGF 15.2 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 2.4e-08 | V |
+| shifter_core_loss | at most 0.1 | 1.2e-08 | V |
 | shifter output in the on state | - | 3.559 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 1.999 at 125 C | dB |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.081 at 125 C | dB |
 
 ### fast_wcs_hot
 
 | row | limit | figure | unit |
 |---|---|---|---|
-| insertion_loss | at most 3.0 | 1.999 at 125 C | dB |
-| isolation | at least 18 | 33.41 at 125 C | dB |
-| return_loss | at least 8 | 26.04 at -40 C | dB |
-| ripple | at most 5 | 1.41 | % |
+| insertion_loss | at most 3.0 | 2.081 at 125 C | dB |
+| isolation | at least 18 | 33.46 at 125 C | dB |
+| return_loss | at least 8 | 26.72 at -40 C | dB |
+| ripple | at most 5 | 1.38 | % |
 | pass_headroom, 3.0 V and -40 C | at least 100 | 950 | mV |
 | pass headroom at the crossing's own supply and temperature | - | 1502 | mV |
-| settle | at most 500 | 222.0 | ns |
+| settle | at most 500 | 222.2 | ns |
 | base_current | at most 0.5 | 0.4001 | mA |
-| damping_drop | at most 30 | 17.23 | mV |
+| damping_drop | at most 30 | 17.22 | mV |
 | loop_phase_margin | at least 50 | 69.3 (UGF 13.0 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 7.8e-08 | V |
+| shifter_core_loss | at most 0.1 | 7.1e-08 | V |
 | shifter output in the on state | - | 3.563 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 1.999 at 125 C | dB |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.081 at 125 C | dB |
 
 ### slow_hot_iref
 
 | row | limit | figure | unit |
 |---|---|---|---|
-| insertion_loss | at most 3.0 | 2.629 at 125 C | dB |
-| isolation | at least 18 | 27.49 at 125 C | dB |
-| return_loss | at least 8 | 25.13 at 125 C | dB |
-| ripple | at most 5 | 1.72 | % |
+| insertion_loss | at most 3.0 | 2.713 at 125 C | dB |
+| isolation | at least 18 | 27.50 at 125 C | dB |
+| return_loss | at least 8 | 25.74 at 125 C | dB |
+| ripple | at most 5 | 1.81 | % |
 | pass_headroom, 3.0 V and -40 C | at least 100 | 739 | mV |
 | pass headroom at the crossing's own supply and temperature | - | 677 | mV |
-| settle | at most 500 | 226.6 | ns |
+| settle | at most 500 | 227.0 | ns |
 | base_current | at most 0.5 | 0.4368 | mA |
 | damping_drop | at most 30 | 18.80 | mV |
 | loop_phase_margin | at least 50 | 67.6 (UGF 10.0 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 6.1e-08 | V |
+| shifter_core_loss | at most 0.1 | 5.2e-08 | V |
 | shifter output in the on state | - | 2.970 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.629 at 125 C | dB |
+| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.713 at 125 C, missed | dB |
+
 
 ## Findings
 
 - The lowest phase margin is 63.8 degrees, with fast devices at 125 C and low supplies (fast_hot_low), against 65.0 degrees at the fast corner.
-- The highest damping drop is 18.8 mV at slow_hot_iref, where the base current is 0.437 mA. The drive bench's 30 mismatch samples at that crossing, run once with `signoff sim crossings/ullgate_crossings.toml drive --corner slow_hot_iref -j 2`, reached 0.450 mA and 19.3 mV at most.
-- The settling time stays under 227 ns everywhere. The crossings with best-case capacitors settle fastest (145 to 148 ns).
+- The highest damping drop is 18.8 mV at slow_hot_iref, where the base current is 0.437 mA. In the earlier schematic run on 17c3313, the drive bench's 30 mismatch samples at that crossing, run once with `signoff sim crossings/ullgate_crossings.toml drive --corner slow_hot_iref -j 2`, reached 0.450 mA and 19.3 mV at most.
+- The settling time is at most 227.0 ns everywhere. The crossings with best-case capacitors settle fastest (145 to 148 ns).
 - The lowest pass-device headroom at a crossing's own conditions is 677 mV at slow_hot_iref. The row's own condition gives at least 739 mV at every crossing.
 - The level shifter reaches 2.97 V at 3.0 V and 3.56 V at 3.6 V in the on state, and is pulled under 0.1 uV once its core supply is lost, at every crossing.
