@@ -23,55 +23,66 @@ Ullgate is a D-band transmit/receive switch macro for a 140 GHz imaging radar in
 
 ## Results
 
-The figures below come from the CI run named under the table, a whole `signoff run signoff/ullgate.toml` on a clean clone. Every figure is from the schematic, because the core is not drawn or extracted yet and the real-number model is not built yet. Each cell gives the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged at that corner. The table is written by `scripts/results_table.py` from that run's `spec/values.csv`.
+The figures below come from the CI run named under the table, a whole `signoff run signoff/ullgate.toml` on a clean clone. Every bench of the macro simulates the shunt cell ug_shunt from its extracted layout (the layout key of `signoff/ullgate.toml`, Magic extraction with wiring capacitance), in all four places. ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells are schematic in every run, and shifter_core_loss's bench holds no shunt, so that row is schematic. The source column says which. The last three columns give the same rows from a run on the schematics alone, `signoff sim signoff/ullgate.toml ls_supply sparam loop ripple wake drive pd power route supply --schematic -j 7` on commit 28bd621, so that the cost of the layout can be read row by row. Each cell gives the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged at that corner. The table is written by `scripts/results_table.py` from the two runs' `spec/values.csv`.
 
-| row | limit | typical | slow | fast | source |
-|---|---|---|---|---|---|
-| insertion_loss | at most 3 dB | 2.294 | 2.637 | 1.998 | schematic |
-| isolation | at least 18 dB | 30.06 | 27.32 | 33.42 | schematic |
-| return_loss | at least 8 dB | 26.02 | 25.08 | 26.1 | schematic |
-| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.294 | 2.637 | 1.998 | schematic |
-| isolation_stretch (stretch, gates nothing) | at least 22 dB | 30.06 | 27.32 | 33.42 | schematic |
-| ripple | at most 5 % | 1.672 | 1.68 | 1.693 | schematic |
-| pass_headroom | at least 100 mV | 944 | 831.7 | 1047 | schematic |
-| settle | at most 500 ns | 182.2 | 223.8 | 142.8 | schematic |
-| base_current | at most 0.5 mA | 0.4001 | 0.4 | 0.4003 | schematic |
-| damping_drop | at most 30 mV | 11.78 | 10.46 | 13.58 | schematic |
-| base_current_mismatch | at most 0.5 mA | 0.4068 | - | - | schematic |
-| loop_phase_margin | at least 50 deg | 67.16 | 69.44 | 64.99 | schematic |
-| powerdown_current | at most 2 uA | - | - | 0.1006 | schematic |
-| active_power | at most 7.5 mW | 3.053 | - | - | schematic |
-| route_typical | at most 0 states | 0 | - | - | schematic |
-| route | at most 0 states | 0 | 0 | 0 | schematic |
-| model_wakeup | at most 15 % | - | - | - | not built |
-| sequencer_bench | at most 0 checks | - | - | - | not built |
-| sequencer_reset | at most 0 outputs | - | - | - | not built |
-| flow_setup_slack | at least 0 ns | - | - | - | not built |
-| flow_hold_slack | at least 0 ns | - | - | - | not built |
-| flow_violations | at most 0 violations | - | - | - | not built |
-| shifter_core_loss | at most 0.1 V | 4.213e-08 | 2.27e-08 | 7.847e-08 | schematic |
-| supply_ramp_off | at most 1 uA | 1.949e-13 | 1.844e-13 | 1.317e-13 | schematic |
-| supply_ramp_active | at least 0.2 mA | 0.4006 | 0.4004 | 0.4008 | schematic |
+| row | limit | typical | slow | fast | source | schematic, typical | schematic, slow | schematic, fast |
+|---|---|---|---|---|---|---|---|---|
+| insertion_loss | at most 3 dB | 2.378 | 2.722 | 2.08 | extracted ug_shunt | 2.312 | 2.647 | 2.017 |
+| isolation | at least 18 dB | 30.11 | 27.34 | 33.47 | extracted ug_shunt | 30.01 | 27.28 | 33.34 |
+| return_loss | at least 8 dB | 26.64 | 25.69 | 26.79 | extracted ug_shunt | 24.69 | 25.77 | 23.42 |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.378 | 2.722 | 2.08 | extracted ug_shunt | 2.312 | 2.647 | 2.017 |
+| isolation_stretch (stretch, gates nothing) | at least 22 dB | 30.11 | 27.34 | 33.47 | extracted ug_shunt | 30.01 | 27.28 | 33.34 |
+| ripple | at most 5 % | 1.633 | 1.644 | 1.654 | extracted ug_shunt | 1.671 | 1.68 | 1.691 |
+| pass_headroom | at least 100 mV | 943.9 | 831.6 | 1047 | extracted ug_shunt | 943.9 | 831.6 | 1047 |
+| settle | at most 500 ns | 182.4 | 224.2 | 142.9 | extracted ug_shunt | 182.4 | 224.2 | 142.9 |
+| base_current | at most 0.5 mA | 0.4001 | 0.4 | 0.4003 | extracted ug_shunt | 0.4001 | 0.4 | 0.4003 |
+| damping_drop | at most 30 mV | 11.78 | 10.46 | 13.58 | extracted ug_shunt | 11.78 | 10.46 | 13.58 |
+| base_current_mismatch | at most 0.5 mA | 0.408 | - | - | extracted ug_shunt | 0.4119 | - | - |
+| loop_phase_margin | at least 50 deg | 67.16 | 69.44 | 64.99 | extracted ug_shunt | 67.16 | 69.44 | 64.99 |
+| powerdown_current | at most 2 uA | - | - | 0.1145 | extracted ug_shunt | - | - | 0.1145 |
+| active_power | at most 7.5 mW | 3.055 | - | - | extracted ug_shunt | 3.055 | - | - |
+| route_typical | at most 0 states | 0 | - | - | extracted ug_shunt | 0 | - | - |
+| route | at most 0 states | 0 | 0 | 0 | extracted ug_shunt | 0 | 0 | 0 |
+| model_wakeup | at most 15 % | - | - | - | not built | - | - | - |
+| sequencer_bench | at most 0 checks | - | - | - | not built | - | - | - |
+| sequencer_reset | at most 0 outputs | - | - | - | not built | - | - | - |
+| flow_setup_slack | at least 0 ns | - | - | - | not built | - | - | - |
+| flow_hold_slack | at least 0 ns | - | - | - | not built | - | - | - |
+| flow_violations | at most 0 violations | - | - | - | not built | - | - | - |
+| shifter_core_loss | at most 0.1 V | 2.77e-08 | 7.442e-09 | 7.092e-08 | schematic | 2.77e-08 | 7.442e-09 | 7.092e-08 |
+| supply_ramp_off | at most 1 uA | 6.433e-14 | 3.266e-14 | 3.891e-14 | extracted ug_shunt | 1.173e-13 | 5.372e-14 | 5.654e-14 |
+| supply_ramp_active | at least 0.2 mA | 0.4006 | 0.4004 | 0.4008 | extracted ug_shunt | 0.4006 | 0.4004 | 0.4008 |
+| sequencer_supply_drop | at most 50 mV | 27.61 | 23.9 | 36.35 | extracted ug_shunt | 27.57 | 23.89 | 36.17 |
 
-Run: `.ci/run` on a clean clone of commit 4430e1b, 2026-12-22, schematic.
+Run: `.ci/run` on a clean clone of commit 28bd621, 2026-12-23, extracted ug_shunt with the rest schematic, beside the schematic run above on the same commit.
 
-In the same run the route bench printed the lowest base current of the isolating pair in each toggle, which is the margin of the break-before-make gap against the 0.1 mA at which both paths count as made. It was 0.171 to 0.173 mA at typical, 0.164 to 0.170 mA at slow and 0.184 to 0.187 mA at fast.
+The layout costs 0.063 to 0.075 dB of insertion loss (2.722 against 2.647 dB at slow and 125 C), from the emitter's 4.9 fF to ground. Isolation moves by under 0.15 dB. Return loss is 2.0 to 3.4 dB higher with the extracted cell at typical and fast and 0.08 dB lower at slow. The rows that the cell's DC behaviour sets (base current, damping drop, loop margin, settling) do not move.
 
-Every row that is built meets its limit. The insertion-loss stretch goal, which gates nothing, is missed at the slow corner and 125 C. The verdict of that run is SIGNOFF OPEN. The rows and parts that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+In the same CI run the route bench printed, for each toggle, the lowest base current of the isolating pair in the gap, which is the margin of the break-before-make gap against the 0.1 mA at which both paths count as made: 0.178 to 0.186 mA at typical, 0.171 to 0.181 mA at slow and 0.183 to 0.187 mA at fast. The pair released at the end of the gap was under 1 uA of base current (1 ns means) 5 ns after its release at typical and fast and 6 ns at slow, 13.8 ns or more before ready rose.
+
+Every row that is built meets its limit. The insertion-loss stretch goal, which gates nothing, is missed at the slow corner with 2.722 dB at 125 C, and is met at typical (2.378 dB) and fast (2.080 dB). Three recorded attempts (less emitter capacitance in the layout, a retune of the line impedances on the extracted cell, and a smaller shunt device) and an analysis of the loss floor are in `doc/line_sweep.md`, and they show 2.5 dB out of reach at slow with this device and line Q. The verdict of that run is SIGNOFF OPEN. The rows and parts that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+
+### Mismatch
+
+The base_current_mismatch row runs the drive bench at the typical corner with 30 fixed-seed mismatch samples. Each sample gives the higher base current of the two on-devices. In the CI run above, with the extracted cell, those 30 values had a mean of 0.4018 mA, a standard deviation of 3.0 uA (0.74%) and a worst of 0.4080 mA. In the schematic run they had a mean of 0.4025 mA, a standard deviation of 3.2 uA and a worst of 0.4119 mA. The sample decks of both runs read the kit's mismatch libraries (mos_tt_mismatch for both MOS families, res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch), in which every instance of a kit device draws its own mismatch unless it sets mm_ok=0, and no instance in the project does. So every MOS device (threshold, mobility, width and length), every rppd, rsil and rhigh resistor (sheet resistance, width and length), every MIM capacitor (area) and every npn13G2 (emitter area) carries mismatch in that run, the regulator's sense resistor, its 40-unit reference string and the error amplifier's input pair among them. This was read from the decks and the kit's libraries. No run here has turned mismatch off device by device.
+
+### Drawn cell
+
+ug_shunt is drawn by `layout/ug_shunt.py` and described in `doc/ug_shunt_layout.md`. In the same CI run, `signoff run signoff/ug_shunt.toml` ended in SIGNOFF PASS: no DRC violation, an LVS match of 5 devices and 6 ports, an area of 893.8 um2, and the cell's damping_drop row met on the extracted cell (at most 21.5 mV at slow and 125 C against 30 mV). The layout fault `tests/faults/bypass_return_open.patch` (the bypass capacitor's ground return cut) fails LVS, and the loop fault `tests/faults/miller_cap_width.patch` (the Miller capacitor drawn at a tenth of its area) fails loop_phase_margin.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
 | ug_tline | spice/ug_tline.spice | lumped ladder of one line, Q of 20 at 140 GHz |
-| ug_ls | spice/ug_ls.spice | core-domain NOR of the control and pd, sg13_hv latch to vddio, weak hold-off NMOS, core-loss clamp |
-| ug_shunt | spice/ug_shunt.spice | one npn13G2 (inverted), PMOS switch from vbase, NMOS pull-down, ug_ls, damping resistor, MIM bypass |
+| ug_ls | spice/ug_ls.spice | core-domain NOR of the control and pd, sg13_hv latch to vddio, weak hold-off NMOS, core-loss clamp; one for each shunt, placed in ug_top |
+| ug_shunt | spice/ug_shunt.spice, layout/ug_shunt.py | the drawn cell: one npn13G2 (inverted, Nx=10), sg13_hv PMOS switch from vbase, sg13_hv NMOS pull-down, rsil damping resistor, cap_rfcmim bypass |
 | ug_ireg | spice/ug_ireg.spice | two-stage base-current regulator, vbase reservoir, enable shifter, power-down clamps |
 | ug_pgate | spice/ug_pgate.spice | sg13_hv header for vdd_seq, decoupling, reset released about 50 ns after vdd_seq |
 | ug_top | spice/ug_top.spice | the macro of the diagram, included by every bench |
 | ug_seq | rtl/ug_seq.sv | T/R sequencer |
 
-The benches are in `benches/`, one for each row group of the specification, plus `ls_supply` (ug_ls losing its core supply) and `supply` (both rails ramped in both orders, and each rail lost from the TX state). Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The findings of the design review and the bench that covers each are in `doc/design_review.rst`, and the line-impedance sweep is in `doc/line_sweep.md`.
+The benches are in `benches/`, one for each row group of the specification, plus `ls_supply` (ug_ls losing its core supply) and `supply` (both rails ramped in both orders, and each rail lost from the TX state). Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The findings of the design review and the bench that covers each are in `doc/design_review.rst`, the line-impedance sweep is in `doc/line_sweep.md`, the drawn cell in `doc/ug_shunt_layout.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.
 
 ## Running
 
@@ -81,13 +92,16 @@ The project needs these tools on the path:
 - ngspice with d_cosim, Icarus Verilog, GNU make and Python 3 with venv.
 - The IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`).
 
-Two commands work on a fresh machine:
+These commands work on a fresh machine:
 
 | command | does |
 |---|---|
 | `make sim` | the headline S-parameters at the typical corner (insertion loss, isolation and return loss), with Touchstone files of both states under `build/sparam/` |
-| `make test` | the project's own tests, then `signoff run signoff/ullgate.toml` whole. This is the CI command, called by `.ci/run` |
+| `make layout` | draws ug_shunt with `layout/ug_shunt.py` into `build/gds/ug_shunt.gds`, which every macro bench then simulates extracted |
+| `make picture` | renders that layout to `doc/ug_shunt_layout.png` |
+| `make test` | the project's own tests, then `signoff run` whole on each configuration in `signoff/` (ug_shunt, then ullgate). This is the CI command, called by `.ci/run` |
+| `make crossings` | outside CI: the short benches at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
 
-`make` builds a virtual environment under `build/venv` from `requirements.txt` and the Icarus image of the sequencer for the route bench.
+`make` builds a virtual environment under `build/venv` from `requirements.txt` and the Icarus image of the sequencer for the route bench. The layout script needs the klayout Python module in `PYTHON_EXE` (default `python3`), which `.ci/run` installs when it is missing.
 
-On 8 cores that CI run took 817 s, of which the signoff run took 776 s. The longest bench is route at the slow corner with 730 s, because every gap is resolved in steps of about 6 ps.
+On 8 cores the CI run named under the results table took 435 s (7 min 15 s) from a clean clone with an empty HOME. Its signoff run of the macro took 400 s in the spec group. The longest single runs, by the times of their run folders' files, were pd at fast (378 s) and route at typical and slow (372 and 371 s), all running side by side on the 8 cores.
