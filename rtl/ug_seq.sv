@@ -93,7 +93,8 @@ module ug_seq (
             iso_rx   <= tr_now;
           end
 
-        WAKE:
+        // Both wait out their count, then the path is made and ready rises
+        WAKE, MAKE:
           if (count == '0) begin
             state <= STEADY;
             ready <= 1'b1;
@@ -117,14 +118,6 @@ module ug_seq (
             count <= MAKE_CYCLES;
             if (selected) iso_tx <= 1'b0;
             else          iso_rx <= 1'b0;
-          end else begin
-            count <= count - 9'd1;
-          end
-
-        MAKE:
-          if (count == '0) begin
-            state <= STEADY;
-            ready <= 1'b1;
           end else begin
             count <= count - 9'd1;
           end
