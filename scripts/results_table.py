@@ -91,6 +91,11 @@ def source(row, measured, benches, drawn):
     return "extracted" if netlists == {"layout"} else ", ".join(sorted(netlists))
 
 
+def corner_cells(row, measured, corners):
+    """The worst value at each corner, or a dash where the row was not run there."""
+    return [f"{worst(row, measured[corner]):.4g}" if corner in measured else "-" for corner in corners]
+
+
 def render(config_path, values_path, schematic_path=None):
     corners = [corner["name"] for corner in entries(config_path, "corner")]
     if not corners:
@@ -108,11 +113,10 @@ def render(config_path, values_path, schematic_path=None):
         name = row["name"] + (" (stretch, gates nothing)" if row.get("stretch") else "")
         measured = table.get(row["name"], {})
         cells = [name, limit(row)]
-        cells += [f"{worst(row, measured[corner]):.4g}" if corner in measured else "-" for corner in corners]
+        cells += corner_cells(row, measured, corners)
         cells.append(source(row, measured, benches, drawn))
         if schematic is not None:
-            before = schematic.get(row["name"], {})
-            cells += [f"{worst(row, before[corner]):.4g}" if corner in before else "-" for corner in corners]
+            cells += corner_cells(row, schematic.get(row["name"], {}), corners)
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
