@@ -63,5 +63,5 @@ crossings: all layout
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || { status=1; echo "  failed, see build/crossings/$$corner.log"; }; \
 	  grep -E '^row ' build/crossings/$$corner.log | sed 's/^/  /'; \
 	done; \
-	python3 scripts/crossings_tables.py build/crossings $(CROSSINGS) > build/crossings/tables.md || status=1; \
+	python3 scripts/crossings_tables.py crossings/ullgate_crossings.toml build/crossings $(CROSSINGS) > build/crossings/tables.md || status=1; \
 	echo "tables for doc/crossings.md in build/crossings/tables.md"; exit $$status

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Write the Results tables of doc/crossings.md from the logs of `make crossings`.
 
-Usage: crossings_tables.py LOG_DIR CROSSING...
+Usage: crossings_tables.py CONFIG LOG_DIR CROSSING...
 
+The limits and units come from the rows of CONFIG, the crossings configuration.
 Each LOG_DIR/CROSSING.log is the output of one `signoff sim` of the crossings
 configuration. The rows come from its 'row' lines, and the unjudged figures
 beside them (headroom at the crossing's own conditions, the loop's unity-gain
@@ -12,19 +13,21 @@ whose log lacks any of them is an error.
 import re
 import sys
 
+from results_table import entries, limit
+
 ROWS = [
-    # row, limit text, unit, digits
-    ("insertion_loss", "at most 3.0", "dB", 3),
-    ("isolation", "at least 18", "dB", 2),
-    ("return_loss", "at least 8", "dB", 2),
-    ("ripple", "at most 5", "%", 2),
-    ("pass_headroom", "at least 100", "mV", 0),
-    ("settle", "at most 500", "ns", 1),
-    ("base_current", "at most 0.5", "mA", 4),
-    ("damping_drop", "at most 30", "mV", 2),
-    ("loop_phase_margin", "at least 50", "deg", 1),
-    ("shifter_core_loss", "at most 0.1", "V", None),
-    ("insertion_loss_stretch", "at most 2.5", "dB", 3),
+    # row, digits printed
+    ("insertion_loss", 3),
+    ("isolation", 2),
+    ("return_loss", 2),
+    ("ripple", 2),
+    ("pass_headroom", 0),
+    ("settle", 1),
+    ("base_current", 4),
+    ("damping_drop", 2),
+    ("loop_phase_margin", 1),
+    ("shifter_core_loss", None),
+    ("insertion_loss_stretch", 3),
 ]
 
 ROW_LINE = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) \S+ \([^)]*\) at (\S+)(?: (temp=\S+))?")
@@ -42,22 +45,23 @@ def fmt(value, digits):
     return f"{value:.1e}" if digits is None else f"{value:.{digits}f}"
 
 
-def tables(log_dir, crossing):
+def tables(spec, log_dir, crossing):
     text = open(f"{log_dir}/{crossing}.log").read()
     found = {}
     for line in text.splitlines():
         m = ROW_LINE.match(line)
         if m:
             found[m.group(1)] = (m.group(2), float(m.group(3)), m.group(5))
-    out = [f"### {crossing}", "", "| row | limit | figure | unit |", "|---|---|---|---|"]
+    out = [f"### {crossing}", "", "| row | limit | figure |", "|---|---|---|"]
     ripple = bench_figures(text, "ripple", crossing)
     loop = bench_figures(text, "loop", crossing)
     ls = bench_figures(text, "ls_supply", crossing)
-    for name, limit, unit, digits in ROWS:
+    for name, digits in ROWS:
         if name not in found:
             raise SystemExit(f"no row {name} in {crossing}.log")
+        row = spec[name]
         verdict, value, temp = found[name]
-        figure = fmt(value, digits)
+        figure = f"{fmt(value, digits)} {row['unit']}"
         if temp and name != "pass_headroom":
             figure += f" at {temp.split('=')[1].rstrip(';')} C"
         if verdict == "missed":
@@ -67,21 +71,22 @@ def tables(log_dir, crossing):
             label = "pass_headroom, 3.0 V and -40 C"
         if name == "loop_phase_margin":
             figure += f" (UGF {float(loop['ugf_mhz']):.1f} MHz)"
-        if name == "insertion_loss_stretch":
-            label += " (gates nothing)"
-        out.append(f"| {label} | {limit} | {figure} | {unit} |")
+        if row.get("stretch"):
+            label += " (stretch, gates nothing)"
+        out.append(f"| {label} | {limit(row)} | {figure} |")
         if name == "pass_headroom":
             own = float(ripple["pass_sat_mv"])
-            out.append(f"| pass headroom at the crossing's own supply and temperature | - | {own:.0f} | mV |")
+            out.append(f"| pass headroom at the crossing's own supply and temperature | - | {own:.0f} mV |")
         if name == "shifter_core_loss":
-            out.append(f"| shifter output in the on state | - | {float(ls['ls_on_v']):.3f} | V |")
+            out.append(f"| shifter output in the on state | - | {float(ls['ls_on_v']):.3f} V |")
     return "\n".join(out)
 
 
 def main(argv):
-    if len(argv) < 3:
+    if len(argv) < 4:
         raise SystemExit(__doc__)
-    print("\n\n".join(tables(argv[1], c) for c in argv[2:]))
+    spec = {row["name"]: row for row in entries(argv[1], "spec")}
+    print("\n\n".join(tables(spec, argv[2], c) for c in argv[3:]))
 
 
 if __name__ == "__main__":

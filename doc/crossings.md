@@ -45,147 +45,147 @@ We chose the supplies as follows:
 
 ### slow
 
-| row | limit | figure | unit |
-|---|---|---|---|
-| insertion_loss | at most 3.0 | 2.722 at 125 C | dB |
-| isolation | at least 18 | 27.34 at 125 C | dB |
-| return_loss | at least 8 | 25.69 at 125 C | dB |
-| ripple | at most 5 | 1.64 | % |
-| pass_headroom, 3.0 V and -40 C | at least 100 | 832 | mV |
-| pass headroom at the crossing's own supply and temperature | - | 832 | mV |
-| settle | at most 500 | 224.2 | ns |
-| base_current | at most 0.5 | 0.4000 | mA |
-| damping_drop | at most 30 | 10.46 | mV |
-| loop_phase_margin | at least 50 | 69.4 (UGF 11.6 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 7.4e-09 | V |
-| shifter output in the on state | - | 2.969 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.722 at 125 C, missed | dB |
+| row | limit | figure |
+|---|---|---|
+| insertion_loss | at most 3 dB | 2.722 dB at 125 C |
+| isolation | at least 18 dB | 27.34 dB at 125 C |
+| return_loss | at least 8 dB | 25.69 dB at 125 C |
+| ripple | at most 5 % | 1.64 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 832 mV |
+| pass headroom at the crossing's own supply and temperature | - | 832 mV |
+| settle | at most 500 ns | 224.2 ns |
+| base_current | at most 0.5 mA | 0.4000 mA |
+| damping_drop | at most 30 mV | 10.46 mV |
+| loop_phase_margin | at least 50 deg | 69.4 deg (UGF 11.6 MHz) |
+| shifter_core_loss | at most 0.1 V | 7.4e-09 V |
+| shifter output in the on state | - | 2.969 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.722 dB at 125 C, missed |
 
 ### slow_cold_split
 
-| row | limit | figure | unit |
-|---|---|---|---|
-| insertion_loss | at most 3.0 | 2.722 at 125 C | dB |
-| isolation | at least 18 | 27.34 at 125 C | dB |
-| return_loss | at least 8 | 25.69 at 125 C | dB |
-| ripple | at most 5 | 1.55 | % |
-| pass_headroom, 3.0 V and -40 C | at least 100 | 832 | mV |
-| pass headroom at the crossing's own supply and temperature | - | 1432 | mV |
-| settle | at most 500 | 221.3 | ns |
-| base_current | at most 0.5 | 0.4002 | mA |
-| damping_drop | at most 30 | 10.46 | mV |
-| loop_phase_margin | at least 50 | 71.2 (UGF 14.0 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 1.1e-09 | V |
-| shifter output in the on state | - | 3.557 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.722 at 125 C, missed | dB |
+| row | limit | figure |
+|---|---|---|
+| insertion_loss | at most 3 dB | 2.722 dB at 125 C |
+| isolation | at least 18 dB | 27.34 dB at 125 C |
+| return_loss | at least 8 dB | 25.69 dB at 125 C |
+| ripple | at most 5 % | 1.55 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 832 mV |
+| pass headroom at the crossing's own supply and temperature | - | 1432 mV |
+| settle | at most 500 ns | 221.3 ns |
+| base_current | at most 0.5 mA | 0.4002 mA |
+| damping_drop | at most 30 mV | 10.46 mV |
+| loop_phase_margin | at least 50 deg | 71.2 deg (UGF 14.0 MHz) |
+| shifter_core_loss | at most 0.1 V | 1.1e-09 V |
+| shifter output in the on state | - | 3.557 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.722 dB at 125 C, missed |
 
 ### fast_hot_low
 
-| row | limit | figure | unit |
-|---|---|---|---|
-| insertion_loss | at most 3.0 | 2.080 at 125 C | dB |
-| isolation | at least 18 | 33.47 at 125 C | dB |
-| return_loss | at least 8 | 26.79 at -40 C | dB |
-| ripple | at most 5 | 1.83 | % |
-| pass_headroom, 3.0 V and -40 C | at least 100 | 1047 | mV |
-| pass headroom at the crossing's own supply and temperature | - | 1003 | mV |
-| settle | at most 500 | 145.5 | ns |
-| base_current | at most 0.5 | 0.3997 | mA |
-| damping_drop | at most 30 | 13.56 | mV |
-| loop_phase_margin | at least 50 | 63.8 (UGF 16.3 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 6.7e-08 | V |
-| shifter output in the on state | - | 2.971 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.080 at 125 C | dB |
+| row | limit | figure |
+|---|---|---|
+| insertion_loss | at most 3 dB | 2.080 dB at 125 C |
+| isolation | at least 18 dB | 33.47 dB at 125 C |
+| return_loss | at least 8 dB | 26.79 dB at -40 C |
+| ripple | at most 5 % | 1.83 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 1047 mV |
+| pass headroom at the crossing's own supply and temperature | - | 1003 mV |
+| settle | at most 500 ns | 145.5 ns |
+| base_current | at most 0.5 mA | 0.3997 mA |
+| damping_drop | at most 30 mV | 13.56 mV |
+| loop_phase_margin | at least 50 deg | 63.8 deg (UGF 16.3 MHz) |
+| shifter_core_loss | at most 0.1 V | 6.7e-08 V |
+| shifter output in the on state | - | 2.971 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.080 dB at 125 C |
 
 ### slow_bcs_cold
 
-| row | limit | figure | unit |
-|---|---|---|---|
-| insertion_loss | at most 3.0 | 2.718 at 125 C | dB |
-| isolation | at least 18 | 27.34 at 125 C | dB |
-| return_loss | at least 8 | 25.76 at 125 C | dB |
-| ripple | at most 5 | 1.91 | % |
-| pass_headroom, 3.0 V and -40 C | at least 100 | 928 | mV |
-| pass headroom at the crossing's own supply and temperature | - | 928 | mV |
-| settle | at most 500 | 148.4 | ns |
-| base_current | at most 0.5 | 0.4001 | mA |
-| damping_drop | at most 30 | 8.24 | mV |
-| loop_phase_margin | at least 50 | 65.1 (UGF 17.9 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 7.4e-09 | V |
-| shifter output in the on state | - | 2.969 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.718 at 125 C, missed | dB |
+| row | limit | figure |
+|---|---|---|
+| insertion_loss | at most 3 dB | 2.718 dB at 125 C |
+| isolation | at least 18 dB | 27.34 dB at 125 C |
+| return_loss | at least 8 dB | 25.76 dB at 125 C |
+| ripple | at most 5 % | 1.91 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 928 mV |
+| pass headroom at the crossing's own supply and temperature | - | 928 mV |
+| settle | at most 500 ns | 148.4 ns |
+| base_current | at most 0.5 mA | 0.4001 mA |
+| damping_drop | at most 30 mV | 8.24 mV |
+| loop_phase_margin | at least 50 deg | 65.1 deg (UGF 17.9 MHz) |
+| shifter_core_loss | at most 0.1 V | 7.4e-09 V |
+| shifter output in the on state | - | 2.969 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.718 dB at 125 C, missed |
 
 ### slow_bcs_hot
 
-| row | limit | figure | unit |
-|---|---|---|---|
-| insertion_loss | at most 3.0 | 2.718 at 125 C | dB |
-| isolation | at least 18 | 27.34 at 125 C | dB |
-| return_loss | at least 8 | 25.76 at 125 C | dB |
-| ripple | at most 5 | 1.87 | % |
-| pass_headroom, 3.0 V and -40 C | at least 100 | 928 | mV |
-| pass headroom at the crossing's own supply and temperature | - | 875 | mV |
-| settle | at most 500 | 147.3 | ns |
-| base_current | at most 0.5 | 0.3990 | mA |
-| damping_drop | at most 30 | 13.53 | mV |
-| loop_phase_margin | at least 50 | 64.1 (UGF 14.7 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 5.2e-08 | V |
-| shifter output in the on state | - | 2.970 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.718 at 125 C, missed | dB |
+| row | limit | figure |
+|---|---|---|
+| insertion_loss | at most 3 dB | 2.718 dB at 125 C |
+| isolation | at least 18 dB | 27.34 dB at 125 C |
+| return_loss | at least 8 dB | 25.76 dB at 125 C |
+| ripple | at most 5 % | 1.87 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 928 mV |
+| pass headroom at the crossing's own supply and temperature | - | 875 mV |
+| settle | at most 500 ns | 147.3 ns |
+| base_current | at most 0.5 mA | 0.3990 mA |
+| damping_drop | at most 30 mV | 13.53 mV |
+| loop_phase_margin | at least 50 deg | 64.1 deg (UGF 14.7 MHz) |
+| shifter_core_loss | at most 0.1 V | 5.2e-08 V |
+| shifter output in the on state | - | 2.970 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.718 dB at 125 C, missed |
 
 ### fast_wcs_cold
 
-| row | limit | figure | unit |
-|---|---|---|---|
-| insertion_loss | at most 3.0 | 2.081 at 125 C | dB |
-| isolation | at least 18 | 33.46 at 125 C | dB |
-| return_loss | at least 8 | 26.72 at -40 C | dB |
-| ripple | at most 5 | 1.65 | % |
-| pass_headroom, 3.0 V and -40 C | at least 100 | 950 | mV |
-| pass headroom at the crossing's own supply and temperature | - | 1550 | mV |
-| settle | at most 500 | 218.4 | ns |
-| base_current | at most 0.5 | 0.4003 | mA |
-| damping_drop | at most 30 | 10.47 | mV |
-| loop_phase_margin | at least 50 | 71.8 (UGF 15.2 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 1.2e-08 | V |
-| shifter output in the on state | - | 3.559 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.081 at 125 C | dB |
+| row | limit | figure |
+|---|---|---|
+| insertion_loss | at most 3 dB | 2.081 dB at 125 C |
+| isolation | at least 18 dB | 33.46 dB at 125 C |
+| return_loss | at least 8 dB | 26.72 dB at -40 C |
+| ripple | at most 5 % | 1.65 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 950 mV |
+| pass headroom at the crossing's own supply and temperature | - | 1550 mV |
+| settle | at most 500 ns | 218.4 ns |
+| base_current | at most 0.5 mA | 0.4003 mA |
+| damping_drop | at most 30 mV | 10.47 mV |
+| loop_phase_margin | at least 50 deg | 71.8 deg (UGF 15.2 MHz) |
+| shifter_core_loss | at most 0.1 V | 1.2e-08 V |
+| shifter output in the on state | - | 3.559 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.081 dB at 125 C |
 
 ### fast_wcs_hot
 
-| row | limit | figure | unit |
-|---|---|---|---|
-| insertion_loss | at most 3.0 | 2.081 at 125 C | dB |
-| isolation | at least 18 | 33.46 at 125 C | dB |
-| return_loss | at least 8 | 26.72 at -40 C | dB |
-| ripple | at most 5 | 1.38 | % |
-| pass_headroom, 3.0 V and -40 C | at least 100 | 950 | mV |
-| pass headroom at the crossing's own supply and temperature | - | 1502 | mV |
-| settle | at most 500 | 222.2 | ns |
-| base_current | at most 0.5 | 0.4001 | mA |
-| damping_drop | at most 30 | 17.22 | mV |
-| loop_phase_margin | at least 50 | 69.3 (UGF 13.0 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 7.1e-08 | V |
-| shifter output in the on state | - | 3.563 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.081 at 125 C | dB |
+| row | limit | figure |
+|---|---|---|
+| insertion_loss | at most 3 dB | 2.081 dB at 125 C |
+| isolation | at least 18 dB | 33.46 dB at 125 C |
+| return_loss | at least 8 dB | 26.72 dB at -40 C |
+| ripple | at most 5 % | 1.38 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 950 mV |
+| pass headroom at the crossing's own supply and temperature | - | 1502 mV |
+| settle | at most 500 ns | 222.2 ns |
+| base_current | at most 0.5 mA | 0.4001 mA |
+| damping_drop | at most 30 mV | 17.22 mV |
+| loop_phase_margin | at least 50 deg | 69.3 deg (UGF 13.0 MHz) |
+| shifter_core_loss | at most 0.1 V | 7.1e-08 V |
+| shifter output in the on state | - | 3.563 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.081 dB at 125 C |
 
 ### slow_hot_iref
 
-| row | limit | figure | unit |
-|---|---|---|---|
-| insertion_loss | at most 3.0 | 2.713 at 125 C | dB |
-| isolation | at least 18 | 27.50 at 125 C | dB |
-| return_loss | at least 8 | 25.74 at 125 C | dB |
-| ripple | at most 5 | 1.81 | % |
-| pass_headroom, 3.0 V and -40 C | at least 100 | 739 | mV |
-| pass headroom at the crossing's own supply and temperature | - | 677 | mV |
-| settle | at most 500 | 227.0 | ns |
-| base_current | at most 0.5 | 0.4368 | mA |
-| damping_drop | at most 30 | 18.80 | mV |
-| loop_phase_margin | at least 50 | 67.6 (UGF 10.0 MHz) | deg |
-| shifter_core_loss | at most 0.1 | 5.2e-08 | V |
-| shifter output in the on state | - | 2.970 | V |
-| insertion_loss_stretch (gates nothing) | at most 2.5 | 2.713 at 125 C, missed | dB |
+| row | limit | figure |
+|---|---|---|
+| insertion_loss | at most 3 dB | 2.713 dB at 125 C |
+| isolation | at least 18 dB | 27.50 dB at 125 C |
+| return_loss | at least 8 dB | 25.74 dB at 125 C |
+| ripple | at most 5 % | 1.81 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 739 mV |
+| pass headroom at the crossing's own supply and temperature | - | 677 mV |
+| settle | at most 500 ns | 227.0 ns |
+| base_current | at most 0.5 mA | 0.4368 mA |
+| damping_drop | at most 30 mV | 18.80 mV |
+| loop_phase_margin | at least 50 deg | 67.6 deg (UGF 10.0 MHz) |
+| shifter_core_loss | at most 0.1 V | 5.2e-08 V |
+| shifter output in the on state | - | 2.970 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.713 dB at 125 C, missed |
 
 
 ## Findings
