@@ -211,12 +211,18 @@ while k < 3
   * The pair released at the end of the gap must be off before ready rises.
   * Its base current reverses for a few ns while the pull-down removes the
   * stored charge, so both signs count. Means over 1 ns keep the clock-edge
-  * ringing out.
+  * ringing out. They are weighted by the steps, because a step can be as long
+  * as the window, where meas avg finds no interval and fails. A
+  * release that was not found is already counted above, and is not searched.
   let start_a = out_a[0,n-2] * step
   let start_b = out_b[0,n-2] * step
   let t_off = release[k]
   let w_start = release[k]
   let w_last = gap_end[k] + 10n
+  if release[k] lt 0
+    let t_off = w_last
+    let w_start = w_last
+  end
   while w_start < w_last
     let w_end = w_start + 1n
     let inside = (time[0,n-2] ge w_start) * (time[0,n-2] lt w_end)
