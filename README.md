@@ -54,7 +54,7 @@ The figures below come from the CI run named under the table, a whole `signoff r
 | supply_ramp_active | at least 0.2 mA | 0.4006 | 0.4004 | 0.4008 | extracted ug_shunt | 0.4006 | 0.4004 | 0.4008 |
 | sequencer_supply_drop | at most 50 mV | 27.61 | 23.9 | 36.35 | extracted ug_shunt | 27.57 | 23.89 | 36.17 |
 
-Run: `.ci/run` on a clean clone of commit 40ec031, 2026-12-23, extracted ug_shunt with the rest schematic, beside the schematic run above on commit 28bd621. The two commits differ only in a merge of two equal branches of ug_seq's state machine; a CI run on 28bd621 gave the same table.
+Run: `.ci/run` on a clean clone of commit 28d49a1, 2026-12-23, extracted ug_shunt with the rest schematic, beside the schematic run above on commit 28bd621. Between the two commits, two equal branches of ug_seq's state machine were merged into one, the route bench learnt to skip the off-search of a release it never found, and scripts and docs changed. CI runs on 28bd621 and 40ec031 gave the same table, as did this one.
 
 The layout costs 0.063 to 0.075 dB of insertion loss (2.722 against 2.647 dB at slow and 125 C), from the emitter's 4.9 fF to ground. Isolation moves by under 0.15 dB. Return loss is 2.0 to 3.4 dB higher with the extracted cell at typical and fast and 0.08 dB lower at slow. The rows that the cell's DC behaviour sets (base current, damping drop, loop margin, settling) do not move.
 
@@ -104,4 +104,4 @@ These commands work on a fresh machine:
 
 `make` builds a virtual environment under `build/venv` from `requirements.txt` and the Icarus image of the sequencer for the route bench. The layout script needs the klayout Python module in `PYTHON_EXE` (default `python3`), which `.ci/run` installs when it is missing.
 
-On 8 cores the CI run named under the results table took 478 s (7 min 58 s) from a clean clone with an empty HOME. Its signoff run of the macro took 443 s in the spec group. The longest single runs, by the times of their run folders' files, were pd at fast (421 s) and route at slow and typical (403 and 399 s), all running side by side on the 8 cores.
+On 8 cores the CI run named under the results table took 414 s (6 min 54 s) from a clean clone with an empty HOME. Its signoff run of the macro took 379 s in the spec group. The longest single runs, by the times of their run folders' files, were route at typical and slow (358 and 356 s) and pd at fast (348 s), all running side by side on the 8 cores.
