@@ -23,3 +23,4 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - Inside the step pacer's window every clock edge of the route bench put spikes of up to 0.15 mA on the on bases. They are numerical. In the route bench at typical (a copy that also writes the waveforms) the current of an on base jumps by 143 uA within 15 ps of the clock's breakpoint at 1215 ns, while the clock is still under 0.2 V and far from the bridge's 0.6 V threshold, so nothing in the circuit has moved yet. A short rerun of a gap with a clock that drives only a resistor (`signoff sim tests/cases/clock_edge.toml clock_edge --corner typical` on commit 40ec031, extracted ug_shunt) reads 25.5 uA peak-to-peak on an on base over one clock cycle, and 2.8 uA with the clock held still, while the mean is 0.4011 mA in both. The lowest isolating-pair current of its gap is 0.1976 mA with the clock running and 0.1990 mA with it held. The first run of that deck, on the schematic cell before the repairs were merged, read 32 uA and 2.8 uA. The route bench therefore judges state ends on means over a clock cycle and the released pair on 1 ns means, and no circuit change was made.
 - ready rose on the clock edge that released the outgoing pair, while that pair still carried base current for about 4 ns at typical, so the selected port was still shorted by its shunt when ready was high. The released base is pulled down through the weak latch load of ug_ls, whose node also carries the core-loss detector's gate, so that edge was left as it is and ug_seq gained a MAKE state that holds ready low for two more clock cycles. In the `--schematic` run of all benches on commit 28bd621, the released pair's base current (1 ns means, either sign) fell under 1 uA 6 ns after the release at every corner, 13.8 ns before ready rose.
 - The supply bench raised en 1 us before iso_rx, which ug_seq never does, so vbase charged to the rail with no load and dumped into the bases when iso_rx rose. The bench now raises both on one edge and prints the highest base current over each TX entry. In the same run it was 0.4004 mA at slow and 0.4008 mA at fast, the settled current, so the entry has no overshoot.
+- Taking the released pair's 1 ns means in the route bench with `meas avg`, in place of the step-weighted means, voided the run at typical: where one step spans the whole window, the measure finds no interval and fails. The step-weighted means stay, with a comment that says why.
