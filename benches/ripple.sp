@@ -36,6 +36,9 @@ rrx rx 0 50
 .control
 tran 0.5n 3.1u
 let pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.txt v(vddio) pair
 let headroom = @n.xtop.xreg.xpass.nsg13_hv_pmos[vds] - @n.xtop.xreg.xpass.nsg13_hv_pmos[vdss]
 meas tran pair_max max pair from=1.1u to=3.1u
 meas tran pair_min min pair from=1.1u to=3.1u

@@ -35,6 +35,9 @@ rrx rx 0 50
 tran 0.5n 1.2u
 let pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
 let gate = v(xtop.xreg.vgp)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(en) pair gate
 meas tran t_en when v(en)=0.6 rise=1
 meas tran pair_final avg pair from=1.0u to=1.2u
 let error = abs(pair / pair_final - 1)
