@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test rtl venv own-tests signoff layout picture crossings
+.PHONY: all sim test rtl venv own-tests signoff layout picture crossings model-sweep model-params
 
 all: venv rtl
 
@@ -65,3 +65,15 @@ crossings: all layout
 	done; \
 	python3 scripts/crossings_tables.py crossings/ullgate_crossings.toml build/crossings $(CROSSINGS) > build/crossings/tables.md || status=1; \
 	echo "tables for doc/crossings.md in build/crossings/tables.md"; exit $$status
+
+# Rail ripple from 100 kHz to 100 MHz through the model fitted at the typical corner (CORNER=slow for another)
+model-sweep: all layout
+	$(PYTHON) model/sweep.py build/model-sweep
+
+# Parameters of the typical corner for the sequencer bench, which runs the model without a transistor run
+model-params: all layout
+	rm -rf build/model-params
+	signoff sim signoff/ullgate.toml model --corner typical --out build/model-params
+	{ head -n 1 build/model-params/spec/model/typical/ug_model_params.svh; \
+	  echo "// Typical corner, from make model-params on commit $$(git rev-parse --short HEAD)."; \
+	  tail -n +2 build/model-params/spec/model/typical/ug_model_params.svh; } > model/ug_model_params.svh
