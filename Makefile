@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test rtl venv own-tests signoff layout picture crossings model-sweep model-params
+.PHONY: all sim test rtl venv own-tests signoff layout picture crossings model-sweep model-params plots
 
 all: venv rtl
 
@@ -77,3 +77,8 @@ model-params: all layout
 	{ head -n 1 build/model-params/spec/model/typical/ug_model_params.svh; \
 	  echo "// Typical corner, from make model-params on commit $$(git rev-parse --short HEAD)."; \
 	  tail -n +2 build/model-params/spec/model/typical/ug_model_params.svh; } > model/ug_model_params.svh
+
+# The datasheet's curves from a whole signoff run of the macro (make signoff leaves one) and the model sweep
+RUN ?= build/signoff/ullgate
+plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) build/model-sweep/ripple_sweep.csv --out doc

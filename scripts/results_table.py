@@ -79,12 +79,25 @@ def read_values(values_path, corners):
     return table
 
 
-def source(row, measured, benches, drawn):
+# Command benches simulate no deck of their own that the table could read
+COMMAND_SOURCES = {
+    "model": "model, fitted to runs with extracted ug_shunt",
+    "seq": "RTL of ug_seq around the model",
+    "flow": "routed ug_seq",
+}
+
+
+def source(row, measured, benches, drawn, commands=()):
     """Extracted where the row's bench holds a drawn cell or signoff ran a layout, else schematic."""
     if not measured:
         return "not built"
     netlists = measured["netlist"]
-    deck = benches.get(row["figure"].split(".")[0])
+    bench = row["figure"].split(".")[0]
+    if bench in commands:
+        if bench not in COMMAND_SOURCES:
+            raise ValueError(f"command bench {bench} has no source in results_table.COMMAND_SOURCES")
+        return COMMAND_SOURCES[bench]
+    deck = benches.get(bench)
     held = sorted(drawn & subcircuits(deck)) if deck else []
     if held:
         return "extracted " + ", ".join(held)
@@ -103,6 +116,7 @@ def render(config_path, values_path, schematic_path=None):
     table = read_values(values_path, corners)
     schematic = read_values(schematic_path, corners) if schematic_path else None
     benches = {bench["name"]: bench["deck"] for bench in entries(config_path, "bench") if "deck" in bench}
+    commands = {bench["name"] for bench in entries(config_path, "bench") if "command" in bench}
     drawn = drawn_cells(config_path)
 
     heading = ["row", "limit", *corners, "source"]
@@ -114,7 +128,7 @@ def render(config_path, values_path, schematic_path=None):
         measured = table.get(row["name"], {})
         cells = [name, limit(row)]
         cells += corner_cells(row, measured, corners)
-        cells.append(source(row, measured, benches, drawn))
+        cells.append(source(row, measured, benches, drawn, commands))
         if schematic is not None:
             cells += corner_cells(row, schematic.get(row["name"], {}), corners)
         lines.append("| " + " | ".join(cells) + " |")

@@ -43,6 +43,16 @@ def test_source_follows_the_drawn_cell_through_includes():
     assert rows["bias"][5] == "schematic"
 
 
+def test_command_bench_names_its_source():
+    assert table()["agreement"][2:6] == ["3.5", "-", "-", "model, fitted to runs with extracted ug_shunt"]
+
+
+def test_command_bench_without_a_source_fails(monkeypatch):
+    monkeypatch.setattr(results_table, "COMMAND_SOURCES", {})
+    with pytest.raises(ValueError):
+        table()
+
+
 def test_schematic_figures_stand_beside_in_both_orders():
     rows = table("schematic.csv")
     # gain's lower value comes second at typical and first at slow, loss's higher second and first

@@ -12,6 +12,16 @@ figure = "bias.current_ua"
 max = 10
 unit = "uA"
 
+[[spec]]
+name = "agreement"
+figure = "model.wakeup_error_pct"
+max = 15
+unit = "%"
+
+[[bench]]
+name = "model"
+command = "true"
+
 [[bench]]
 name = "amp"
 deck = "amp.sp"
