@@ -1,4 +1,4 @@
-// Reset test of ug_seq: no output may be unknown under rst_n or pd, with the clock running or stopped.
+// Reset test of ug_seq under rst_n and pd, with the clock running and with it stopped.
 `timescale 1ns / 1ps
 
 module seq_reset_tb;
