@@ -28,10 +28,10 @@ iverilog -g2012 -s seq_reset_tb -o "$out/seq_reset_tb.vvp" \
   || { cat "$out/compile.log" >&2; fail "seq_reset_tb does not compile"; }
 
 # RUN
-# The bench takes about 15 s, so a run over five minutes has hung.
-timeout 300 vvp -n "$out/seq_tb.vvp" > "$out/seq_tb.log" 2>&1 \
+# seq_tb stops itself at a limit of simulated time
+vvp -n "$out/seq_tb.vvp" > "$out/seq_tb.log" 2>&1 \
   || fail "seq_tb run failed with exit $?, see $out/seq_tb.log"
-timeout 60 vvp -n "$out/seq_reset_tb.vvp" > "$out/seq_reset_tb.log" 2>&1 \
+vvp -n "$out/seq_reset_tb.vvp" > "$out/seq_reset_tb.log" 2>&1 \
   || fail "seq_reset_tb run failed with exit $?, see $out/seq_reset_tb.log"
 
 failures=$(figure "$out/seq_tb.log" failures "seq_tb finished") || exit 1

@@ -93,23 +93,21 @@ module ug_seq (
             iso_rx   <= tr_now;
           end
 
-        // Both wait out their count, then the path is made and ready rises
-        WAKE, MAKE:
-          if (count == '0) begin
-            state <= STEADY;
-            ready <= 1'b1;
-          end else begin
+        // Each waits out its count. A tr change that arrived meanwhile starts
+        // the next gap at once, so ready never rises on a route tr has left.
+        WAKE, MAKE, STEADY:
+          if (count != '0) begin
             count <= count - 9'd1;
-          end
-
-        STEADY:
-          if (tr_now != selected) begin
+          end else if (tr_now != selected) begin
             state    <= GAP;
             count    <= gap_cycles;
             selected <= tr_now;
             ready    <= 1'b0;
             if (selected) iso_tx <= 1'b1;
             else          iso_rx <= 1'b1;
+          end else begin
+            state <= STEADY;
+            ready <= 1'b1;
           end
 
         GAP:
