@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work. Each finding below was accepted and the plan was changed. A second reading of the plan added case R1. A reading of the schematic macro's netlists and of the
-benches' waveforms added R2 to R8. The last column names the bench or run that covers the finding. Where that bench does not exist yet, the finding is also on the pending list.
+benches' waveforms added R2 to R8, and the sequencer's self-checking bench added R9. The last column names the bench or run that covers the finding. Where that bench does not exist yet, the finding is also on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -56,15 +56,19 @@ benches' waveforms added R2 to R8. The last column names the bench or run that c
    * - DR7
      - The pass gate slews 1.5 to 1.8 V at about 8.6 V/us at the slow corner, so wake-up takes 250 to 290 ns, not 200.
      - risks settle, model_wakeup
-     - The slew phase is budgeted, stage-two current is the knob, and the model will carry a slew phase.
-     - wake bench (settle_ns, pass-gate slew rate and swing). The model row waits for the model.
+     - The slew phase is budgeted, stage-two current is the knob, and the model carries a slew phase. The wake bench
+       then showed a gate slew near 100 V/us, with the wake-up set by the reference node's time constant instead
+       (design notes). The model carries a dead time, a current slew and that tail.
+     - wake bench (settle_ns, pass-gate slew rate and swing), model bench (rows model_wakeup and model_settle), and
+       the planted fault reference_cap_size.
    * - DR8
      - A pd pulse shorter than a clock cycle, or pd with the clock stopped, never reaches a synchronised-only state
        machine, so ready stays high.
      - risks sequencer_bench
      - pd resets every flip-flop of ug_seq asynchronously, its release is synchronised, tr is synchronised, and a tr
        change is taken once the running step ends. Built into the RTL.
-     - The sequencer's self-checking bench, which comes later and stands on the pending list.
+     - seq bench, row sequencer_bench: a 3 ns pd pulse, pd with the clock stopped and restarted, and tr changed
+       during the wake-up wait and during a gap, each around the real-number model.
    * - DR9
      - With vddio up before the core supply, the cross-coupled shifters start in random states.
      - minor
@@ -135,3 +139,11 @@ benches' waveforms added R2 to R8. The last column names the bench or run that c
      - none, numerical
      - None. The spikes are numerical (design notes). State ends are judged on means over a clock cycle.
      - tests/cases/clock_edge.sp, one gap rerun with the clock running and held still, outside CI.
+   * - R9
+     - tr changed during the wake-up wait or a gap. ug_seq ended the step, raised ready for one cycle on the route
+       that tr had left, then started the toggle, so a user reading ready saw the wrong port selected.
+     - risks sequencer_bench
+     - A count that runs out with a tr change pending starts the next gap at once, from the wake-up wait, the
+       make step and the steady state alike.
+     - seq bench, row sequencer_bench (checks "tr during the wake-up wait" and "tr during a gap"), and the
+       planted fault gap_count_short.

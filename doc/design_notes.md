@@ -25,3 +25,4 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - The supply bench raised en 1 us before iso_rx, which ug_seq never does, so vbase charged to the rail with no load and dumped into the bases when iso_rx rose. The bench now raises both on one edge and prints the highest base current over each TX entry. In the same run it was 0.4004 mA at slow and 0.4008 mA at fast, the settled current, so the entry has no overshoot.
 - Taking the released pair's 1 ns means in the route bench with `meas avg`, in place of the step-weighted means, voided the run at typical: where one step spans the whole window, the measure finds no interval and fails. The step-weighted means stay, with a comment that says why.
 - The plan took the wake-up to be slew-limited, with the pass gate falling at about 8.6 V/us for 180 to 210 ns at the slow corner. The wake bench shows the gate falling at about 100 V/us, so its slew is over in about 15 ns. The base current instead takes its last part with the time constant of the reference node, 40 units of 625 ohm against the 1.9 pF that holds the node to the rail (47.5 ns). The model fit reads a tail of 51 ns at typical, 61 ns at slow and 41 ns at fast. The model therefore carries a dead time, a current slew and this tail, each fitted from the wake bench's waveform. The reference capacitor is the knob for wake-up, and the ripple rejection sets its least value. A capacitor four times too large is the model's planted fault (reference_cap_size), which moves the wake-up at typical from 182 to 657 ns.
+- When tr changed during the wake-up wait or during a gap, ug_seq finished the running step, raised ready for one cycle on the route that tr had left, and only then started the new toggle. The seq bench's check that ready comes only with the path tr selects failed in those two cases. WAKE, MAKE and STEADY now share one branch, in which a count that has run out with a pending tr change starts the next gap at once. The seq bench then passes all its checks.
