@@ -70,7 +70,7 @@ xlseq vdd_seq 0 0 rppd w=1u l=56u
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
 
 .control
-save v(ready) v(iso_tx) v(iso_rx) @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
+save v(tr) v(ready) v(iso_tx) v(iso_rx) @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
 tran 100p 3u 0 1n
 
 * BASE CURRENTS
@@ -79,6 +79,12 @@ let ib1 = -@r.xtop.xtl5a.r1[i]
 let ib2 = -@r.xtop.xtl5b.r1[i]
 let ib3 = -@r.xtop.xtl5c.r1[i]
 let ib4 = -@r.xtop.xtl5d.r1[i]
+
+* WAVEFORMS FOR THE SWITCHING TIME
+set wr_singlescale
+set wr_vecnames
+wrdata route_wave.txt v(tr) v(ready) ib1 ib2 ib3 ib4
+
 let tx_pair = (ib1 + ib2 - abs(ib1 - ib2)) / 2
 let rx_pair = (ib3 + ib4 - abs(ib3 - ib4)) / 2
 let tx_high = (ib1 + ib2 + abs(ib1 - ib2)) / 2
