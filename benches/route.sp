@@ -70,7 +70,7 @@ xlseq vdd_seq 0 0 rppd w=1u l=56u
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
 
 .control
-save v(tr) v(ready) v(iso_tx) v(iso_rx) @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
+save v(tr) v(ready) v(iso_tx) v(iso_rx) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.b4) @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
 tran 100p 3u 0 1n
 
 * BASE CURRENTS
@@ -81,9 +81,15 @@ let ib3 = -@r.xtop.xtl5c.r1[i]
 let ib4 = -@r.xtop.xtl5d.r1[i]
 
 * WAVEFORMS FOR THE SWITCHING TIME
+* A released base's current says little about its loss while the driver's pull-down is still
+* turning on, so the base voltages are written too.
+let vb1 = v(xtop.b1)
+let vb2 = v(xtop.b2)
+let vb3 = v(xtop.b3)
+let vb4 = v(xtop.b4)
 set wr_singlescale
 set wr_vecnames
-wrdata route_wave.txt v(tr) v(ready) ib1 ib2 ib3 ib4
+wrdata route_wave.txt v(tr) v(ready) ib1 ib2 ib3 ib4 vb1 vb2 vb3 vb4
 
 let tx_pair = (ib1 + ib2 - abs(ib1 - ib2)) / 2
 let rx_pair = (ib3 + ib4 - abs(ib3 - ib4)) / 2
