@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test rtl venv own-tests signoff layout picture crossings
+.PHONY: all sim test rtl venv own-tests signoff layout picture crossings touchstone
 
 all: venv rtl
 
@@ -34,6 +34,11 @@ sim: all layout
 
 own-tests: venv
 	$(PYTHON) -m pytest -q tests
+
+# Touchstone files of the extracted macro, one for each corner and state, at each corner's own temperature
+touchstone: all layout
+	rm -rf build/touchstone build/touchstone-runs
+	$(PYTHON) scripts/touchstone.py signoff/ullgate.toml build/touchstone
 
 # Every configuration in signoff/ runs whole and must end in PASS or OPEN
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
