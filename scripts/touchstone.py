@@ -87,7 +87,9 @@ def readme(rows, runs, commit, started, grid):
     ]
     lines += [f"| {name} | {MEANING[state]} | {corner['name']}: {describe(corner)} |" for name, state, corner in rows]
     lines += ["", "## Runs", ""]
-    lines += [f"- `{command}`, in {folder}. {closing.split(';')[0]}." for command, folder, closing in runs]
+    for command, folder, closing in runs:
+        plain = re.search(r"Schematic of ([^;]*);", closing)
+        lines.append(f"- `{command}`, in {folder}" + (f" (schematics: {plain.group(1)})" if plain else f" ({closing})"))
     return "\n".join(lines) + "\n"
 
 

@@ -37,7 +37,7 @@ def test_readme_lists_every_file():
     assert "commit abc1234" in text
     assert "from 110 to 170 GHz at 121 points" in text
     assert "| ullgate_rx_slow_-40C.s3p | ANT to RX made, TX isolated" in text
-    assert "Schematic of ug_ireg." in text
+    assert "in runs/slow (schematics: ug_ireg)" in text
 
 
 def test_missing_state_fails(tmp_path):
