@@ -52,6 +52,9 @@ def edges(time, signal, name):
     return found
 
 
+# A released base is judged by its voltage, not its current. Its shifter's output rises over
+# several ns, so the pull-down is only partly on while the base discharges, and at a given base
+# voltage it removes a small part of the current that the bias_loss sweep sees there.
 def within(time, currents, voltages, released, isolating, release_limit, iso_limit):
     """Time after which the released pair's base voltages stay under release_limit and the isolating pair's currents over iso_limit."""
     margins = np.column_stack([release_limit - voltages[:, released], currents[:, isolating] - iso_limit])
