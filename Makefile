@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test rtl venv own-tests signoff layout picture crossings model-sweep model-params plots touchstone
+.PHONY: all sim test rtl venv own-tests signoff layout picture crossings model-sweep model-params plots touchstone switching
 
 all: venv rtl
 
@@ -82,6 +82,11 @@ model-params: all layout
 	{ head -n 1 build/model-params/spec/model/typical/ug_model_params.svh; \
 	  echo "// Typical corner, from make model-params on commit $$(git rev-parse --short HEAD)."; \
 	  tail -n +2 build/model-params/spec/model/typical/ug_model_params.svh; } > model/ug_model_params.svh
+
+# Switching time at the three corners, from the bias_loss and route benches, outside CI (about 7 minutes on 6 cores)
+switching: all layout
+	rm -rf build/switching
+	$(PYTHON) scripts/switching_corners.py build/switching
 
 # The datasheet's curves from a whole signoff run of the macro (make signoff leaves one) and the model sweep
 RUN ?= build/signoff/ullgate
