@@ -19,8 +19,16 @@ def printed(log, name):
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/switching")
+    arguments = [word for word in sys.argv[1:] if word != "--tabulate"]
+    out = Path(arguments[0] if arguments else "build/switching")
     out.mkdir(parents=True, exist_ok=True)
+    if "--tabulate" not in sys.argv:
+        simulate(out)
+    tabulate(out)
+
+
+def simulate(out):
+    """bias_loss and route at each corner, side by side."""
     runs = {corner: subprocess.Popen(["signoff", "sim", "signoff/ullgate.toml", "bias_loss", "route", "--corner", corner,
                                       "-j", "2", "--out", str(out / corner)],
                                      stdout=open(out / f"{corner}.log", "w"), stderr=subprocess.STDOUT)
@@ -29,10 +37,12 @@ def main():
     if failed:
         sys.exit(f"switching_corners: signoff sim failed at {', '.join(failed)}, see {out}")
 
+
+def tabulate(out):
     lines = ["| corner | release base voltage at 0.1 dB (V) | isolating current at 0.1 dB (mA) | from tr, worst (ns) | from ready, worst (ns) |",
              "|---|---|---|---|---|"]
     for corner in CORNERS:
-        bias = out / corner / "spec" / "bias_loss" / corner / "run.log"
+        bias = out / corner / "spec" / "bias_loss" / corner / "post.log"
         release_v, iso_ma = printed(bias, "release_base_v"), printed(bias, "iso_ma")
         wave = switching.read_wave(out / corner / "spec" / "route" / corner)
         found = switching.toggles(*wave, release_v, iso_ma * 1e-3)
