@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test rtl venv own-tests signoff layout picture crossings
+.PHONY: all sim test rtl venv own-tests signoff layout picture crossings flow
 
 all: venv rtl
 
@@ -27,6 +27,10 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/ug_shunt_png.py
+
+# Sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 # Headline S-parameters at the typical corner
 sim: all layout

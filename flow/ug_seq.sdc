@@ -1,0 +1,22 @@
+current_design ug_seq
+
+set period 10.0
+set port_delay [expr {0.2 * $period}]
+
+create_clock -name clk -period $period [get_ports clk]
+
+# PORTS
+set inputs [all_inputs -no_clocks]
+set outputs [all_outputs]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X $inputs
+set_input_delay $port_delay -clock clk $inputs
+set_output_delay $port_delay -clock clk $outputs
+set_load 0.0029 $outputs   ;# input of sg13g2_buf_2, largest over the corners
+
+# ASYNCHRONOUS INPUTS
+# tr is taken in by a two-stage synchroniser, so it has no timing to clk.
+set_false_path -from [get_ports tr]
+# pd clears every register, and after its release only the first stages of the two synchronisers can change before run rises two edges later.
+set_false_path -from [get_ports pd]
+# rst_n is the other term of the same asynchronous clear, so its release is caught by the run synchroniser alike.
+set_false_path -from [get_ports rst_n]
