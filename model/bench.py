@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
 
@@ -123,12 +125,23 @@ def main():
 
 
 def read_model_wave(path):
-    lines = Path(path).read_text().splitlines()
+    """Named columns of the model testbench's waveform file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise BenchError(f"{path}: no data")
     names = lines[0].split(",")
-    import numpy as np
-    table = np.array([[float(word) for word in line.split(",")] for line in lines[1:]])
-    if table.ndim != 2 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: garbled model waveform")
+    rows = [line.split(",") for line in lines[1:]]
+    if any(len(row) != len(names) for row in rows):
+        raise BenchError(f"{path}: rows do not match the header's {len(names)} columns")
+    try:
+        table = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: holds a value that is not finite")
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
