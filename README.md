@@ -80,9 +80,10 @@ ug_shunt is drawn by `layout/ug_shunt.py` and described in `doc/ug_shunt_layout.
 | ug_ireg | spice/ug_ireg.spice | two-stage base-current regulator, vbase reservoir, enable shifter, power-down clamps |
 | ug_pgate | spice/ug_pgate.spice | sg13_hv header for vdd_seq, decoupling, reset released about 50 ns after vdd_seq |
 | ug_top | spice/ug_top.spice | the macro of the diagram, included by every bench |
-| ug_seq | rtl/ug_seq.sv | T/R sequencer |
+| ug_seq | rtl/ug_seq.sv, flow/, spice/ug_seq_routed.spice | T/R sequencer, its OpenROAD flow, and its routed netlist as kit cells (written by `scripts/routed_spice.py` from the flow's output) |
+| ug_model | model/ug_model.sv, model/fit.py | real-number model of the macro and its fit to one corner's transistor runs |
 
-The benches are in `benches/`, one for each row group of the specification, plus `ls_supply` (ug_ls losing its core supply) and `supply` (both rails ramped in both orders, and each rail lost from the TX state). Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The findings of the design review and the bench that covers each are in `doc/design_review.rst`, the line-impedance sweep is in `doc/line_sweep.md`, the drawn cell in `doc/ug_shunt_layout.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.
+The benches are in `benches/`, one for each row group of the specification, plus `ls_supply` (ug_ls losing its core supply), `supply` (both rails ramped in both orders, and each rail lost from the TX state) and `bias_loss` (the insertion loss against the base bias of both pairs, for the switching time). The model bench is `model/bench.py`, the sequencer's bench `benches/seq.sh` and the flow `flow/run.sh`. The datasheet is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The findings of the design review and the bench that covers each are in `doc/design_review.rst`, the line-impedance sweep is in `doc/line_sweep.md`, the drawn cell in `doc/ug_shunt_layout.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.
 
 ## Running
 
@@ -90,6 +91,7 @@ The project needs these tools on the path:
 
 - `signoff`, the sign-off command of this machine, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in `signoff/pending`.
 - ngspice with d_cosim, Icarus Verilog, GNU make and Python 3 with venv.
+- OpenROAD and Yosys, with the stock OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`).
 - The IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`).
 
 These commands work on a fresh machine:
@@ -101,6 +103,12 @@ These commands work on a fresh machine:
 | `make picture` | renders that layout to `doc/ug_shunt_layout.png` |
 | `make test` | the project's own tests, then `signoff run` whole on each configuration in `signoff/` (ug_shunt, then ullgate). This is the CI command, called by `.ci/run` |
 | `make crossings` | outside CI: the short benches at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
+| `make flow` | ug_seq through the stock OpenROAD flow at 100 MHz into `build/flow/`, with its slack at the slow and fast corners and its violations (the flow bench) |
+| `make model-sweep` | outside CI: the I/O-rail ripple from 100 kHz to 100 MHz through the model fitted at the typical corner, beside the transistors at 1 MHz, into `build/model-sweep/ripple_sweep.csv` |
+| `make model-params` | rewrites `model/ug_model_params.svh`, the typical corner's model parameters that the sequencer bench uses |
+| `make switching` | outside CI: the switching time at the three corners, from the bias_loss and route benches, into `build/switching/table.md` |
+| `make touchstone` | Touchstone files of the extracted macro at the three corners, both states, into `build/touchstone/` |
+| `make plots` | the datasheet's curves from a whole signoff run (`RUN`, default `build/signoff/ullgate`) and the model sweep |
 
 `make` builds a virtual environment under `build/venv` from `requirements.txt` and the Icarus image of the sequencer for the route bench. The layout script needs the klayout Python module in `PYTHON_EXE` (default `python3`), which `.ci/run` installs when it is missing.
 
