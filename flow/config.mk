@@ -11,7 +11,7 @@ export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
 
 # CORNERS
 # Timing is repaired at both Liberty extremes together, with some hold margin
-# for the 5% derate that the signoff timing adds.
+# for the 5% derate of the timing after the flow.
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1

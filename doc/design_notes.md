@@ -24,3 +24,4 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - ready rose on the clock edge that released the outgoing pair, while that pair still carried base current for about 4 ns at typical, so the selected port was still shorted by its shunt when ready was high. The released base is pulled down through the weak latch load of ug_ls, whose node also carries the core-loss detector's gate, so that edge was left as it is and ug_seq gained a MAKE state that holds ready low for two more clock cycles. In the `--schematic` run of all benches on commit 28bd621, the released pair's base current (1 ns means, either sign) fell under 1 uA 6 ns after the release at every corner, 13.8 ns before ready rose.
 - The supply bench raised en 1 us before iso_rx, which ug_seq never does, so vbase charged to the rail with no load and dumped into the bases when iso_rx rose. The bench now raises both on one edge and prints the highest base current over each TX entry. In the same run it was 0.4004 mA at slow and 0.4008 mA at fast, the settled current, so the entry has no overshoot.
 - Taking the released pair's 1 ns means in the route bench with `meas avg`, in place of the step-weighted means, voided the run at typical: where one step spans the whole window, the measure finds no interval and fails. The step-weighted means stay, with a comment that says why.
+- The pd bench with the routed sequencer (163 kit cells on vdd_seq, in place of the twenty stand-in registers) stopped with "timestep too small" in an on HBT of the RX pair, whose self-heating evaluation received NaN. At typical it stopped at a clock edge 410 ns after the release, and in a shortened copy of the deck at fast at an edge 190 ns after it, each after a step of about 0.9 ns. A clock built from a raised cosine through the same kit buffer, which has no breakpoints, also stopped at an edge, so the breakpoints alone are not the cause. With the step held to 200 ps the shortened copy at fast ran through, and so did the whole bench at fast (`signoff sim signoff/ullgate.toml pd --corner fast`, 2575 s against about 350 s with the stand-ins). Every clock edge of the sequencer is resolved in steps of a few ps, about 16,000 time points a microsecond while it is clocked, and the limit adds 5,000 a microsecond where nothing moves. A 250 MHz step pacer that held the step only while the pair was on or turning off ran longer than the global limit and was stopped after 44 minutes, and Gear of order 1 was slower still, so the bench keeps the global limit.
