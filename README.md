@@ -68,7 +68,36 @@ The base_current_mismatch row runs the drive bench at the typical corner with 30
 
 ### Drawn cell
 
-ug_shunt is drawn by `layout/ug_shunt.py` and described in `doc/ug_shunt_layout.md`. In the same CI run, `signoff run signoff/ug_shunt.toml` ended in SIGNOFF PASS: no DRC violation, an LVS match of 5 devices and 6 ports, an area of 893.8 um2, and the cell's damping_drop row met on the extracted cell (at most 21.5 mV at slow and 125 C against 30 mV). The layout fault `tests/faults/bypass_return_open.patch` (the bypass capacitor's ground return cut) fails LVS, and the loop fault `tests/faults/miller_cap_width.patch` (the Miller capacitor drawn at a tenth of its area) fails loop_phase_margin.
+ug_shunt is drawn by `layout/ug_shunt.py` and described in `doc/ug_shunt_layout.md`. In the same CI run, `signoff run signoff/ug_shunt.toml` ended in SIGNOFF PASS: no DRC violation, an LVS match of 5 devices and 6 ports, an area of 893.8 um2, and the cell's damping_drop row met on the extracted cell (at most 21.5 mV at slow and 125 C against 30 mV).
+
+### Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each failed its check in the same CI run.
+
+| fault | slip | fails |
+|---|---|---|
+| bypass_return_open | the bypass capacitor's ground return cut in the drawn cell | LVS of ug_shunt |
+| miller_cap_width | the regulator's Miller capacitor drawn at a tenth of its area | loop_phase_margin |
+| reference_cap_size | the regulator's reference capacitor drawn at four times its area, which slows the wake-up tail fourfold and moves the model's wake-up time | model_settle (the model's wake-up, at most 500 ns), and settle as reference_cap_size_settle |
+| gap_count_short | ug_seq's gap counter loaded one cycle short | sequencer_bench |
+
+With the patch applied to a copy of commit 2bbcbbd, `signoff sim signoff/ullgate.toml model` gave a model wake-up of 628, 693 and 548 ns at typical, slow and fast, against the transistors' 657, 741 and 559 ns, so the model still tracks the slower circuit within 6.4%. gap_count_short on a copy of commit 035ea3f failed 11 of the seq bench's 95 checks.
+
+## Model
+
+`model/ug_model.sv` is a real-number SystemVerilog model of the macro. It carries the on-pair's base current from the enable edge, its response to the I/O rail, and the loss from ANT to each port in each state, from 110 to 170 GHz in 5 GHz steps. Its wake-up has three phases, each read from the transistors' waveform. Nothing flows for a dead time, while the bias starts, the pass gate falls to its threshold and vbase and the bypasses charge. The current then rises at the rate that the pass gate's slew sets, until the loop takes over and brings in the rest exponentially. The tail's time constant is that of the regulator's reference node (design notes). A rail step moves the current at once by a fast sensitivity, which decays to a slow one with its own time constant. The isolating pair's current moves the loss of the made path by a fitted slope, so the model also gives the insertion-loss ripple. The pairs follow their iso bits with the 1 ns time constant of the route bench's releases, so the model shows both paths made only when both iso bits are low. The length of the gap is checked on the sequencer's pins instead.
+
+`model/fit.py` fits these parameters at one corner. The model bench (`model/bench.py`, a command bench) runs the wake, ripple and S-parameter decks through the corner's header and netlist, fits the model, runs it in Icarus with `model/ug_model_tb.sv`, and prints the model's wake-up time against the transistors' settle_ns from the same run. The fit never reads settle_ns. `model/ug_model_params.svh` holds the typical corner's parameters for the sequencer bench and is written by `make model-params`.
+
+In the CI run above the model bench printed a wake-up of 182.6, 224.4 and 143.3 ns at typical, slow and fast against the transistors' 182.4, 224.2 and 142.9 ns, and a ripple of 1.616, 1.626 and 1.637% against 1.633, 1.644 and 1.654%. The datasheet tabulates its fitted phases. `make model-sweep` on commit be3ed62 gave 1.616% from 100 kHz to 1 MHz, falling to 0.93% at 100 MHz, beside 1.633% from the transistors at 1 MHz.
+
+## Sequencer
+
+`benches/seq.sh` (the seq bench, a command bench with no corners) runs two Icarus testbenches. `benches/seq_tb.sv` drives ug_seq at 100 MHz around the real-number model with the typical corner's parameters and makes 95 checks: break-before-make on every toggle in both directions at every gap setting (on the pins, the outgoing iso bit high for exactly the gap before the incoming one falls, and in the model, the two paths never made at once after the first ready), a wake-up that follows pd from a settled state, a 3 ns pd pulse, pd with the clock stopped and then restarted, tr changed during the wake-up wait and during a gap, and every wake setting, each with the model's base current within 3% when ready rises. A failed check prints its trace and is counted in seq.failures. `benches/seq_reset_tb.sv` holds rst_n low, pd high and both, with the clock running and stopped, and counts every output left unknown in seq.unknown_outputs. The bench found the ready pulse of case R9 of the design review, which was fixed in ug_seq.
+
+`flow/run.sh` (the flow bench) puts ug_seq through the stock OpenROAD flow at 100 MHz, with the timing repaired at the slow and fast Liberty corners together. It then times the routed design with its parasitics at each of those corners alone with a 5% derate, counts the router's DRC and antenna violations, and writes the routed netlist as a SPICE subcircuit of kit cells with `scripts/routed_spice.py`. The bench fails when that subcircuit differs from the committed `spice/ug_seq_routed.spice`, which the pd bench simulates in place of the sequencer. The flow takes about 80 to 110 s on 2 cores.
+
+In the same CI run the seq bench gave 0 failures of 95 checks and 0 unknown outputs, and the flow a worst setup slack of 7.212 ns, a worst hold slack of 0.118 ns and no violation.
 
 ## Blocks
 
@@ -113,4 +142,4 @@ These commands work on a fresh machine:
 
 `make` builds a virtual environment under `build/venv` from `requirements.txt` and the Icarus image of the sequencer for the route bench. The layout script needs the klayout Python module in `PYTHON_EXE` (default `python3`), which `.ci/run` installs when it is missing.
 
-On 8 cores the CI run named under the results table took 414 s (6 min 54 s) from a clean clone with an empty HOME. Its signoff run of the macro took 379 s in the spec group. The longest single runs, by the times of their run folders' files, were route at typical and slow (358 and 356 s) and pd at fast (348 s), all running side by side on the 8 cores.
+On 8 cores the CI run named under the results table took 58 min 14 s from a clean clone with an empty HOME, over the 30 minutes that we aim at. Its signoff run of the macro took 3310 s in the spec group and 100 s for the faults. The pd bench at fast, with the 163 cells of the routed sequencer as transistors and its step held to 200 ps, ran for 54.5 minutes of that (design notes), against 6 minutes with the stand-in registers before, and every other run had finished within about 12 minutes.

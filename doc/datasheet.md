@@ -1,0 +1,135 @@
+# Ullgate datasheet
+
+Ullgate is a D-band transmit/receive switch macro for a 140 GHz imaging radar in IHP SG13G2. It connects an antenna port ANT to either a transmit port TX or a receive port RX. Each branch is a quarter-wave line with two npn13G2 shunt devices in the inverted connection. A branch is broken by turning its pair of shunts on, which shorts the line a quarter wave from ANT, so that the branch looks open there. A base-current regulator on the 3.3 V I/O rail feeds the on-pair with 0.4 mA per device, and the rail's noise is kept out of the RF path because the regulator refers both its sense and its reference to that rail. A sequencer on a switched branch of the 1.2 V core supply orders power-up, power-down and every toggle with a break-before-make gap.
+
+All figures are untrimmed. Each figure below names whether it comes from the real-number model, the schematic or the extracted layout of the drawn shunt cell ug_shunt, and the run that made it.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| ant | RF | 50 ohm | antenna port |
+| tx | RF | 50 ohm | transmit port |
+| rx | RF | 50 ohm | receive port |
+| vddio | supply | 3.0 to 3.6 V | I/O rail of the base-current regulator and the level shifters |
+| vdd | supply | 1.08 to 1.32 V | always-on core supply of the level-shifter inputs, the sequencer's header and its power-on reset |
+| gnd | supply | | ground, HBT collectors and substrate |
+| iref | in | analog | reference current of 20 uA, sunk by the chip's bias block |
+| pd | in | vdd | power-down, high in power-down, asynchronous |
+| clk | in | vdd | 100 MHz sequencer clock |
+| tr | in | vdd | 1 selects ANT to TX, 0 selects ANT to RX, asynchronous |
+| gap_sel[1:0] | in | vdd | static, break-before-make gap of 2, 4, 8 or 16 clock cycles |
+| wake_sel[1:0] | in | vdd | static, wake-up wait of 64, 128, 256 or 512 clock cycles |
+| ready | out | vdd | high once the selected path has settled |
+
+Inside the macro the sequencer ug_seq runs from vdd_seq, which the header ug_pgate switches off in power-down, and takes its reset from ug_pgate's seq_rst_n. Its outputs en, iso_tx and iso_rx drive the regulator's enable and the level shifters of the TX and RX pairs. pd, clk and tr come from the chip's always-on core domain. ready is not driven while vdd_seq is off, so it must be ignored while pd is high.
+
+## Modes
+
+| mode | pd | state of the switch | supply current |
+|---|---|---|---|
+| power-down | 1 | all four shunts off, vbase clamped, sequencer unpowered | 0.115 uA at the fast corner and 125 C |
+| wake-up | 0 | regulator starting, the pair of the branch not selected turning on | |
+| TX | 0, tr = 1 | RX pair on, ANT to TX made, ready high | 3.06 mW at typical |
+| RX | 0, tr = 0 | TX pair on, ANT to RX made, ready high | the same as TX |
+| gap | 0 | both pairs on, both ports isolated, ready low | |
+
+### Sequence
+
+- Power-up. Either supply may come first. While the core supply is down, a weak NMOS in each level shifter holds its output off, so no base current flows until pd is released with both rails up.
+- Wake-up. When pd falls, the header closes and ug_pgate releases the sequencer's reset about 50 ns after vdd_seq is up. The release and tr are each synchronised in two flip-flops. One clock edge then raises en and the iso bit of the branch that is not selected, and ready rises after the wake_sel count. The on-pair's base current settles within 3% of its final value in at most 500 ns from en (143 to 224 ns over the corners), so the shortest wait of 64 cycles (640 ns) covers it.
+- Toggle. A change of tr is synchronised, then the sequencer raises the iso bit of the branch that has been passing, so both pairs are on and both ports are isolated for the gap. It then drops the iso bit of the newly selected branch, and ready rises two cycles later. A tr change that arrives during the wake-up wait or a gap is taken once that step ends, and ready never rises on a route that tr has left.
+- Power-down. pd clears every flip-flop of the sequencer at once and forces every level-shifter input off, so a pd pulse shorter than a clock cycle, or one that arrives with the clock stopped, still ends in the power-down state and restarts the whole wake-up.
+
+## Electrical characteristics
+
+The table gives every row of the specification and the project's own rows at each corner. Each cell is the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged there. The corners are typical (tt, vddio 3.3 V, vdd 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 1.32 V, 125 C, best-case). The RF rows run at -40, 27 and 125 C at every corner, and pass_headroom at 3.0 V and -40 C. Every transistor row except shifter_core_loss, whose bench holds one level shifter alone, simulates the whole macro with ug_shunt extracted from its layout in all four places, and with ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells as schematics. The pd bench also holds the routed sequencer as kit cells. The sequencer's rows come from its RTL in Icarus and its routed layout, and the model's from the model fitted at each corner. The source column says which.
+
+| row | limit | typical | slow | fast | source |
+|---|---|---|---|---|---|
+| insertion_loss | at most 3 dB | 2.378 | 2.722 | 2.08 | extracted ug_shunt |
+| isolation | at least 18 dB | 30.11 | 27.34 | 33.47 | extracted ug_shunt |
+| return_loss | at least 8 dB | 26.64 | 25.69 | 26.79 | extracted ug_shunt |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.378 | 2.722 | 2.08 | extracted ug_shunt |
+| isolation_stretch (stretch, gates nothing) | at least 22 dB | 30.11 | 27.34 | 33.47 | extracted ug_shunt |
+| ripple | at most 5 % | 1.633 | 1.644 | 1.654 | extracted ug_shunt |
+| pass_headroom | at least 100 mV | 943.9 | 831.6 | 1047 | extracted ug_shunt |
+| settle | at most 500 ns | 182.4 | 224.2 | 142.9 | extracted ug_shunt |
+| base_current | at most 0.5 mA | 0.4001 | 0.4 | 0.4003 | extracted ug_shunt |
+| damping_drop | at most 30 mV | 11.78 | 10.46 | 13.58 | extracted ug_shunt |
+| base_current_mismatch | at most 0.5 mA | 0.408 | - | - | extracted ug_shunt |
+| loop_phase_margin | at least 50 deg | 67.16 | 69.44 | 64.99 | extracted ug_shunt |
+| powerdown_current | at most 2 uA | - | - | 0.1149 | extracted ug_shunt |
+| active_power | at most 7.5 mW | 3.055 | - | - | extracted ug_shunt |
+| route_typical | at most 0 states | 0 | - | - | extracted ug_shunt |
+| route | at most 0 states | 0 | 0 | 0 | extracted ug_shunt |
+| model_wakeup | at most 15 % | 0.0839 | 0.0738 | 0.239 | model, fitted to runs with extracted ug_shunt |
+| sequencer_bench | at most 0 checks | 0 | - | - | RTL of ug_seq in Icarus |
+| sequencer_reset | at most 0 outputs | 0 | - | - | RTL of ug_seq in Icarus |
+| flow_setup_slack | at least 0 ns | 7.212 | - | - | routed ug_seq |
+| flow_hold_slack | at least 0 ns | 0.1184 | - | - | routed ug_seq |
+| flow_violations | at most 0 violations | 0 | - | - | routed ug_seq |
+| shifter_core_loss | at most 0.1 V | 2.77e-08 | 7.442e-09 | 7.092e-08 | schematic |
+| supply_ramp_off | at most 1 uA | 6.433e-14 | 3.266e-14 | 3.891e-14 | extracted ug_shunt |
+| supply_ramp_active | at least 0.2 mA | 0.4006 | 0.4004 | 0.4008 | extracted ug_shunt |
+| sequencer_supply_drop | at most 50 mV | 27.61 | 23.9 | 36.35 | extracted ug_shunt |
+| model_settle | at most 500 ns | 182.6 | 224.4 | 143.3 | model, fitted to runs with extracted ug_shunt |
+| powerdown_entry_pair | at least 0.7 mA | - | - | 0.8016 | extracted ug_shunt |
+
+Run: `.ci/run` on a clean clone of commit d6c8be7, 2026-12-23, which ended in SIGNOFF PASS. The README gives the same rows beside a run on the schematics alone.
+
+The insertion-loss stretch goal of 2.5 dB, which gates nothing, is missed at the slow corner with 2.722 dB at 125 C and met at typical (2.378 dB) and fast (2.080 dB). Three recorded attempts and an analysis of the loss floor, in `doc/line_sweep.md`, show it out of reach with this device and line Q. The isolation stretch goal of 22 dB is met at every corner.
+
+## Switching time
+
+A user reads the switching time from the tr edge to the selected path within 0.1 dB of its final insertion loss at 140 GHz, and from the rise of ready to that point. The table gives both from `make switching` on commit dddf28b (the table written again from the same runs by `scripts/switching_corners.py --tabulate` on b179321), which ran the bias_loss and route benches at each corner with the extracted ug_shunt and the rest schematic, and took 7 min 21 s on 6 cores. The bias_loss bench finds the released pair's base voltage and the isolating pair's base current at which the loss is 0.1 dB above its final value. `scripts/switching.py` then reads the route bench's waveforms, judges the released pair by its base voltage and the isolating pair by its base current, and takes the later of the two. The released pair is judged by voltage because its base current crosses zero while the base is still near 0.8 V, so no current threshold follows the loss. A negative figure from ready means that the path is within 0.1 dB before ready rises.
+
+| corner | released base voltage at 0.1 dB (V) | isolating current at 0.1 dB (mA) | from tr, worst (ns) | from ready, worst (ns) |
+|---|---|---|---|---|
+| typical | 0.458 | 0.102 | 47.17 | -16.43 |
+| slow | 0.458 | 0.071 | 48.06 | -15.54 |
+| fast | 0.372 | 0.149 | 47.07 | -16.52 |
+
+Each corner gave the same figure, within 0.02 ns, in all three toggles of the route bench (to RX, to TX and to RX), with gap_sel = 0. The time from tr is the wait for the next clock edge (2.5 ns in the bench), four clock cycles (two for the synchroniser and two for the gap at gap_sel = 0), about 1.2 ns for the iso bit to pass the output buffer, and about 3.5 ns for the released base to discharge. It depends on where tr falls in the clock cycle, by up to one cycle (10 ns), and grows by 10 ns for each further cycle of gap. The time from ready does not depend on the clock's phase, because ready rises two cycles after the release, so the path is within 0.1 dB at least 15 ns before ready at every corner.
+
+## Model
+
+The real-number model `model/ug_model.sv` is fitted at each corner by the model bench, from that corner's wake, ripple and S-parameter runs with the extracted ug_shunt. It takes the pins pd, en, iso_tx and iso_rx, the I/O rail in volts and the frequency, and gives each pair's base current, the loss from ANT to each port, and whether each path is made (its pair under 0.1 mA). Its wake-up is a dead time, a current slew and an exponential tail, each read from the transistors' waveform.
+
+| corner | dead time (ns) | current slew (mA/ns) | tail (ns) | model wake-up (ns) | transistors (ns) | difference (%) | model ripple (% pp) | transistors ripple (% pp) | insertion-loss ripple, model (mdB pp) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 36.0 | 0.0407 | 50.9 | 182.6 | 182.4 | 0.08 | 1.616 | 1.633 | 0.79 |
+| slow | 56.6 | 0.0352 | 60.7 | 224.4 | 224.2 | 0.07 | 1.626 | 1.644 | 0.60 |
+| fast | 20.4 | 0.0768 | 41.5 | 143.3 | 142.9 | 0.24 | 1.637 | 1.654 | 1.18 |
+
+These figures come from the model bench in the run named under the results table, and the model's figures from the model. The transistors' wake-up is the settle_ns of the wake deck run inside the model bench, and their ripple the pair_pp_pct of its ripple deck. The fit reads neither. A rail step moves the on-pair's current at once by 131 to 133 uA/V, which decays with 51 to 53 ns to about 1 uA/V, and each mA of isolating-device current moves the made path's loss by -0.09 to -0.18 dB.
+
+The model's pairs follow their iso bits with a time constant of 1 ns, taken from the route bench's releases. It shows both paths made only when both iso bits are low at once, so the length of the break-before-make gap is checked on the sequencer's pins, not through the model. The sequencer's own bench (`benches/seq.sh`) runs ug_seq around this model with the typical corner's parameters.
+
+## Curves
+
+All curves come from the run named under the results table, with the extracted ug_shunt, except the ripple sweep, which is the model's. They are drawn by `scripts/datasheet_plots.py` (`make plots`).
+
+S-parameters from 110 to 170 GHz in both states, at each corner's own temperature, and at the slow corner and 125 C, where the insertion loss is highest:
+
+![S-parameters](datasheet_sparam.png)
+
+On-pair base current from the enable edge, transistors and the model fitted at the same corner:
+
+![wake-up](datasheet_wake.png)
+
+Peak-to-peak on-pair base current with a 50 mVpp square ripple of 1 ns edges on vddio, from `make model-sweep` at the typical corner on commit be3ed62, beside the transistors at 1 MHz. The ripple row of the specification is judged on the transistors at 1 MHz. Above about 2 MHz the half-period becomes comparable with the 51 ns over which the current recovers from each edge, so the model's peak-to-peak falls.
+
+![ripple](datasheet_ripple.png)
+
+The higher base current of the two on-devices over the 30 fixed-seed mismatch samples of the base_current_mismatch row, at the typical corner:
+
+![mismatch](datasheet_mismatch.png)
+
+The drawn shunt cell ug_shunt (`make picture`), 893.8 um2, with the HBT at the RF edge and the bypass capacitor beside the base:
+
+![ug_shunt](ug_shunt_layout.png)
+
+## Files for system designers
+
+`make touchstone` runs the S-parameter bench with the extracted ug_shunt at the three corners, each at its own temperature, and writes one 3-port Touchstone file per corner and state into `build/touchstone/` (port 1 ANT, port 2 TX, port 3 RX, 50 ohm, 110 to 170 GHz in 0.5 GHz steps), with a README that names the run. `model/ug_model.sv` with a parameter file from the model bench (`ug_model_params.svh` in its run folder) is the system model.
