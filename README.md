@@ -23,7 +23,7 @@ Ullgate is a D-band transmit/receive switch macro for a 140 GHz imaging radar in
 
 ## Results
 
-The figures below come from the CI run named under the table, a whole `signoff run signoff/ullgate.toml` on a clean clone. Every bench of the macro simulates the shunt cell ug_shunt from its extracted layout (the layout key of `signoff/ullgate.toml`, Magic extraction with wiring capacitance), in all four places. ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells are schematic in every run, and shifter_core_loss's bench holds no shunt, so that row is schematic. The source column says which. The last three columns give the same rows from a run on the schematics alone, `signoff sim signoff/ullgate.toml ls_supply sparam loop ripple wake drive pd power route supply --schematic -j 7` on commit 28bd621, so that the cost of the layout can be read row by row. Each cell gives the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged at that corner. The table is written by `scripts/results_table.py` from the two runs' `spec/values.csv`.
+The figures below come from the CI run named under the table, a whole `signoff run signoff/ullgate.toml` on a clean clone. Every transistor bench of the macro simulates the shunt cell ug_shunt from its extracted layout (the layout key of `signoff/ullgate.toml`, Magic extraction with wiring capacitance), in all four places. ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells are schematic in every run, the pd bench holds the routed sequencer as kit cells, and shifter_core_loss's bench holds no shunt, so that row is schematic. The model's rows come from the model fitted at each corner to runs with the extracted cell, and the sequencer's rows from its RTL in Icarus and its routed layout. The source column says which. The last three columns give the same rows from a run on the schematics alone, `signoff sim signoff/ullgate.toml ls_supply sparam loop ripple wake drive pd power route supply model --schematic -j 6` on commit d6c8be7, so that the cost of the layout can be read row by row (the seq and flow benches do not depend on it). Each cell gives the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged at that corner. The table is written by `scripts/results_table.py` from the two runs' `spec/values.csv`.
 
 | row | limit | typical | slow | fast | source | schematic, typical | schematic, slow | schematic, fast |
 |---|---|---|---|---|---|---|---|---|
@@ -39,28 +39,30 @@ The figures below come from the CI run named under the table, a whole `signoff r
 | damping_drop | at most 30 mV | 11.78 | 10.46 | 13.58 | extracted ug_shunt | 11.78 | 10.46 | 13.58 |
 | base_current_mismatch | at most 0.5 mA | 0.408 | - | - | extracted ug_shunt | 0.4119 | - | - |
 | loop_phase_margin | at least 50 deg | 67.16 | 69.44 | 64.99 | extracted ug_shunt | 67.16 | 69.44 | 64.99 |
-| powerdown_current | at most 2 uA | - | - | 0.1145 | extracted ug_shunt | - | - | 0.1145 |
+| powerdown_current | at most 2 uA | - | - | 0.1149 | extracted ug_shunt | - | - | 0.1149 |
 | active_power | at most 7.5 mW | 3.055 | - | - | extracted ug_shunt | 3.055 | - | - |
 | route_typical | at most 0 states | 0 | - | - | extracted ug_shunt | 0 | - | - |
 | route | at most 0 states | 0 | 0 | 0 | extracted ug_shunt | 0 | 0 | 0 |
-| model_wakeup | at most 15 % | - | - | - | not built | - | - | - |
-| sequencer_bench | at most 0 checks | - | - | - | not built | - | - | - |
-| sequencer_reset | at most 0 outputs | - | - | - | not built | - | - | - |
-| flow_setup_slack | at least 0 ns | - | - | - | not built | - | - | - |
-| flow_hold_slack | at least 0 ns | - | - | - | not built | - | - | - |
-| flow_violations | at most 0 violations | - | - | - | not built | - | - | - |
+| model_wakeup | at most 15 % | 0.0839 | 0.0738 | 0.239 | model, fitted to runs with extracted ug_shunt | 0.0831 | 0.073 | 0.235 |
+| sequencer_bench | at most 0 checks | 0 | - | - | RTL of ug_seq in Icarus | - | - | - |
+| sequencer_reset | at most 0 outputs | 0 | - | - | RTL of ug_seq in Icarus | - | - | - |
+| flow_setup_slack | at least 0 ns | 7.212 | - | - | routed ug_seq | - | - | - |
+| flow_hold_slack | at least 0 ns | 0.1184 | - | - | routed ug_seq | - | - | - |
+| flow_violations | at most 0 violations | 0 | - | - | routed ug_seq | - | - | - |
 | shifter_core_loss | at most 0.1 V | 2.77e-08 | 7.442e-09 | 7.092e-08 | schematic | 2.77e-08 | 7.442e-09 | 7.092e-08 |
 | supply_ramp_off | at most 1 uA | 6.433e-14 | 3.266e-14 | 3.891e-14 | extracted ug_shunt | 1.173e-13 | 5.372e-14 | 5.654e-14 |
 | supply_ramp_active | at least 0.2 mA | 0.4006 | 0.4004 | 0.4008 | extracted ug_shunt | 0.4006 | 0.4004 | 0.4008 |
 | sequencer_supply_drop | at most 50 mV | 27.61 | 23.9 | 36.35 | extracted ug_shunt | 27.57 | 23.89 | 36.17 |
+| model_settle | at most 500 ns | 182.6 | 224.4 | 143.3 | model, fitted to runs with extracted ug_shunt | 182.6 | 224.4 | 143.3 |
+| powerdown_entry_pair | at least 0.7 mA | - | - | 0.8016 | extracted ug_shunt | - | - | 0.8016 |
 
-Run: `.ci/run` on a clean clone of commit 28d49a1, 2026-12-23, extracted ug_shunt with the rest schematic, beside the schematic run above on commit 28bd621. Between the two commits, two equal branches of ug_seq's state machine were merged into one, the route bench learnt to skip the off-search of a release it never found, and scripts and docs changed. CI runs on 28bd621 and 40ec031 gave the same table, as did this one.
+Run: `.ci/run` on a clean clone of commit d6c8be7, 2026-12-23, with an empty HOME, beside the schematic run above on the same commit. Both configurations ended in SIGNOFF PASS, and every planted fault failed its check. The commits after d6c8be7 raise the pd bench's time limit to 90 minutes, and change docs and plots.
 
 The layout costs 0.063 to 0.075 dB of insertion loss (2.722 against 2.647 dB at slow and 125 C), from the emitter's 4.9 fF to ground. Isolation moves by under 0.15 dB. Return loss is 2.0 to 3.4 dB higher with the extracted cell at typical and fast and 0.08 dB lower at slow. The rows that the cell's DC behaviour sets (base current, damping drop, loop margin, settling) do not move.
 
-In the same CI run the route bench printed, for each toggle, the lowest base current of the isolating pair in the gap, which is the margin of the break-before-make gap against the 0.1 mA at which both paths count as made: 0.178 to 0.186 mA at typical, 0.171 to 0.181 mA at slow and 0.183 to 0.187 mA at fast. The pair released at the end of the gap was under 1 uA of base current (1 ns means) 5 ns after its release at typical and fast and 6 ns at slow, 13.8 ns or more before ready rose.
+In the same CI run the route bench printed, for each toggle, the lowest base current of the isolating pair in the gap, which is the margin of the break-before-make gap against the 0.1 mA at which both paths count as made: 0.178 to 0.186 mA at typical, 0.171 to 0.181 mA at slow and 0.183 to 0.187 mA at fast. The pair released at the end of the gap was under 1 uA of base current (1 ns means) 5 ns after its release at typical and fast and 6 ns at slow, 13.8 ns or more before ready rose. The pd bench read 0.80 mA on the RX pair before pd was asserted from TX, 0.1146 uA after power-up into power-down and 0.1149 uA 3 us after pd from TX.
 
-Every row that is built meets its limit. The insertion-loss stretch goal, which gates nothing, is missed at the slow corner with 2.722 dB at 125 C, and is met at typical (2.378 dB) and fast (2.080 dB). Three recorded attempts (less emitter capacitance in the layout, a retune of the line impedances on the extracted cell, and a smaller shunt device) and an analysis of the loss floor are in `doc/line_sweep.md`, and they show 2.5 dB out of reach at slow with this device and line Q. The verdict of that run is SIGNOFF OPEN. The rows and parts that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+Every row meets its limit. The insertion-loss stretch goal, which gates nothing, is missed at the slow corner with 2.722 dB at 125 C, and is met at typical (2.378 dB) and fast (2.080 dB). Three recorded attempts (less emitter capacitance in the layout, a retune of the line impedances on the extracted cell, and a smaller shunt device) and an analysis of the loss floor are in `doc/line_sweep.md`, and they show 2.5 dB out of reach at slow with this device and line Q. `signoff/pending`, which CI prints, is empty.
 
 ### Mismatch
 
