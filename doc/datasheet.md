@@ -102,7 +102,7 @@ The real-number model `model/ug_model.sv` is fitted at each corner by the model 
 | slow | 56.6 | 0.0352 | 60.7 | 224.4 | 224.2 | 0.07 | 1.626 | 1.644 | 0.60 |
 | fast | 20.4 | 0.0768 | 41.5 | 143.3 | 142.9 | 0.24 | 1.637 | 1.654 | 1.18 |
 
-All come from the model bench in the run named under the results table. The transistors' columns are the settle_ns and pair_pp_pct of the wake and ripple decks that the bench runs, which the fit reads neither of, and the other columns are the fitted model's. A rail step moves the on-pair's current at once by 131 to 133 uA/V, which decays with 51 to 53 ns to about 1 uA/V, and each mA of isolating-device current moves the made path's loss by -0.09 to -0.18 dB.
+All come from the model bench in the run named under the results table. The transistors' columns are the settle_ns and pair_pp_pct of the wake and ripple decks that the bench runs, and the fit reads neither. The other columns are the fitted model's. A rail step moves the on-pair's current at once by 131 to 133 uA/V, which decays with 51 to 53 ns to about 1 uA/V, and each mA of isolating-device current moves the made path's loss by -0.09 to -0.18 dB.
 
 The model's pairs follow their iso bits with a time constant of 1 ns, taken from the route bench's releases. It shows both paths made only when both iso bits are low at once, so the length of the break-before-make gap is checked on the sequencer's pins, not through the model. The sequencer's own bench (`benches/seq.sh`) runs ug_seq around this model with the typical corner's parameters.
 
