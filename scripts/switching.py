@@ -94,6 +94,11 @@ def toggles(time, tr, ready, currents, voltages, release_limit, iso_limit):
     return found
 
 
+def worst(found):
+    """Longest time in seconds from the tr edge, and from the rise of ready, to the path within 0.1 dB."""
+    return max(made - edge for _, edge, _, made in found), max(made - rise for _, _, rise, made in found)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("wave", help=f"the route run's folder or its {WAVE_FILE}")
@@ -112,8 +117,9 @@ def main():
         print(f"toggle {number} to {branch}: tr edge {edge * 1e9:.2f} ns, within 0.1 dB {made * 1e9:.2f} ns, ready {rise * 1e9:.2f} ns")
         print(f"switch_ns_{number} = {(made - edge) * 1e9:.3f}")
         print(f"from_ready_ns_{number} = {(made - rise) * 1e9:.3f}")
-    print(f"switch_ns = {max(made - edge for _, edge, _, made in found) * 1e9:.3f}")
-    print(f"from_ready_ns = {max(made - rise for _, _, rise, made in found) * 1e9:.3f}")
+    from_tr, from_ready = worst(found)
+    print(f"switch_ns = {from_tr * 1e9:.3f}")
+    print(f"from_ready_ns = {from_ready * 1e9:.3f}")
 
 
 if __name__ == "__main__":

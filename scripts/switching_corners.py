@@ -46,8 +46,7 @@ def tabulate(out):
         release_v, iso_ma = printed(bias, "release_base_v"), printed(bias, "iso_ma")
         wave = switching.read_wave(out / corner / "spec" / "route" / corner)
         found = switching.toggles(*wave, release_v, iso_ma * 1e-3)
-        from_tr = max(made - edge for _, edge, _, made in found) * 1e9
-        from_ready = max(made - rise for _, _, rise, made in found) * 1e9
+        from_tr, from_ready = (1e9 * seconds for seconds in switching.worst(found))
         for number, (branch, edge, rise, made) in enumerate(found, 1):
             print(f"{corner} toggle {number} to {branch}: {(made - edge) * 1e9:.2f} ns from tr, {(made - rise) * 1e9:.2f} ns from ready")
         lines.append(f"| {corner} | {release_v:.3f} | {iso_ma:.3f} | {from_tr:.2f} | {from_ready:.2f} |")
