@@ -34,6 +34,8 @@ Inside the macro the sequencer ug_seq runs from vdd_seq, which the header ug_pga
 | RX | 0, tr = 0 | TX pair on, ANT to RX made, ready high | the same as TX |
 | gap | 0 | both pairs on, both ports isolated, ready low | |
 
+The supply currents above and the settling times below come from the run named under the results table, with the extracted ug_shunt.
+
 ### Sequence
 
 - Power-up. Either supply may come first. While the core supply is down, a weak NMOS in each level shifter holds its output off, so no base current flows until pd is released with both rails up.
