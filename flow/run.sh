@@ -65,4 +65,9 @@ python3 "$root/scripts/routed_spice.py" "$ROUTED_VERILOG" "$work/ug_seq_routed.s
 cmp -s "$work/ug_seq_routed.spice" "$root/spice/ug_seq_routed.spice" \
   || fail "spice/ug_seq_routed.spice is stale: copy build/flow/ug_seq_routed.spice over it"
 
+# TX STATE OF THE POWER-DOWN BENCH
+python3 "$root/scripts/seq_state_ic.py" "$work/ug_seq_routed.spice" "$work/ug_seq_routed_tx.ic" || fail "the settled TX state of the routed netlist could not be found"
+cmp -s "$work/ug_seq_routed_tx.ic" "$root/spice/ug_seq_routed_tx.ic" \
+  || fail "spice/ug_seq_routed_tx.ic is stale: copy build/flow/ug_seq_routed_tx.ic over it"
+
 echo "flow: done in $((SECONDS - start)) s" >&2
