@@ -27,3 +27,10 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - The plan took the wake-up to be slew-limited, with the pass gate falling at about 8.6 V/us for 180 to 210 ns at the slow corner. The wake bench shows the gate falling at about 100 V/us, so its slew is over in about 15 ns. The base current instead takes its last part with the time constant of the reference node, 40 units of 625 ohm against the 1.9 pF that holds the node to the rail (47.5 ns). The model fit reads a tail of 51 ns at typical, 61 ns at slow and 41 ns at fast. The model therefore carries a dead time, a current slew and this tail, each fitted from the wake bench's waveform. The reference capacitor is the knob for wake-up, and the ripple rejection sets its least value. A capacitor four times too large is the model's planted fault (reference_cap_size), which moves the wake-up at typical from 182 to 657 ns.
 - When tr changed during the wake-up wait or during a gap, ug_seq finished the running step, raised ready for one cycle on the route that tr had left, and only then started the new toggle. The seq bench's check that ready comes only with the path tr selects failed in those two cases. WAKE, MAKE and STEADY now share one branch, in which a count that has run out with a pending tr change starts the next gap at once. The seq bench then passes all its checks.
 - The pd bench with the routed sequencer (163 kit cells on vdd_seq, in place of the twenty stand-in registers) stopped with "timestep too small" in an on HBT of the RX pair, whose self-heating evaluation received NaN. At typical it stopped at a clock edge 410 ns after the release, and in a shortened copy of the deck at fast at an edge 190 ns after it, each after a step of about 0.9 ns. A clock built from a raised cosine through the same kit buffer, which has no breakpoints, also stopped at an edge, so the breakpoints alone are not the cause. With the step held to 200 ps the shortened copy at fast ran through, and so did the whole bench at fast (`signoff sim signoff/ullgate.toml pd --corner fast`, 2575 s against about 350 s with the stand-ins). Every clock edge of the sequencer is resolved in steps of a few ps, about 16,000 time points a microsecond while it is clocked, and the limit adds 5,000 a microsecond where nothing moves. A 250 MHz step pacer that held the step only while the pair was on or turning off ran longer than the global limit and was stopped after 44 minutes, and Gear of order 1 was slower still, so the bench keeps the global limit.
+- The pd bench with the routed sequencer took 66.5 minutes at fast (`signoff sim signoff/ullgate.toml pd --corner fast` on a copy of commit 3931749 that counted its time points, five other runs on the machine). Of its 57,181 points, power-up into power-down with the clock stopped took 10,009 (0 to 2 us, all set by the 200 ps step limit), the clocked wake-up 12,325 (2 to 2.75 us, 164 a clock cycle), the TX state 2,061, and power-down with the clock still running into the unpowered sequencer 32,786 (2.9 to 6.3 us). Each point cost about 70 ms. The tries that followed, each at fast with other runs on the machine:
+  - Two decks. The power-up leg alone over 0.5 us took 98.7 s with the 200 ps limit, 85.6 s with KLU, and 22.4 s with KLU and no limit (521 points). Its current fell from 0.199 uA at 0.1 us to 0.1225 uA at 0.3 to 0.5 us and 0.1147 uA at 1.5 to 2 us, so a read at 0.4 to 0.5 us is the higher one and stands.
+  - The TX leg from the pd release through the clocked wake-up, over 0.45 us of clock, took 710 s with the 200 ps limit (7,894 points) and 543 s with KLU and no limit (6,331 points). Both read 0.955 mA on vddio at the end. With reltol=1e-3 added it stopped at the pd release with "timestep too small" in an on HBT.
+  - The routed sequencer alone, clocked for 20 cycles, took 164 points a cycle with KLU and the limit, 137 with 300 ps clock edges, 98 with trapezoidal integration, 90 with reltol=1e-3 and 97 with trtol=50, at about 84 ms a point. Even the best of these leaves the 64-cycle wake-up, at its shortest wake setting, at over ten minutes, far over the five minutes that one run may take.
+  - The TX leg therefore starts settled in TX. A gate-level run of the same routed netlist on the kit's Verilog cell models (`scripts/seq_state_ic.py`, run by the flow bench, which fails when the committed file differs) wakes it into TX at 100 MHz and writes each register's value as an initial condition on its slave latch (spice/ug_seq_routed_tx.ic). The operating point then holds the macro in TX with the sequencer's registers live. The clock runs for eleven cycles before pd and three after, and the leakage is read at 0.7 to 0.9 us with KLU and no step limit. The whole bench took 3 min 52 s at fast beside the power-up leg, with 0.80165 mA on the RX pair before pd (0.80164 mA in the old deck) and ready and en high through the read.
+- The route bench took 5 min 20 s at typical with eight runs on the machine after its states were cut from 600 to 400 ns and KLU was added, because its step pacer held the step near 1.5 ps, not the 6 ps that its comment said, over 40 ns after each tr edge (32,000 of its 46,179 points). The pacer now runs at 3 GHz from 20 to 32 ns after each edge, which still covers the first 5 ns of each gap with a largest step of 7.6 ps. The bench took 3 min 33 s with 31,672 points and read the same route figures.
+- The power bench took 305 s at slow. Its clock now starts at 0.5 us, once the base current has settled, and the read is at 0.6 to 0.8 us, with KLU. At slow and typical together it took 2 min 3 s and read the same figures as before (23.92 mV and 27.61 mV of supply drop, 3.055 mW at typical).
