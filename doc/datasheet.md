@@ -86,13 +86,13 @@ The insertion-loss stretch goal of 2.5 dB, which gates nothing, is missed at the
 
 A user reads the switching time from the tr edge to the selected path within 0.1 dB of its final insertion loss at 140 GHz, and from the rise of ready to that point. The table gives both from `make switching` on commit dddf28b (the table written again from the same runs by `scripts/switching_corners.py --tabulate` on b179321), which ran the bias_loss and route benches at each corner with the extracted ug_shunt and the rest schematic, and took 7 min 21 s on 6 cores. The bias_loss bench finds the released pair's base voltage and the isolating pair's base current at which the loss is 0.1 dB above its final value. `scripts/switching.py` then reads the route bench's waveforms, judges the released pair by its base voltage and the isolating pair by its base current, and takes the later of the two. The released pair is judged by voltage because its base current crosses zero while the base is still near 0.8 V, so no current threshold follows the loss. A negative figure from ready means that the path is within 0.1 dB before ready rises.
 
-| corner | released base voltage at 0.1 dB (V) | isolating current at 0.1 dB (mA) | from tr, worst (ns) | from ready, worst (ns) |
-|---|---|---|---|---|
-| typical | 0.458 | 0.102 | 47.17 | -16.43 |
-| slow | 0.458 | 0.071 | 48.06 | -15.54 |
-| fast | 0.372 | 0.149 | 47.07 | -16.52 |
+| corner | released base voltage at 0.1 dB (V) | isolating current at 0.1 dB (mA) | from tr, at the bench's clock phase (ns) | from tr, worst over the clock phase (ns) | from ready, worst (ns) |
+|---|---|---|---|---|---|
+| typical | 0.458 | 0.102 | 47.17 | 54.67 | -16.43 |
+| slow | 0.458 | 0.071 | 48.06 | 55.56 | -15.54 |
+| fast | 0.372 | 0.149 | 47.07 | 54.57 | -16.52 |
 
-Each corner gave the same figure, within 0.02 ns, in all three toggles of the route bench (to RX, to TX and to RX), with gap_sel = 0. The time from tr is the wait for the next clock edge (2.5 ns in the bench), four clock cycles (two for the synchroniser and two for the gap at gap_sel = 0), about 1.2 ns for the iso bit to pass the output buffer, and about 3.5 ns for the released base to discharge. It depends on where tr falls in the clock cycle, by up to one cycle (10 ns), and grows by 10 ns for each further cycle of gap. The time from ready does not depend on the clock's phase, because ready rises two cycles after the release, so the path is within 0.1 dB at least 15 ns before ready at every corner.
+Each corner gave the same figure, within 0.02 ns, in all three toggles of the route bench (to RX, to TX and to RX), with gap_sel = 0. The time from tr is the wait for the next clock edge (2.5 ns in the bench), four clock cycles (two for the synchroniser and two for the gap at gap_sel = 0), about 1.2 ns for the iso bit to pass the output buffer, and about 3.5 ns for the released base to discharge. It depends on where tr falls in the clock cycle. The bench's tr edges come 2.5 ns before a clock edge, and a tr edge just after a clock edge waits up to 10 ns, so the worst case over the clock phase is 7.5 ns longer than the bench's figure, as the fifth column gives. It grows by 10 ns for each further cycle of gap. The time from ready does not depend on the clock's phase, because ready rises two cycles after the release, so the path is within 0.1 dB at least 15 ns before ready at every corner.
 
 ## Model
 
