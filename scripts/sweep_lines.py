@@ -13,13 +13,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import line_q  # noqa: E402
 import sparam_read  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
 STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 EXTRACTED = ROOT / "build/extracted/ug_shunt.spice"
-LINES = ("z1", "z2", "z3", "d3", "z5")
+LINES = ("z1", "z2", "z3", "d3", "z5", "q3", "q5")
 
 
 def corner(name):
@@ -92,9 +93,13 @@ def main():
     parser.add_argument("--temp", type=float, default=125)
     parser.add_argument("--z1", type=values, default=[55])
     parser.add_argument("--z2", type=values, default=[50])
-    parser.add_argument("--z3", type=values, default=[120])
-    parser.add_argument("--d3", type=values, default=[40])
-    parser.add_argument("--z5", type=values, default=[100])
+    parser.add_argument("--z3", type=values, default=[90])
+    parser.add_argument("--d3", type=values, default=[45])
+    parser.add_argument("--z5", type=values, default=[90])
+    parser.add_argument("--q3", type=values, default=[20], help="Q of TL3 at 140 GHz")
+    parser.add_argument("--q5", type=values, default=[20], help="Q of TL5 at 140 GHz")
+    parser.add_argument("--scaled-q", action="store_true",
+                        help="TL3 and TL5 take the conductor-loss Q of their width on TopMetal2 over Metal1 at --temp")
     parser.add_argument("--schematic", action="store_true", help="the shunt cell's schematic, not its extracted netlist")
     arguments = parser.parse_args()
 
@@ -106,7 +111,11 @@ def main():
         spiceinit(folder)
         macro(folder, not arguments.schematic)
         for point in grid:
-            lines = dict(zip(LINES, (f"{value:g}" for value in point)))
+            point = dict(zip(LINES, point))
+            if arguments.scaled_q:
+                point["q3"] = line_q.quality(point["z3"], temperature=arguments.temp)[1]
+                point["q5"] = line_q.quality(point["z5"], temperature=arguments.temp)[1]
+            lines = {name: f"{value:.4g}" for name, value in point.items()}
             result = simulate(entry, arguments.temp, lines, folder)
             print(" ".join(f"{value:>5}" for value in lines.values()),
                   f"{result['il_140_db']:10.3f} {result['iso_min_db']:10.2f} {result['rl_min_db']:9.2f}", flush=True)

@@ -1,12 +1,12 @@
 * ug_tline lumped transmission line
 
-.subckt ug_tline a b gnd z0=50 deg=90
+.subckt ug_tline a b gnd z0=50 deg=90 q=20
 * PER-SECTION VALUES AT 140 GHz
 .param w0 = {2*3.14159265*140e9}
 .param theta = {deg*3.14159265/180/6}
 .param ls = {z0*theta/w0}
 .param cs = {theta/(w0*z0)}
-.param rs = {w0*ls/20}   $ Q of 20 from series loss alone
+.param rs = {w0*ls/q}   $ Q from series loss alone, 20 unless a sweep sets it
 
 c0 a  gnd {cs/2}
 l1 a  n1a {ls}

@@ -7,9 +7,10 @@
 .include ug_pgate.spice
 
 .subckt ug_top ant tx rx vddio vdd gnd iref pd en iso_tx iso_rx vdd_seq seq_rst_n
-+ z1=55 z2=50 z3=120 d3=40 z5=100
++ z1=55 z2=50 z3=90 d3=45 z5=90 q3=20 q5=20
 * Line impedances and stub length chosen at ss, wcs passives and 125 C, where the loss is worst,
-* with the extracted shunt cell, whose emitter capacitance shortens TL3
+* with the extracted shunt cell, whose emitter capacitance shortens TL3. TL3 and TL5 stay at
+* 90 ohm, 3.1 um of TopMetal2 over Metal1, because a narrower line loses more than Q = 20 says.
 
 * TX BRANCH
 xtl1t ant at gnd ug_tline z0={z1} deg=90
@@ -24,16 +25,16 @@ xq3 ar b3 byp3 onb3 vbase gnd ug_shunt
 xq4 rx b4 byp4 onb4 vbase gnd ug_shunt
 
 * SHORTED STUBS ON THE SHUNT NODES
-xtl3a at gnd gnd ug_tline z0={z3} deg={d3}
-xtl3b tx gnd gnd ug_tline z0={z3} deg={d3}
-xtl3c ar gnd gnd ug_tline z0={z3} deg={d3}
-xtl3d rx gnd gnd ug_tline z0={z3} deg={d3}
+xtl3a at gnd gnd ug_tline z0={z3} deg={d3} q={q3}
+xtl3b tx gnd gnd ug_tline z0={z3} deg={d3} q={q3}
+xtl3c ar gnd gnd ug_tline z0={z3} deg={d3} q={q3}
+xtl3d rx gnd gnd ug_tline z0={z3} deg={d3} q={q3}
 
 * BASE STUBS, shorted at 140 GHz by the bypass in each shunt
-xtl5a b1 byp1 gnd ug_tline z0={z5} deg=90
-xtl5b b2 byp2 gnd ug_tline z0={z5} deg=90
-xtl5c b3 byp3 gnd ug_tline z0={z5} deg=90
-xtl5d b4 byp4 gnd ug_tline z0={z5} deg=90
+xtl5a b1 byp1 gnd ug_tline z0={z5} deg=90 q={q5}
+xtl5b b2 byp2 gnd ug_tline z0={z5} deg=90 q={q5}
+xtl5c b3 byp3 gnd ug_tline z0={z5} deg=90 q={q5}
+xtl5d b4 byp4 gnd ug_tline z0={z5} deg=90 q={q5}
 
 * LEVEL SHIFTERS, one beside each shunt cell
 xls1 iso_tx pd on1 onb1 vdd vddio gnd ug_ls

@@ -8,10 +8,10 @@ The insertion loss row is tightest at the slow corner (ss, hbt wcs, cap wcs, res
 |---|---|---|
 | z1 | TL1t, TL1r, ANT to the first shunt node, 90 degrees | 55 ohm |
 | z2 | TL2t, TL2r, first to second shunt node, 90 degrees | 50 ohm |
-| z3, d3 | TL3, shorted stub on each shunt node | 120 ohm, 40 degrees at 140 GHz |
-| z5 | TL5, base stub from the HBT base to the bypass, 90 degrees | 100 ohm |
+| z3, d3 | TL3, shorted stub on each shunt node | 90 ohm, 45 degrees at 140 GHz |
+| z5 | TL5, base stub from the HBT base to the bypass, 90 degrees | 90 ohm |
 
-TL3 was 60 degrees until the cell was drawn. The extracted cell adds 4.9 fF from the emitter to ground and 1.4 fF from the base to the emitter and to ground, so a shorter stub is needed to resonate the off device.
+TL3 was 60 degrees until the cell was drawn, and TL3 and TL5 were 120 and 100 ohm with a 40 degree stub until the width-scaled Q below was checked. The extracted cell adds 4.9 fF from the emitter to ground and 1.4 fF from the base to the emitter and to ground, so a shorter stub is needed to resonate the off device.
 
 ## Retune on the extracted cell
 
@@ -32,7 +32,7 @@ Its best points were 2.712 dB (z3 = 140, d3 = 40) and 2.722 dB (z3 = 120, d3 = 4
 | 55 | 2.757 | 27.16 | 20.54 |
 | 60 | 2.783 | 27.08 | 18.96 |
 
-A second grid (z1 = 55, z2 = 50, z3 of 120, 140 and 160, d3 of 30, 35 and 40, z5 of 100, 120 and 140) reached 2.682 dB at z3 = 160 and z5 = 140. The ladder holds Q = 20 at every impedance, so it does not charge a high-impedance line for its narrow conductor, and a 140 to 160 ohm line on this back end would lose far more than that. We keep 120 ohm for TL3 and 100 ohm for TL5, as before.
+A second grid (z1 = 55, z2 = 50, z3 of 120, 140 and 160, d3 of 30, 35 and 40, z5 of 100, 120 and 140) reached 2.682 dB at z3 = 160 and z5 = 140. The ladder holds Q = 20 at every impedance, so it does not charge a high-impedance line for its narrow conductor, and a 140 to 160 ohm line on this back end would lose far more than that. We kept 120 ohm for TL3 and 100 ohm for TL5 at that point, and moved both to 90 ohm after the check of line Q against width below.
 
 The stub length at every corner and temperature, extracted cell, z1 = 55, z2 = 50, z3 = 120, z5 = 100 (`--corner C --temp T --d3 30,35,40,45,60`):
 
@@ -50,12 +50,52 @@ The stub length at every corner and temperature, extracted cell, z1 = 55, z2 = 5
 
 These are insertion losses in dB. At d3 = 40 the isolation is 27.34 dB or more and the return loss 25.69 dB or more at every corner and temperature, so we chose 40 degrees, which is best at the worst case.
 
+## Line Q against width
+
+The ladder gives every line Q = 20 at 140 GHz, and the rows are judged with that Q. A narrow line loses more, though, so the choice of 120 ohm for TL3 and 100 ohm for TL5 was checked against the Q that each width would have as a microstrip of TopMetal2 (3 um, 0.011 ohm/sq) over a Metal1 ground (0.110 ohm/sq) 9.73 um below, in oxide of relative permittivity 4.1, from the kit's typical interconnect table. `scripts/line_q.py` finds the width from the impedance by Hammerstad and Jensen's closed-form model and the conductor loss by Wheeler's incremental inductance rule, with both the strip's and the ground's skin-effect resistance, and scales the metal's resistivity to the temperature by 3.9e-3 per K. Dielectric loss and the nitride over the strip are left out, so these Q values are upper bounds.
+
+| z0 (ohm) | width (um) | Q at 27 C | Q at 125 C |
+|---|---|---|---|
+| 50 | 16.45 | 36.1 | 30.7 |
+| 80 | 4.96 | 29.8 | 25.3 |
+| 90 | 3.11 | 26.8 | 22.8 |
+| 100 | 1.83 | 23.0 | 19.6 |
+| 120 | 0.55 | 12.9 | 10.9 |
+
+A 100 ohm line needs 1.83 um and a 120 ohm line 0.55 um, both under TopMetal2's least width of 2.0 um, so neither could be drawn on this stack. With TL3 and TL5 at the Q of their width at 125 C, the loss at the slow corner and 125 C rose from 2.722 dB to 2.944 dB (extracted cell). The grid below (`scripts/sweep_lines.py --corner slow --temp 125 --z3 70,80,90,100,120 --d3 40,45,50,55,60 --z5 60,70,80,90,100`, once with Q = 20 and once with `--scaled-q`) gave, at the best stub length for each pair:
+
+| z3 (ohm) | z5 (ohm) | d3 with Q = 20 | loss with Q = 20 (dB) | d3 with scaled Q | loss with scaled Q (dB) |
+|---|---|---|---|---|---|
+| 120 | 100 | 40 | 2.722 | 50 | 2.925 |
+| 100 | 100 | 45 | 2.740 | 45 | 2.748 |
+| 90 | 100 | 45 | 2.753 | 45 | 2.716 |
+| 90 | 90 | 45 | 2.761 | 45 | 2.716 |
+| 80 | 100 | 50 | 2.769 | 45 | 2.699 |
+| 80 | 90 | 50 | 2.777 | 40 | 2.699 |
+| 70 | 100 | 50 | 2.791 | 40 | 2.688 |
+
+TL5 below 90 ohm gains nothing with scaled Q. We took TL3 and TL5 at 90 ohm and d3 = 45 degrees. With Q = 20 this costs 0.039 dB at the slow corner and 125 C (2.761 dB), under the 0.05 dB that we allowed, and with the scaled Q it gains 0.228 dB (2.716 dB against 2.944 dB at 45 degrees for both). Both lines are then 3.1 um wide. TL3 at 80 ohm would gain another 0.017 dB with scaled Q but cost 0.055 dB with Q = 20. The same pair at every corner and temperature, with Q = 20 (`--corner C --temp T`, extracted cell):
+
+| corner | temp (C) | insertion loss, old lines (dB) | insertion loss (dB) | isolation (dB) | return loss (dB) |
+|---|---|---|---|---|---|
+| typical | -40 | 2.257 | 2.299 | 32.34 | 28.66 |
+| typical | 27 | 2.295 | 2.337 | 31.58 | 28.56 |
+| typical | 125 | 2.378 | 2.420 | 30.13 | 28.14 |
+| slow | -40 | 2.579 | 2.619 | 29.34 | 28.06 |
+| slow | 27 | 2.622 | 2.662 | 28.68 | 27.77 |
+| slow | 125 | 2.722 | 2.761 | 27.35 | 27.00 |
+| fast | -40 | 1.972 | 2.015 | 36.19 | 28.87 |
+| fast | 27 | 2.008 | 2.051 | 35.21 | 28.96 |
+| fast | 125 | 2.080 | 2.123 | 33.49 | 28.94 |
+
+This is a sensitivity and not a row. The rows still take Q = 20 for every line.
+
 ## The insertion-loss stretch goal
 
-The stretch goal of 2.5 dB is met at the typical and fast corners and missed at the slow corner at every temperature (2.58 to 2.72 dB on the extracted cell). Three attempts were made to reach it:
+The stretch goal of 2.5 dB is met at the typical and fast corners and missed at the slow corner at every temperature (2.62 to 2.76 dB on the extracted cell with the 90 ohm stubs, 2.58 to 2.72 dB with the earlier 120 and 100 ohm stubs). Three attempts were made to reach it:
 
 1. Emitter capacitance of the layout. The drawn cell's emitter stack was cut from the whole bar to 8 via columns under a 4 um strap, which took the emitter from 10.0 fF to 4.9 fF (design notes). A single TopVia2 would save about 0.6 fF more, and the PCell alone has 3.4 fF, so at most 1.5 fF are left to win in the layout. Deleting the emitter's whole wiring capacitance in a copy of the first cell's deck moved the loss by about 0.5 dB per 10 fF, so 1.5 fF is worth under 0.08 dB.
-2. The line retune above: 2.722 dB at realistic impedances, and 2.682 dB at 160 and 140 ohm stubs.
+2. The line retune above: 2.722 dB at the earlier impedances, and 2.682 dB at 160 and 140 ohm stubs, which could not be drawn on TopMetal2 and would lose far more than Q = 20 allows (Line Q against width).
 3. The device size. Nx was set to 8 and 9 in a copy of the extracted netlist (its wiring kept as drawn for Nx = 10), at d3 of 40, 50 and 60 and z1 of 55 and 60:
 
 | Nx | best insertion loss (dB) | its isolation (dB) |
