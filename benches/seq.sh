@@ -26,6 +26,9 @@ iverilog -g2012 -I model -s seq_tb -o "$out/seq_tb.vvp" \
 iverilog -g2012 -s seq_reset_tb -o "$out/seq_reset_tb.vvp" \
   rtl/ug_seq.sv benches/seq_reset_tb.sv >> "$out/compile.log" 2>&1 \
   || { cat "$out/compile.log" >&2; fail "seq_reset_tb does not compile"; }
+iverilog -g2012 -s seq_recovery_tb -o "$out/seq_recovery_tb.vvp" \
+  rtl/ug_seq.sv benches/seq_recovery_tb.sv >> "$out/compile.log" 2>&1 \
+  || { cat "$out/compile.log" >&2; fail "seq_recovery_tb does not compile"; }
 
 # RUN
 # seq_tb stops itself at a limit of simulated time
@@ -33,10 +36,16 @@ vvp -n "$out/seq_tb.vvp" > "$out/seq_tb.log" 2>&1 \
   || fail "seq_tb run failed with exit $?, see $out/seq_tb.log"
 vvp -n "$out/seq_reset_tb.vvp" > "$out/seq_reset_tb.log" 2>&1 \
   || fail "seq_reset_tb run failed with exit $?, see $out/seq_reset_tb.log"
+vvp -n "$out/seq_recovery_tb.vvp" > "$out/seq_recovery_tb.log" 2>&1 \
+  || fail "seq_recovery_tb run failed with exit $?, see $out/seq_recovery_tb.log"
 
 failures=$(figure "$out/seq_tb.log" failures "seq_tb finished") || exit 1
 unknown=$(figure "$out/seq_reset_tb.log" unknown_outputs "seq_reset_tb finished") || exit 1
+recovery=$(figure "$out/seq_recovery_tb.log" recovery_cycles "seq_recovery_tb finished") || exit 1
+unrecovered=$(figure "$out/seq_recovery_tb.log" unrecovered_starts "seq_recovery_tb finished") || exit 1
 
-grep '^FAIL' "$out/seq_tb.log" >&2
+grep '^FAIL' "$out/seq_tb.log" "$out/seq_recovery_tb.log" >&2
 echo "$failures"
 echo "$unknown"
+echo "$recovery"
+echo "$unrecovered"

@@ -14,16 +14,16 @@ module ug_seq (
   output logic       ready
 );
 
-  typedef enum logic [2:0] {
-    OFF    = 3'd0,
-    WAKE   = 3'd1,
-    STEADY = 3'd2,
-    GAP    = 3'd3,
-    MAKE   = 3'd4
-  } state_t;
+  // STATES
+  // Plain codes rather than an enum, so a test can force the unused ones.
+  localparam logic [2:0] OFF    = 3'd0;
+  localparam logic [2:0] WAKE   = 3'd1;
+  localparam logic [2:0] STEADY = 3'd2;
+  localparam logic [2:0] GAP    = 3'd3;
+  localparam logic [2:0] MAKE   = 3'd4;
 
-  // The released pair's base current takes up to about 15 ns to die at ss and
-  // -40 C, so ready waits two cycles after the release.
+  // The released pair carries base current for about 6 ns after its iso bit
+  // falls, so ready waits two cycles after the release.
   localparam logic [8:0] MAKE_CYCLES = 9'd1;
 
   logic       clear_n;
@@ -31,7 +31,16 @@ module ug_seq (
   logic [1:0] tr_sync;
   logic       run;
   logic       tr_now;
-  state_t     state;
+  logic       routed;     // en high, exactly the unselected branch isolated
+  logic       reachable;
+  logic [2:0] state_next;
+  logic [8:0] count_next;
+  logic       selected_next;
+
+  // Synthesis must keep the binary code. A recoded one-hot register would
+  // bring codes that the recovery below never sees.
+  (* fsm_encoding = "none" *)
+  logic [2:0] state;
   logic [8:0] count;
   logic       selected;   // branch that passes once the running step ends
   logic [8:0] wake_cycles;
@@ -71,7 +80,65 @@ module ug_seq (
     endcase
   end
 
-  // STATE MACHINE
+  // REACHABLE COMBINATIONS
+  // Flip-flops that power up without a clear can hold any value. Whatever the
+  // machine itself never makes goes to OFF on the next edge, and a normal
+  // wake-up follows.
+  assign routed = en && iso_tx == !selected && iso_rx == selected;
+
+  // A count left over in STEADY would hold off a tr change with ready high.
+  // Elsewhere a long count only stretches a step that keeps ready low.
+  always_comb
+    case (state)
+      OFF:        reachable = !en && !iso_tx && !iso_rx && !ready;
+      WAKE, MAKE: reachable = routed && !ready;
+      GAP:        reachable = en && iso_tx && iso_rx && !ready;
+      STEADY:     reachable = routed && ready && count == '0;
+      default:    reachable = 1'b0;
+    endcase
+
+  // NEXT STATE
+  always_comb begin
+    state_next    = state;
+    count_next    = count;
+    selected_next = selected;
+    if (!reachable)
+      state_next = OFF;
+    else
+      case (state)
+        OFF:
+          if (run) begin
+            state_next    = WAKE;
+            count_next    = wake_cycles;
+            selected_next = tr_now;
+          end
+
+        // Each waits out its count. A tr change that arrived meanwhile starts
+        // the next gap at once, so ready never rises on a route tr has left.
+        WAKE, MAKE, STEADY:
+          if (count != '0) begin
+            count_next = count - 9'd1;
+          end else if (tr_now != selected) begin
+            state_next    = GAP;
+            count_next    = gap_cycles;
+            selected_next = tr_now;
+          end else begin
+            state_next = STEADY;
+          end
+
+        GAP:
+          if (count == '0) begin
+            state_next = MAKE;
+            count_next = MAKE_CYCLES;
+          end else begin
+            count_next = count - 9'd1;
+          end
+      endcase
+  end
+
+  // REGISTERS
+  // The outputs are decoded from the next state, so after every edge they
+  // agree with the state register.
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) begin
       state    <= OFF;
@@ -82,47 +149,13 @@ module ug_seq (
       iso_rx   <= 1'b0;
       ready    <= 1'b0;
     end else begin
-      case (state)
-        OFF:
-          if (run) begin
-            state    <= WAKE;
-            count    <= wake_cycles;
-            selected <= tr_now;
-            en       <= 1'b1;
-            iso_tx   <= ~tr_now;
-            iso_rx   <= tr_now;
-          end
-
-        // Each waits out its count. A tr change that arrived meanwhile starts
-        // the next gap at once, so ready never rises on a route tr has left.
-        WAKE, MAKE, STEADY:
-          if (count != '0) begin
-            count <= count - 9'd1;
-          end else if (tr_now != selected) begin
-            state    <= GAP;
-            count    <= gap_cycles;
-            selected <= tr_now;
-            ready    <= 1'b0;
-            if (selected) iso_tx <= 1'b1;
-            else          iso_rx <= 1'b1;
-          end else begin
-            state <= STEADY;
-            ready <= 1'b1;
-          end
-
-        GAP:
-          if (count == '0) begin
-            state <= MAKE;
-            count <= MAKE_CYCLES;
-            if (selected) iso_tx <= 1'b0;
-            else          iso_rx <= 1'b0;
-          end else begin
-            count <= count - 9'd1;
-          end
-
-        default:
-          state <= OFF;
-      endcase
+      state    <= state_next;
+      count    <= count_next;
+      selected <= selected_next;
+      en       <= state_next != OFF;
+      iso_tx   <= state_next == GAP || (state_next != OFF && !selected_next);
+      iso_rx   <= state_next == GAP || (state_next != OFF && selected_next);
+      ready    <= state_next == STEADY;
     end
 
 endmodule

@@ -24,22 +24,23 @@ exit "${VVP_EXIT:-0}"
 """
 
 
-def run(tmp_path, bench="bench.log", reset="reset.log", **environment):
+def run(tmp_path, bench="bench.log", reset="reset.log", recovery="recovery.log", **environment):
     tools = tmp_path / "bin"
     tools.mkdir(exist_ok=True)
     for name, text in (("iverilog", IVERILOG), ("vvp", VVP)):
         (tools / name).write_text(text)
         (tools / name).chmod(0o755)
     env = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", SIGNOFF_DIR=str(tmp_path / "out"),
-               LOG_seq_tb=str(CASES / bench), LOG_seq_reset_tb=str(CASES / reset), **environment)
+               LOG_seq_tb=str(CASES / bench), LOG_seq_reset_tb=str(CASES / reset),
+               LOG_seq_recovery_tb=str(CASES / recovery), **environment)
     return subprocess.run(["bash", str(ROOT / "benches/seq.sh")], env=env, capture_output=True, text=True)
 
 
 def test_known_counts_in_their_own_lines(tmp_path):
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
-    assert done.stdout == "failures = 3\nunknown_outputs = 1\n"
-    assert done.stderr.count("FAIL") == 3
+    assert done.stdout == "failures = 3\nunknown_outputs = 1\nrecovery_cycles = 8\nunrecovered_starts = 2\n"
+    assert done.stderr.count("FAIL") == 5
 
 
 @pytest.mark.parametrize("bench", ["unfinished.log", "twice.log", "garbled.log"])
@@ -51,6 +52,13 @@ def test_unfinished_or_garbled_bench_fails(tmp_path, bench):
 
 def test_reset_test_without_its_closing_line_fails(tmp_path):
     assert run(tmp_path, reset="unfinished.log").returncode != 0
+
+
+@pytest.mark.parametrize("recovery", ["recovery_missing.log", "recovery_garbled.log", "recovery_unfinished.log"])
+def test_missing_garbled_or_unfinished_recovery_figures_fail(tmp_path, recovery):
+    done = run(tmp_path, recovery=recovery)
+    assert done.returncode != 0
+    assert done.stdout == ""
 
 
 def test_crashed_run_fails_even_with_a_whole_log(tmp_path):
