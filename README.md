@@ -95,11 +95,44 @@ In the CI run above the model bench printed a wake-up of 182.6, 224.4 and 143.3 
 
 ## Sequencer
 
-`benches/seq.sh` (the seq bench, a command bench with no corners) runs two Icarus testbenches. `benches/seq_tb.sv` drives ug_seq at 100 MHz around the real-number model with the typical corner's parameters and makes 95 checks: break-before-make on every toggle in both directions at every gap setting (on the pins, the outgoing iso bit high for exactly the gap before the incoming one falls, and in the model, the two paths never made at once after the first ready), a wake-up that follows pd from a settled state, a 3 ns pd pulse, pd with the clock stopped and then restarted, tr changed during the wake-up wait and during a gap, and every wake setting, each with the model's base current within 3% when ready rises. A failed check prints its trace and is counted in seq.failures. `benches/seq_reset_tb.sv` holds rst_n low, pd high and both, with the clock running and stopped, and counts every output left unknown in seq.unknown_outputs. The bench found the ready pulse of case R9 of the design review, which was fixed in ug_seq.
+ug_seq is a state machine of five states (OFF, WAKE, STEADY, GAP and MAKE) whose outputs en, iso_tx, iso_rx and ready come straight from flip-flops. The outputs are decoded from the next state and the selected branch, so after every clock edge they agree with the state register. The flip-flops on vdd_seq can power up holding any value when no reset comes from ug_pgate (case R10 of the design review), so every combination that the machine never makes goes to OFF on the next edge, and a normal wake-up follows. The reachable combinations are these:
+
+| state | en | iso bit of the selected branch | iso bit of the other branch | ready | count |
+|---|---|---|---|---|---|
+| OFF | low | low | low | low | any |
+| WAKE, MAKE | high | low | high | low | any |
+| GAP | high | high | high | low | any |
+| STEADY | high | low | high | high | zero |
+
+State codes 5 to 7 are never reachable. A count left over in STEADY would hold off a tr change while ready is high, but a long count in the other states only stretches a step with ready low. The state register carries the Yosys attribute fsm_encoding "none", because synthesis otherwise recodes it to one-hot, and the unused codes of the layout would then be ones that the RTL never names. Note that a power-up straight into a reachable combination is taken as it stands, because nothing in the registers tells it from a running machine. A power-up into STEADY with en high holds ready high while the regulator starts, and only the reset of ug_pgate covers that case.
+
+`benches/seq.sh` (the seq bench, a command bench with no corners) runs three Icarus testbenches. `benches/seq_tb.sv` drives ug_seq at 100 MHz around the real-number model with the typical corner's parameters and makes 95 checks: break-before-make on every toggle in both directions at every gap setting (on the pins, the outgoing iso bit high for exactly the gap before the incoming one falls, and in the model, the two paths never made at once after the first ready), a wake-up that follows pd from a settled state, a 3 ns pd pulse, pd with the clock stopped and then restarted, tr changed during the wake-up wait and during a gap, and every wake setting, each with the model's base current within 3% when ready rises. A failed check prints its trace and is counted in seq.failures. `benches/seq_reset_tb.sv` holds rst_n low, pd high and both, with the clock running and stopped, and counts every output left unknown in seq.unknown_outputs. The bench found the ready pulse of case R9 of the design review, which was fixed in ug_seq.
+
+`benches/seq_recovery_tb.sv` is the reset test with no reset. rst_n is high and pd low from time zero, every register of ug_seq is forced to a start value and released, and the clock then runs. 256 instances hold every combination of the state code, en, iso_tx, iso_rx, ready and the selected bit. In each batch they share one value of the counter (0, 1, 2, 15, 16, 256 or 511), of each synchroniser (all four values) and of the pins. Every combination runs for 8 edges with tr at both values and both select pins at 0 and then at 3. The long runs start with the run synchroniser high and the tr synchroniser holding the other branch, with wake_sel at 0 and gap_sel at both extremes, and go on until every instance has held ready on the route that tr selects for 20 edges, or for at most 640 edges. That makes 121,856 starts. A start is consistent when its outputs are those of the table above for its state, whatever its count. It counts as unrecovered when
+
+- it is not consistent after at most one edge, which is the bound of the test,
+- it later leaves the consistent states or makes both paths (en high with both iso bits low),
+- ready is high on a route that tr does not select from the third edge on, or within 64 edges (the shortest wake-up) of a sample with en low,
+- or a long run ends without ready on the selected route.
+
+seq.recovery_cycles is the largest number of edges that a start took to become consistent, and seq.unrecovered_starts the count of unrecovered starts. The first failures are printed. The test takes about 35 s on one core, most of it in the first edges of the short runs.
 
 `flow/run.sh` (the flow bench) puts ug_seq through the stock OpenROAD flow at 100 MHz, with the timing repaired at the slow and fast Liberty corners together. It then times the routed design with its parasitics at each of those corners alone with a 5% derate, counts the router's DRC and antenna violations, and writes the routed netlist as a SPICE subcircuit of kit cells with `scripts/routed_spice.py`. The bench fails when that subcircuit differs from the committed `spice/ug_seq_routed.spice`, which the pd bench simulates in place of the sequencer. The flow takes about 80 to 110 s on 2 cores.
 
-In the same CI run the seq bench gave 0 failures of 95 checks and 0 unknown outputs, and the flow a worst setup slack of 7.212 ns, a worst hold slack of 0.118 ns and no violation.
+In the same CI run the seq bench gave 0 failures of 95 checks and 0 unknown outputs, and the flow a worst setup slack of 7.212 ns, a worst hold slack of 0.118 ns and no violation. That run predates the recovery from unreachable states. The figures of the present ug_seq are these:
+
+| figure | value | run |
+|---|---|---|
+| seq.failures | 0 of 95 checks | `signoff sim signoff/ullgate.toml seq flow -j 2` on commit 0ee6ce1 |
+| seq.unknown_outputs | 0 | same run |
+| seq.recovery_cycles | 1 edge | same run |
+| seq.unrecovered_starts | 0 of 121,856 | same run |
+| flow.setup_slack_ns | 7.172 ns (slow corner) | same run |
+| flow.hold_slack_ns | 0.123 ns (fast corner) | same run |
+| flow.violations | 0 | same run |
+| route.misrouted | 0 states | `signoff sim signoff/ullgate.toml route --corner typical -j 2` on commit 0ee6ce1, extracted ug_shunt, co-simulated RTL |
+
+In that route run the lowest isolating-pair current in the gaps was 0.178 to 0.186 mA, and the released pair was under 1 uA (1 ns means) 5 ns after its release, 14.9 ns before ready rose. The routed subcircuit now holds 181 kit cells, 21 of them flip-flops, against 151 before. The pd bench, which simulates these cells as transistors, has not been run with the new subcircuit. The same recovery test on the RTL of commit 3931749, with its states written as plain codes so that they could be forced, left 110,032 of the 121,856 starts unrecovered (design notes).
 
 ## Blocks
 

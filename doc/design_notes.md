@@ -27,3 +27,9 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - The plan took the wake-up to be slew-limited, with the pass gate falling at about 8.6 V/us for 180 to 210 ns at the slow corner. The wake bench shows the gate falling at about 100 V/us, so its slew is over in about 15 ns. The base current instead takes its last part with the time constant of the reference node, 40 units of 625 ohm against the 1.9 pF that holds the node to the rail (47.5 ns). The model fit reads a tail of 51 ns at typical, 61 ns at slow and 41 ns at fast. The model therefore carries a dead time, a current slew and this tail, each fitted from the wake bench's waveform. The reference capacitor is the knob for wake-up, and the ripple rejection sets its least value. A capacitor four times too large is the model's planted fault (reference_cap_size), which moves the wake-up at typical from 182 to 657 ns.
 - When tr changed during the wake-up wait or during a gap, ug_seq finished the running step, raised ready for one cycle on the route that tr had left, and only then started the new toggle. The seq bench's check that ready comes only with the path tr selects failed in those two cases. WAKE, MAKE and STEADY now share one branch, in which a count that has run out with a pending tr change starts the next gap at once. The seq bench then passes all its checks.
 - The pd bench with the routed sequencer (163 kit cells on vdd_seq, in place of the twenty stand-in registers) stopped with "timestep too small" in an on HBT of the RX pair, whose self-heating evaluation received NaN. At typical it stopped at a clock edge 410 ns after the release, and in a shortened copy of the deck at fast at an edge 190 ns after it, each after a step of about 0.9 ns. A clock built from a raised cosine through the same kit buffer, which has no breakpoints, also stopped at an edge, so the breakpoints alone are not the cause. With the step held to 200 ps the shortened copy at fast ran through, and so did the whole bench at fast (`signoff sim signoff/ullgate.toml pd --corner fast`, 2575 s against about 350 s with the stand-ins). Every clock edge of the sequencer is resolved in steps of a few ps, about 16,000 time points a microsecond while it is clocked, and the limit adds 5,000 a microsecond where nothing moves. A 250 MHz step pacer that held the step only while the pair was on or turning off ran longer than the global limit and was stopped after 44 minutes, and Gear of order 1 was slower still, so the bench keeps the global limit.
+- ug_seq set its outputs only on its own transitions, so flip-flops that powered up without a reset could keep a combination that it never makes (case R10 of the design review). The recovery test `benches/seq_recovery_tb.sv`, run in Icarus on a copy of the RTL of commit 3931749 with its states written as plain codes, left 110,032 of 121,856 starts unrecovered: 78,744 never became consistent within their run, 31,016 only after more than one edge, and 272 held ready on a route that tr did not select because a count was left over in STEADY. All 7,616 starts in STEADY with en low kept ready high with no pair biased to the end of the run. Every unreachable combination now goes to OFF on the next edge, a STEADY with a count other than zero among them, and the outputs are decoded from the next state. The seq bench then gives 0 failures of 95 checks, 0 unknown outputs, 0 unrecovered starts and a recovery within 1 edge (`signoff sim signoff/ullgate.toml seq flow -j 2` on commit 0ee6ce1).
+- The first recovery test did not compile, because Icarus refuses a plain value forced onto an enum variable without a cast, and a cast needs the type, which is local to ug_seq. The states are now localparam codes of a 3-bit register.
+- The committed routed netlist of commit 3931749 held five state flip-flops (state_0 to state_4), because Yosys had recoded the enum to one-hot. The default branch for codes 5 to 7 had no counterpart in the layout, and 27 of the 32 values of those five flip-flops lay outside the machine with no way back. The state register now carries fsm_encoding "none", and the routed netlist holds three state flip-flops.
+- With the recovery check in front of the output assignments of each branch, the flow synthesised 193 cells and routed 214 (setup 7.111 ns, hold 0.115 ns, `flow/run.sh`), against 131 and 151 before, because every output flip-flop gained the recovery term. The pd bench simulates each of these cells as transistors and took 54.5 minutes at fast with the old netlist. Decoding the outputs from the next state gave 159 synthesised and 181 routed cells, with 7.172 ns of setup slack and 0.123 ns of hold slack. The synthesis step of the flow alone gave 153 cells for the binary code with the recovery check taken out, against 131 for the one-hot code of commit 3931749, so about 22 cells of the growth come from the binary code.
+- The first form of the recovery test ran every start to 640 edges and was stopped after 10 minutes. ug_seq runs at 100,000 to 200,000 instance-cycles a second in Icarus, and several times slower in the first edges after the registers are released. The test now gives every combination a short run of 8 edges and only a subset the long runs to ready, with the pins of the short runs at two extremes rather than crossed.
+- Two copies of the new RTL each with one part of the check taken out show what each part is for. Without the output check (outputs decoded, codes 5 to 7 and a STEADY count still sent to OFF) every start stayed consistent, but 7,808 raised ready within 64 edges of en being low, which is the STEADY with en low of case R10 going straight to ready while the regulator starts. Without the count check in STEADY, 272 starts held ready on a route that tr did not select.
