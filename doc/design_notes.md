@@ -34,3 +34,9 @@ Each note gives what failed, why, and what changed. All were met in single-bench
   - The TX leg therefore starts settled in TX. A gate-level run of the same routed netlist on the kit's Verilog cell models (`scripts/seq_state_ic.py`, run by the flow bench, which fails when the committed file differs) wakes it into TX at 100 MHz and writes each register's value as an initial condition on its slave latch (spice/ug_seq_routed_tx.ic). The operating point then holds the macro in TX with the sequencer's registers live. The clock runs for eleven cycles before pd and three after, and the leakage is read at 0.7 to 0.9 us with KLU and no step limit. The whole bench took 3 min 52 s at fast beside the power-up leg, with 0.80165 mA on the RX pair before pd (0.80164 mA in the old deck) and ready and en high through the read.
 - The route bench took 5 min 20 s at typical with eight runs on the machine after its states were cut from 600 to 400 ns and KLU was added, because its step pacer held the step near 1.5 ps, not the 6 ps that its comment said, over 40 ns after each tr edge (32,000 of its 46,179 points). The pacer now runs at 3 GHz from 20 to 32 ns after each edge, which still covers the first 5 ns of each gap with a largest step of 7.6 ps. The bench took 3 min 33 s with 31,672 points and read the same route figures.
 - The power bench took 305 s at slow. Its clock now starts at 0.5 us, once the base current has settled, and the read is at 0.6 to 0.8 us, with KLU. At slow and typical together it took 2 min 3 s and read the same figures as before (23.92 mV and 27.61 mV of supply drop, 3.055 mW at typical).
+- ug_seq set its outputs only on its own transitions, so flip-flops that powered up without a reset could keep a combination that it never makes (case R10 of the design review). The recovery test `benches/seq_recovery_tb.sv`, run in Icarus on a copy of the RTL of commit 3931749 with its states written as plain codes, left 110,032 of 121,856 starts unrecovered: 78,744 never became consistent within their run, 31,016 only after more than one edge, and 272 held ready on a route that tr did not select because a count was left over in STEADY. All 7,616 starts in STEADY with en low kept ready high with no pair biased to the end of the run. Every unreachable combination now goes to OFF on the next edge, a STEADY with a count other than zero among them, and the outputs are decoded from the next state. The seq bench then gives 0 failures of 95 checks, 0 unknown outputs, 0 unrecovered starts and a recovery within 1 edge (`signoff sim signoff/ullgate.toml seq flow -j 2` on commit 0ee6ce1).
+- The first recovery test did not compile, because Icarus refuses a plain value forced onto an enum variable without a cast, and a cast needs the type, which is local to ug_seq. The states are now localparam codes of a 3-bit register.
+- The committed routed netlist of commit 3931749 held five state flip-flops (state_0 to state_4), because Yosys had recoded the enum to one-hot. The default branch for codes 5 to 7 had no counterpart in the layout, and 27 of the 32 values of those five flip-flops lay outside the machine with no way back. The state register now carries fsm_encoding "none", and the routed netlist holds three state flip-flops.
+- With the recovery check in front of the output assignments of each branch, the flow synthesised 193 cells and routed 214 (setup 7.111 ns, hold 0.115 ns, `flow/run.sh`), against 131 and 151 before, because every output flip-flop gained the recovery term. The pd bench simulates each of these cells as transistors and took 54.5 minutes at fast with the old netlist. Decoding the outputs from the next state gave 159 synthesised and 181 routed cells, with 7.172 ns of setup slack and 0.123 ns of hold slack. The synthesis step of the flow alone gave 153 cells for the binary code with the recovery check taken out, against 131 for the one-hot code of commit 3931749, so about 22 cells of the growth come from the binary code.
+- The first form of the recovery test ran every start to 640 edges and was stopped after 10 minutes. ug_seq runs at 100,000 to 200,000 instance-cycles a second in Icarus, and several times slower in the first edges after the registers are released. The test now gives every combination a short run of 8 edges and only a subset the long runs to ready, with the pins of the short runs at two extremes rather than crossed.
+- Two copies of the new RTL each with one part of the check taken out show what each part is for. Without the output check (outputs decoded, codes 5 to 7 and a STEADY count still sent to OFF) every start stayed consistent, but 7,808 raised ready within 64 edges of en being low, which is the STEADY with en low of case R10 going straight to ready while the regulator starts. Without the count check in STEADY, 272 starts held ready on a route that tr did not select.
