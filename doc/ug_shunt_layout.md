@@ -36,19 +36,19 @@ The damping drop of the cell bench (`benches/shunt.sp`, 0.5 mA of base current t
 | slow | 13.07 mV | 16.47 mV | 21.52 mV |
 | fast | 10.30 mV | 12.98 mV | 16.96 mV |
 
-The RF rows of the macro with the extracted cell in all four places, from `signoff sim signoff/ullgate.toml sparam --corner CORNER -j 2`, beside the same runs with `--schematic`. ug_ireg and ug_pgate are schematic in both.
+The RF rows of the macro with the extracted cell in all four places, beside the same points with the cell's schematic, from `scripts/sweep_lines.py --corner CORNER --temp T` and the same with `--schematic` on commit 96310de, which set the 90 ohm stubs (z1 = 55, z2 = 50, z3 = 90, d3 = 45, z5 = 90, which ug_top holds). The script runs the sparam bench with the extracted netlist that `signoff extract signoff/ug_shunt.toml` writes. ug_ireg and ug_pgate are schematic in both.
 
 | corner | temp | insertion loss, extracted | schematic | isolation, extracted | schematic | return loss, extracted | schematic |
 |---|---|---|---|---|---|---|---|
-| slow | -40 C | 2.631 dB | 2.493 dB | 29.06 dB | 29.33 dB | 19.85 dB | 25.89 dB |
-| slow | 27 C | 2.677 dB | 2.536 dB | 28.40 dB | 28.66 dB | 19.55 dB | 25.68 dB |
-| slow | 125 C | 2.783 dB | 2.637 dB | 27.08 dB | 27.32 dB | 18.96 dB | 25.08 dB |
-| typical | -40 C | 2.276 dB | 2.173 dB | 32.17 dB | 32.32 dB | 21.60 dB | 26.30 dB |
-| typical | 27 C | 2.316 dB | 2.211 dB | 31.40 dB | 31.54 dB | 21.26 dB | 26.26 dB |
-| typical | 125 C | 2.403 dB | 2.294 dB | 29.95 dB | 30.06 dB | 20.59 dB | 26.02 dB |
-| fast | -40 C | 1.969 dB | 1.890 dB | 36.09 dB | 36.14 dB | 23.66 dB | 26.10 dB |
-| fast | 27 C | 2.005 dB | 1.925 dB | 35.12 dB | 35.17 dB | 23.67 dB | 26.23 dB |
-| fast | 125 C | 2.079 dB | 1.998 dB | 33.38 dB | 33.42 dB | 23.15 dB | 26.36 dB |
+| slow | -40 C | 2.619 dB | 2.547 dB | 29.34 dB | 29.28 dB | 28.06 dB | 24.84 dB |
+| slow | 27 C | 2.662 dB | 2.589 dB | 28.68 dB | 28.61 dB | 27.77 dB | 24.97 dB |
+| slow | 125 C | 2.761 dB | 2.689 dB | 27.35 dB | 27.28 dB | 27.00 dB | 25.17 dB |
+| typical | -40 C | 2.299 dB | 2.233 dB | 32.34 dB | 32.23 dB | 28.66 dB | 23.95 dB |
+| typical | 27 C | 2.337 dB | 2.271 dB | 31.58 dB | 31.46 dB | 28.56 dB | 24.13 dB |
+| typical | 125 C | 2.420 dB | 2.354 dB | 30.13 dB | 30.00 dB | 28.14 dB | 24.47 dB |
+| fast | -40 C | 2.015 dB | 1.951 dB | 36.19 dB | 36.04 dB | 28.87 dB | 22.91 dB |
+| fast | 27 C | 2.051 dB | 1.987 dB | 35.21 dB | 35.07 dB | 28.96 dB | 23.13 dB |
+| fast | 125 C | 2.123 dB | 2.059 dB | 33.49 dB | 33.33 dB | 28.94 dB | 23.52 dB |
 
 In the macro's drive bench at the typical corner (`signoff sim signoff/ullgate.toml drive --corner typical -j 2`) the extracted cell gives 0.400 mA of base current and a damping drop of 11.78 mV, the same as the schematic. Over its 30 mismatch samples the highest base current is 0.408 mA extracted and 0.412 mA on the schematic, because the samples draw differently once the devices are renumbered.
 
