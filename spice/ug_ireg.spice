@@ -6,6 +6,7 @@
 
 * ENABLE
 xls en pd enl enlb vdd vddio gnd ug_ls
+xlswake vdd pd wakel wakelb vdd vddio gnd ug_ls   $ input tied high, so wakel is high whenever pd is low
 
 * SENSE AND PASS
 xrs vddio vs gnd rppd w=4u l=9.35u                 $ 625 ohm, one unit of the reference string
@@ -58,7 +59,30 @@ xrref40 r39 vref gnd rppd w=4u l=9.35u
 
 * The reference node is held to the rail, so a fast rail edge reaches both inputs together.
 xcref vref vddio cap_cmim w=36u l=36u              $ 1.9 pF
-xswref iref enlb vref vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA at a few mV
+xswref vcas enlb vref vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA at a few mV
+
+* REFERENCE PIN
+* iref leaves through a common-gate NMOS whose gate is referred to ground, so rail ripple and the
+* fall of vref after enable never move the pin, and the route capacitance on the pin draws no
+* charge from vref.
+xcg vcas pgate iref gnd sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ weak inversion at 20 uA, wide to charge the pin quickly
+* While en is low the drain is held at the rail, so the pin settles at its working voltage
+* between the fall of pd and en. vref is still at the rail when en rises, and the drain
+* changes over without a step.
+xswrail vcas enl vddio vddio sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* PIN GATE BIAS
+* Two diodes fed from the rail, on whenever pd is low. The stack moves about a quarter of a rail
+* step, so the gate sees it through a filter of about a microsecond once en is high. The filter
+* is bypassed while en is low, so the gate settles before en.
+xpbsw ptop wakelb vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrpb ptop pstack gnd rhigh w=1u l=8u               $ about 11 kohm, 40 to 90 uA over the corners
+xpd1 pstack pstack pmid gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpd2 pmid pmid gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpboff pstack wakelb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpgbyp pgate enl pstack pstack sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpgres pgate wakelb pstack vddio sg13_hv_pmos w=0.3u l=50u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ a few Mohm in the triode region
+xcpg pgate gnd cap_cmim w=18u l=18u                $ 0.49 pF, well above the gate's 8 fF to the drain
 
 * BIAS
 * The bias runs from the rail through rhigh, because all of iref must pass through the reference string.
@@ -82,7 +106,7 @@ xsink3 vg nb gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsink4 vg nb gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * COMPENSATION
-xcc vg cz cap_cmim w=22u l=22u                     $ 0.73 pF, UGF 12 to 19 MHz over the corners
+xcc vg cz cap_cmim w=22u l=22u                     $ 0.73 pF, UGF 11.6 to 19.2 MHz at the three corners, 9.9 MHz at ss and 125 C
 xrz cz o1 gnd rppd w=1u l=20u                      $ 5.2 kohm, near 1/gm of stage two
 
 * RESERVOIR
@@ -99,6 +123,12 @@ cw_vref vref gnd 20f   $ estimate
 cw_vg vg gnd 30f       $ estimate, pass gate route
 cw_o1 o1 gnd 10f       $ estimate
 cw_nb nb gnd 20f       $ estimate, bias line to tail and sinks
-cw_enl enl gnd 15f     $ estimate, enable to the two stage clamps
+cw_enl enl gnd 15f     $ estimate, enable to the stage clamps and the pin switches
 cw_enlb enlb gnd 25f   $ estimate, enable to the reference, bias and vbase switches
+cw_wakel wakel gnd 5f    $ estimate
+cw_wakelb wakelb gnd 15f   $ estimate, to the pin bias switch, clamp and filter
+cw_vcas vcas gnd 15f   $ estimate, both drain switches to the pin device
+cw_pgate pgate gnd 10f   $ estimate
+cw_pstack pstack gnd 10f   $ estimate
+cw_iref iref gnd 30f   $ estimate, pin pad to the pin device
 .ends ug_ireg
