@@ -13,10 +13,20 @@ ibias vddio nref {iref_ua*1u}
 xmref nref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsink iref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* PIN LOAD
+* The route from the chip's bias block, at least 2 pF at every cap corner. A sweep may set it.
+.param iref_cap_pf = 2
+.param pin_side = {sqrt(iref_cap_pf/0.9/1.5e-3)*1u}
+xcpin iref 0 cap_cmim w={pin_side} l={pin_side}
+
 * CONTROLS, TX STATE
+* The macro starts in power-down. pd falls 60 ns before en, less than the sequencer's shortest
+* wait (ug_pgate's 44 ns reset delay and two clock cycles), and the chip's sink holds iref at
+* ground until then.
 vlow low_src 0 0
 vhigh high_src 0 {vcore}
-xbpd pd low_src vdd 0 sg13g2_buf_2
+vpd pd_src 0 pwl(0 {vcore} 40n {vcore} 41n 0)
+xbpd pd pd_src vdd 0 sg13g2_buf_2
 ven en_src 0 pwl(0 0 100n 0 101n {vcore})
 xben en en_src vdd_seq 0 sg13g2_buf_2
 xbtx iso_tx low_src vdd_seq 0 sg13g2_buf_2
@@ -33,7 +43,9 @@ rrx rx 0 50
 
 .control
 tran 0.5n 1.2u
-let pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
+let ib_q3 = -@r.xtop.xtl5c.r1[i]
+let ib_q4 = -@r.xtop.xtl5d.r1[i]
+let pair = ib_q3 + ib_q4
 let gate = v(xtop.xreg.vgp)
 set wr_singlescale
 set wr_vecnames
@@ -44,6 +56,12 @@ let error = abs(pair / pair_final - 1)
 meas tran t_settle when error=0.03 cross=last
 let settle_ns = 1e9 * (t_settle - t_en)
 echo "settle_ns = $&settle_ns"
+
+* highest base current of each on-device
+meas tran peak_q3 max ib_q3 from=0 to=1.2u
+meas tran peak_q4 max ib_q4 from=0 to=1.2u
+let base_peak_ma = 1e3 * (peak_q3 + peak_q4 + abs(peak_q3 - peak_q4)) / 2
+echo "base_peak_ma = $&base_peak_ma"
 
 * slew and swing of the pass gate, 20 to 80 percent of its fall
 meas tran gate_start find gate at=90n
