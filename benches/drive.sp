@@ -1,10 +1,13 @@
-Ullgate base drive in the TX state
+Ullgate base drive of both pairs from power-down, TX state then RX state
 .include ../spice/ug_top.spice
 
 * SUPPLIES
-vio vio_src 0 {vdd}
+* Both rails rise in 20 ns with pd high, so the run starts from an operating point with every
+* node at ground. An operating point in power-down, with the HBTs at no current, failed in one
+* mismatch sample.
+vio vio_src 0 pwl(0 0 20n {vdd})
 rio vio_src vddio 1
-vcore core_src 0 {vcore}
+vcore core_src 0 pwl(0 0 20n {vcore})
 rcore core_src vdd 1
 
 * REFERENCE CURRENT
@@ -14,13 +17,24 @@ ibias vddio nref {iref_ua*1u}
 xmref nref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsink iref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* CONTROLS, TX STATE
-vlow low_src 0 0
-vhigh high_src 0 {vcore}
-xbpd pd low_src vdd 0 sg13g2_buf_2
-xben en high_src vdd_seq 0 sg13g2_buf_2
-xbtx iso_tx low_src vdd_seq 0 sg13g2_buf_2
-xbrx iso_rx high_src vdd_seq 0 sg13g2_buf_2
+* PIN LOAD
+* The route from the chip's bias block, at least 2 pF at every cap corner. A sweep may set it.
+.param iref_cap_pf = 2
+.param pin_side = {sqrt(iref_cap_pf/0.9/1.5e-3)*1u}
+xcpin iref 0 cap_cmim w={pin_side} l={pin_side}
+
+* CONTROLS
+* pd falls at 100 ns, and en and iso_rx rise together 60 ns later, as ug_seq raises them, for the
+* TX state. iso_tx rises at 850 ns and iso_rx falls 20 ns later, the sequencer's shortest gap,
+* for the RX state.
+vpd pd_src 0 pwl(0 0 20n {vcore} 100n {vcore} 101n 0)
+ven en_src 0 pwl(0 0 160n 0 161n {vcore})
+vtx tx_src 0 pwl(0 0 850n 0 851n {vcore})
+vrx rx_src 0 pwl(0 0 160n 0 161n {vcore} 870n {vcore} 871n 0)
+xbpd pd pd_src vdd 0 sg13g2_buf_2
+xben en en_src vdd_seq 0 sg13g2_buf_2
+xbtx iso_tx tx_src vdd_seq 0 sg13g2_buf_2
+xbrx iso_rx rx_src vdd_seq 0 sg13g2_buf_2
 
 * MACRO
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
@@ -32,21 +46,58 @@ rrx rx 0 50
 * Taken from the first section resistor of each base stub, which is ideal, so no temperature
 * coefficient enters the figure.
 .save @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
+.save v(xtop.xq1.drv) v(xtop.byp1) v(xtop.xq2.drv) v(xtop.byp2)
 .save v(xtop.xq3.drv) v(xtop.byp3) v(xtop.xq4.drv) v(xtop.byp4)
 
 .control
-tran 1n 300n
+tran 1n 1.55u
+let ib_q1 = -@r.xtop.xtl5a.r1[i]
+let ib_q2 = -@r.xtop.xtl5b.r1[i]
 let ib_q3 = -@r.xtop.xtl5c.r1[i]
 let ib_q4 = -@r.xtop.xtl5d.r1[i]
+let damp_q1 = v(xtop.xq1.drv) - v(xtop.byp1)
+let damp_q2 = v(xtop.xq2.drv) - v(xtop.byp2)
 let damp_q3 = v(xtop.xq3.drv) - v(xtop.byp3)
 let damp_q4 = v(xtop.xq4.drv) - v(xtop.byp4)
-meas tran ib3 avg ib_q3 from=200n to=300n
-meas tran ib4 avg ib_q4 from=200n to=300n
-meas tran dq3 avg damp_q3 from=200n to=300n
-meas tran dq4 avg damp_q4 from=200n to=300n
-let base_max_ma = 1e3 * (ib3 + ib4 + abs(ib3 - ib4)) / 2
-let damp_max_mv = 1e3 * (dq3 + dq4 + abs(dq3 - dq4)) / 2
+
+* SETTLED STATES
+* The RX pair is on in the TX state and the TX pair in the RX state, each read 540 ns or more
+* after it was turned on.
+meas tran ib3 avg ib_q3 from=700n to=850n
+meas tran ib4 avg ib_q4 from=700n to=850n
+meas tran ib1 avg ib_q1 from=1.41u to=1.55u
+meas tran ib2 avg ib_q2 from=1.41u to=1.55u
+meas tran dq3 avg damp_q3 from=700n to=850n
+meas tran dq4 avg damp_q4 from=700n to=850n
+meas tran dq1 avg damp_q1 from=1.41u to=1.55u
+meas tran dq2 avg damp_q2 from=1.41u to=1.55u
+let settled = vector(4)
+let settled[0] = ib1
+let settled[1] = ib2
+let settled[2] = ib3
+let settled[3] = ib4
+let drops = vector(4)
+let drops[0] = dq1
+let drops[1] = dq2
+let drops[2] = dq3
+let drops[3] = dq4
+let base_max_ma = 1e3 * vecmax(settled)
+let damp_max_mv = 1e3 * vecmax(drops)
+
+* PEAKS OVER THE WAKE-UP AND THE TOGGLE
+meas tran peak_q1 max ib_q1 from=0 to=1.55u
+meas tran peak_q2 max ib_q2 from=0 to=1.55u
+meas tran peak_q3 max ib_q3 from=0 to=1.55u
+meas tran peak_q4 max ib_q4 from=0 to=1.55u
+let peaks = vector(4)
+let peaks[0] = peak_q1
+let peaks[1] = peak_q2
+let peaks[2] = peak_q3
+let peaks[3] = peak_q4
+let base_peak_ma = 1e3 * vecmax(peaks)
+
 echo "base_max_ma = $&base_max_ma"
 echo "damp_max_mv = $&damp_max_mv"
+echo "base_peak_ma = $&base_peak_ma"
 .endc
 .end
