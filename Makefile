@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test rtl venv own-tests signoff layout picture crossings model-sweep model-params plots touchstone switching flow
+.PHONY: all sim test rtl venv own-tests signoff layout picture crossings model-sweep model-params plots touchstone switching flow iref-sweep
 
 all: venv rtl
 
@@ -74,6 +74,15 @@ crossings: all layout
 	done; \
 	python3 scripts/crossings_tables.py crossings/ullgate_crossings.toml build/crossings $(CROSSINGS) > build/crossings/tables.md || status=1; \
 	echo "tables for doc/crossings.md in build/crossings/tables.md"; exit $$status
+
+# Capacitance on the iref pin at the three corners, outside CI (about 15 minutes on 2 cores). The
+# table marks every missed row, and the target fails only when a value is missing.
+IREF_CAPS ?= 0,2,5,10,20,50
+iref-sweep: all layout
+	rm -rf build/iref-sweep
+	-signoff sim signoff/ullgate.toml wake drive ripple loop --corner typical,slow,fast --samples 0 \
+	  --at iref_cap_pf=$(IREF_CAPS) -j 2 --out build/iref-sweep > build/iref-sweep.log 2>&1
+	$(PYTHON) scripts/iref_sweep_table.py signoff/ullgate.toml build/iref-sweep/spec/values.csv | tee build/iref-sweep/table.md
 
 # Rail ripple from 100 kHz to 100 MHz through the model fitted at the typical corner (CORNER=slow for another)
 model-sweep: all layout
