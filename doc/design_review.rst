@@ -147,3 +147,23 @@ benches' waveforms added R2 to R8, and the sequencer's self-checking bench added
        make step and the steady state alike.
      - seq bench, row sequencer_bench (checks "tr during the wake-up wait" and "tr during a gap"), and the
        planted fault gap_count_short.
+   * - R11
+     - While the regulator is off, xswref leaves iref to the chip's sink, which pulls the pin to ground. At enable
+       the pin swings to about vddio - 0.5 V and takes that charge from the 1.9 pF on vref. The benches sank iref
+       with a bare mirror of a few fF. With 2 pF on the pin the wake bench read 1.315 mA on the pair at slow (0.66 mA
+       a device) and 509.5 ns.
+     - blocks base_current, settle
+     - iref leaves ug_ireg through a common-gate NMOS whose gate is referred to ground, so the pin holds its voltage
+       while vref falls after enable and while the rail ripples. While en is low and pd is low, the drain of that
+       device is held at the rail, so the pin reaches its working voltage before en. Every bench that sinks iref
+       puts 2 pF on the pin.
+     - wake bench, rows settle and base_current_peak_wake, and drive bench, row base_current_peak, each from
+       power-down with 2 pF on the pin at every corner. Ripple and loop benches with the same load. ``make
+       iref-sweep`` from 0 to 50 pF.
+   * - R14
+     - The drive bench held the TX state, so base_current, damping_drop and base_current_mismatch judged the two
+       devices of the RX pair alone.
+     - risks base_current_mismatch
+     - The drive bench holds the TX state and then the RX state after a 20 ns gap, and takes the worst of all four
+       devices for base_max_ma and damp_max_mv.
+     - drive bench, rows base_current, damping_drop and base_current_mismatch.

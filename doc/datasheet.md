@@ -24,6 +24,14 @@ All figures are untrimmed. Each figure below names whether it comes from the rea
 
 Inside the macro the sequencer ug_seq runs from vdd_seq, which the header ug_pgate switches off in power-down, and takes its reset from ug_pgate's seq_rst_n. Its outputs en, iso_tx and iso_rx drive the regulator's enable and the level shifters of the TX and RX pairs. pd, clk and tr come from the chip's always-on core domain. ready is not driven while vdd_seq is off, so it must be ignored while pd is high.
 
+### Reference pin
+
+iref leaves the macro through a common-gate NMOS whose gate is referred to ground, so the pin sits at about 1.30 V at slow, 1.49 V at typical and 1.78 V at fast with 20 uA, and it does not follow the I/O rail. The chip's sink must hold its current at those voltages. The macro assumes 2 pF from iref to ground, the route from the bias block, and every bench that sinks iref puts at least 2 pF on the pin at every cap corner.
+
+In power-down the macro draws nothing through iref, and the sink may pull the pin to ground. Once pd falls, the macro charges the pin from the I/O rail through the same device, so the pin is at its working voltage when en rises and none of that charge comes from the regulator's reference. This needs time between pd and en, and the sequencer leaves at least 64 ns (ug_pgate's shortest reset delay of 44 ns and two clock cycles). The wake and drive benches release pd only 60 ns before en.
+
+`make iref-sweep` on commit c0fae22 ran the wake, drive, ripple and loop benches at the three corners with 0, 2, 5, 10, 20 and 50 pF on iref (extracted ug_shunt, the rest schematic). Every row held up to 10 pF. With 20 pF the pin was still charging when en rose, and the highest base current of an on-device was 0.613 mA, over the 0.5 mA limit for each on-device. The ripple row rose from 2.01% at 2 pF to 2.40% at 10 pF and 4.54% at 50 pF (worst corner), and the loop's phase margin stayed at 65.1 degrees or more.
+
 ## Modes
 
 | mode | pd | state of the switch | supply current |

@@ -27,3 +27,8 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - The plan took the wake-up to be slew-limited, with the pass gate falling at about 8.6 V/us for 180 to 210 ns at the slow corner. The wake bench shows the gate falling at about 100 V/us, so its slew is over in about 15 ns. The base current instead takes its last part with the time constant of the reference node, 40 units of 625 ohm against the 1.9 pF that holds the node to the rail (47.5 ns). The model fit reads a tail of 51 ns at typical, 61 ns at slow and 41 ns at fast. The model therefore carries a dead time, a current slew and this tail, each fitted from the wake bench's waveform. The reference capacitor is the knob for wake-up, and the ripple rejection sets its least value. A capacitor four times too large is the model's planted fault (reference_cap_size), which moves the wake-up at typical from 182 to 657 ns.
 - When tr changed during the wake-up wait or during a gap, ug_seq finished the running step, raised ready for one cycle on the route that tr had left, and only then started the new toggle. The seq bench's check that ready comes only with the path tr selects failed in those two cases. WAKE, MAKE and STEADY now share one branch, in which a count that has run out with a pending tr change starts the next gap at once. The seq bench then passes all its checks.
 - The pd bench with the routed sequencer (163 kit cells on vdd_seq, in place of the twenty stand-in registers) stopped with "timestep too small" in an on HBT of the RX pair, whose self-heating evaluation received NaN. At typical it stopped at a clock edge 410 ns after the release, and in a shortened copy of the deck at fast at an edge 190 ns after it, each after a step of about 0.9 ns. A clock built from a raised cosine through the same kit buffer, which has no breakpoints, also stopped at an edge, so the breakpoints alone are not the cause. With the step held to 200 ps the shortened copy at fast ran through, and so did the whole bench at fast (`signoff sim signoff/ullgate.toml pd --corner fast`, 2575 s against about 350 s with the stand-ins). Every clock edge of the sequencer is resolved in steps of a few ps, about 16,000 time points a microsecond while it is clocked, and the limit adds 5,000 a microsecond where nothing moves. A 250 MHz step pacer that held the step only while the pair was on or turning off ran longer than the global limit and was stopped after 44 minutes, and Gear of order 1 was slower still, so the bench keeps the global limit.
+- With 2 pF on iref, a copy of the wake bench read 1.75 mA of peak pair current (0.87 mA on Q3) and 485.5 ns of settling at typical, and a copy of the ripple bench read 8.75% (`signoff sim` of the copies at typical, extracted ug_shunt, case R11 of the design review). xswref left the pin to the chip's sink while en was low, so at enable the pin charged from ground to vref from the 1.9 pF that holds vref to the rail. While enabled, the pin's capacitance to ground made vref lag every rail edge. The loop's margin did not move (67.1 degrees). iref now leaves ug_ireg through a common-gate NMOS whose gate is referred to ground, and the drain of that device is held at the rail while en is low, so the pin settles between pd and en.
+- The first gate bias of the common-gate device, two NMOS diodes of w=2u l=4u fed at about 5 uA through rhigh, moved by 20 mV for each 50 mV rail step, because the diodes sat in strong inversion with about 130 kohm against the 200 kohm feed. The pin followed by 15 mV, and the copy of the ripple bench read 4.6% at typical with 2 pF. Wide diodes in weak inversion moved less but left the pin at 0.67 V, where the bench's long-channel sink lost 30% of its current (0.55 mA on the pair). The diodes now run at 40 to 90 uA, and the gate sees them through a filter of about a microsecond once en is high, bypassed while en is low.
+- With the filter's capacitor at 0.49 pF, a bypass of w=0.5u and the diodes (w=4u l=2u) fed through about 17 kohm, the gate had not settled when en rose 60 ns after pd at slow, and the filter's resistor then carried the rest for microseconds. The pin stood 0.29 V under its working voltage at en and rose by 0.1 V in the first microsecond after it (copy of the wake bench at slow, 2 pF). The feed went to about 11 kohm, the diodes to w=8u and the bypass to w=2u, and the pin is now within 7 mV of its working voltage at en at slow.
+- With 10 pF on the pin, a common-gate device of w=20u l=2u had charged the pin to 1.22 V of its 1.41 V when en rose at typical, because it carries under 100 uA at 1.3 V of gate drive, and the rest came from vref: 0.57 mA peak on Q3 (copy of the wake bench, `--at` sweep at typical). A second follower for the charging, with its gate 0.2 V lower and its drain cut at en, charged the pin 0.1 V past its working voltage, so the pin fell back after en and settling with 2 pF grew from 205 to 236 ns at typical. It was removed, and the common-gate device is now w=40u l=1u, which charges 10 pF within the 60 ns (0.395 mA peak at typical and slow).
+- The drive bench's operating point in power-down, with every HBT at no current, failed in mismatch sample 5 at typical ("temperature limiting function received NaN", then "timestep too small"). The bench now starts with both rails at ground and ramps them in 20 ns with pd high.

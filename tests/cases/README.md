@@ -5,3 +5,5 @@ The `sparam_tx.txt` and `sparam_rx.txt` files under `narrow/`, `worst_rx_il/` an
 The logs under `seq/` are written by hand in the format of the sequencer bench and its reset test. `test_seq_script.py` feeds them to `benches/seq.sh` through stand-ins for iverilog and vvp: a complete pair, a log cut short, a count printed twice and a count that is not a number.
 
 `routed/small.v` is a small routed netlist in the form that OpenROAD writes, with a filler, an antenna diode, an escaped register name, a bus and an open output pin. `routed/cells.spice` holds the few kit cell names that it uses with stand-in devices, and `routed/small.spice` is the subcircuit that `scripts/routed_spice.py` must make of the two, written by hand.
+
+The files under `iref_sweep/` are written by hand in the format of signoff's spec/values.csv, with a small configuration of two rows. `test_iref_sweep_table.py` feeds them to `scripts/iref_sweep_table.py`: a sweep whose answer is 10 pF, one that misses at 2 pF and holds again at 5 pF, a row without a value at one capacitance, a run without the sweep and a garbled file.
