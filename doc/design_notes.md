@@ -32,3 +32,4 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - With the filter's capacitor at 0.49 pF, a bypass of w=0.5u and the diodes (w=4u l=2u) fed through about 17 kohm, the gate had not settled when en rose 60 ns after pd at slow, and the filter's resistor then carried the rest for microseconds. The pin stood 0.29 V under its working voltage at en and rose by 0.1 V in the first microsecond after it (copy of the wake bench at slow, 2 pF). The feed went to about 11 kohm, the diodes to w=8u and the bypass to w=2u, and the pin is now within 7 mV of its working voltage at en at slow.
 - With 10 pF on the pin, a common-gate device of w=20u l=2u had charged the pin to 1.22 V of its 1.41 V when en rose at typical, because it carries under 100 uA at 1.3 V of gate drive, and the rest came from vref: 0.57 mA peak on Q3 (copy of the wake bench, `--at` sweep at typical). A second follower for the charging, with its gate 0.2 V lower and its drain cut at en, charged the pin 0.1 V past its working voltage, so the pin fell back after en and settling with 2 pF grew from 205 to 236 ns at typical. It was removed, and the common-gate device is now w=40u l=1u, which charges 10 pF within the 60 ns (0.395 mA peak at typical and slow).
 - The drive bench's operating point in power-down, with every HBT at no current, failed in mismatch sample 5 at typical ("temperature limiting function received NaN", then "timestep too small"). The bench now starts with both rails at ground and ramps them in 20 ns with pd high.
+- The model bench at typical after the change of the reference pin (`signoff sim signoff/ullgate.toml model --corner typical -j 2`, extracted ug_shunt) fitted a current slew of 0.0253 mA/ns against 0.0407 before, a tail of 54.2 ns against 50.9 ns and a slow rail sensitivity of 20.9 uA/V against 0.9 uA/V, which is the pin gate's filtered share of a rail step. The model's wake-up of 212.5 ns is within 0.18% of the transistors' 212.1 ns. `make model-params` rewrote the sequencer bench's parameters, and the seq bench then passed all its checks.
