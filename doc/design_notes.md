@@ -40,3 +40,9 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - With the recovery check in front of the output assignments of each branch, the flow synthesised 193 cells and routed 214 (setup 7.111 ns, hold 0.115 ns, `flow/run.sh`), against 131 and 151 before, because every output flip-flop gained the recovery term. The pd bench simulates each of these cells as transistors and took 54.5 minutes at fast with the old netlist. Decoding the outputs from the next state gave 159 synthesised and 181 routed cells, with 7.172 ns of setup slack and 0.123 ns of hold slack. The synthesis step of the flow alone gave 153 cells for the binary code with the recovery check taken out, against 131 for the one-hot code of commit 3931749, so about 22 cells of the growth come from the binary code.
 - The first form of the recovery test ran every start to 640 edges and was stopped after 10 minutes. ug_seq runs at 100,000 to 200,000 instance-cycles a second in Icarus, and several times slower in the first edges after the registers are released. The test now gives every combination a short run of 8 edges and only a subset the long runs to ready, with the pins of the short runs at two extremes rather than crossed.
 - Two copies of the new RTL each with one part of the check taken out show what each part is for. Without the output check (outputs decoded, codes 5 to 7 and a STEADY count still sent to OFF) every start stayed consistent, but 7,808 raised ready within 64 edges of en being low, which is the STEADY with en low of case R10 going straight to ready while the regulator starts. Without the count check in STEADY, 272 starts held ready on a route that tr did not select.
+- With 2 pF on iref, a copy of the wake bench read 1.75 mA of peak pair current (0.87 mA on Q3) and 485.5 ns of settling at typical, and a copy of the ripple bench read 8.75% (`signoff sim` of the copies at typical, extracted ug_shunt, case R11 of the design review). xswref left the pin to the chip's sink while en was low, so at enable the pin charged from ground to vref from the 1.9 pF that holds vref to the rail. While enabled, the pin's capacitance to ground made vref lag every rail edge. The loop's margin did not move (67.1 degrees). iref now leaves ug_ireg through a common-gate NMOS whose gate is referred to ground, and the drain of that device is held at the rail while en is low, so the pin settles between pd and en.
+- The first gate bias of the common-gate device, two NMOS diodes of w=2u l=4u fed at about 5 uA through rhigh, moved by 20 mV for each 50 mV rail step, because the diodes sat in strong inversion with about 130 kohm against the 200 kohm feed. The pin followed by 15 mV, and the copy of the ripple bench read 4.6% at typical with 2 pF. Wide diodes in weak inversion moved less but left the pin at 0.67 V, where the bench's long-channel sink lost 30% of its current (0.55 mA on the pair). The diodes now run at 40 to 90 uA, and the gate sees them through a filter of about a microsecond once en is high, bypassed while en is low.
+- With the filter's capacitor at 0.49 pF, a bypass of w=0.5u and the diodes (w=4u l=2u) fed through about 17 kohm, the gate had not settled when en rose 60 ns after pd at slow, and the filter's resistor then carried the rest for microseconds. The pin stood 0.29 V under its working voltage at en and rose by 0.1 V in the first microsecond after it (copy of the wake bench at slow, 2 pF). The feed went to about 11 kohm, the diodes to w=8u and the bypass to w=2u, and the pin is now within 7 mV of its working voltage at en at slow.
+- With 10 pF on the pin, a common-gate device of w=20u l=2u had charged the pin to 1.22 V of its 1.41 V when en rose at typical, because it carries under 100 uA at 1.3 V of gate drive, and the rest came from vref: 0.57 mA peak on Q3 (copy of the wake bench, `--at` sweep at typical). A second follower for the charging, with its gate 0.2 V lower and its drain cut at en, charged the pin 0.1 V past its working voltage, so the pin fell back after en and settling with 2 pF grew from 205 to 236 ns at typical. It was removed, and the common-gate device is now w=40u l=1u, which charges 10 pF within the 60 ns (0.395 mA peak at typical and slow).
+- The drive bench's operating point in power-down, with every HBT at no current, failed in mismatch sample 5 at typical ("temperature limiting function received NaN", then "timestep too small"). The bench now starts with both rails at ground and ramps them in 20 ns with pd high.
+- The model bench at typical after the change of the reference pin (`signoff sim signoff/ullgate.toml model --corner typical -j 2`, extracted ug_shunt) fitted a current slew of 0.0253 mA/ns against 0.0407 before, a tail of 54.2 ns against 50.9 ns and a slow rail sensitivity of 20.9 uA/V against 0.9 uA/V, which is the pin gate's filtered share of a rail step. The model's wake-up of 212.5 ns is within 0.18% of the transistors' 212.1 ns. `make model-params` rewrote the sequencer bench's parameters, and the seq bench then passed all its checks.
