@@ -27,13 +27,13 @@ rtx tx 0 50
 rrx rx 0 50
 
 * PINS
-* The run starts settled in TX. pd is asserted after eleven clock cycles, and
-* the clock stops three cycles later, since a stopped sequencer draws nothing
-* from the switched rail once the header is open.
-.param t_pd = 115n
+* The run starts settled in TX. pd is asserted in the low phase of the sixth
+* clock cycle, and the clock stops two cycles later, since a stopped sequencer
+* draws nothing from the switched rail once the header is open.
+.param t_pd = 62n
 vpd pd_src 0 pwl(0 0 {t_pd} 0 {t_pd+1n} {vcore})
 xbpd pd pd_src vdrive 0 sg13g2_buf_2
-vclk clk_src 0 pulse(0 {vcore} 5n 100p 100p 4.9n 10n 15)
+vclk clk_src 0 pulse(0 {vcore} 5n 100p 100p 4.9n 10n 8)
 xbclk clk clk_src vdrive 0 sg13g2_buf_2
 vtr tr_src 0 {vcore}   $ TX selected
 xbtr tr tr_src vdrive 0 sg13g2_buf_2
@@ -41,8 +41,8 @@ xbtr tr tr_src vdrive 0 sg13g2_buf_2
 * SEQUENCER ON VDD_SEQ
 * The routed sequencer in kit cells, started from the register values that a
 * gate-level run of the same netlist reaches in TX. Its own wake-up is left out
-* because each clock edge of its 1,600 transistors costs the simulator about
-* 140 time points. gap_sel and wake_sel are tied low, and ready goes to a gate
+* because each clock cycle of its 181 cells costs the simulator over 100 time
+* points. gap_sel and wake_sel are tied low, and ready goes to a gate
 * of the chip.
 .include ../spice/ug_seq_routed.spice
 .include ../spice/ug_seq_routed_tx.ic
@@ -59,12 +59,12 @@ tran 1n 0.9u
 
 * TX STATE
 * The RX pair must carry its current before pd, else the entry proves nothing.
-* It is read over the ten clock cycles before pd, to average the edge ringing,
+* It is read over the five clock cycles before pd, to average the edge ringing,
 * and counts as zero unless ready and en stayed high through them.
 let rx_pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
-meas tran rx_pair_on avg rx_pair from=15n to=115n
-meas tran ready_low min v(ready) from=15n to=115n
-meas tran en_low min v(en) from=15n to=115n
+meas tran rx_pair_on avg rx_pair from=12n to=62n
+meas tran ready_low min v(ready) from=12n to=62n
+meas tran en_low min v(en) from=12n to=62n
 let settled = (ready_low gt 0.6) * (en_low gt 0.6)
 let rx_pair_ma = rx_pair_on * 1e3 * settled
 
