@@ -8,26 +8,63 @@
 * hold the sequencer's drop near 10 mV there.
 xhead vdd_seq pd vdd vdd sg13_hv_pmos w=200u l=0.45u as=68p ad=68p ps=400.68u pd=400.68u
 
+* DISCHARGE IN POWER-DOWN
+* Takes the header's off-leakage in power-down, so vdd_seq sits at zero and the
+* reset restarts from there after any pd pulse.
+xdis vdd_seq pd gnd gnd sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ under 0.1 V within 92 ns at slow; 47 nA off at ff and 125 C
+
 * DECOUPLING
 xcdec vdd_seq gnd cap_cmim w=100u l=100u   $ about 15 pF, carries the clock-edge charge of the registers
 
-* RESET DELAY
-* The clear device also drains vdd_seq through xrdel in power-down, so the reset
-* restarts from zero even after a short pulse of pd.
-xrdel vdd_seq rc gnd rppd w=0.5u l=60u b=1   $ about 62 kohm with its bend, rppd for its small temperature drift
-xcdel rc gnd cap_cmim w=36u l=36u             $ about 2 pF, 44 to 70 ns to the inverter threshold
-xclr rc pd gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* LEVEL SENSE
+* xdet trips against the weak load once its share of vdd_seq passes its
+* threshold. It is thick oxide because a thin-oxide NMOS, whose threshold lies
+* below that of the PMOS load, won at low vdd_seq and released the reset early.
+* Once released, xhys shorts xra, so a falling vdd_seq asserts the reset again
+* 18 to 20% lower.
+xra vdd_seq mid gnd rhigh w=0.5u l=40u    $ about 0.93 Mohm in all, 1.3 uA at 1.2 V
+xrb mid tap gnd rhigh w=0.5u l=6u
+xrbot tap gnd gnd rhigh w=0.5u l=270u     $ tap at 0.85 of vdd_seq held, 0.97 released
+xdet trip tap gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload trip gnd vdd_seq vdd_seq sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 1 to 3 uA
+xctrip trip vdd_seq cap_cmim w=4u l=4u   $ holds trip at vdd_seq on a fast ramp
+xhys mid okb vdd_seq vdd_seq sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xokp ok trip vdd_seq vdd_seq sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xokn ok trip gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* RESET BUFFER ON VDD_SEQ
+* LEVEL LOST
+* okb switches at half of vdd_seq in both directions. With xhys driven from
+* trip itself, the switch let go before trip crossed that point, and the
+* hysteresis at fast shrank to 37 mV.
+xokbp okb ok vdd_seq vdd_seq sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xokbn okb ok gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* RESET DELAY
+xrdel ok rc gnd rppd w=0.5u l=48u b=1   $ about 50 kohm with its bend, rppd for its small temperature drift
+xcdel rc gnd cap_cmim w=36u l=36u        $ about 2 pF, 45 to 101 ns from pd to the release
+xclr rc okb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclrpd rc pd gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* RESET OUTPUT
 * Long first stage to keep crossbar current low on the slow RC ramp
 xi1p rcb rc vdd_seq vdd_seq sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi1n rcb rc gnd gnd sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xi2p seq_rst_n rcb vdd_seq vdd_seq sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xi2n seq_rst_n rcb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* NOR of the delay and the lost level, so a dip asserts the reset at once
+xo1p nor rcb vdd_seq vdd_seq sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xo2p seq_rst_n okb nor vdd_seq sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xo1n seq_rst_n rcb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xo2n seq_rst_n okb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
+cw_mid mid gnd 2f            $ estimate
+cw_tap tap gnd 2f            $ estimate
+cw_trip trip gnd 3f          $ estimate, trip to the first inverter
+cw_ok ok gnd 3f              $ estimate, ok to the second inverter and the delay
+cw_okb okb gnd 5f            $ estimate, okb to four gates
 cw_rc rc gnd 5f              $ estimate, delay node
 cw_rcb rcb gnd 3f            $ estimate, between stages
+cw_nor nor gnd 1f            $ estimate
 cw_rst seq_rst_n gnd 20f     $ estimate, reset route into the sequencer
 cw_seq vdd_seq gnd 100f      $ estimate, switched rail across the sequencer
 .ends ug_pgate
