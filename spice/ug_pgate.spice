@@ -21,10 +21,11 @@ xcdec vdd_seq gnd cap_cmim w=100u l=100u   $ about 15 pF, carries the clock-edge
 * threshold. It is thick oxide because a thin-oxide NMOS, whose threshold lies
 * below that of the PMOS load, won at low vdd_seq and released the reset early.
 * Once released, xhys shorts xra, so a falling vdd_seq asserts the reset again
-* 18 to 20% lower.
-xra vdd_seq mid gnd rhigh w=0.5u l=40u    $ about 0.93 Mohm in all, 1.3 uA at 1.2 V
-xrb mid tap gnd rhigh w=0.5u l=6u
-xrbot tap gnd gnd rhigh w=0.5u l=270u     $ tap at 0.85 of vdd_seq held, 0.97 released
+* 13 to 15% lower.
+xra vdd_seq mid gnd rhigh w=0.5u l=28u    $ about 0.93 Mohm in all, 1.3 uA at 1.2 V
+xrb mid tap gnd rhigh w=0.5u l=18u
+xrbot tap gnd gnd rhigh w=0.5u l=270u     $ tap at 0.85 of vdd_seq held, 0.94 released
+xctap tap gnd cap_cmim w=4u l=4u   $ about 24 fF, keeps clock-edge dips of vdd_seq off the detector
 xdet trip tap gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xload trip gnd vdd_seq vdd_seq sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 1 to 3 uA
 xctrip trip vdd_seq cap_cmim w=4u l=4u   $ holds trip at vdd_seq on a fast ramp
