@@ -30,10 +30,10 @@ xbrst rst_in seq_rst_n vdd_seq 0 sg13g2_buf_1
 
 * WORKING LEVEL OF THE REGISTERS
 * A kit register with its reset held off toggles through an inverter at every
-* edge of the 100 MHz clock, on a rail of its own that ramps from 0.25 V to
-* the corner's core supply in 0.8 us, 10 to 14 mV a cycle. The clock comes from
+* edge of the 100 MHz clock, on a rail of its own that ramps from 0.3 V to
+* the corner's core supply in 0.6 us, 13 to 17 mV a cycle. The clock comes from
 * a driver on a steady core rail through a clock buffer on the ramped rail.
-vffs ff_src 0 pwl(0 {ff_on*0.25} 20n {ff_on*0.25} 820n {ff_on*vcore})
+vffs ff_src 0 pwl(0 {ff_on*0.3} 20n {ff_on*0.3} 620n {ff_on*vcore})
 rff ff_src vff 1
 vchip chip_src 0 {vcore}
 rchip chip_src vchip 1
@@ -57,15 +57,15 @@ compose edges values 50n 50n 50n 100u
 compose bottoms values 1u 1u 1u 50u
 compose pd_times values 1 2.2u 1 1
 compose steps values 0.2n 1n 5n 1u
-compose stops values 0.85u 4.7u 10.6u 1.3m
-compose max_steps values 1n 2n 20n 0.5u
+compose stops values 0.65u 4.7u 10.6u 1.3m
+compose max_steps values 1n 2n 20n 0.2u
 
 * EVENTS
 * Each window holds one rise of vdd_seq from below the registers' working
 * level and must end with seq_rst_n released.
 compose event_runs values 0 1 1 1 2 3 3
 compose event_starts values 0 0 530n 4.2u 0 0 1.00052m
-compose event_ends values 0.849u 530n 2.2u 4.699u 10.599u 1.00052m 1.2999m
+compose event_ends values 0.649u 530n 2.2u 4.699u 10.599u 1.00052m 1.2999m
 let events = 7
 
 set run_index = 0
@@ -100,7 +100,7 @@ while $run_index < 4
   * from the first edge after which every read is a full level that differs
   * from the one before.
   if r eq 0
-    let cycles = 84
+    let cycles = 64
     let state = vector(cycles)
     let k = 0
     while k < cycles

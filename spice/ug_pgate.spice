@@ -11,38 +11,43 @@ xhead vdd_seq pd vdd vdd sg13_hv_pmos w=200u l=0.45u as=68p ad=68p ps=400.68u pd
 * DISCHARGE IN POWER-DOWN
 * Takes the header's off-leakage in power-down, so vdd_seq sits at zero and the
 * reset restarts from there after any pd pulse.
-xdis vdd_seq pd gnd gnd sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ under 0.1 V within 92 ns at slow; 47 nA off at ff and 125 C
+xdis vdd_seq pd gnd gnd sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ under 0.1 V within 110 ns at every corner; 47 nA off at ff and 125 C
 
 * DECOUPLING
 xcdec vdd_seq gnd cap_cmim w=100u l=100u   $ about 15 pF, carries the clock-edge charge of the registers
 
 * LEVEL SENSE
-* xdet trips against the weak load once its share of vdd_seq passes its
-* threshold. It is thick oxide because a thin-oxide NMOS, whose threshold lies
-* below that of the PMOS load, won at low vdd_seq and released the reset early.
-* Once released, xhys shorts xra, so a falling vdd_seq asserts the reset again
-* 13 to 15% lower.
-xra vdd_seq mid gnd rhigh w=0.5u l=28u    $ about 0.93 Mohm in all, 1.3 uA at 1.2 V
-xrb mid tap gnd rhigh w=0.5u l=18u
-xrbot tap gnd gnd rhigh w=0.5u l=270u     $ tap at 0.85 of vdd_seq held, 0.94 released
-xctap tap gnd cap_cmim w=4u l=4u   $ about 24 fF, keeps clock-edge dips of vdd_seq off the detector
+* xdet trips once its share of vdd_seq passes its threshold. It is thick oxide
+* because a thin-oxide NMOS won against the load at low vdd_seq and released
+* the reset early. The load is a resistor so that it pulls trip up at any
+* vdd_seq. A PMOS load let a fast dip leave trip under ground, and the level
+* then read as good on the way back up. Once released, xhys shorts xra, so a
+* falling vdd_seq asserts the reset again about 10% lower.
+xra vdd_seq mid gnd rhigh w=0.5u l=30u    $ about 0.9 Mohm in all, 1.3 uA at 1.2 V
+xrb mid tap gnd rhigh w=0.5u l=3u
+xrbot tap gnd gnd rhigh w=0.5u l=270u     $ tap at 0.89 of vdd_seq held, 0.98 released
+xctap tap gnd cap_cmim w=4u l=4u          $ about 24 fF, keeps clock-edge dips off the detector
 xdet trip tap gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xload trip gnd vdd_seq vdd_seq sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 1 to 3 uA
-xctrip trip vdd_seq cap_cmim w=4u l=4u   $ holds trip at vdd_seq on a fast ramp
+xload vdd_seq trip gnd rhigh w=0.5u l=135u   $ about 0.4 Mohm
+xctrip trip vdd_seq cap_cmim w=4u l=4u    $ holds trip at vdd_seq on a fast ramp
 xhys mid okb vdd_seq vdd_seq sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xokp ok trip vdd_seq vdd_seq sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xokn ok trip gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * LEVEL LOST
-* okb switches at half of vdd_seq in both directions. With xhys driven from
-* trip itself, the switch let go before trip crossed that point, and the
-* hysteresis at fast shrank to 37 mV.
+* xhys is driven from okb, which switches at half of vdd_seq in both
+* directions. Driven from trip, it let go before the inverter had switched,
+* and the hysteresis at fast shrank to 37 mV.
 xokbp okb ok vdd_seq vdd_seq sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xokbn okb ok gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * RESET DELAY
-xrdel ok rc gnd rppd w=0.5u l=48u b=1   $ about 50 kohm with its bend, rppd for its small temperature drift
-xcdel rc gnd cap_cmim w=36u l=36u        $ about 2 pF, 45 to 101 ns from pd to the release
+* The RC has a driver of its own. On ok it slowed the detector's switching, and
+* the bench's 1 ms ramp stopped there with "timestep too small".
+xrunp run okb vdd_seq vdd_seq sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrunn run okb gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdel run rc gnd rppd w=0.5u l=38u b=1   $ about 40 kohm with its bend, rppd for its small temperature drift
+xcdel rc gnd cap_cmim w=36u l=36u        $ about 2 pF, 42 to 94 ns from pd to the release
 xclr rc okb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclrpd rc pd gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -61,8 +66,9 @@ xo2n seq_rst_n okb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 cw_mid mid gnd 2f            $ estimate
 cw_tap tap gnd 2f            $ estimate
 cw_trip trip gnd 3f          $ estimate, trip to the first inverter
-cw_ok ok gnd 3f              $ estimate, ok to the second inverter and the delay
-cw_okb okb gnd 5f            $ estimate, okb to four gates
+cw_ok ok gnd 2f              $ estimate
+cw_okb okb gnd 5f            $ estimate, okb to five gates
+cw_run run gnd 2f            $ estimate
 cw_rc rc gnd 5f              $ estimate, delay node
 cw_rcb rcb gnd 3f            $ estimate, between stages
 cw_nor nor gnd 1f            $ estimate
