@@ -147,3 +147,15 @@ benches' waveforms added R2 to R8, and the sequencer's self-checking bench added
        make step and the steady state alike.
      - seq bench, row sequencer_bench (checks "tr during the wake-up wait" and "tr during a gap"), and the
        planted fault gap_count_short.
+   * - R10
+     - On ug_pgate alone at typical with pd low, a 10 us core ramp left seq_rst_n at most 0.195 V under vdd_seq
+       (0.600 V when vdd_seq crossed 0.6 V). The delay RC follows any ramp much slower than its time constant, so
+       the registers were never reset, and the datasheet does not ask for pd high during power-up.
+     - serious
+     - A thick-oxide NMOS on a divider of vdd_seq holds seq_rst_n low until vdd_seq passes the release level, and
+       the delay runs only from there. A fall about 10% below that level asserts the reset again at once. An NMOS
+       gated by pd discharges vdd_seq in power-down, so every wake-up starts from zero.
+     - pgate bench and own rows pgate_release_margin, pgate_missed_reset, pgate_assert_margin,
+       pgate_assert_headroom and pgate_discharge at every corner: core ramps of 10 ns, 0.5 us, 10 us and 1 ms,
+       dips to 0.3 V with 50 ns and 100 us edges and a pd pulse, against a kit register's working level at
+       100 MHz from the same run. The RC block of commit 3931749 misses all five rows there.

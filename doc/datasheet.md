@@ -38,8 +38,8 @@ The supply currents above and the settling times below come from the run named u
 
 ### Sequence
 
-- Power-up. Either supply may come first. While the core supply is down, a weak NMOS in each level shifter holds its output off, so no base current flows until pd is released with both rails up.
-- Wake-up. When pd falls, the header closes and ug_pgate releases the sequencer's reset about 50 ns after vdd_seq is up. The release and tr are each synchronised in two flip-flops. One clock edge then raises en and the iso bit of the branch that is not selected, and ready rises after the wake_sel count. The on-pair's base current settles within 3% of its final value in at most 500 ns from en (143 to 224 ns over the corners), so the shortest wait of 64 cycles (640 ns) covers it.
+- Power-up. Either supply may come first, and pd need not be high while they ramp. While the core supply is down, a weak NMOS in each level shifter holds its output off, so no base current flows until pd is released with both rails up. ug_pgate holds the sequencer's reset until vdd_seq passes its release level, and asserts it again when vdd_seq falls below its assert level, so every core ramp from 10 ns to 1 ms, and every dip below the assert level, ends with a reset. The release level is 0.784, 0.848 and 0.703 V at typical, slow and fast, and the assert level 0.711, 0.764 and 0.636 V, a hysteresis of 72, 85 and 67 mV. The release lies 236, 204 and 327 mV above the supply from which a kit register toggles at 100 MHz. These come from `signoff sim signoff/ullgate.toml pgate --corner typical,slow,fast` on commit 82b8e19, schematic, with ug_pgate alone under a 15 kohm load for the sequencer.
+- Wake-up. When pd falls, the header closes and ug_pgate releases the sequencer's reset once vdd_seq has passed the release level and a short delay has run, 59, 94 and 42 ns after pd at typical, slow and fast in the same run. In power-down an NMOS holds vdd_seq at zero (under 0.1 V within 80 to 91 ns of pd), so every wake-up starts from a full reset. The release and tr are each synchronised in two flip-flops. One clock edge then raises en and the iso bit of the branch that is not selected, and ready rises after the wake_sel count. The on-pair's base current settles within 3% of its final value in at most 500 ns from en (143 to 224 ns over the corners), so the shortest wait of 64 cycles (640 ns) covers it.
 - Toggle. A change of tr is synchronised, then the sequencer raises the iso bit of the branch that has been passing, so both pairs are on and both ports are isolated for the gap. It then drops the iso bit of the newly selected branch, and ready rises two cycles later. A tr change that arrives during the wake-up wait or a gap is taken once that step ends, and ready never rises on a route that tr has left.
 - Power-down. pd clears every flip-flop of the sequencer at once and forces every level-shifter input off, so a pd pulse shorter than a clock cycle, or one that arrives with the clock stopped, still ends in the power-down state and restarts the whole wake-up.
 

@@ -27,3 +27,12 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - The plan took the wake-up to be slew-limited, with the pass gate falling at about 8.6 V/us for 180 to 210 ns at the slow corner. The wake bench shows the gate falling at about 100 V/us, so its slew is over in about 15 ns. The base current instead takes its last part with the time constant of the reference node, 40 units of 625 ohm against the 1.9 pF that holds the node to the rail (47.5 ns). The model fit reads a tail of 51 ns at typical, 61 ns at slow and 41 ns at fast. The model therefore carries a dead time, a current slew and this tail, each fitted from the wake bench's waveform. The reference capacitor is the knob for wake-up, and the ripple rejection sets its least value. A capacitor four times too large is the model's planted fault (reference_cap_size), which moves the wake-up at typical from 182 to 657 ns.
 - When tr changed during the wake-up wait or during a gap, ug_seq finished the running step, raised ready for one cycle on the route that tr had left, and only then started the new toggle. The seq bench's check that ready comes only with the path tr selects failed in those two cases. WAKE, MAKE and STEADY now share one branch, in which a count that has run out with a pending tr change starts the next gap at once. The seq bench then passes all its checks.
 - The pd bench with the routed sequencer (163 kit cells on vdd_seq, in place of the twenty stand-in registers) stopped with "timestep too small" in an on HBT of the RX pair, whose self-heating evaluation received NaN. At typical it stopped at a clock edge 410 ns after the release, and in a shortened copy of the deck at fast at an edge 190 ns after it, each after a step of about 0.9 ns. A clock built from a raised cosine through the same kit buffer, which has no breakpoints, also stopped at an edge, so the breakpoints alone are not the cause. With the step held to 200 ps the shortened copy at fast ran through, and so did the whole bench at fast (`signoff sim signoff/ullgate.toml pd --corner fast`, 2575 s against about 350 s with the stand-ins). Every clock edge of the sequencer is resolved in steps of a few ps, about 16,000 time points a microsecond while it is clocked, and the limit adds 5,000 a microsecond where nothing moves. A 250 MHz step pacer that held the step only while the pair was on or turning off ran longer than the global limit and was stopped after 44 minutes, and Gear of order 1 was slower still, so the bench keeps the global limit.
+- The RC reset of ug_pgate followed every core ramp much slower than its time constant, so the registers were never reset (case R10 of the design review). The pgate bench with the block of commit 3931749 in place (`signoff sim signoff/ullgate.toml pgate --corner typical,slow,fast`, schematic) counted 3 missed resets at every corner, on the 10 us ramp, the 1 ms ramp and the slow dip. On the 10 us ramp seq_rst_n crossed half of vdd_seq at 0.28 V at typical, 0.47 V at slow and under 1 mV at fast, and vdd_seq took 380 to 510 ns after pd to fall under 0.1 V. ug_pgate now has a level detector with hysteresis in front of the delay, and an NMOS that discharges vdd_seq in power-down.
+- The register's working level, first read with the register on vdd_seq, came out at 0.646 V at typical against 0.53 V on a slow ramp of its own supply, because vdd_seq rises by about 0.2 V within two clock cycles once the header conducts. The register in the bench now has a rail of its own.
+- A clock source of zero amplitude still set a breakpoint at every edge, and the bench's 1 ms run had not ended after 11 minutes at typical. The clock's delay now lies past the end of the runs that do not clock the register.
+- The first detector, with its divider at 34, 34 and 270 um of rhigh, released at 0.965 V on the 1 ms ramp at slow, 105 mV under the settled vdd_seq of 1.071 V, and the release after pd took 107 ns there against 97 ns for the RC block (pgate deck at slow, schematic). The upper resistors went to 32 and 14 um and the delay resistor from 60 to 52 um.
+- With the hysteresis switch driven from trip, the switch let go as soon as trip began to rise, before the inverter had switched, so the fast corner asserted the reset only 37 mV under its release level (0.547 and 0.510 V). A 4 um detector, tried to make room for more hysteresis, put the fast corner's levels at 0.467 and 0.400 V, 36 mV above the register's working level (pgate deck at each corner, schematic). The detector went back to 1 um, and the switch is now driven from okb.
+- A thin-oxide detector in moderate inversion, tried for levels that spread less over the corners, released the reset at 0.20 to 0.61 V on the slow ramps, with 2, 1 and 3 missed resets at typical, slow and fast (pgate deck, schematic). Its threshold lies under that of the PMOS load, so it won at low vdd_seq. The detector is thick oxide.
+- At the crossing slow_bcs_hot (ss, 125 C, best-case passives, 1.08 V) the register works from 0.535 V, and the block of commit b1683d3 asserted the reset at 0.553 V, 18 mV above it (`signoff sim crossings/ullgate_crossings.toml pgate --corner slow_bcs_hot`, schematic). The thick-oxide threshold falls faster with temperature than the registers' working level. The divider was retuned for less hysteresis in commit 1f26af2, and the resistor load of the next note raised the hot levels further. The same command on commit 82b8e19 gives an assert level of 0.766 V against 0.540 V there.
+- With a PMOS load, a dip with 50 ns edges at slow_bcs_cold left trip at -0.30 V and the delay node at 0.29 V while vdd_seq sat at 6 mV, because xctrip carried trip under ground and nothing pulled it back (a copy of the pgate deck that writes the inner nodes). On the way back up the level read as good from about 0.6 V, and only the partly charged delay held the reset, for 19 ns. The load is now an rhigh resistor, which pulls trip to vdd_seq at any voltage, and the reset after that dip lasts 53 ns.
+- The bench's 1 ms run stopped with "timestep too small" where the detector switches: at slow with steps of up to 2 us, and at the crossings slow_bcs_cold and fast with steps of up to 0.5 us. The delay RC on ok made ok fall over about 0.5 us, so the detector switched slowly. The RC now has a driver of its own and the tap 24 fF to ground, but the fast corner still stopped once at 0.5 us. The run's step is held to 0.2 us, which costs about 10 s a corner, and all three corners and the five crossings then run through.
