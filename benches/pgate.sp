@@ -58,6 +58,8 @@ compose bottoms values 1u 1u 1u 50u
 compose pd_times values 1 2.2u 1 1
 compose steps values 0.2n 1n 5n 1u
 compose stops values 0.65u 4.7u 10.6u 1.3m
+* The 1 ms run stopped with "timestep too small" where the detector switches
+* when its steps could reach 0.5 us, so they are held to 0.2 us.
 compose max_steps values 1n 2n 20n 0.2u
 
 * EVENTS
