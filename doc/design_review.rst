@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work. Each finding below was accepted and the plan was changed. A second reading of the plan added case R1. A reading of the schematic macro's netlists and of the
-benches' waveforms added R2 to R8, and the sequencer's self-checking bench added R9. The last column names the bench or run that covers the finding. Where that bench does not exist yet, the finding is also on the pending list.
+benches' waveforms added R2 to R8, and the sequencer's self-checking bench added R9. A review of the signed-off macro added R10 to R15, each checked with a run of its own. The last column names the bench or run that covers the finding. Where that bench does not exist yet, the finding is also on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,23 @@ benches' waveforms added R2 to R8, and the sequencer's self-checking bench added
        make step and the steady state alike.
      - seq bench, row sequencer_bench (checks "tr during the wake-up wait" and "tr during a gap"), and the
        planted fault gap_count_short.
+   * - R10
+     - On ug_pgate alone at typical with pd low, a 10 us core ramp left seq_rst_n at most 0.195 V under vdd_seq
+       (0.600 V when vdd_seq crossed 0.6 V). The delay RC follows any ramp much slower than its time constant, so
+       the registers were never reset, and the datasheet does not ask for pd high during power-up.
+     - serious
+     - A thick-oxide NMOS on a divider of vdd_seq holds seq_rst_n low until vdd_seq passes the release level, and
+       the delay runs only from there. A fall about 10% below that level asserts the reset again at once. An NMOS
+       gated by pd discharges vdd_seq in power-down, so every wake-up starts from zero.
+     - pgate bench and own rows pgate_release_margin, pgate_missed_reset, pgate_assert_margin,
+       pgate_assert_headroom and pgate_discharge at every corner: core ramps of 10 ns, 0.5 us, 10 us and 1 ms,
+       dips to 0.3 V with 50 ns and 100 us edges and a pd pulse, against a kit register's working level at
+       100 MHz from the same run. The RC block of commit 3931749 misses all five rows there.
+       Logic half: ug_seq set en only in OFF, so registers that powered up in STEADY with en low held ready high with
+       no shunt biased. ug_seq now sends every combination of state and outputs that it never makes to OFF, and
+       its outputs are decoded from the next state. seq bench, rows sequencer_recovery and
+       sequencer_recovery_cycles: ``benches/seq_recovery_tb.sv`` starts ug_seq from every register value with no
+       reset.
    * - R11
      - While the regulator is off, xswref leaves iref to the chip's sink, which pulls the pin to ground. At enable
        the pin swings to about vddio - 0.5 V and takes that charge from the 1.9 pF on vref. The benches sank iref
@@ -167,3 +184,28 @@ benches' waveforms added R2 to R8, and the sequencer's self-checking bench added
      - The drive bench holds the TX state and then the RX state after a 20 ns gap, and takes the worst of all four
        devices for base_max_ma and damp_max_mv.
      - drive bench, rows base_current, damping_drop and base_current_mismatch.
+   * - R12
+     - ug_tline gives Q = 20 at every impedance, so the line sweep chose 120 ohm stubs (TL3) and 100 ohm base stubs
+       (TL5) partly because a narrow line cost nothing there.
+     - minor
+     - Fixed. The Q of each width as a TopMetal2 microstrip over Metal1 (``scripts/line_q.py``) is 10.9 at 120 ohm
+       and 19.6 at 100 ohm at 125 C, and neither width can be drawn. With those Q the loss at slow and 125 C was
+       2.944 dB. TL3 and TL5 are now 90 ohm with a 45 degree stub, which costs 0.039 dB with Q = 20 and gains
+       0.228 dB with the scaled Q. Rows stay judged with Q = 20.
+     - line sweep in doc/line_sweep.md (Line Q against width), and the sparam bench at every corner.
+   * - R13
+     - shifter_core_loss judged v(out), which drives nothing in ug_top, while the switches hang on outb. The bench
+       also loaded out with a 30 um gate that ug_top does not have.
+     - minor
+     - Fixed. The ls_supply bench loads outb with the shunt cell's switch and pull-down and out with its wire, and
+       the row judges how far outb is from vddio once the core supply is removed.
+     - ls_supply bench, row shifter_core_loss at every corner.
+   * - R15
+     - Stale figures and comments: the layout notes kept the first cell's RF table (d3 = 60) with no commit;
+       ug_seq said the released pair takes about 15 ns (the route bench measured 6 ns); ug_ireg's Miller capacitor
+       comment said a UGF of 12 to 19 MHz (about 10 MHz at slow with iref high); the datasheet's switching-time
+       table said worst from tr but left out the clock phase.
+     - minor
+     - Fixed. The layout notes carry the RF table of the 90 ohm stubs with its runs, the comments give the measured
+       figures, and the datasheet gives the switching time worst over the clock phase, 7.5 ns above the bench's.
+     - doc/ug_shunt_layout.md, rtl/ug_seq.sv, spice/ug_ireg.spice, doc/datasheet.md.

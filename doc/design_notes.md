@@ -46,3 +46,12 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - With 10 pF on the pin, a common-gate device of w=20u l=2u had charged the pin to 1.22 V of its 1.41 V when en rose at typical, because it carries under 100 uA at 1.3 V of gate drive, and the rest came from vref: 0.57 mA peak on Q3 (copy of the wake bench, `--at` sweep at typical). A second follower for the charging, with its gate 0.2 V lower and its drain cut at en, charged the pin 0.1 V past its working voltage, so the pin fell back after en and settling with 2 pF grew from 205 to 236 ns at typical. It was removed, and the common-gate device is now w=40u l=1u, which charges 10 pF within the 60 ns (0.395 mA peak at typical and slow).
 - The drive bench's operating point in power-down, with every HBT at no current, failed in mismatch sample 5 at typical ("temperature limiting function received NaN", then "timestep too small"). The bench now starts with both rails at ground and ramps them in 20 ns with pd high.
 - The model bench at typical after the change of the reference pin (`signoff sim signoff/ullgate.toml model --corner typical -j 2`, extracted ug_shunt) fitted a current slew of 0.0253 mA/ns against 0.0407 before, a tail of 54.2 ns against 50.9 ns and a slow rail sensitivity of 20.9 uA/V against 0.9 uA/V, which is the pin gate's filtered share of a rail step. The model's wake-up of 212.5 ns is within 0.18% of the transistors' 212.1 ns. `make model-params` rewrote the sequencer bench's parameters, and the seq bench then passed all its checks.
+- The RC reset of ug_pgate followed every core ramp much slower than its time constant, so the registers were never reset (case R10 of the design review). The pgate bench with the block of commit 3931749 in place (`signoff sim signoff/ullgate.toml pgate --corner typical,slow,fast`, schematic) counted 3 missed resets at every corner, on the 10 us ramp, the 1 ms ramp and the slow dip. On the 10 us ramp seq_rst_n crossed half of vdd_seq at 0.28 V at typical, 0.47 V at slow and under 1 mV at fast, and vdd_seq took 380 to 510 ns after pd to fall under 0.1 V. ug_pgate now has a level detector with hysteresis in front of the delay, and an NMOS that discharges vdd_seq in power-down.
+- The register's working level, first read with the register on vdd_seq, came out at 0.646 V at typical against 0.53 V on a slow ramp of its own supply, because vdd_seq rises by about 0.2 V within two clock cycles once the header conducts. The register in the bench now has a rail of its own.
+- A clock source of zero amplitude still set a breakpoint at every edge, and the bench's 1 ms run had not ended after 11 minutes at typical. The clock's delay now lies past the end of the runs that do not clock the register.
+- The first detector, with its divider at 34, 34 and 270 um of rhigh, released at 0.965 V on the 1 ms ramp at slow, 105 mV under the settled vdd_seq of 1.071 V, and the release after pd took 107 ns there against 97 ns for the RC block (pgate deck at slow, schematic). The upper resistors went to 32 and 14 um and the delay resistor from 60 to 52 um.
+- With the hysteresis switch driven from trip, the switch let go as soon as trip began to rise, before the inverter had switched, so the fast corner asserted the reset only 37 mV under its release level (0.547 and 0.510 V). A 4 um detector, tried to make room for more hysteresis, put the fast corner's levels at 0.467 and 0.400 V, 36 mV above the register's working level (pgate deck at each corner, schematic). The detector went back to 1 um, and the switch is now driven from okb.
+- A thin-oxide detector in moderate inversion, tried for levels that spread less over the corners, released the reset at 0.20 to 0.61 V on the slow ramps, with 2, 1 and 3 missed resets at typical, slow and fast (pgate deck, schematic). Its threshold lies under that of the PMOS load, so it won at low vdd_seq. The detector is thick oxide.
+- At the crossing slow_bcs_hot (ss, 125 C, best-case passives, 1.08 V) the register works from 0.535 V, and the block of commit b1683d3 asserted the reset at 0.553 V, 18 mV above it (`signoff sim crossings/ullgate_crossings.toml pgate --corner slow_bcs_hot`, schematic). The thick-oxide threshold falls faster with temperature than the registers' working level. The divider was retuned for less hysteresis in commit 1f26af2, and the resistor load of the next note raised the hot levels further. The same command on commit 82b8e19 gives an assert level of 0.766 V against 0.540 V there.
+- With a PMOS load, a dip with 50 ns edges at slow_bcs_cold left trip at -0.30 V and the delay node at 0.29 V while vdd_seq sat at 6 mV, because xctrip carried trip under ground and nothing pulled it back (a copy of the pgate deck that writes the inner nodes). On the way back up the level read as good from about 0.6 V, and only the partly charged delay held the reset, for 19 ns. The load is now an rhigh resistor, which pulls trip to vdd_seq at any voltage, and the reset after that dip lasts 53 ns.
+- The bench's 1 ms run stopped with "timestep too small" where the detector switches: at slow with steps of up to 2 us, and at the crossings slow_bcs_cold and fast with steps of up to 0.5 us. The delay RC on ok made ok fall over about 0.5 us, so the detector switched slowly. The RC now has a driver of its own and the tap 24 fF to ground, but the fast corner still stopped once at 0.5 us. The run's step is held to 0.2 us, which costs about 10 s a corner, and all three corners and the five crossings then run through.
