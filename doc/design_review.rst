@@ -177,13 +177,6 @@ benches' waveforms added R2 to R8, and the sequencer's self-checking bench added
      - wake bench, rows settle and base_current_peak_wake, and drive bench, row base_current_peak, each from
        power-down with 2 pF on the pin at every corner. Ripple and loop benches with the same load. ``make
        iref-sweep`` from 0 to 50 pF.
-   * - R14
-     - The drive bench held the TX state, so base_current, damping_drop and base_current_mismatch judged the two
-       devices of the RX pair alone.
-     - risks base_current_mismatch
-     - The drive bench holds the TX state and then the RX state after a 20 ns gap, and takes the worst of all four
-       devices for base_max_ma and damp_max_mv.
-     - drive bench, rows base_current, damping_drop and base_current_mismatch.
    * - R12
      - ug_tline gives Q = 20 at every impedance, so the line sweep chose 120 ohm stubs (TL3) and 100 ohm base stubs
        (TL5) partly because a narrow line cost nothing there.
@@ -200,6 +193,13 @@ benches' waveforms added R2 to R8, and the sequencer's self-checking bench added
      - Fixed. The ls_supply bench loads outb with the shunt cell's switch and pull-down and out with its wire, and
        the row judges how far outb is from vddio once the core supply is removed.
      - ls_supply bench, row shifter_core_loss at every corner.
+   * - R14
+     - The drive bench held the TX state, so base_current, damping_drop and base_current_mismatch judged the two
+       devices of the RX pair alone.
+     - risks base_current_mismatch
+     - The drive bench holds the TX state and then the RX state after a 20 ns gap, and takes the worst of all four
+       devices for base_max_ma and damp_max_mv.
+     - drive bench, rows base_current, damping_drop and base_current_mismatch.
    * - R15
      - Stale figures and comments: the layout notes kept the first cell's RF table (d3 = 60) with no commit;
        ug_seq said the released pair takes about 15 ns (the route bench measured 6 ns); ug_ireg's Miller capacitor
