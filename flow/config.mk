@@ -26,3 +26,8 @@ export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
 # Fill without decaps, so every filler is free of devices
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# PINS
+# The clock pin at y = 91 um on the west edge met a VDD shape on Metal3, and the
+# detailed router spent two minutes on that one spacing fault before it cleared.
+export PLACE_PINS_ARGS = -exclude left:85-97
