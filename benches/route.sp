@@ -24,8 +24,7 @@ rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50
 
-* CLOCK AND PINS
-vclk clk 0 pulse(0 {vcore} 5n 100p 100p 4.9n 10n)
+* PINS
 vpd pd_src 0 pwl(0 {vcore} 30n {vcore} 31n 0)
 xbpd pd pd_src vdd 0 sg13g2_buf_2
 .param tog1=1002n tog2=1402n tog3=1802n
@@ -50,6 +49,15 @@ bpa pace_a 0 v = pwin(time) * sin(2*pi*fpace*(time - tog1))
 bpb pace_b 0 v = pwin(time) * cos(2*pi*fpace*(time - tog1))
 cpa pace_a 0 1p
 cpb pace_b 0 1p
+
+* CLOCK
+* A pulse source puts four breakpoints in every cycle, and the step restarts
+* small at each, about 110 time points a cycle. The clock reaches only the
+* bridge into the sequencer, so raised-cosine edges, which set no breakpoint,
+* serve as well. The bridge sees an edge at the first time point past its
+* threshold, at most one step (1 ns) late, which the pacer window allows for.
+.func phase(t) {(t - 5n) - 10n*floor((t - 5n)/10n)}
+bclk clk 0 v = {vcore} * u(time - 5n) * (rise(phase(time)/100p) - rise((phase(time) - 5n)/100p))
 
 * SEQUENCER
 * gap_sel and wake_sel are tied low for a gap of 2 and a wait of 64 cycles.
