@@ -55,6 +55,6 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - At the crossing slow_bcs_hot (ss, 125 C, best-case passives, 1.08 V) the register works from 0.535 V, and the block of commit b1683d3 asserted the reset at 0.553 V, 18 mV above it (`signoff sim crossings/ullgate_crossings.toml pgate --corner slow_bcs_hot`, schematic). The thick-oxide threshold falls faster with temperature than the registers' working level. The divider was retuned for less hysteresis in commit 1f26af2, and the resistor load of the next note raised the hot levels further. The same command on commit 82b8e19 gives an assert level of 0.766 V against 0.540 V there.
 - With a PMOS load, a dip with 50 ns edges at slow_bcs_cold left trip at -0.30 V and the delay node at 0.29 V while vdd_seq sat at 6 mV, because xctrip carried trip under ground and nothing pulled it back (a copy of the pgate deck that writes the inner nodes). On the way back up the level read as good from about 0.6 V, and only the partly charged delay held the reset, for 19 ns. The load is now an rhigh resistor, which pulls trip to vdd_seq at any voltage, and the reset after that dip lasts 53 ns.
 - The bench's 1 ms run stopped with "timestep too small" where the detector switches: at slow with steps of up to 2 us, and at the crossings slow_bcs_cold and fast with steps of up to 0.5 us. The delay RC on ok made ok fall over about 0.5 us, so the detector switched slowly. The RC now has a driver of its own and the tap 24 fF to ground, but the fast corner still stopped once at 0.5 us. The run's step is held to 0.2 us, which costs about 10 s a corner, and all three corners and the five crossings then run through.
-- After the level-sensing reset of ug_pgate was merged, the operating point of the pd bench failed ("source stepping failed", then "timestep too small" at the initial time point), because the detector's hysteresis gives it two states at DC. The bench now sets ug_pgate's nodes to their released state with .ic, as the sequencer's registers are, and the run converges. With vdd_seq now discharged within about 90 ns of pd, the leakage read at 0.4 to 0.5 us equals the read at 0.9 to 1 us within 1% (0.1789 and 0.1771 uA), and a copy of the bench with the clock left running through 0.5 us read 0.1790 uA against 0.1789 uA with it stopped (`signoff sim` of both copies at fast on commit df14e49, extracted ug_shunt). The bench then reads from 0.4 to 0.5 us and ends there, and took 2 min 39 s at fast beside the power-up leg.
+- After the level-sensing reset of ug_pgate was merged, the operating point of the pd bench failed ("source stepping failed", then "timestep too small" at the initial time point), because the detector's hysteresis gives it two states at DC. The bench now sets ug_pgate's nodes to their released state with .ic, as the sequencer's registers are, and the run converges. With vdd_seq now discharged within about 90 ns of pd, the leakage read at 0.4 to 0.5 us equals the read at 0.9 to 1 us within 1% (0.1789 and 0.1771 uA), and a copy of the bench with the clock left running through 0.5 us read 0.1790 uA against 0.1789 uA with it stopped (`signoff sim` of both copies at fast on commit df14e49 with the .ic lines for ug_pgate added, extracted ug_shunt). The bench then reads from 0.4 to 0.5 us and ends there, and took 2 min 39 s at fast beside the power-up leg.
 - The route bench at slow took 7 min 4 s with four other runs on the machine, over the five minutes that one run may take. Its clock was a pulse source, whose four breakpoints a cycle restart the step small, about 110 time points a cycle. The clock reaches only the bridge into the co-simulated sequencer, so it is now built from raised-cosine edges in a behavioural source, which sets no breakpoint. The bridge then sees an edge at the first time point past its threshold, at most 1 ns late. The run at slow took 3 min 6 s and read the same route figures (misrouted 0, the lowest isolating-pair current 0.190 to 0.196 mA, the released pair off 6 ns after its release).
 - The flow bench took 4 to 5 minutes with the 181 cells of the recovering sequencer. The detailed router spent 19 iterations, two minutes of them, on one Metal3 spacing fault between the clock pin at y = 91 um on the west edge and a VDD shape. The pin placer now leaves 85 to 97 um of the west edge free, and the router finishes in 4 iterations. The flow bench took 2 min 16 s with a setup slack of 7.165 ns and a hold slack of 0.123 ns, and the routed netlist was regenerated.
