@@ -2,15 +2,17 @@ Ullgate active power in the settled TX state
 .include ../spice/ug_top.spice
 
 * SUPPLIES
-vio vio_src 0 {vdd}
+* Ramped from zero with pd high, because the operating point in power-down with
+* both rails up failed at the slow corner
+vio vio_src 0 pwl(0 0 20n {vdd})
 rio vio_src vddio 1
-vcore core_src 0 {vcore}
+vcore core_src 0 pwl(0 0 20n {vcore})
 rcore core_src vdd 1
-vdrive drive_src 0 {vcore}   $ the chip's own core rail for the pin drivers, not counted
+vdrive drive_src 0 pwl(0 0 20n {vcore})   $ the chip's own core rail for the pin drivers, not counted
 rdrive drive_src vdrive 1
 
 * REFERENCE SINK
-vbias bias_sup 0 {vdd}   $ bench supply of the reference, not counted
+vbias bias_sup 0 pwl(0 0 20n {vdd})   $ bench supply of the reference, not counted
 ibias bias_sup nbias 20u
 xmb nbias nbias 0 0 sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ long channel, flat at any iref voltage
 xmr iref nbias 0 0 sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -27,7 +29,7 @@ rtx tx 0 50
 rrx rx 0 50
 
 * PD RELEASED, TX SELECTED
-vpd pd_src 0 pwl(0 {vcore} 20n {vcore} 21n 0)
+vpd pd_src 0 pwl(0 0 20n {vcore} 40n {vcore} 41n 0)
 xbpd pd pd_src vdrive 0 sg13g2_buf_2
 von on_src 0 pwl(0 0 120n 0 121n {vcore})
 voff off_src 0 0

@@ -2,13 +2,15 @@ Ullgate routing with the sequencer acting: pd release, then TX, RX, TX, RX
 .include ../spice/ug_top.spice
 
 * SUPPLIES
-vio vio_src 0 {vdd}
+* Ramped from zero with pd high, since an operating point in power-down with both
+* rails up converged only through ngspice's transient fallback
+vio vio_src 0 pwl(0 0 20n {vdd})
 rio vio_src vddio 1
-vcore core_src 0 {vcore}
+vcore core_src 0 pwl(0 0 20n {vcore})
 rcore core_src vdd 1
 
 * REFERENCE SINK
-vbias bias_sup 0 {vdd}   $ bench supply of the reference
+vbias bias_sup 0 pwl(0 0 20n {vdd})   $ bench supply of the reference
 ibias bias_sup nbias 20u
 xmb nbias nbias 0 0 sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ long channel, flat at any iref voltage
 xmr iref nbias 0 0 sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -25,9 +27,9 @@ rtx tx 0 50
 rrx rx 0 50
 
 * PINS
-vpd pd_src 0 pwl(0 {vcore} 30n {vcore} 31n 0)
+vpd pd_src 0 pwl(0 0 20n {vcore} 30n {vcore} 31n 0)
 xbpd pd pd_src vdd 0 sg13g2_buf_2
-.param tog1=1002n tog2=1402n tog3=1802n
+.param tog1=1002n tog2=1302n tog3=1602n
 vtr tr 0 pwl(0 {vcore} {tog1} {vcore} {tog1+1n} 0 {tog2} 0 {tog2+1n} {vcore} {tog3} {vcore} {tog3+1n} 0)
 
 * STEP PACER
@@ -35,7 +37,7 @@ vtr tr 0 pwl(0 {vcore} {tog1} {vcore} {tog1+1n} 0 {tog2} 0 {tog2+1n} {vcore} {to
 * every 10 ps, or an abrupt pacer, cuts the step to femtoseconds at its first
 * corner, where the HBT's charge error estimate runs away ("timestep too
 * small"). Instead two 3 GHz sines in quadrature, each on its own capacitor
-* and connected to nothing else, run from 20 to 32 ns after each tr edge; the
+* and connected to nothing else, run from 22 to 30 ns after each tr edge; the
 * truncation-error control then holds the step near 4 ps in that window, which
 * covers the first 5 ns of the sequencer's gap, 23 to 24 ns after the edge.
 * Their envelope rises and falls over 2 ns so that no step is cut abruptly.
@@ -43,7 +45,7 @@ vtr tr 0 pwl(0 {vcore} {tog1} {vcore} {tog1+1n} 0 {tog2} 0 {tog2+1n} {vcore} {to
 * steps that were taken, so a gap that moves out of the window fails.
 .param fpace=3e9
 .func rise(x) {0.5 - 0.5*cos(pi*min(max(x, 0), 1))}
-.func gate(t, t0) {rise((t - t0 - 18n)/2n) * rise((t0 + 34n - t)/2n)}
+.func gate(t, t0) {rise((t - t0 - 20n)/2n) * rise((t0 + 32n - t)/2n)}
 .func pwin(t) {gate(t, tog1) + gate(t, tog2) + gate(t, tog3)}
 bpa pace_a 0 v = pwin(time) * sin(2*pi*fpace*(time - tog1))
 bpb pace_b 0 v = pwin(time) * cos(2*pi*fpace*(time - tog1))
@@ -88,7 +90,7 @@ xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
 
 .control
 save v(tr) v(ready) v(iso_tx) v(iso_rx) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.b4) @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
-tran 100p 2.2u 0 1n
+tran 100p 1.9u 0 1n
 
 * BASE CURRENTS
 * Taken in the first section of each TL5 ladder, next to the base
@@ -136,7 +138,7 @@ meas tran t_set3 when v(ready)=0.5 rise=4
 meas tran t_rel1 when v(iso_rx)=0.6 fall=1
 meas tran t_rel2 when v(iso_tx)=0.6 fall=1
 meas tran t_rel3 when v(iso_rx)=0.6 fall=2
-let t_end = 2.199u
+let t_end = 1.899u
 let state_end = vector(4)
 let state_end[0] = t_gap1 - 1n
 let state_end[1] = t_gap2 - 1n

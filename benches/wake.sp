@@ -2,9 +2,11 @@ Ullgate regulator wake-up from the enable edge
 .include ../spice/ug_top.spice
 
 * SUPPLIES
-vio vio_src 0 {vdd}
+* Ramped from zero with pd high, since an operating point in power-down with both
+* rails up converged only through ngspice's transient fallback
+vio vio_src 0 pwl(0 0 20n {vdd})
 rio vio_src vddio 1
-vcore core_src 0 {vcore}
+vcore core_src 0 pwl(0 0 20n {vcore})
 rcore core_src vdd 1
 
 * REFERENCE CURRENT
@@ -25,7 +27,7 @@ xcpin iref 0 cap_cmim w={pin_side} l={pin_side}
 * ground until then.
 vlow low_src 0 0
 vhigh high_src 0 {vcore}
-vpd pd_src 0 pwl(0 {vcore} 40n {vcore} 41n 0)
+vpd pd_src 0 pwl(0 0 20n {vcore} 40n {vcore} 41n 0)
 xbpd pd pd_src vdd 0 sg13g2_buf_2
 ven en_src 0 pwl(0 0 100n 0 101n {vcore})
 xben en en_src vdd_seq 0 sg13g2_buf_2

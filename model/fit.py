@@ -160,12 +160,14 @@ def fit_ripple(time, vddio, pair, settle_start):
         half = next_edge - edge
         before = pair[(time > edge - 0.25 * half) & (time < edge - 2e-9)].mean()
         settled = pair[(time > next_edge - 0.25 * half) & (time < next_edge - 2e-9)].mean()
-        window = (time > edge) & (time < edge + RIPPLE_PEAK_NS * 1e-9)
-        deviation = pair[window] - settled
-        peak = deviation[np.argmax(np.abs(deviation))]
         whole = (time > edge) & (time < next_edge - 2e-9)
         area = np.trapezoid(pair[whole] - settled, time[whole])
-        if peak == 0 or area / peak <= 0:
+        # The peak is taken on the side of the decaying tail. A spike of a few ns the
+        # other way at the edge itself is left out, since the model carries no such term.
+        window = (time > edge) & (time < edge + RIPPLE_PEAK_NS * 1e-9)
+        deviation = (pair[window] - settled) * np.sign(area)
+        peak = np.sign(area) * deviation.max() if deviation.size else 0.0
+        if area == 0 or peak == 0 or area / peak <= 0:
             raise FitError(f"the response to the rail edge at {edge:.4g} s does not decay")
         slow.append(sense * (settled - before) / step)
         fast.append(sense * (peak + settled - before) / step)

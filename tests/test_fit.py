@@ -103,6 +103,19 @@ def test_ripple_fit_recovers_its_sensitivities_with_their_sign(sense):
     assert result.vddio == pytest.approx(3.3, abs=1e-6)
 
 
+@pytest.mark.parametrize("sense", [1.0, -1.0])
+def test_ripple_fit_reads_the_tail_past_a_short_spike_the_other_way(sense):
+    time, vddio, pair = ripple_wave(sense=sense)
+    for number, edge in enumerate(np.arange(100e-9, 3.1e-6, 0.5e-6)):
+        change = 0.05 if number % 2 == 0 else -0.05
+        spike = (time >= edge) & (time < edge + 2e-9)
+        pair[spike] -= sense * 200e-6 * change
+    result = fit.fit_ripple(time, vddio, pair, settle_start=1.1e-6)
+    # the tail's peak is read where the spike ends, 2 ns down its 50 ns decay
+    assert result.fast_ua_per_v == pytest.approx(sense * (5 + 125 * np.exp(-2 / 50)), rel=0.01)
+    assert result.tau_ns == pytest.approx(50, rel=0.15)
+
+
 def test_ripple_fit_needs_a_moving_rail():
     time, vddio, pair = ripple_wave()
     with pytest.raises(fit.FitError):

@@ -58,3 +58,5 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - After the level-sensing reset of ug_pgate was merged, the operating point of the pd bench failed ("source stepping failed", then "timestep too small" at the initial time point), because the detector's hysteresis gives it two states at DC. The bench now sets ug_pgate's nodes to their released state with .ic, as the sequencer's registers are, and the run converges. With vdd_seq now discharged within about 90 ns of pd, the leakage read at 0.4 to 0.5 us equals the read at 0.9 to 1 us within 1% (0.1789 and 0.1771 uA), and a copy of the bench with the clock left running through 0.5 us read 0.1790 uA against 0.1789 uA with it stopped (`signoff sim` of both copies at fast on commit df14e49 with the .ic lines for ug_pgate added, extracted ug_shunt). The bench then reads from 0.4 to 0.5 us and ends there, and took 2 min 39 s at fast beside the power-up leg.
 - The route bench at slow took 7 min 4 s with four other runs on the machine, over the five minutes that one run may take. Its clock was a pulse source, whose four breakpoints a cycle restart the step small, about 110 time points a cycle. The clock reaches only the bridge into the co-simulated sequencer, so it is now built from raised-cosine edges in a behavioural source, which sets no breakpoint. The bridge then sees an edge at the first time point past its threshold, at most 1 ns late. The run at slow took 3 min 6 s and read the same route figures (misrouted 0, the lowest isolating-pair current 0.190 to 0.196 mA, the released pair off 6 ns after its release).
 - The flow bench took 4 to 5 minutes with the 181 cells of the recovering sequencer. The detailed router spent 19 iterations, two minutes of them, on one Metal3 spacing fault between the clock pin at y = 91 um on the west edge and a VDD shape. The pin placer now leaves 85 to 97 um of the west edge free, and the router finishes in 4 iterations. The flow bench took 2 min 16 s with a setup slack of 7.165 ns and a hold slack of 0.123 ns, and the routed netlist was regenerated.
+- The first whole CI run after these repairs failed twice at the slow corner. The power bench's operating point in power-down, with both rails up, failed outright ("source stepping failed"), and the wake, power and route benches reached theirs only through ngspice's transient fallback, around the new bias of the iref pin device in ug_ireg. The drive bench already ramps its rails from zero with pd high, and the wake, power and route benches now do the same over 20 ns. The model bench failed to fit the rail response at slow ("does not decay"), because the new ug_ireg answers a rising rail edge with a spike of about 6 uA the other way for a few ns before the decaying tail of 5 uA. The fit now takes the peak on the side of the tail, and the spike, which the model does not carry, is left out. At slow the model then reads 1.502% of ripple against the transistors' 1.527%.
+- In the same CI run the route bench at slow took 323 s with eight runs on the machine, 60% of its 21,775 points inside the step pacer's windows. The pacer now runs from 22 to 30 ns after each tr edge and each state after the first toggle lasts 300 ns. The bench at slow then took 2 min 28 s beside the typical run (18,831 points) with the same figures, and its largest step over the first 5 ns of every gap was 7.5 ps.
