@@ -37,9 +37,9 @@ voff off_src 0 0
 * SEQUENCER ON VDD_SEQ
 * Twenty kit registers stand in for the sequencer's flip-flops, each toggling at
 * every edge of the 100 MHz clock, which is more activity than the sequencer has.
-* The clock starts 100 ns before the read, once the base current has settled,
+* The clock starts 50 ns before the read, once the base current has settled,
 * because every clock edge costs the simulator far more than the settling does.
-vclk clk 0 pulse(0 {vcore} 500n 100p 100p 4.9n 10n)
+vclk clk 0 pulse(0 {vcore} 550n 100p 100p 4.9n 10n)
 xff1 q1 qn1 clk qn1 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
 xff2 q2 qn2 clk qn2 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
 xff3 q3 qn3 clk qn3 seq_rst_n vdd_seq 0 sg13g2_dfrbp_1
@@ -67,13 +67,13 @@ xbrx iso_rx on_src vdd_seq 0 sg13g2_buf_2
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
 
 .options klu
-.tran 1n 0.8u
-.meas tran io_mw avg par('-i(vio) * v(vddio) * 1e3') from=0.6u to=0.8u
-.meas tran core_mw avg par('-i(vcore) * v(vdd) * 1e3') from=0.6u to=0.8u
+.tran 1n 0.7u
+.meas tran io_mw avg par('-i(vio) * v(vddio) * 1e3') from=0.6u to=0.7u
+.meas tran core_mw avg par('-i(vcore) * v(vdd) * 1e3') from=0.6u to=0.7u
 .meas tran active_mw param='io_mw + core_mw'
 
 * SEQUENCER SUPPLY DROP
 * From the core supply pin of the macro to vdd_seq, worst at the clock edges
-.meas tran seq_drop_mv max par('(v(vdd) - v(vdd_seq)) * 1e3') from=0.6u to=0.8u
-.meas tran seq_mean_drop_mv avg par('(v(vdd) - v(vdd_seq)) * 1e3') from=0.6u to=0.8u
+.meas tran seq_drop_mv max par('(v(vdd) - v(vdd_seq)) * 1e3') from=0.6u to=0.7u
+.meas tran seq_mean_drop_mv avg par('(v(vdd) - v(vdd_seq)) * 1e3') from=0.6u to=0.7u
 .end

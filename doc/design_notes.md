@@ -33,7 +33,7 @@ Each note gives what failed, why, and what changed. All were met in single-bench
   - The routed sequencer alone, clocked for 20 cycles, took 164 points a cycle with KLU and the limit, 137 with 300 ps clock edges, 98 with trapezoidal integration, 90 with reltol=1e-3 and 97 with trtol=50, at about 84 ms a point. Even the best of these leaves the 64-cycle wake-up, at its shortest wake setting, at over ten minutes, far over the five minutes that one run may take.
   - The TX leg therefore starts settled in TX. A gate-level run of the same routed netlist on the kit's Verilog cell models (`scripts/seq_state_ic.py`, run by the flow bench, which fails when the committed file differs) wakes it into TX at 100 MHz and writes each register's value as an initial condition on its slave latch (spice/ug_seq_routed_tx.ic). The operating point then holds the macro in TX with the sequencer's registers live. The clock runs for eleven cycles before pd and three after, and the leakage is read at 0.7 to 0.9 us with KLU and no step limit. The whole bench took 3 min 52 s at fast beside the power-up leg, with 0.80165 mA on the RX pair before pd (0.80164 mA in the old deck) and ready and en high through the read.
 - The route bench took 5 min 20 s at typical with eight runs on the machine after its states were cut from 600 to 400 ns and KLU was added, because its step pacer held the step near 1.5 ps, not the 6 ps that its comment said, over 40 ns after each tr edge (32,000 of its 46,179 points). The pacer now runs at 3 GHz from 20 to 32 ns after each edge, which still covers the first 5 ns of each gap with a largest step of 7.6 ps. The bench took 3 min 33 s with 31,672 points and read the same route figures.
-- The power bench took 305 s at slow. Its clock now starts at 0.5 us, once the base current has settled, and the read is at 0.6 to 0.8 us, with KLU. At slow and typical together it took 2 min 3 s and read the same figures as before (23.92 mV and 27.61 mV of supply drop, 3.055 mW at typical).
+- The power bench took 305 s at slow. Its clock now starts at 0.5 us, once the base current has settled, and the read is at 0.6 to 0.8 us, with KLU. At slow and typical together it took 2 min 3 s and read the same figures as before (23.92 mV and 27.61 mV of supply drop, 3.055 mW at typical). In the CI run that followed it still took 146 s at slow, so the clock now starts at 0.55 us and the read is at 0.6 to 0.7 us, ten clock cycles. The run at slow then took 80 s and read 24.18 mV against 24.19 mV.
 - ug_seq set its outputs only on its own transitions, so flip-flops that powered up without a reset could keep a combination that it never makes (case R10 of the design review). The recovery test `benches/seq_recovery_tb.sv`, run in Icarus on a copy of the RTL of commit 3931749 with its states written as plain codes, left 110,032 of 121,856 starts unrecovered: 78,744 never became consistent within their run, 31,016 only after more than one edge, and 272 held ready on a route that tr did not select because a count was left over in STEADY. All 7,616 starts in STEADY with en low kept ready high with no pair biased to the end of the run. Every unreachable combination now goes to OFF on the next edge, a STEADY with a count other than zero among them, and the outputs are decoded from the next state. The seq bench then gives 0 failures of 95 checks, 0 unknown outputs, 0 unrecovered starts and a recovery within 1 edge (`signoff sim signoff/ullgate.toml seq flow -j 2` on commit 0ee6ce1).
 - The first recovery test did not compile, because Icarus refuses a plain value forced onto an enum variable without a cast, and a cast needs the type, which is local to ug_seq. The states are now localparam codes of a 3-bit register.
 - The committed routed netlist of commit 3931749 held five state flip-flops (state_0 to state_4), because Yosys had recoded the enum to one-hot. The default branch for codes 5 to 7 had no counterpart in the layout, and 27 of the 32 values of those five flip-flops lay outside the machine with no way back. The state register now carries fsm_encoding "none", and the routed netlist holds three state flip-flops.
