@@ -23,50 +23,60 @@ Ullgate is a D-band transmit/receive switch macro for a 140 GHz imaging radar in
 
 ## Results
 
-The figures below come from the CI run named under the table, a whole `signoff run signoff/ullgate.toml` on a clean clone. Every transistor bench of the macro simulates the shunt cell ug_shunt from its extracted layout (the layout key of `signoff/ullgate.toml`, Magic extraction with wiring capacitance), in all four places. ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells are schematic in every run, the pd bench holds the routed sequencer as kit cells, and shifter_core_loss's bench holds no shunt, so that row is schematic. The model's rows come from the model fitted at each corner to runs with the extracted cell, and the sequencer's rows from its RTL in Icarus and its routed layout. The source column says which. The last three columns give the same rows from a run on the schematics alone, `signoff sim signoff/ullgate.toml ls_supply sparam loop ripple wake drive pd power route supply model --schematic -j 6` on commit d6c8be7, so that the cost of the layout can be read row by row (the seq and flow benches do not depend on it). Each cell gives the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged at that corner. The table is written by `scripts/results_table.py` from the two runs' `spec/values.csv`.
+The figures below come from the CI run named under the table, a whole `signoff run signoff/ullgate.toml` on a clean clone. Every transistor bench of the macro simulates the shunt cell ug_shunt from its extracted layout (the layout key of `signoff/ullgate.toml`, Magic extraction with wiring capacitance), in all four places. ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells are schematic in every run. The pd bench holds the routed sequencer as kit cells, started from its settled TX state. shifter_core_loss's and the pgate rows' benches hold no shunt, so those rows are schematic. The model's rows come from the model fitted at each corner to runs with the extracted cell, and the sequencer's rows from its RTL in Icarus and its routed layout. The source column says which. The last three columns give the same rows from a run on the schematics alone, `signoff sim signoff/ullgate.toml ls_supply sparam loop ripple wake drive pd pd_powerup power route supply model pgate --schematic -j 8` on the same commit, so that the cost of the layout can be read row by row (the seq and flow benches do not depend on it). Each cell gives the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged at that corner. The table is written by `scripts/results_table.py` from the two runs' `spec/values.csv`.
 
 | row | limit | typical | slow | fast | source | schematic, typical | schematic, slow | schematic, fast |
 |---|---|---|---|---|---|---|---|---|
-| insertion_loss | at most 3 dB | 2.378 | 2.722 | 2.08 | extracted ug_shunt | 2.312 | 2.647 | 2.017 |
-| isolation | at least 18 dB | 30.11 | 27.34 | 33.47 | extracted ug_shunt | 30.01 | 27.28 | 33.34 |
-| return_loss | at least 8 dB | 26.64 | 25.69 | 26.79 | extracted ug_shunt | 24.69 | 25.77 | 23.42 |
-| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.378 | 2.722 | 2.08 | extracted ug_shunt | 2.312 | 2.647 | 2.017 |
-| isolation_stretch (stretch, gates nothing) | at least 22 dB | 30.11 | 27.34 | 33.47 | extracted ug_shunt | 30.01 | 27.28 | 33.34 |
-| ripple | at most 5 % | 1.633 | 1.644 | 1.654 | extracted ug_shunt | 1.671 | 1.68 | 1.691 |
-| pass_headroom | at least 100 mV | 943.9 | 831.6 | 1047 | extracted ug_shunt | 943.9 | 831.6 | 1047 |
-| settle | at most 500 ns | 182.4 | 224.2 | 142.9 | extracted ug_shunt | 182.4 | 224.2 | 142.9 |
-| base_current | at most 0.5 mA | 0.4001 | 0.4 | 0.4003 | extracted ug_shunt | 0.4001 | 0.4 | 0.4003 |
-| damping_drop | at most 30 mV | 11.78 | 10.46 | 13.58 | extracted ug_shunt | 11.78 | 10.46 | 13.58 |
-| base_current_mismatch | at most 0.5 mA | 0.408 | - | - | extracted ug_shunt | 0.4119 | - | - |
-| loop_phase_margin | at least 50 deg | 67.16 | 69.44 | 64.99 | extracted ug_shunt | 67.16 | 69.44 | 64.99 |
-| powerdown_current | at most 2 uA | - | - | 0.1149 | extracted ug_shunt | - | - | 0.1149 |
-| active_power | at most 7.5 mW | 3.055 | - | - | extracted ug_shunt | 3.055 | - | - |
+| insertion_loss | at most 3 dB | 2.42 | 2.761 | 2.123 | extracted ug_shunt | 2.354 | 2.689 | 2.059 |
+| isolation | at least 18 dB | 30.12 | 27.35 | 33.48 | extracted ug_shunt | 30 | 27.27 | 33.33 |
+| return_loss | at least 8 dB | 28.14 | 27 | 28.87 | extracted ug_shunt | 23.95 | 24.84 | 22.91 |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.42 | 2.761 | 2.123 | extracted ug_shunt | 2.354 | 2.689 | 2.059 |
+| isolation_stretch (stretch, gates nothing) | at least 22 dB | 30.12 | 27.35 | 33.48 | extracted ug_shunt | 30 | 27.27 | 33.33 |
+| ripple | at most 5 % | 1.69 | 1.527 | 2.014 | extracted ug_shunt | 1.69 | 2.602 | 2.016 |
+| pass_headroom | at least 100 mV | 947.8 | 839.1 | 1049 | extracted ug_shunt | 947.8 | 839.1 | 1049 |
+| settle | at most 500 ns | 211.5 | 250.8 | 179.4 | extracted ug_shunt | 211.6 | 250.8 | 179.4 |
+| base_current | at most 0.5 mA | 0.3949 | 0.3971 | 0.3933 | extracted ug_shunt | 0.3949 | 0.3971 | 0.3933 |
+| damping_drop | at most 30 mV | 11.63 | 10.38 | 13.34 | extracted ug_shunt | 11.63 | 10.38 | 13.34 |
+| base_current_mismatch | at most 0.5 mA | 0.4051 | - | - | extracted ug_shunt | 0.4033 | - | - |
+| loop_phase_margin | at least 50 deg | 67.18 | 69.44 | 65.09 | extracted ug_shunt | 67.18 | 69.44 | 65.09 |
+| powerdown_current | at most 2 uA | - | - | 0.1789 | extracted ug_shunt | - | - | 0.1789 |
+| active_power | at most 7.5 mW | 3.232 | - | - | extracted ug_shunt | 3.232 | - | - |
 | route_typical | at most 0 states | 0 | - | - | extracted ug_shunt | 0 | - | - |
 | route | at most 0 states | 0 | 0 | 0 | extracted ug_shunt | 0 | 0 | 0 |
-| model_wakeup | at most 15 % | 0.0839 | 0.0738 | 0.239 | model, fitted to runs with extracted ug_shunt | 0.0831 | 0.073 | 0.235 |
+| model_wakeup | at most 15 % | 0.179 | 0.134 | 0.187 | model, fitted to runs with extracted ug_shunt | 0.175 | 0.13 | 0.186 |
 | sequencer_bench | at most 0 checks | 0 | - | - | RTL of ug_seq in Icarus | - | - | - |
 | sequencer_reset | at most 0 outputs | 0 | - | - | RTL of ug_seq in Icarus | - | - | - |
-| flow_setup_slack | at least 0 ns | 7.212 | - | - | routed ug_seq | - | - | - |
-| flow_hold_slack | at least 0 ns | 0.1184 | - | - | routed ug_seq | - | - | - |
+| flow_setup_slack | at least 0 ns | 7.165 | - | - | routed ug_seq | - | - | - |
+| flow_hold_slack | at least 0 ns | 0.1232 | - | - | routed ug_seq | - | - | - |
 | flow_violations | at most 0 violations | 0 | - | - | routed ug_seq | - | - | - |
-| shifter_core_loss | at most 0.1 V | 2.77e-08 | 7.442e-09 | 7.092e-08 | schematic | 2.77e-08 | 7.442e-09 | 7.092e-08 |
-| supply_ramp_off | at most 1 uA | 6.433e-14 | 3.266e-14 | 3.891e-14 | extracted ug_shunt | 1.173e-13 | 5.372e-14 | 5.654e-14 |
-| supply_ramp_active | at least 0.2 mA | 0.4006 | 0.4004 | 0.4008 | extracted ug_shunt | 0.4006 | 0.4004 | 0.4008 |
-| sequencer_supply_drop | at most 50 mV | 27.61 | 23.9 | 36.35 | extracted ug_shunt | 27.57 | 23.89 | 36.17 |
-| model_settle | at most 500 ns | 182.6 | 224.4 | 143.3 | model, fitted to runs with extracted ug_shunt | 182.6 | 224.4 | 143.3 |
-| powerdown_entry_pair | at least 0.7 mA | - | - | 0.8016 | extracted ug_shunt | - | - | 0.8016 |
+| shifter_core_loss | at most 0.1 V | 2.847e-06 | 2.106e-07 | 2.345e-05 | schematic | 2.847e-06 | 2.106e-07 | 2.345e-05 |
+| supply_ramp_off | at most 1 uA | 7.116e-14 | 1.879e-14 | 4.783e-14 | extracted ug_shunt | 1.298e-13 | 5.626e-14 | 4.819e-14 |
+| supply_ramp_active | at least 0.2 mA | 0.3992 | 0.3993 | 0.3994 | extracted ug_shunt | 0.3992 | 0.3993 | 0.3994 |
+| sequencer_supply_drop | at most 50 mV | 27.8 | 24.18 | 36.57 | extracted ug_shunt | 27.84 | 24.18 | 36.56 |
+| model_settle | at most 500 ns | 211.9 | 251.1 | 179.7 | model, fitted to runs with extracted ug_shunt | 211.9 | 251.1 | 179.7 |
+| powerdown_entry_pair | at least 0.7 mA | - | - | 0.7988 | extracted ug_shunt | - | - | 0.7988 |
+| powerdown_current_powerup | at most 2 uA | - | - | 0.1653 | extracted ug_shunt | - | - | 0.1653 |
+| sequencer_recovery | at most 0 starts | 0 | - | - | RTL of ug_seq in Icarus | - | - | - |
+| sequencer_recovery_cycles | at most 1 cycles | 1 | - | - | RTL of ug_seq in Icarus | - | - | - |
+| base_current_peak | at most 0.5 mA | 0.3962 | 0.3984 | 0.3941 | extracted ug_shunt | 0.3962 | 0.3984 | 0.3941 |
+| base_current_peak_wake | at most 0.5 mA | 0.3949 | 0.3971 | 0.3936 | extracted ug_shunt | 0.3949 | 0.3971 | 0.3933 |
+| pgate_release_margin | at least 100 mV | 236.1 | 203.6 | 326.5 | schematic | 236.1 | 203.6 | 326.5 |
+| pgate_missed_reset | at most 0 events | 0 | 0 | 0 | schematic | 0 | 0 | 0 |
+| pgate_assert_margin | at least 50 mV | 163.8 | 119.1 | 259.6 | schematic | 163.8 | 119.1 | 259.6 |
+| pgate_assert_headroom | at least 100 mV | 481.2 | 307.1 | 676.3 | schematic | 481.2 | 307.1 | 676.3 |
+| pgate_discharge | at most 200 ns | 79.87 | 91.1 | 83.03 | schematic | 79.87 | 91.1 | 83.03 |
 
-Run: `.ci/run` on a clean clone of commit d6c8be7, 2026-12-23, with an empty HOME, beside the schematic run above on the same commit. Both configurations ended in SIGNOFF PASS, and every planted fault failed its check. The commits after d6c8be7 raise the pd bench's time limit to 90 minutes, and change docs and plots.
+Run: `.ci/run` on a clean clone of commit f1ea3e8, 2026-12-23, with an empty HOME, beside the schematic run above on the same commit. Both configurations ended in SIGNOFF PASS, and every planted fault failed its check. The commits after f1ea3e8 change docs and plots only.
 
-The layout costs 0.063 to 0.075 dB of insertion loss (2.722 against 2.647 dB at slow and 125 C), from the emitter's 4.9 fF to ground. Isolation moves by under 0.15 dB. Return loss is 2.0 to 3.4 dB higher with the extracted cell at typical and fast and 0.08 dB lower at slow. The rows that the cell's DC behaviour sets (base current, damping drop, loop margin, settling) do not move.
+The layout costs 0.064 to 0.072 dB of insertion loss (2.761 against 2.689 dB at slow and 125 C), from the emitter's 4.9 fF to ground. Isolation moves by under 0.15 dB, and return loss is 2.2 to 6.0 dB higher with the extracted cell. The rows that the cell's DC behaviour sets (base current, damping drop, loop margin, settling) do not move. The ripple at slow reads 2.60% on the schematic against 1.53% extracted. Both runs read the same mean (0.7941 mA), and the difference lies in the highest sample (0.8085 against 0.8002 mA), 3 ns after a rising rail edge, in the spike of a few ns that each edge sets off since the reference-pin repair (design notes). No run here has shown which device sets its height. It is under 5% in both.
 
-In the same CI run the route bench printed, for each toggle, the lowest base current of the isolating pair in the gap, which is the margin of the break-before-make gap against the 0.1 mA at which both paths count as made: 0.178 to 0.186 mA at typical, 0.171 to 0.181 mA at slow and 0.183 to 0.187 mA at fast. The pair released at the end of the gap was under 1 uA of base current (1 ns means) 5 ns after its release at typical and fast and 6 ns at slow, 13.8 ns or more before ready rose. The pd bench read 0.80 mA on the RX pair before pd was asserted from TX, 0.1146 uA after power-up into power-down and 0.1149 uA 3 us after pd from TX.
+In the same CI run the route bench printed, for each toggle, the lowest base current of the isolating pair in the gap, which is the margin of the break-before-make gap against the 0.1 mA at which both paths count as made: 0.199 mA at typical, 0.187 to 0.195 mA at slow and 0.194 mA at fast. The pair released at the end of the gap was under 1 uA of base current (1 ns means) 5 ns after its release at typical and fast and 6 ns at slow, 13.1 ns or more before ready rose. The pd bench read 0.799 mA on the RX pair over the five clock cycles before pd was asserted from TX, with ready and en high, and 0.1789 uA 0.4 to 0.5 us after pd. The pd_powerup bench read 0.1653 uA after power-up into power-down. The macro's power-down current rose from 0.115 uA to 0.18 uA with the iref pin's bias shifter in ug_ireg and the discharge device of ug_pgate.
 
-Every row meets its limit. The insertion-loss stretch goal, which gates nothing, is missed at the slow corner with 2.722 dB at 125 C, and is met at typical (2.378 dB) and fast (2.080 dB). Three recorded attempts (less emitter capacitance in the layout, a retune of the line impedances on the extracted cell, and a smaller shunt device) and an analysis of the loss floor are in `doc/line_sweep.md`, and they show 2.5 dB out of reach at slow with this device and line Q. `signoff/pending`, which CI prints, is empty.
+Every row meets its limit. The insertion-loss stretch goal, which gates nothing, is missed at the slow corner with 2.761 dB at 125 C, and is met at typical (2.420 dB) and fast (2.123 dB). It rose by 0.04 dB when TL3 and TL5 went to 90 ohm, which can be drawn on TopMetal2 and loses 0.23 dB less once each line's Q follows its width (`doc/line_sweep.md`). Three recorded attempts (less emitter capacitance in the layout, a retune of the line impedances on the extracted cell, and a smaller shunt device) and an analysis of the loss floor, in the same note, show 2.5 dB out of reach at slow with this device and line Q. `signoff/pending`, which CI prints, is empty.
 
 ### Mismatch
 
-The base_current_mismatch row runs the drive bench at the typical corner with 30 fixed-seed mismatch samples. Each sample gives the higher base current of the two on-devices. In the CI run above, with the extracted cell, those 30 values had a mean of 0.4018 mA, a standard deviation of 3.0 uA (0.74%) and a worst of 0.4080 mA. In the schematic run they had a mean of 0.4025 mA, a standard deviation of 3.2 uA and a worst of 0.4119 mA. The sample decks of both runs read the kit's mismatch libraries (mos_tt_mismatch for both MOS families, res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch), in which every instance of a kit device draws its own mismatch unless it sets mm_ok=0, and no instance in the project does. So every MOS device (threshold, mobility, width and length), every rppd, rsil and rhigh resistor (sheet resistance, width and length), every MIM capacitor (area) and every npn13G2 (emitter area) carries mismatch in that run, the regulator's sense resistor, its 40-unit reference string and the error amplifier's input pair among them. This was read from the decks and the kit's libraries. No run here has turned mismatch off device by device.
+The base_current_mismatch row runs the drive bench at the typical corner with 30 fixed-seed mismatch samples. Each sample gives the highest base current of the four devices, each pair read while it is on. In the CI run above, with the extracted cell, the higher current of all four devices over both states had a mean of 0.3981 mA over the 30 samples, a standard deviation of 2.5 uA (0.63%) and a worst of 0.4051 mA. In the schematic run they had a mean of 0.3985 mA, a standard deviation of 2.3 uA and a worst of 0.4033 mA. Since case R14 of the design review each sample reads both pairs, the RX pair in TX and the TX pair in RX. The sample decks of both runs read the kit's mismatch libraries (mos_tt_mismatch for both MOS families, res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch), in which every instance of a kit device draws its own mismatch unless it sets mm_ok=0, and no instance in the project does. So every MOS device (threshold, mobility, width and length), every rppd, rsil and rhigh resistor (sheet resistance, width and length), every MIM capacitor (area) and every npn13G2 (emitter area) carries mismatch in that run, the regulator's sense resistor, its 40-unit reference string and the error amplifier's input pair among them. This was read from the decks and the kit's libraries. No run here has turned mismatch off device by device.
 
 ### Drawn cell
 
@@ -83,7 +93,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | reference_cap_size | the regulator's reference capacitor drawn at four times its area, which slows the wake-up tail fourfold and moves the model's wake-up time | model_settle (the model's wake-up, at most 500 ns), and settle as reference_cap_size_settle |
 | gap_count_short | ug_seq's gap counter loaded one cycle short | sequencer_bench |
 
-With the patch applied to a copy of commit 2bbcbbd, `signoff sim signoff/ullgate.toml model` gave a model wake-up of 628, 693 and 548 ns at typical, slow and fast, against the transistors' 657, 741 and 559 ns, so the model still tracks the slower circuit within 6.4%. gap_count_short on a copy of commit 035ea3f failed 11 of the seq bench's 95 checks.
+In that CI run reference_cap_size gave a model wake-up of 638.6, 699.6 and 565.0 ns at typical, slow and fast, against the transistors' 668.9, 748.6 and 578.3 ns, so the model still tracks the slower circuit within 6.6%. miller_cap_width read -3.6, 0.3 and -5.9 degrees of phase margin, and gap_count_short failed 11 of the seq bench's 95 checks.
 
 ## Model
 
@@ -91,7 +101,7 @@ With the patch applied to a copy of commit 2bbcbbd, `signoff sim signoff/ullgate
 
 `model/fit.py` fits these parameters at one corner. The model bench (`model/bench.py`, a command bench) runs the wake, ripple and S-parameter decks through the corner's header and netlist, fits the model, runs it in Icarus with `model/ug_model_tb.sv`, and prints the model's wake-up time against the transistors' settle_ns from the same run. The fit never reads settle_ns. `model/ug_model_params.svh` holds the typical corner's parameters for the sequencer bench and is written by `make model-params`.
 
-In the CI run above the model bench printed a wake-up of 182.6, 224.4 and 143.3 ns at typical, slow and fast against the transistors' 182.4, 224.2 and 142.9 ns, and a ripple of 1.616, 1.626 and 1.637% against 1.633, 1.644 and 1.654%. The datasheet tabulates its fitted phases. `make model-sweep` on commit be3ed62 gave 1.616% from 100 kHz to 1 MHz, falling to 0.93% at 100 MHz, beside 1.633% from the transistors at 1 MHz.
+In the CI run above the model bench printed a wake-up of 211.9, 251.1 and 179.7 ns at typical, slow and fast against the transistors' 211.5, 250.8 and 179.4 ns, and a ripple of 1.508, 1.502 and 1.993% against 1.690, 1.527 and 2.014%. The model carries no term for the spike of a few ns that each rising rail edge now sets off (design notes), so its ripple reads up to 11% low at typical. The datasheet tabulates its fitted phases. `make model-sweep` on commit be3ed62 gave 1.616% from 100 kHz to 1 MHz, falling to 0.93% at 100 MHz, beside 1.633% from the transistors at 1 MHz.
 
 ## Sequencer
 
@@ -117,38 +127,27 @@ State codes 5 to 7 are never reachable. A count left over in STEADY would hold o
 
 seq.recovery_cycles is the largest number of edges that a start took to become consistent, and seq.unrecovered_starts the count of unrecovered starts. The first failures are printed. The test takes about 35 s on one core, most of it in the first edges of the short runs.
 
-`flow/run.sh` (the flow bench) puts ug_seq through the stock OpenROAD flow at 100 MHz, with the timing repaired at the slow and fast Liberty corners together. It then times the routed design with its parasitics at each of those corners alone with a 5% derate, counts the router's DRC and antenna violations, and writes the routed netlist as a SPICE subcircuit of kit cells with `scripts/routed_spice.py`. The bench fails when that subcircuit differs from the committed `spice/ug_seq_routed.spice`, which the pd bench simulates in place of the sequencer. The flow takes about 80 to 110 s on 2 cores.
+`flow/run.sh` (the flow bench) puts ug_seq through the stock OpenROAD flow at 100 MHz, with the timing repaired at the slow and fast Liberty corners together. It then times the routed design with its parasitics at each of those corners alone with a 5% derate, counts the router's DRC and antenna violations, and writes the routed netlist as a SPICE subcircuit of kit cells with `scripts/routed_spice.py`. The bench fails when that subcircuit differs from the committed `spice/ug_seq_routed.spice`, which the pd bench simulates in place of the sequencer.
 
-In the same CI run the seq bench gave 0 failures of 95 checks and 0 unknown outputs, and the flow a worst setup slack of 7.212 ns, a worst hold slack of 0.118 ns and no violation. That run predates the recovery from unreachable states. The figures of the present ug_seq are these:
+The flow then writes the register values of the settled TX state with `scripts/seq_state_ic.py`, which runs the routed netlist at gate level in Icarus on the kit's Verilog cell models, wakes it into TX with the shortest wait and gap, and turns each register's value into an initial condition on its slave latch (spice/ug_seq_routed_tx.ic). The bench also fails when that file differs from the committed one. The flow takes about 2.5 minutes on 2 cores.
 
-| figure | value | run |
-|---|---|---|
-| seq.failures | 0 of 95 checks | `signoff sim signoff/ullgate.toml seq flow -j 2` on commit 0ee6ce1 |
-| seq.unknown_outputs | 0 | same run |
-| seq.recovery_cycles | 1 edge | same run |
-| seq.unrecovered_starts | 0 of 121,856 | same run |
-| flow.setup_slack_ns | 7.172 ns (slow corner) | same run |
-| flow.hold_slack_ns | 0.123 ns (fast corner) | same run |
-| flow.violations | 0 | same run |
-| route.misrouted | 0 states | `signoff sim signoff/ullgate.toml route --corner typical -j 2` on commit 0ee6ce1, extracted ug_shunt, co-simulated RTL |
-
-In that route run the lowest isolating-pair current in the gaps was 0.178 to 0.186 mA, and the released pair was under 1 uA (1 ns means) 5 ns after its release, 14.9 ns before ready rose. The routed subcircuit now holds 181 kit cells, 21 of them flip-flops, against 151 before. The pd bench, which simulates these cells as transistors, has not been run with the new subcircuit. The same recovery test on the RTL of commit 3931749, with its states written as plain codes so that they could be forced, left 110,032 of the 121,856 starts unrecovered (design notes).
+In the CI run named under the results table the seq bench gave 0 failures of 95 checks, 0 unknown outputs, a recovery within 1 edge and 0 unrecovered starts of 121,856, and the flow a worst setup slack of 7.165 ns, a worst hold slack of 0.123 ns and no violation. The routed subcircuit holds 181 kit cells, 21 of them flip-flops, against 151 before the recovery from unreachable states. The same recovery test on the RTL of commit 3931749, with its states written as plain codes so that they could be forced, left 110,032 of the 121,856 starts unrecovered (design notes).
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| ug_tline | spice/ug_tline.spice | lumped ladder of one line, Q of 20 at 140 GHz |
+| ug_tline | spice/ug_tline.spice | lumped ladder of one line, Q of 20 at 140 GHz unless a sweep sets it |
 | ug_ls | spice/ug_ls.spice | core-domain NOR of the control and pd, sg13_hv latch to vddio, weak hold-off NMOS, core-loss clamp; one for each shunt, placed in ug_top |
 | ug_shunt | spice/ug_shunt.spice, layout/ug_shunt.py | the drawn cell: one npn13G2 (inverted, Nx=10), sg13_hv PMOS switch from vbase, sg13_hv NMOS pull-down, rsil damping resistor, cap_rfcmim bypass |
-| ug_ireg | spice/ug_ireg.spice | two-stage base-current regulator, vbase reservoir, enable shifter, power-down clamps |
-| ug_pgate | spice/ug_pgate.spice | sg13_hv header for vdd_seq, decoupling, reset released about 50 ns after vdd_seq |
+| ug_ireg | spice/ug_ireg.spice | two-stage base-current regulator, vbase reservoir, enable shifter, power-down clamps, and the iref pin's common-gate device, whose drain is held at the rail while the regulator is off so that the pin's capacitance never reaches the reference node |
+| ug_pgate | spice/ug_pgate.spice | sg13_hv header for vdd_seq, decoupling, discharge of vdd_seq in power-down, and a level-sensing reset with hysteresis that holds seq_rst_n low until vdd_seq passes the sequencer's working level and asserts it again on a dip |
 | ug_top | spice/ug_top.spice | the macro of the diagram, included by every bench |
 | ug_seq | rtl/ug_seq.sv | T/R sequencer |
-| ug_seq_routed | spice/ug_seq_routed.spice, flow/ | the sequencer after the OpenROAD flow, in kit cells on vdd_seq, generated by `scripts/routed_spice.py` and simulated in the pd bench |
+| ug_seq_routed | spice/ug_seq_routed.spice, spice/ug_seq_routed_tx.ic, flow/ | the sequencer after the OpenROAD flow, 181 kit cells on vdd_seq, generated by `scripts/routed_spice.py` and simulated in the pd bench, which starts it from the register values of the settled TX state that `scripts/seq_state_ic.py` finds in a gate-level run of the same netlist |
 | ug_model | model/ug_model.sv, model/fit.py | real-number model of the macro and its fit to one corner's transistor runs |
 
-The benches are in `benches/`, one for each row group of the specification, plus `ls_supply` (ug_ls losing its core supply), `supply` (both rails ramped in both orders, and each rail lost from the TX state) and `bias_loss` (the insertion loss against the base bias of both pairs, for the switching time). The model bench is `model/bench.py`, the sequencer's bench `benches/seq.sh` and the flow `flow/run.sh`. The datasheet is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The findings of the design review and the bench that covers each are in `doc/design_review.rst`, the line-impedance sweep is in `doc/line_sweep.md`, the drawn cell in `doc/ug_shunt_layout.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.
+The benches are in `benches/`, one for each row group of the specification, plus `ls_supply` (ug_ls losing its core supply), `supply` (both rails ramped in both orders, and each rail lost from the TX state), `pd_powerup` (power-up into power-down, the other entry of the power-down limit), `pgate` (ug_pgate alone over core ramps from 10 ns to 1 ms and brown-out dips, against a kit register's working level) and `bias_loss` (the insertion loss against the base bias of both pairs, for the switching time). The model bench is `model/bench.py`, the sequencer's bench `benches/seq.sh` and the flow `flow/run.sh`. The datasheet is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The findings of the design review and the bench that covers each are in `doc/design_review.rst`, the line-impedance sweep and the check of line Q against width (`scripts/line_q.py`) are in `doc/line_sweep.md`, the drawn cell in `doc/ug_shunt_layout.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.
 
 ## Running
 
@@ -172,9 +171,10 @@ These commands work on a fresh machine:
 | `make model-sweep` | outside CI: the I/O-rail ripple from 100 kHz to 100 MHz through the model fitted at the typical corner, beside the transistors at 1 MHz, into `build/model-sweep/ripple_sweep.csv` |
 | `make model-params` | rewrites `model/ug_model_params.svh`, the typical corner's model parameters that the sequencer bench uses |
 | `make switching` | outside CI: the switching time at the three corners, from the bias_loss and route benches, into `build/switching/table.md` |
+| `make iref-sweep` | outside CI: the wake, drive, ripple and loop benches at the three corners with 0 to 50 pF on the iref pin, tabulated by `scripts/iref_sweep_table.py` into `build/iref-sweep/table.md` |
 | `make touchstone` | Touchstone files of the extracted macro at the three corners, both states, into `build/touchstone/` |
 | `make plots` | the datasheet's curves from a whole signoff run (`RUN`, default `build/signoff/ullgate`) and the model sweep |
 
 `make` builds a virtual environment under `build/venv` from `requirements.txt` and the Icarus image of the sequencer for the route bench. The layout script needs the klayout Python module in `PYTHON_EXE` (default `python3`), which `.ci/run` installs when it is missing.
 
-On 8 cores the CI run named under the results table took 58 min 14 s from a clean clone with an empty HOME, over the 30 minutes that we aim at. Its signoff run of the macro took 3310 s in the spec group and 100 s for the faults. The pd bench at fast, with the 163 cells of the routed sequencer as transistors and its step held to 200 ps, ran for 54.5 minutes of that (design notes), against 6 minutes with the stand-in registers before, and every other run had finished within about 12 minutes.
+On 8 cores the CI run named under the results table took 9 min 21 s from a clean clone with an empty HOME (`time` around `.ci/run`), with 44.6 core-minutes of user time in all. Its signoff run of the macro took 325 s in the spec group and 133 s for the faults. From the times of the files in each run folder, the 83 ngspice runs of the spec group and the faults took 43.2 core-minutes together, and the longest run was the route bench at slow with 289 s. The pd bench at fast took 164 s and the flow 159 s. The previous CI run, on commit d6c8be7, took 58 minutes, 54.5 of them in the pd bench, which then ran the sequencer's clocked wake-up as transistors with its step held to 200 ps. The tries that brought it down are in the design notes.
