@@ -36,9 +36,9 @@ In power-down the macro draws nothing through iref, and the sink may pull the pi
 
 | mode | pd | state of the switch | supply current |
 |---|---|---|---|
-| power-down | 1 | all four shunts off, vbase clamped, sequencer unpowered | 0.115 uA at the fast corner and 125 C |
+| power-down | 1 | all four shunts off, vbase clamped, sequencer unpowered | 0.179 uA at the fast corner and 125 C |
 | wake-up | 0 | regulator starting, the pair of the branch not selected turning on | |
-| TX | 0, tr = 1 | RX pair on, ANT to TX made, ready high | 3.06 mW at typical |
+| TX | 0, tr = 1 | RX pair on, ANT to TX made, ready high | 3.23 mW at typical |
 | RX | 0, tr = 0 | TX pair on, ANT to RX made, ready high | the same as TX |
 | gap | 0 | both pairs on, both ports isolated, ready low | |
 
@@ -47,48 +47,58 @@ The supply currents above and the settling times below come from the run named u
 ### Sequence
 
 - Power-up. Either supply may come first, and pd need not be high while they ramp. While the core supply is down, a weak NMOS in each level shifter holds its output off, so no base current flows until pd is released with both rails up. ug_pgate holds the sequencer's reset until vdd_seq passes its release level, and asserts it again when vdd_seq falls below its assert level, so every core ramp from 10 ns to 1 ms, and every dip below the assert level, ends with a reset. The release level is 0.784, 0.848 and 0.703 V at typical, slow and fast, and the assert level 0.711, 0.764 and 0.636 V, a hysteresis of 72, 85 and 67 mV. The release lies 236, 204 and 327 mV above the supply from which a kit register toggles at 100 MHz. These come from `signoff sim signoff/ullgate.toml pgate --corner typical,slow,fast` on commit 82b8e19, schematic, with ug_pgate alone under a 15 kohm load for the sequencer.
-- Wake-up. When pd falls, the header closes and ug_pgate releases the sequencer's reset once vdd_seq has passed the release level and a short delay has run, 59, 94 and 42 ns after pd at typical, slow and fast in the same run. In power-down an NMOS holds vdd_seq at zero (under 0.1 V within 80 to 91 ns of pd), so every wake-up starts from a full reset. The release and tr are each synchronised in two flip-flops. One clock edge then raises en and the iso bit of the branch that is not selected, and ready rises after the wake_sel count. The on-pair's base current settles within 3% of its final value in at most 500 ns from en (143 to 224 ns over the corners), so the shortest wait of 64 cycles (640 ns) covers it.
+- Wake-up. When pd falls, the header closes and ug_pgate releases the sequencer's reset once vdd_seq has passed the release level and a short delay has run, 59, 94 and 42 ns after pd at typical, slow and fast in the same run. In power-down an NMOS holds vdd_seq at zero (under 0.1 V within 80 to 91 ns of pd), so every wake-up starts from a full reset. The release and tr are each synchronised in two flip-flops. One clock edge then raises en and the iso bit of the branch that is not selected, and ready rises after the wake_sel count. The on-pair's base current settles within 3% of its final value in at most 500 ns from en (179 to 251 ns over the corners), so the shortest wait of 64 cycles (640 ns) covers it.
 - Toggle. A change of tr is synchronised, then the sequencer raises the iso bit of the branch that has been passing, so both pairs are on and both ports are isolated for the gap. It then drops the iso bit of the newly selected branch, and ready rises two cycles later. A tr change that arrives during the wake-up wait or a gap is taken once that step ends, and ready never rises on a route that tr has left.
 - Power-down. pd clears every flip-flop of the sequencer at once and forces every level-shifter input off, so a pd pulse shorter than a clock cycle, or one that arrives with the clock stopped, still ends in the power-down state and restarts the whole wake-up.
 
 ## Electrical characteristics
 
-The table gives every row of the specification and the project's own rows at each corner. Each cell is the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged there. The corners are typical (tt, vddio 3.3 V, vdd 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 1.32 V, 125 C, best-case). The RF rows run at -40, 27 and 125 C at every corner, and pass_headroom at 3.0 V and -40 C. Every transistor row except shifter_core_loss, whose bench holds one level shifter alone, simulates the whole macro with ug_shunt extracted from its layout in all four places, and with ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells as schematics. The pd bench also holds the routed sequencer as kit cells. The sequencer's rows come from its RTL in Icarus and its routed layout, and the model's from the model fitted at each corner. The source column says which.
+The table gives every row of the specification and the project's own rows at each corner. Each cell is the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged there. The corners are typical (tt, vddio 3.3 V, vdd 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 1.32 V, 125 C, best-case). The RF rows run at -40, 27 and 125 C at every corner, and pass_headroom at 3.0 V and -40 C. Every transistor row except shifter_core_loss and the pgate rows, whose benches hold one level shifter or ug_pgate alone, simulates the whole macro with ug_shunt extracted from its layout in all four places, and with ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells as schematics. The pd bench also holds the routed sequencer as kit cells, started from its settled TX state. The sequencer's rows come from its RTL in Icarus and its routed layout, and the model's from the model fitted at each corner. The source column says which.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| insertion_loss | at most 3 dB | 2.378 | 2.722 | 2.08 | extracted ug_shunt |
-| isolation | at least 18 dB | 30.11 | 27.34 | 33.47 | extracted ug_shunt |
-| return_loss | at least 8 dB | 26.64 | 25.69 | 26.79 | extracted ug_shunt |
-| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.378 | 2.722 | 2.08 | extracted ug_shunt |
-| isolation_stretch (stretch, gates nothing) | at least 22 dB | 30.11 | 27.34 | 33.47 | extracted ug_shunt |
-| ripple | at most 5 % | 1.633 | 1.644 | 1.654 | extracted ug_shunt |
-| pass_headroom | at least 100 mV | 943.9 | 831.6 | 1047 | extracted ug_shunt |
-| settle | at most 500 ns | 182.4 | 224.2 | 142.9 | extracted ug_shunt |
-| base_current | at most 0.5 mA | 0.4001 | 0.4 | 0.4003 | extracted ug_shunt |
-| damping_drop | at most 30 mV | 11.78 | 10.46 | 13.58 | extracted ug_shunt |
-| base_current_mismatch | at most 0.5 mA | 0.408 | - | - | extracted ug_shunt |
-| loop_phase_margin | at least 50 deg | 67.16 | 69.44 | 64.99 | extracted ug_shunt |
-| powerdown_current | at most 2 uA | - | - | 0.1149 | extracted ug_shunt |
-| active_power | at most 7.5 mW | 3.055 | - | - | extracted ug_shunt |
+| insertion_loss | at most 3 dB | 2.42 | 2.761 | 2.123 | extracted ug_shunt |
+| isolation | at least 18 dB | 30.12 | 27.35 | 33.48 | extracted ug_shunt |
+| return_loss | at least 8 dB | 28.14 | 27 | 28.87 | extracted ug_shunt |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.42 | 2.761 | 2.123 | extracted ug_shunt |
+| isolation_stretch (stretch, gates nothing) | at least 22 dB | 30.12 | 27.35 | 33.48 | extracted ug_shunt |
+| ripple | at most 5 % | 1.69 | 1.527 | 2.014 | extracted ug_shunt |
+| pass_headroom | at least 100 mV | 947.8 | 839.1 | 1049 | extracted ug_shunt |
+| settle | at most 500 ns | 211.5 | 250.8 | 179.4 | extracted ug_shunt |
+| base_current | at most 0.5 mA | 0.3949 | 0.3971 | 0.3933 | extracted ug_shunt |
+| damping_drop | at most 30 mV | 11.63 | 10.38 | 13.34 | extracted ug_shunt |
+| base_current_mismatch | at most 0.5 mA | 0.4051 | - | - | extracted ug_shunt |
+| loop_phase_margin | at least 50 deg | 67.18 | 69.44 | 65.09 | extracted ug_shunt |
+| powerdown_current | at most 2 uA | - | - | 0.1789 | extracted ug_shunt |
+| active_power | at most 7.5 mW | 3.232 | - | - | extracted ug_shunt |
 | route_typical | at most 0 states | 0 | - | - | extracted ug_shunt |
 | route | at most 0 states | 0 | 0 | 0 | extracted ug_shunt |
-| model_wakeup | at most 15 % | 0.0839 | 0.0738 | 0.239 | model, fitted to runs with extracted ug_shunt |
+| model_wakeup | at most 15 % | 0.179 | 0.134 | 0.187 | model, fitted to runs with extracted ug_shunt |
 | sequencer_bench | at most 0 checks | 0 | - | - | RTL of ug_seq in Icarus |
 | sequencer_reset | at most 0 outputs | 0 | - | - | RTL of ug_seq in Icarus |
-| flow_setup_slack | at least 0 ns | 7.212 | - | - | routed ug_seq |
-| flow_hold_slack | at least 0 ns | 0.1184 | - | - | routed ug_seq |
+| flow_setup_slack | at least 0 ns | 7.165 | - | - | routed ug_seq |
+| flow_hold_slack | at least 0 ns | 0.1232 | - | - | routed ug_seq |
 | flow_violations | at most 0 violations | 0 | - | - | routed ug_seq |
-| shifter_core_loss | at most 0.1 V | 2.77e-08 | 7.442e-09 | 7.092e-08 | schematic |
-| supply_ramp_off | at most 1 uA | 6.433e-14 | 3.266e-14 | 3.891e-14 | extracted ug_shunt |
-| supply_ramp_active | at least 0.2 mA | 0.4006 | 0.4004 | 0.4008 | extracted ug_shunt |
-| sequencer_supply_drop | at most 50 mV | 27.61 | 23.9 | 36.35 | extracted ug_shunt |
-| model_settle | at most 500 ns | 182.6 | 224.4 | 143.3 | model, fitted to runs with extracted ug_shunt |
-| powerdown_entry_pair | at least 0.7 mA | - | - | 0.8016 | extracted ug_shunt |
+| shifter_core_loss | at most 0.1 V | 2.847e-06 | 2.106e-07 | 2.345e-05 | schematic |
+| supply_ramp_off | at most 1 uA | 7.116e-14 | 1.879e-14 | 4.783e-14 | extracted ug_shunt |
+| supply_ramp_active | at least 0.2 mA | 0.3992 | 0.3993 | 0.3994 | extracted ug_shunt |
+| sequencer_supply_drop | at most 50 mV | 27.8 | 24.18 | 36.57 | extracted ug_shunt |
+| model_settle | at most 500 ns | 211.9 | 251.1 | 179.7 | model, fitted to runs with extracted ug_shunt |
+| powerdown_entry_pair | at least 0.7 mA | - | - | 0.7988 | extracted ug_shunt |
+| powerdown_current_powerup | at most 2 uA | - | - | 0.1653 | extracted ug_shunt |
+| sequencer_recovery | at most 0 starts | 0 | - | - | RTL of ug_seq in Icarus |
+| sequencer_recovery_cycles | at most 1 cycles | 1 | - | - | RTL of ug_seq in Icarus |
+| base_current_peak | at most 0.5 mA | 0.3962 | 0.3984 | 0.3941 | extracted ug_shunt |
+| base_current_peak_wake | at most 0.5 mA | 0.3949 | 0.3971 | 0.3936 | extracted ug_shunt |
+| pgate_release_margin | at least 100 mV | 236.1 | 203.6 | 326.5 | schematic |
+| pgate_missed_reset | at most 0 events | 0 | 0 | 0 | schematic |
+| pgate_assert_margin | at least 50 mV | 163.8 | 119.1 | 259.6 | schematic |
+| pgate_assert_headroom | at least 100 mV | 481.2 | 307.1 | 676.3 | schematic |
+| pgate_discharge | at most 200 ns | 79.87 | 91.1 | 83.03 | schematic |
 
-Run: `.ci/run` on a clean clone of commit d6c8be7, 2026-12-23, which ended in SIGNOFF PASS. The README gives the same rows beside a run on the schematics alone.
+Run: `.ci/run` on a clean clone of commit f1ea3e8, 2026-12-23, which ended in SIGNOFF PASS. The README gives the same rows beside a run on the schematics alone.
 
-The insertion-loss stretch goal of 2.5 dB, which gates nothing, is missed at the slow corner with 2.722 dB at 125 C and met at typical (2.378 dB) and fast (2.080 dB). Three recorded attempts and an analysis of the loss floor, in `doc/line_sweep.md`, show it out of reach with this device and line Q. The isolation stretch goal of 22 dB is met at every corner.
+The insertion-loss stretch goal of 2.5 dB, which gates nothing, is missed at the slow corner with 2.761 dB at 125 C and met at typical (2.420 dB) and fast (2.123 dB). Three recorded attempts and an analysis of the loss floor, in `doc/line_sweep.md`, show it out of reach with this device and line Q. The isolation stretch goal of 22 dB is met at every corner.
 
 ## Switching time
 
@@ -108,11 +118,11 @@ The real-number model `model/ug_model.sv` is fitted at each corner by the model 
 
 | corner | dead time (ns) | current slew (mA/ns) | tail (ns) | model wake-up (ns) | transistors (ns) | difference (%) | model ripple (% pp) | transistors ripple (% pp) | insertion-loss ripple, model (mdB pp) |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 36.0 | 0.0407 | 50.9 | 182.6 | 182.4 | 0.08 | 1.616 | 1.633 | 0.79 |
-| slow | 56.6 | 0.0352 | 60.7 | 224.4 | 224.2 | 0.07 | 1.626 | 1.644 | 0.60 |
-| fast | 20.4 | 0.0768 | 41.5 | 143.3 | 142.9 | 0.24 | 1.637 | 1.654 | 1.18 |
+| typical | 37.0 | 0.0271 | 54.2 | 211.9 | 211.5 | 0.18 | 1.508 | 1.690 | 0.74 |
+| slow | 58.1 | 0.0274 | 64.2 | 251.1 | 250.8 | 0.13 | 1.502 | 1.527 | 0.56 |
+| fast | 21.0 | 0.0706 | 45.0 | 179.7 | 179.4 | 0.19 | 1.993 | 2.014 | 1.45 |
 
-All come from the model bench in the run named under the results table. The transistors' columns are the settle_ns and pair_pp_pct of the wake and ripple decks that the bench runs, and the fit reads neither. The other columns are the fitted model's. A rail step moves the on-pair's current at once by 131 to 133 uA/V, which decays with 51 to 53 ns to about 1 uA/V, and each mA of isolating-device current moves the made path's loss by -0.09 to -0.18 dB.
+All come from the model bench in the run named under the results table. The transistors' columns are the settle_ns and pair_pp_pct of the wake and ripple decks that the bench runs, and the fit reads neither. The other columns are the fitted model's. A rail step moves the on-pair's current at once by 131 to 169 uA/V, which decays with 71 to 96 ns to 21 to 22 uA/V, and each mA of isolating-device current moves the made path's loss by -0.09 to -0.18 dB. Since the reference-pin repair each rising rail edge also sets off a spike of a few ns the other way, which the model does not carry, so its ripple reads 1 to 11% under the transistors'.
 
 The model's pairs follow their iso bits with a time constant of 1 ns, taken from the route bench's releases. It shows both paths made only when both iso bits are low at once, so the length of the break-before-make gap is checked on the sequencer's pins, not through the model. The sequencer's own bench (`benches/seq.sh`) runs ug_seq around this model with the typical corner's parameters.
 
