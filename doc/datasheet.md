@@ -46,7 +46,7 @@ The supply currents above and the settling times below come from the run named u
 
 ### Sequence
 
-- Power-up. Either supply may come first, and pd need not be high while they ramp. While the core supply is down, a weak NMOS in each level shifter holds its output off, so no base current flows until pd is released with both rails up. ug_pgate holds the sequencer's reset until vdd_seq passes its release level, and asserts it again when vdd_seq falls below its assert level, so every core ramp from 10 ns to 1 ms, and every dip below the assert level, ends with a reset. The release level is 0.784, 0.848 and 0.703 V at typical, slow and fast, and the assert level 0.711, 0.764 and 0.636 V, a hysteresis of 72, 85 and 67 mV. The release lies 236, 204 and 327 mV above the supply from which a kit register toggles at 100 MHz. These come from `signoff sim signoff/ullgate.toml pgate --corner typical,slow,fast` on commit 82b8e19, schematic, with ug_pgate alone under a 15 kohm load for the sequencer.
+- Power-up. Either supply may come first, and pd need not be high while they ramp. While the core supply is down, a weak NMOS in each level shifter holds its output off, so no base current flows until pd is released with both rails up. ug_pgate holds the sequencer's reset until vdd_seq passes its release level, and asserts it again when vdd_seq falls below its assert level, so every core ramp from 10 ns to 1 ms, and every dip below the assert level, ends with a reset. The release level is 0.784, 0.848 and 0.703 V at typical, slow and fast, and the assert level 0.711, 0.764 and 0.636 V, a hysteresis of 72, 85 and 67 mV. The release lies 236, 204 and 327 mV above the supply from which a kit register toggles at 100 MHz. These come from `signoff sim signoff/ullgate.toml pgate --corner typical,slow,fast` on commit 82b8e19, schematic, with ug_pgate alone under a 15 kohm load for the sequencer. Should the registers still start in a combination that the sequencer never makes, it goes to OFF on the next clock edge and wakes up normally (the seq bench's recovery test, every start within one edge).
 - Wake-up. When pd falls, the header closes and ug_pgate releases the sequencer's reset once vdd_seq has passed the release level and a short delay has run, 59, 94 and 42 ns after pd at typical, slow and fast in the same run. In power-down an NMOS holds vdd_seq at zero (under 0.1 V within 80 to 91 ns of pd), so every wake-up starts from a full reset. The release and tr are each synchronised in two flip-flops. One clock edge then raises en and the iso bit of the branch that is not selected, and ready rises after the wake_sel count. The on-pair's base current settles within 3% of its final value in at most 500 ns from en (179 to 251 ns over the corners), so the shortest wait of 64 cycles (640 ns) covers it.
 - Toggle. A change of tr is synchronised, then the sequencer raises the iso bit of the branch that has been passing, so both pairs are on and both ports are isolated for the gap. It then drops the iso bit of the newly selected branch, and ready rises two cycles later. A tr change that arrives during the wake-up wait or a gap is taken once that step ends, and ready never rises on a route that tr has left.
 - Power-down. pd clears every flip-flop of the sequencer at once and forces every level-shifter input off, so a pd pulse shorter than a clock cycle, or one that arrives with the clock stopped, still ends in the power-down state and restarts the whole wake-up.
@@ -102,15 +102,15 @@ The insertion-loss stretch goal of 2.5 dB, which gates nothing, is missed at the
 
 ## Switching time
 
-A user reads the switching time from the tr edge to the selected path within 0.1 dB of its final insertion loss at 140 GHz, and from the rise of ready to that point. The table gives both from `make switching` on commit dddf28b (the table written again from the same runs by `scripts/switching_corners.py --tabulate` on b179321), which ran the bias_loss and route benches at each corner with the extracted ug_shunt and the rest schematic, and took 7 min 21 s on 6 cores. The bias_loss bench finds the released pair's base voltage and the isolating pair's base current at which the loss is 0.1 dB above its final value. `scripts/switching.py` then reads the route bench's waveforms, judges the released pair by its base voltage and the isolating pair by its base current, and takes the later of the two. The released pair is judged by voltage because its base current crosses zero while the base is still near 0.8 V, so no current threshold follows the loss. A negative figure from ready means that the path is within 0.1 dB before ready rises.
+A user reads the switching time from the tr edge to the selected path within 0.1 dB of its final insertion loss at 140 GHz, and from the rise of ready to that point. The table gives both from `make switching` on commit ed35757 (the circuits of f1ea3e8), which ran the bias_loss and route benches at each corner with the extracted ug_shunt and the rest schematic, and took 4 min 15 s on 6 cores. The bias_loss bench finds the released pair's base voltage and the isolating pair's base current at which the loss is 0.1 dB above its final value. `scripts/switching.py` then reads the route bench's waveforms, judges the released pair by its base voltage and the isolating pair by its base current, and takes the later of the two. The released pair is judged by voltage because its base current crosses zero while the base is still near 0.8 V, so no current threshold follows the loss. A negative figure from ready means that the path is within 0.1 dB before ready rises.
 
 | corner | released base voltage at 0.1 dB (V) | isolating current at 0.1 dB (mA) | from tr, at the bench's clock phase (ns) | from tr, worst over the clock phase (ns) | from ready, worst (ns) |
 |---|---|---|---|---|---|
-| typical | 0.458 | 0.102 | 47.17 | 54.67 | -16.43 |
-| slow | 0.458 | 0.071 | 48.06 | 55.56 | -15.54 |
-| fast | 0.372 | 0.149 | 47.07 | 54.57 | -16.52 |
+| typical | 0.463 | 0.102 | 47.47 | 54.97 | -16.85 |
+| slow | 0.465 | 0.071 | 48.93 | 56.43 | -14.70 |
+| fast | 0.377 | 0.149 | 47.92 | 55.42 | -16.02 |
 
-Each corner gave the same figure, within 0.02 ns, in all three toggles of the route bench (to RX, to TX and to RX), with gap_sel = 0. The time from tr is the wait for the next clock edge (2.5 ns in the bench), four clock cycles (two for the synchroniser and two for the gap at gap_sel = 0), about 1.2 ns for the iso bit to pass the output buffer, and about 3.5 ns for the released base to discharge. It depends on where tr falls in the clock cycle. The bench's tr edges come 2.5 ns before a clock edge, and a tr edge just after a clock edge waits up to 10 ns, so the worst case over the clock phase is 7.5 ns longer than the bench's figure, as the fifth column gives. It grows by 10 ns for each further cycle of gap. The time from ready does not depend on the clock's phase, because ready rises two cycles after the release, so the path is within 0.1 dB at least 15 ns before ready at every corner.
+The three toggles of the route bench (to RX, to TX and to RX, gap_sel = 0) agree within 1.0 ns at each corner, and the table takes the worst. The route bench's clock now reaches the co-simulated sequencer at the first time point past its threshold, up to 1 ns late (design notes), which accounts for that spread. The time from tr is the wait for the next clock edge (2.5 ns in the bench), four clock cycles (two for the synchroniser and two for the gap at gap_sel = 0), about 1.2 ns for the iso bit to pass the output buffer, and about 3.5 ns for the released base to discharge. It depends on where tr falls in the clock cycle. The bench's tr edges come 2.5 ns before a clock edge, and a tr edge just after a clock edge waits up to 10 ns, so the worst case over the clock phase is 7.5 ns longer than the bench's figure, as the fifth column gives. It grows by 10 ns for each further cycle of gap. The time from ready does not depend on the clock's phase, because ready rises two cycles after the release, so the path is within 0.1 dB at least 15 ns before ready at every corner.
 
 ## Model
 
