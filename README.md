@@ -101,7 +101,7 @@ In that CI run reference_cap_size gave a model wake-up of 638.6, 699.6 and 565.0
 
 `model/fit.py` fits these parameters at one corner. The model bench (`model/bench.py`, a command bench) runs the wake, ripple and S-parameter decks through the corner's header and netlist, fits the model, runs it in Icarus with `model/ug_model_tb.sv`, and prints the model's wake-up time against the transistors' settle_ns from the same run. The fit never reads settle_ns. `model/ug_model_params.svh` holds the typical corner's parameters for the sequencer bench and is written by `make model-params`.
 
-In the CI run above the model bench printed a wake-up of 211.9, 251.1 and 179.7 ns at typical, slow and fast against the transistors' 211.5, 250.8 and 179.4 ns, and a ripple of 1.508, 1.502 and 1.993% against 1.690, 1.527 and 2.014%. The model carries no term for the spike of a few ns that each rising rail edge now sets off (design notes), so its ripple reads up to 11% low at typical. The datasheet tabulates its fitted phases. `make model-sweep` on commit be3ed62 gave 1.616% from 100 kHz to 1 MHz, falling to 0.93% at 100 MHz, beside 1.633% from the transistors at 1 MHz.
+In the CI run above the model bench printed a wake-up of 211.9, 251.1 and 179.7 ns at typical, slow and fast against the transistors' 211.5, 250.8 and 179.4 ns, and a ripple of 1.508, 1.502 and 1.993% against 1.690, 1.527 and 2.014%. The model carries no term for the spike of a few ns that each rising rail edge now sets off (design notes), so its ripple reads up to 11% low at typical. The datasheet tabulates its fitted phases. `make model-sweep` on commit ed35757 gave 1.515% from 100 kHz to 0.5 MHz and 1.508% at 1 MHz, falling to 0.88% at 100 MHz, beside 1.69% from the transistors at 1 MHz. The transistors were run at 1 MHz only, so the curve above 1 MHz is the model's alone.
 
 ## Sequencer
 
