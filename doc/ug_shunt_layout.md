@@ -50,6 +50,6 @@ The RF rows of the macro with the extracted cell in all four places, beside the 
 | fast | 27 C | 2.051 dB | 1.987 dB | 35.21 dB | 35.07 dB | 28.96 dB | 23.13 dB |
 | fast | 125 C | 2.123 dB | 2.059 dB | 33.49 dB | 33.33 dB | 28.94 dB | 23.52 dB |
 
-In the macro's drive bench at the typical corner (`signoff sim signoff/ullgate.toml drive --corner typical -j 2`) the extracted cell gives 0.400 mA of base current and a damping drop of 11.78 mV, the same as the schematic. Over its 30 mismatch samples the highest base current is 0.408 mA extracted and 0.412 mA on the schematic, because the samples draw differently once the devices are renumbered.
+In the CI run on commit f1ea3e8 the macro's drive bench at the typical corner gives 0.3949 mA of base current and a damping drop of 11.63 mV with the extracted cell, the same as the schematic run on that commit. Over its 30 mismatch samples the highest base current of the four devices is 0.4051 mA extracted and 0.4033 mA on the schematic, because the samples draw differently once the devices are renumbered.
 
 Every row is met on the extracted cell. The 2.5 dB insertion-loss stretch goal is missed at the slow corner at every temperature, as it already was on the schematic.
