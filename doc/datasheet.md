@@ -142,7 +142,7 @@ Peak-to-peak on-pair base current with a 50 mVpp square ripple of 1 ns edges on 
 
 ![ripple](datasheet_ripple.png)
 
-The higher base current of the two on-devices over the 30 fixed-seed mismatch samples of the base_current_mismatch row, at the typical corner:
+The highest base current of the four devices, each pair read while it is on, over the 30 fixed-seed mismatch samples of the base_current_mismatch row, at the typical corner:
 
 ![mismatch](datasheet_mismatch.png)
 
