@@ -91,7 +91,7 @@ def mismatch_plot(run, out):
         raise SystemExit("the run holds no mismatch samples")
     figure, axis = plt.subplots(figsize=SIZE)
     axis.hist(values, bins=12, color="tab:blue")
-    axis.set_xlabel("higher base current of the two on-devices (mA)")
+    axis.set_xlabel("highest base current of the four devices (mA)")
     axis.set_ylabel("samples")
     axis.set_title(f"{len(values)} mismatch samples, typical: mean {np.mean(values):.4f} mA, sigma {1e3 * np.std(values, ddof=1):.1f} uA", fontsize=9)
     axis.grid(True, alpha=0.3)
