@@ -14,10 +14,7 @@ xmref nref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsink iref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PIN LOAD
-* The route from the chip's bias block, at least 2 pF at every cap corner. A sweep may set it.
-.param iref_cap_pf = 2
-.param pin_side = {sqrt(iref_cap_pf/0.9/1.5e-3)*1u}
-xcpin iref 0 cap_cmim w={pin_side} l={pin_side}
+.include iref_pin.spice
 
 * CONTROLS, TX STATE
 vlow low_src 0 0
@@ -46,10 +43,12 @@ set wr_singlescale
 set wr_vecnames
 wrdata ripple.txt v(vddio) pair
 let headroom = @n.xtop.xreg.xpass.nsg13_hv_pmos[vds] - @n.xtop.xreg.xpass.nsg13_hv_pmos[vdss]
-meas tran pair_max max pair from=1.1u to=3.1u
-meas tran pair_min min pair from=1.1u to=3.1u
-meas tran pair_mean avg pair from=1.1u to=3.1u
-meas tran sat_min min headroom from=1.1u to=3.1u
+* Two whole periods that end 5 ns before the rail's rising edge at 3.1 us, so no
+* sample is taken inside an edge
+meas tran pair_max max pair from=1.095u to=3.095u
+meas tran pair_min min pair from=1.095u to=3.095u
+meas tran pair_mean avg pair from=1.095u to=3.095u
+meas tran sat_min min headroom from=1.095u to=3.095u
 let pair_pp_pct = 100 * (pair_max - pair_min) / pair_mean
 let pass_sat_mv = 1e3 * sat_min
 echo "pair_pp_pct = $&pair_pp_pct"

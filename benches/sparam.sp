@@ -17,10 +17,7 @@ xmref mref mref 0 0 sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmout iref mref 0 0 sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * PIN LOAD
-* The route from the chip's bias block, at least 2 pF at every cap corner. A sweep may set it.
-.param iref_cap_pf = 2
-.param pin_side = {sqrt(iref_cap_pf/0.9/1.5e-3)*1u}
-xcpin iref 0 cap_cmim w={pin_side} l={pin_side}
+.include iref_pin.spice
 
 * CONTROLS THROUGH KIT BUFFERS
 vtx tx_src 0 {isotx*vcore}

@@ -16,10 +16,7 @@ xmb nbias nbias 0 0 sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 xmr iref nbias 0 0 sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PIN LOAD
-* The route from the chip's bias block, at least 2 pF at every cap corner. A sweep may set it.
-.param iref_cap_pf = 2
-.param pin_side = {sqrt(iref_cap_pf/0.9/1.5e-3)*1u}
-xcpin iref 0 cap_cmim w={pin_side} l={pin_side}
+.include iref_pin.spice
 
 * RF PORTS
 rant ant 0 50
