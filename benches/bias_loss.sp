@@ -33,7 +33,7 @@ v1 ant 0 dc 0 ac 1 portnum 1 z0 50
 v2 tx 0 dc 0 ac 1 portnum 2 z0 50
 v3 rx 0 dc 0 ac 1 portnum 3 z0 50
 
-xdut ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+xdut ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
 
 * RESIDUAL CURRENT OF THE RELEASED PAIR
 * Measurement stimulus of this characterisation only, never part of a bench of the macro's

@@ -34,7 +34,7 @@ xbtx iso_tx tx_src vdd_seq 0 sg13g2_buf_2
 xbrx iso_rx rx_src vdd_seq 0 sg13g2_buf_2
 
 * MACRO
-xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
 rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50

@@ -51,7 +51,7 @@ xbtr tr tr_src vdrive 0 sg13g2_buf_2
 xseq clk en iso_rx iso_tx pd ready seq_rst_n tr 0 0 0 0 vdd_seq 0 ug_seq_routed
 xbready ready_chip ready vdrive 0 sg13g2_buf_2
 
-xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
 
 .options klu
 

@@ -61,7 +61,7 @@ xben en on_src vdd_seq 0 sg13g2_buf_2
 xbtx iso_tx off_src vdd_seq 0 sg13g2_buf_2
 xbrx iso_rx on_src vdd_seq 0 sg13g2_buf_2
 
-xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
 
 .options klu
 .tran 1n 0.7u

@@ -25,7 +25,7 @@ xbtx iso_tx low_src vdd_seq 0 sg13g2_buf_2
 xbrx iso_rx high_src vdd_seq 0 sg13g2_buf_2
 
 * MACRO
-xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
 rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50

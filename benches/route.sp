@@ -81,7 +81,7 @@ rready ready 0 1meg
 * slower. The clock-edge dip of vdd_seq is judged in the power bench.
 xlseq vdd_seq 0 0 rppd w=1u l=56u
 
-xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
 
 .options klu
 

@@ -36,7 +36,7 @@ xben en on_c vdd_seq 0 sg13g2_buf_2
 xbtx iso_tx 0 vdd_seq 0 sg13g2_buf_2
 xbrx iso_rx on_c vdd_seq 0 sg13g2_buf_2
 
-xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
 
 .control
 save v(vddio) v(vdd) @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]

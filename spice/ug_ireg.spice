@@ -2,11 +2,110 @@
 
 .include ug_ls.spice
 
-.subckt ug_ireg vbase en pd iref vdd vddio gnd
+.subckt ug_ireg vbase en pd iref vdd vddio gnd io_ok vdd_seq
 
 * ENABLE
 xls en pd enl enlb vdd vddio gnd ug_ls
 xlswake vdd pd wakel wakelb vdd vddio gnd ug_ls   $ input tied high, so wakel is high whenever pd is low
+
+* RAIL-GOOD DETECTOR
+* A Brokaw cell compares a tap of vddio with its own bandgap, about 1 V at the tap, so the
+* level holds within a few percent over process and temperature. It runs only while pd is low.
+xdsw dsup wakelb vddio vddio sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrdh dsup dx gnd rhigh w=4u l=18u                 $ shorted once good, for the hysteresis
+xrdt dx tap gnd rhigh w=4u l=237u                 $ about 20 uA, so the bases load the tap little
+xrdb tap gnd gnd rhigh w=4u l=144u
+xcdt dsup tap cap_cmim w=8u l=8u                  $ 98 fF, with xcdb the tap follows a fast rail edge in ratio
+xcdb tap gnd cap_cmim w=10.7u l=10.7u
+* The kit draws each HBT's area on its own, about 10% at one sigma whatever Nx is, so
+* the 1:8 ratio is made of unit devices, 4 against 32. selft=0 because each dissipates
+* under 10 uW, a few mK of self-heating.
+xq1a dc1 tap de gnd npn13G2 Nx=1 selft=0
+xq1b dc1 tap de gnd npn13G2 Nx=1 selft=0
+xq1c dc1 tap de gnd npn13G2 Nx=1 selft=0
+xq1d dc1 tap de gnd npn13G2 Nx=1 selft=0
+xq2_1 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_2 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_3 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_4 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_5 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_6 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_7 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_8 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_9 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_10 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_11 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_12 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_13 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_14 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_15 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_16 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_17 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_18 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_19 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_20 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_21 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_22 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_23 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_24 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_25 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_26 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_27 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_28 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_29 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_30 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_31 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xq2_32 dc2 tap de2 gnd npn13G2 Nx=1 selft=0
+xre1 de2 de gnd rppd w=4u l=105u                 $ about 8 uA a side at the level
+xre2 de gnd gnd rppd w=4u l=260u                  $ PTAT part that cancels the fall of VBE with temperature
+* Resistor loads follow dsup at once and keep both collectors far from saturation, which
+* in a mirror-loaded cell gave the level 280 mV of hysteresis of its own.
+xrl1 dsup dc1 gnd rhigh w=2u l=147u               $ 100 kohm
+xrl2 dsup dc2 gnd rhigh w=2u l=147u
+
+* Second stage. dgood is high while the Q1 side carries more current.
+xdna dma dc2 dtl gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdnb dgood dc1 dtl gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdpa dma dma dsup dsup sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdpb dgood dma dsup dsup sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrdtl dtl gnd gnd rhigh w=1u l=176u               $ 120 kohm tail, 10 to 17 uA
+xdpd dgood dsup gnd gnd sg13_hv_nmos w=0.3u l=50u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ not-good while the cell has no current
+xdi1p goodb dgood dsup dsup sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdi1n goodb dgood gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdi2p good goodb dsup dsup sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdi2n good goodb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdhys dsup goodb dx vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdoff good wakelb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ defined low in power-down
+
+* RESTART DELAY
+* The internal enable follows the rail-good level only after the delay, so the pin and the
+* pin gate settle with the gate bypassed, as between pd and en. Any loss clears the delay
+* at once.
+xrdly good dly gnd rppd w=0.5u l=150u             $ about 80 kohm
+xcdly dly gnd cap_cmim w=10u l=10u                $ 0.15 pF
+xdclr dly goodb gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdclrpd dly wakelb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdo1p dlyb dly vddio vddio sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdo1n dlyb dly gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdo2p iogood dlyb vddio vddio sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdo2n iogood dlyb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* INTERNAL ENABLE
+xna1p enab enl vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xna2p enab iogood vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xna1n enab enl nand gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xna2n nand iogood gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnap ena enab vddio vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnan ena enab gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* RAIL-GOOD TO THE CORE
+* io_ok must read low whenever vddio is absent, so its node is pulled to not-good on
+* vdd_seq and only the rail-good level, through a thick-oxide NMOS, pulls it the other way.
+xion iookb iogood gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xiopu iookb gnd vdd_seq vdd_seq sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ about 1 uA, weak against xion
+xiokp iookb io_ok vdd_seq vdd_seq sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ keeper, speeds the loss
+xioip io_ok iookb vdd_seq vdd_seq sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xioin io_ok iookb gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SENSE AND PASS
 xrs vddio vs gnd rppd w=4u l=9.35u                 $ 625 ohm, one unit of the reference string
@@ -59,7 +158,7 @@ xrref40 r39 vref gnd rppd w=4u l=9.35u
 
 * The reference node is held to the rail, so a fast rail edge reaches both inputs together.
 xcref vref vddio cap_cmim w=36u l=36u              $ 1.9 pF
-xswref vcas enlb vref vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA at a few mV
+xswref vcas enab vref vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA at a few mV
 
 * REFERENCE PIN
 * iref leaves through a common-gate NMOS whose gate is referred to ground, so rail ripple and the
@@ -69,7 +168,7 @@ xcg vcas pgate iref gnd sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=8
 * While en is low the drain is held at the rail, so the pin settles at its working voltage
 * between the fall of pd and en. vref is still at the rail when en rises, and the drain
 * changes over without a step.
-xswrail vcas enl vddio vddio sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xswrail vcas ena vddio vddio sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * PIN GATE BIAS
 * Two diodes fed from the rail, on whenever pd is low. The stack moves about a quarter of a rail
@@ -80,16 +179,16 @@ xrpb ptop pstack gnd rhigh w=1u l=8u               $ about 11 kohm, 40 to 90 uA 
 xpd1 pstack pstack pmid gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xpd2 pmid pmid gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xpboff pstack wakelb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpgbyp pgate enl pstack pstack sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpgbyp pgate ena pstack pstack sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpgres pgate wakelb pstack vddio sg13_hv_pmos w=0.3u l=50u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ a few Mohm in the triode region
 xcpg pgate gnd cap_cmim w=18u l=18u                $ 0.49 pF, well above the gate's 8 fF to the drain
 
 * BIAS
 * The bias runs from the rail through rhigh, because all of iref must pass through the reference string.
-xbsw bt enlb vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbsw bt enab vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrb bt nb gnd rhigh w=1u l=140u                    $ about 11 uA into the diode
 xnb nb nb gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnboff nb enlb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnboff nb enab gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * STAGE ONE, NMOS pair with its common mode 0.5 V under the rail
 xtail tail nb gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 1:1 with the bias diode
@@ -113,9 +212,9 @@ xrz cz o1 gnd rppd w=1u l=20u                      $ 5.2 kohm, near 1/gm of stag
 xcres vbase gnd cap_cmim w=88u l=88u               $ 11.6 pF, 10 pF at the low cap corner
 
 * POWER-DOWN CLAMPS
-xgoff vg enl vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xo1off o1 enl vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvboff vbase enlb gnd gnd sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgoff vg ena vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xo1off o1 ena vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvboff vbase enab gnd gnd sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * WIRE LOADS
 cw_vs vs gnd 40f       $ estimate, sense node to the pass source and pair
@@ -123,10 +222,17 @@ cw_vref vref gnd 20f   $ estimate
 cw_vg vg gnd 30f       $ estimate, pass gate route
 cw_o1 o1 gnd 10f       $ estimate
 cw_nb nb gnd 20f       $ estimate, bias line to tail and sinks
-cw_enl enl gnd 15f     $ estimate, enable to the stage clamps and the pin switches
-cw_enlb enlb gnd 25f   $ estimate, enable to the reference, bias and vbase switches
+cw_enl enl gnd 2f      $ estimate
+cw_enlb enlb gnd 1f    $ estimate
+cw_ena ena gnd 15f     $ estimate, internal enable to the stage clamps and the pin switches
+cw_enab enab gnd 25f   $ estimate, internal enable to the reference, bias and vbase switches
+cw_dsup dsup gnd 10f   $ estimate
+cw_dgood dgood gnd 3f  $ estimate
+cw_iogood iogood gnd 5f   $ estimate
+cw_iookb iookb gnd 3f  $ estimate
+cw_io_ok io_ok gnd 20f   $ estimate, io_ok route into the sequencer
 cw_wakel wakel gnd 5f    $ estimate
-cw_wakelb wakelb gnd 15f   $ estimate, to the pin bias switch, clamp and filter
+cw_wakelb wakelb gnd 20f   $ estimate, to the pin bias switch, clamp, filter and detector
 cw_vcas vcas gnd 15f   $ estimate, both drain switches to the pin device
 cw_pgate pgate gnd 10f   $ estimate
 cw_pstack pstack gnd 10f   $ estimate

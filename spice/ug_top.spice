@@ -6,7 +6,7 @@
 .include ug_ireg.spice
 .include ug_pgate.spice
 
-.subckt ug_top ant tx rx vddio vdd gnd iref pd en iso_tx iso_rx vdd_seq seq_rst_n
+.subckt ug_top ant tx rx vddio vdd gnd iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok
 + z1=55 z2=50 z3=90 d3=45 z5=90 q3=20 q5=20
 * Line impedances and stub length chosen at ss, wcs passives and 125 C, where the loss is worst,
 * with the extracted shunt cell, whose emitter capacitance shortens TL3. TL3 and TL5 stay at
@@ -51,7 +51,7 @@ cwire_on3 on3 gnd 2f
 cwire_on4 on4 gnd 2f
 
 * BASE DRIVE AND SEQUENCER SUPPLY
-xreg vbase en pd iref vdd vddio gnd ug_ireg
+xreg vbase en pd iref vdd vddio gnd io_ok vdd_seq ug_ireg
 xpg vdd pd vdd_seq seq_rst_n gnd ug_pgate
 cwire_vbase vbase gnd 60f   $ estimate, vbase route to four shunts
 cwire_pd pd gnd 30f         $ estimate, pd route to five shifters
