@@ -20,3 +20,5 @@ set_false_path -from [get_ports tr]
 set_false_path -from [get_ports pd]
 # rst_n is the other term of the same asynchronous clear, so its release is caught by the run synchroniser alike.
 set_false_path -from [get_ports rst_n]
+# io_ok clears the io synchroniser and ready. On its return only the synchroniser's first stage has a high input.
+set_false_path -from [get_ports io_ok]
