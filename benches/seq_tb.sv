@@ -10,6 +10,7 @@ module seq_tb;
   localparam real SETTLE_TOLERANCE = 0.03;
   localparam real TIME_LIMIT_NS = 400000.0;
   localparam int  TRACE_LENGTH = 20000;
+  localparam int  SYNC_EDGES = 2;          // io_ok reaches the state machine on the second edge
 
   // Trace columns
   localparam int PD = 0;
@@ -21,10 +22,12 @@ module seq_tb;
   localparam int READY = 6;
   localparam int MADE_TX = 7;
   localparam int MADE_RX = 8;
+  localparam int IO_OK = 9;
 
   logic       clk;
   logic       rst_n;
   logic       pd;
+  logic       io_ok;
   logic       tr;
   logic [1:0] gap_sel;
   logic [1:0] wake_sel;
@@ -43,8 +46,10 @@ module seq_tb;
 
   ug_seq sequencer (.*);
 
+  // The regulator holds its own enable low while io_ok is low and restarts when it returns,
+  // which the model sees as en.
   ug_model model (
-    .pd, .en, .iso_tx, .iso_rx, .vddio, .freq_ghz,
+    .pd, .en(en & io_ok), .iso_tx, .iso_rx, .vddio, .freq_ghz,
     .ib_tx_ma, .ib_rx_ma, .loss_tx_db, .loss_rx_db, .made_tx, .made_rx
   );
 
@@ -68,12 +73,12 @@ module seq_tb;
   // read 1 ps after the change, so that outputs switched on one edge land in one entry.
   real        trace_time [0:TRACE_LENGTH-1];
   int         trace_edge [0:TRACE_LENGTH-1];
-  logic [8:0] trace_value [0:TRACE_LENGTH-1];
+  logic [9:0] trace_value [0:TRACE_LENGTH-1];
   real        trace_ib_tx [0:TRACE_LENGTH-1];
   real        trace_ib_rx [0:TRACE_LENGTH-1];
   int         entries = 0;
 
-  always @(pd, rst_n, tr, en, iso_tx, iso_rx, ready, made_tx, made_rx) begin : recorder
+  always @(pd, rst_n, io_ok, tr, en, iso_tx, iso_rx, ready, made_tx, made_rx) begin : recorder
     real changed_at;
     int  changed_edge;
     changed_at = $realtime;
@@ -82,7 +87,7 @@ module seq_tb;
     if (entries == TRACE_LENGTH) $fatal(1, "seq_tb: trace full");
     trace_time[entries] = changed_at;
     trace_edge[entries] = changed_edge;
-    trace_value[entries] = {made_rx, made_tx, ready, iso_rx, iso_tx, en, tr, rst_n, pd};
+    trace_value[entries] = {io_ok, made_rx, made_tx, ready, iso_rx, iso_tx, en, tr, rst_n, pd};
     trace_ib_tx[entries] = ib_tx_ma;
     trace_ib_rx[entries] = ib_rx_ma;
     entries = entries + 1;
@@ -108,11 +113,11 @@ module seq_tb;
 
   task automatic dump_trace(input real from_ns);
     $display("  trace from %0.3f ns:", from_ns);
-    $display("  %12s %6s  pd rst_n tr en iso_tx iso_rx ready made_tx made_rx  ib_tx_ma ib_rx_ma", "time_ns", "edge");
+    $display("  %12s %6s  pd rst_n io_ok tr en iso_tx iso_rx ready made_tx made_rx  ib_tx_ma ib_rx_ma", "time_ns", "edge");
     for (int i = 0; i < entries; i++)
       if (trace_time[i] >= from_ns)
-        $display("  %12.3f %6d  %b  %b     %b  %b  %b      %b      %b     %b       %b        %8.5f %8.5f",
-                 trace_time[i], trace_edge[i], trace_value[i][PD], trace_value[i][RST_N], trace_value[i][TR],
+        $display("  %12.3f %6d  %b  %b     %b     %b  %b  %b      %b      %b     %b       %b        %8.5f %8.5f",
+                 trace_time[i], trace_edge[i], trace_value[i][PD], trace_value[i][RST_N], trace_value[i][IO_OK], trace_value[i][TR],
                  trace_value[i][EN], trace_value[i][ISO_TX], trace_value[i][ISO_RX], trace_value[i][READY],
                  trace_value[i][MADE_TX], trace_value[i][MADE_RX], trace_ib_tx[i], trace_ib_rx[i]);
   endtask
@@ -141,8 +146,8 @@ module seq_tb;
   endtask
 
   // WATCHERS
-  // Both paths made counts from the first rise of ready after a wake-up until en falls, because
-  // neither pair carries current before the wake-up or after power-down.
+  // Both paths made counts from the first rise of ready after a wake-up until en or io_ok falls,
+  // because neither pair carries current before the wake-up, after power-down or without the rail.
   bit    armed;
   string both_made_fault;
   string ready_fault;
@@ -161,7 +166,7 @@ module seq_tb;
     tr_change_edge = edges;
   end
 
-  always @(negedge en or posedge pd or negedge rst_n) armed = 1'b0;
+  always @(negedge en or posedge pd or negedge rst_n or negedge io_ok) armed = 1'b0;
 
   always @(made_tx, made_rx)
     if (armed && made_tx === 1'b1 && made_rx === 1'b1 && both_made_fault == "")
@@ -322,6 +327,87 @@ module seq_tb;
                     routed[3], routed[2], routed[1], routed[0], en, iso_tx, iso_rx, ready, edges - edge_at_assert));
   endtask
 
+  // Ready once after a rail loss, exactly a number of edges after a reference edge. The final
+  // current is read the settling time after the expected rise.
+  task automatic ready_checks(input string label, input real from_ns, input int reference_edge, input int wait_edges,
+                              input string reference, output int ready_rise);
+    logic  route_tx;
+    real   final_ma;
+    real   ready_ma;
+    string detail;
+    route_tx = tr;
+    while (edges < reference_edge + wait_edges + 10) cycles(1);
+    #(SETTLE_NS);
+    final_ma = route_tx ? ib_rx_ma : ib_tx_ma;
+
+    ready_rise = find_change(READY, 1'b1, from_ns);
+    detail = "ready never rose";
+    if (ready_rise >= 0)
+      detail = $sformatf("ready rose %0d edges after %s and %0d times in all", trace_edge[ready_rise] - reference_edge,
+                         reference, count_changes(READY, 1'b1, from_ns, $realtime));
+    check($sformatf("%s: ready once, %0d edges after %s", label, wait_edges, reference),
+          ready_rise >= 0 && trace_edge[ready_rise] - reference_edge == wait_edges
+          && count_changes(READY, 1'b1, from_ns, $realtime) == 1, detail);
+
+    ready_ma = 0.0;
+    detail = "ready never rose";
+    if (ready_rise >= 0) begin
+      ready_ma = route_tx ? trace_ib_rx[ready_rise] : trace_ib_tx[ready_rise];
+      detail = $sformatf("%0.5f mA at ready against %0.5f mA final", ready_ma, final_ma);
+    end
+    check({label, ": base current within 3% of its final value when ready rises"},
+          ready_rise >= 0 && final_ma > 0.0 && ready_ma >= (1.0 - SETTLE_TOLERANCE) * final_ma
+          && ready_ma <= (1.0 + SETTLE_TOLERANCE) * final_ma, detail);
+  endtask
+
+  task automatic ready_fall_check(input string label, input real lost_ns);
+    int    ready_fall;
+    string detail;
+    ready_fall = find_change(READY, 1'b0, lost_ns);
+    detail = "ready never fell";
+    if (ready_fall >= 0) detail = $sformatf("ready fell %0.3f ns after io_ok", trace_time[ready_fall] - lost_ns);
+    check({label, ": ready low within 1 ns of io_ok"},
+          ready_fall >= 0 && trace_time[ready_fall] - lost_ns <= 1.0, detail);
+  endtask
+
+  // en high throughout, and the iso bits either held or moved only by toggles
+  task automatic held_checks(input string label, input real from_ns, input bit iso_held);
+    check({label, ": en stays high"}, count_changes(EN, 1'b0, from_ns, $realtime) == 0 && en === 1'b1,
+          $sformatf("en fell %0d times", count_changes(EN, 1'b0, from_ns, $realtime)));
+    if (iso_held)
+      check({label, ": iso bits unchanged"},
+            count_changes(ISO_TX, 1'b0, from_ns, $realtime) + count_changes(ISO_TX, 1'b1, from_ns, $realtime)
+            + count_changes(ISO_RX, 1'b0, from_ns, $realtime) + count_changes(ISO_RX, 1'b1, from_ns, $realtime) == 0,
+            $sformatf("iso_tx moved %0d times, iso_rx %0d times",
+                      count_changes(ISO_TX, 1'b0, from_ns, $realtime) + count_changes(ISO_TX, 1'b1, from_ns, $realtime),
+                      count_changes(ISO_RX, 1'b0, from_ns, $realtime) + count_changes(ISO_RX, 1'b1, from_ns, $realtime)));
+  endtask
+
+  // Break-before-make of one toggle on the pins, between a tr change and a later time
+  task automatic gap_checks(input string label, input real from_ns, input int change_edge, input real to_ns,
+                            input logic route_tx, input int gap_cycles, input bit at_once, output int released);
+    int    outgoing;
+    int    incoming;
+    int    raised;
+    string detail;
+    outgoing = route_tx ? ISO_RX : ISO_TX;
+    incoming = route_tx ? ISO_TX : ISO_RX;
+    raised = find_change(outgoing, 1'b1, from_ns);
+    released = find_change(incoming, 1'b0, from_ns);
+    if (raised >= 0 && trace_time[raised] > to_ns) raised = -1;
+    if (released >= 0 && trace_time[released] > to_ns) released = -1;
+    detail = "an iso bit never moved";
+    if (raised >= 0 && released >= 0)
+      detail = $sformatf("raised %0d edges after tr, released %0d edges after that", trace_edge[raised] - change_edge,
+                         trace_edge[released] - trace_edge[raised]);
+    check($sformatf("%s: %s up for %0d cycles before %s falls", label, route_tx ? "iso_rx" : "iso_tx", gap_cycles,
+                    route_tx ? "iso_tx" : "iso_rx"),
+          raised >= 0 && released >= 0 && trace_edge[released] - trace_edge[raised] == gap_cycles
+          && count_changes(outgoing, 1'b0, from_ns, to_ns) == 0 && count_changes(incoming, 1'b0, from_ns, to_ns) == 1
+          && (!at_once || trace_edge[raised] - change_edge == 3),
+          detail);
+  endtask
+
   // SCENARIOS
   initial begin : run
     real   release_ns;
@@ -335,11 +421,17 @@ module seq_tb;
     logic [3:0] routed;
     string label;
     string detail;
+    real   lost_ns;
+    real   start;
+    int    rise_edge;
+    int    change_edge;
+    int    ready_rise;
 
     vddio = VDDIO_V;
     freq_ghz = 140.0;
     rst_n = 1'b0;
     pd = 1'b0;
+    io_ok = 1'b1;
     tr = 1'b1;
     tr_last = 1'b1;
     tr_before = 1'b1;
@@ -484,6 +576,146 @@ module seq_tb;
       detail = $sformatf("raised on edge %0d, released on edge %0d", trace_edge[raised], trace_edge[released]);
     check({scenario, ": change back taken with a 16-cycle gap"},
           raised >= 0 && released >= 0 && trace_edge[released] - trace_edge[raised] == 16, detail);
+    settled_checks(scenario, 1'b1);
+    end_scenario();
+
+    // IO_OK LATE AT WAKE-UP
+    // The rail returns long after en, and every later case keeps these settings.
+    wake_cycles = 128;
+    gap_cycles = 16;
+    begin_scenario("io_ok late at wake-up");
+    @(negedge clk);
+    pd = 1'b1;
+    io_ok = 1'b0;
+    cycles(4);
+    tr = 1'b1;
+    gap_sel = 2'd3;
+    wake_sel = 2'd1;
+    cycles(4);
+    pd = 1'b0;
+    release_ns = $realtime;
+    release_edge = edges;
+    cycles(wake_cycles + 50);
+    io_ok = 1'b1;
+    rise_edge = edges;
+    enable = find_change(EN, 1'b1, release_ns);
+    raised = find_change(ISO_RX, 1'b1, release_ns);
+    detail = "en or iso_rx never rose";
+    if (enable >= 0 && raised >= 0)
+      detail = $sformatf("en rose %0d edges after the release, iso_rx %0d", trace_edge[enable] - release_edge,
+                         trace_edge[raised] - release_edge);
+    check({scenario, ": en and iso_rx on the third edge after the release, iso_tx low"},
+          enable >= 0 && raised == enable && trace_edge[enable] - release_edge == 3
+          && count_changes(ISO_TX, 1'b1, release_ns, $realtime) == 0, detail);
+    ready_checks(scenario, release_ns, rise_edge, wake_cycles + SYNC_EDGES, "io_ok rises", ready_rise);
+    end_scenario();
+
+    // IO_OK LOST IN STEADY
+    begin_scenario("io_ok lost in STEADY");
+    @(posedge clk);
+    #(2.0);
+    lost_ns = $realtime;
+    io_ok = 1'b0;
+    cycles(20);
+    io_ok = 1'b1;
+    rise_edge = edges;
+    ready_fall_check(scenario, lost_ns);
+    ready_checks(scenario, lost_ns, rise_edge, wake_cycles + SYNC_EDGES, "io_ok returns", ready_rise);
+    held_checks(scenario, lost_ns, 1'b1);
+    settled_checks(scenario, 1'b1);
+    end_scenario();
+
+    // IO_OK GLITCH
+    // Low for 3 ns between two edges, which the synchroniser alone would miss
+    begin_scenario("io_ok glitch of 3 ns");
+    @(posedge clk);
+    #(3.0);
+    lost_ns = $realtime;
+    asserted_edge = edges;
+    io_ok = 1'b0;
+    #(3.0);
+    io_ok = 1'b1;
+    rise_edge = edges;
+    check({scenario, ": no edge inside the glitch"}, rise_edge == asserted_edge, "the glitch spanned a clock edge");
+    ready_fall_check(scenario, lost_ns);
+    ready_checks(scenario, lost_ns, rise_edge, wake_cycles + SYNC_EDGES, "io_ok returns", ready_rise);
+    held_checks(scenario, lost_ns, 1'b1);
+    settled_checks(scenario, 1'b1);
+    end_scenario();
+
+    // IO_OK LOST AND BACK WITHIN A GAP
+    // The gap runs out, and the whole wait follows it because the regulator restarted meanwhile.
+    begin_scenario("io_ok lost and back within a gap");
+    @(negedge clk);
+    start = $realtime;
+    change_edge = edges;
+    tr = 1'b0;
+    for (int wait_count = 0; wait_count < 10 && iso_rx !== 1'b1; wait_count++) cycles(1);
+    cycles(3);
+    #(2.0);
+    lost_ns = $realtime;
+    io_ok = 1'b0;
+    cycles(5);
+    io_ok = 1'b1;
+    rise_edge = edges;
+    cycles(gap_cycles);
+    gap_checks(scenario, start, change_edge, $realtime, 1'b0, gap_cycles, 1'b1, released);
+    if (released >= 0) begin
+      ready_checks(scenario, start, trace_edge[released], wake_cycles, "the release", ready_rise);
+      detail = "ready never rose";
+      if (ready_rise >= 0) detail = $sformatf("ready rose %0d edges after io_ok returned", trace_edge[ready_rise] - rise_edge);
+      check({scenario, ": ready not before the whole wait after io_ok returns"},
+            ready_rise >= 0 && trace_edge[ready_rise] - rise_edge >= wake_cycles + SYNC_EDGES, detail);
+    end else begin
+      check({scenario, ": ready after the release"}, 1'b0, "iso_tx was never released");
+    end
+    held_checks(scenario, start, 1'b0);
+    settled_checks(scenario, 1'b0);
+    end_scenario();
+
+    // IO_OK LOST DURING A GAP UNTIL AFTER IT
+    begin_scenario("io_ok lost during a gap until after it");
+    @(negedge clk);
+    start = $realtime;
+    change_edge = edges;
+    tr = 1'b1;
+    for (int wait_count = 0; wait_count < 10 && iso_tx !== 1'b1; wait_count++) cycles(1);
+    cycles(3);
+    #(2.0);
+    lost_ns = $realtime;
+    io_ok = 1'b0;
+    cycles(gap_cycles + 20);
+    io_ok = 1'b1;
+    rise_edge = edges;
+    gap_checks(scenario, start, change_edge, $realtime, 1'b1, gap_cycles, 1'b1, released);
+    ready_checks(scenario, start, rise_edge, wake_cycles + SYNC_EDGES, "io_ok returns", ready_rise);
+    held_checks(scenario, start, 1'b0);
+    settled_checks(scenario, 1'b1);
+    end_scenario();
+
+    // TR TOGGLED WHILE IO_OK IS LOW
+    // Both toggles are taken at once, each with its whole gap.
+    begin_scenario("tr toggled while io_ok is low");
+    @(posedge clk);
+    #(2.0);
+    lost_ns = $realtime;
+    io_ok = 1'b0;
+    cycles(5);
+    start = $realtime;
+    change_edge = edges;
+    tr = 1'b0;
+    cycles(gap_cycles + 20);
+    gap_checks({scenario, ", TX to RX"}, start, change_edge, $realtime, 1'b0, gap_cycles, 1'b1, released);
+    start = $realtime;
+    change_edge = edges;
+    tr = 1'b1;
+    cycles(gap_cycles + 20);
+    gap_checks({scenario, ", RX to TX"}, start, change_edge, $realtime, 1'b1, gap_cycles, 1'b1, released);
+    io_ok = 1'b1;
+    rise_edge = edges;
+    ready_fall_check(scenario, lost_ns);
+    ready_checks(scenario, lost_ns, rise_edge, wake_cycles + SYNC_EDGES, "io_ok returns", ready_rise);
+    held_checks(scenario, lost_ns, 1'b0);
     settled_checks(scenario, 1'b1);
     end_scenario();
 
