@@ -10,7 +10,7 @@ module seq_tb;
   localparam real SETTLE_TOLERANCE = 0.03;
   localparam real TIME_LIMIT_NS = 400000.0;
   localparam int  TRACE_LENGTH = 20000;
-  localparam int  SYNC_EDGES = 2;          // io_ok reaches the state machine on the second edge
+  localparam int  SYNC_EDGES = 2;          // edges that the io synchroniser adds to a wait
 
   // Trace columns
   localparam int PD = 0;
