@@ -11,6 +11,7 @@ module seq_recovery_tb;
   localparam int  HOLD_CYCLES = 20;       // edges that the route is held before a long run ends
   localparam int  TR_EDGES = 3;           // tr reaches the state machine on the third edge
   localparam int  SHORTEST_WAKE = 64;     // edges from en to ready in the shortest wake-up
+  localparam int  LOSS_EDGES = 8;         // edges without the rail at the start of a long run
   localparam int  COUNTS = 7;
   localparam int  REPORTED = 20;
 
@@ -18,27 +19,16 @@ module seq_recovery_tb;
   localparam logic [COUNTS*9-1:0] COUNT_STARTS = {9'd511, 9'd256, 9'd16, 9'd15, 9'd2, 9'd1, 9'd0};
 
   logic       clk;
+  logic       io_ok;
   logic       tr;
   logic [1:0] gap_sel;
   logic [1:0] wake_sel;
   logic [1:0] run_sync_start;
   logic [1:0] tr_sync_start;
+  logic [1:0] io_sync_start;
   logic [8:0] count_start;
   event       load;
   event       unload;
-
-  // CONSISTENT STATES
-  // The state arrives decoded with the sequencer's own codes, and an unused code is none of the
-  // four. selected is the branch that passes (1 for TX), and the other one is isolated.
-  function automatic bit consistent(input bit off, input bit waiting, input bit gap, input bit steady,
-                                    input logic en, input logic iso_tx, input logic iso_rx,
-                                    input logic ready, input logic selected);
-    if (off)     return en === 1'b0 && iso_tx === 1'b0 && iso_rx === 1'b0 && ready === 1'b0;
-    if (waiting) return en === 1'b1 && iso_tx === !selected && iso_rx === selected && ready === 1'b0;
-    if (gap)     return en === 1'b1 && iso_tx === 1'b1 && iso_rx === 1'b1 && ready === 1'b0;
-    if (steady)  return en === 1'b1 && iso_tx === !selected && iso_rx === selected && ready === 1'b1;
-    return 1'b0;
-  endfunction
 
   // SEQUENCERS
   // One for each combination of the state and the registers beside it. rst_n is high and pd low
@@ -62,6 +52,7 @@ module seq_recovery_tb;
       .clk      (clk),
       .rst_n    (1'b1),
       .pd       (1'b0),
+      .io_ok    (io_ok),
       .tr       (tr),
       .gap_sel  (gap_sel),
       .wake_sel (wake_sel),
@@ -73,14 +64,25 @@ module seq_recovery_tb;
 
     logic off;
     logic waiting;                        // WAKE or MAKE
-    logic gap;
+    logic gap;                            // GAP or GAP_WAKE
     logic steady;
+    logic routed;
 
+    // CONSISTENT STATES
+    // The state is decoded with the sequencer's own codes, and an unused code is none of the
+    // four. selected is the branch that passes (1 for TX), and the other one is isolated. STEADY
+    // holds ready low from a loss of the rail until the next edge.
     assign off = sequencer.state == sequencer.OFF;
     assign waiting = sequencer.state == sequencer.WAKE || sequencer.state == sequencer.MAKE;
-    assign gap = sequencer.state == sequencer.GAP;
+    assign gap = sequencer.state == sequencer.GAP || sequencer.state == sequencer.GAP_WAKE;
     assign steady = sequencer.state == sequencer.STEADY;
-    assign agrees[index] = consistent(off, waiting, gap, steady, en, iso_tx, iso_rx, ready, sequencer.selected);
+    assign routed = en === 1'b1 && iso_tx === !sequencer.selected && iso_rx === sequencer.selected;
+    assign agrees[index] =
+        off     ? en === 1'b0 && iso_tx === 1'b0 && iso_rx === 1'b0 && ready === 1'b0
+      : waiting ? routed && ready === 1'b0
+      : gap     ? en === 1'b1 && iso_tx === 1'b1 && iso_rx === 1'b1 && ready === 1'b0
+      : steady  ? routed && (ready === 1'b1 || (ready === 1'b0 && sequencer.io_good === 1'b0))
+      : 1'b0;
     assign both_made[index] = en !== 1'b0 && iso_tx !== 1'b1 && iso_rx !== 1'b1;
     assign enabled[index] = en === 1'b1;
     assign raised[index] = ready !== 1'b0;
@@ -96,6 +98,7 @@ module seq_recovery_tb;
       force sequencer.count    = count_start;
       force sequencer.run_sync = run_sync_start;
       force sequencer.tr_sync  = tr_sync_start;
+      force sequencer.io_sync  = io_sync_start;
     end
 
     always @(unload) begin
@@ -108,6 +111,7 @@ module seq_recovery_tb;
       release sequencer.count;
       release sequencer.run_sync;
       release sequencer.tr_sync;
+      release sequencer.io_sync;
     end
   end
 
@@ -118,9 +122,13 @@ module seq_recovery_tb;
 
   // ONE BATCH
   // Every combination starts with the same counter, synchronisers and pins. The clock rests low
-  // while the registers are loaded, and the outputs are read half a cycle after each edge.
-  task automatic run_batch(input logic [1:0] run_code, input logic [1:0] tr_code, input logic [8:0] count,
-                           input logic route_tx, input logic [1:0] gap, input logic [1:0] wake, input bit to_route);
+  // while the registers are loaded, and the outputs are read half a cycle after each edge. With
+  // loss_edges above zero io_ok falls between the load and the first read, which clears the io
+  // synchroniser and ready as a rail that is absent at power-up would, and it returns after the
+  // read of that edge.
+  task automatic run_batch(input logic [1:0] run_code, input logic [1:0] io_code, input logic [1:0] tr_code,
+                           input logic [8:0] count, input logic route_tx, input logic [1:0] gap, input logic [1:0] wake,
+                           input int loss_edges, input bit to_route);
     logic [COMBINATIONS-1:0] recovered;
     logic [COMBINATIONS-1:0] fresh;
     logic [COMBINATIONS-1:0] late;
@@ -128,7 +136,7 @@ module seq_recovery_tb;
     logic [COMBINATIONS-1:0] made;
     logic [COMBINATIONS-1:0] misrouted;
     logic [COMBINATIONS-1:0] early;
-    logic [COMBINATIONS-1:0] disabled [SHORTEST_WAKE];    // en not high, one entry for each of the last samples
+    logic [COMBINATIONS-1:0] disabled [SHORTEST_WAKE];    // en or io_ok not high, one entry for each of the last samples
     logic [COMBINATIONS-1:0] recently_disabled;
     logic [COMBINATIONS-1:0] failed;
     int    cycle;
@@ -139,13 +147,17 @@ module seq_recovery_tb;
     gap_sel = gap;
     wake_sel = wake;
     run_sync_start = run_code;
+    io_sync_start = io_code;
     tr_sync_start = tr_code;
     count_start = count;
+    io_ok = 1'b1;
     #(HALF_PERIOD_NS);
     -> load;
     #(1.0);
     -> unload;
-    #(1.0);
+    #(0.5);
+    if (loss_edges > 0) io_ok = 1'b0;
+    #(0.5);
 
     recovered = '0;
     late = '0;
@@ -166,12 +178,13 @@ module seq_recovery_tb;
       if (cycle >= TR_EDGES) misrouted |= raised & ~on_route;
       recently_disabled = '0;
       for (int entry = 0; entry < SHORTEST_WAKE; entry++) recently_disabled |= disabled[entry];
-      early |= raised & recently_disabled;
-      disabled[cycle % SHORTEST_WAKE] = ~enabled;
+      early |= raised & (recently_disabled | {COMBINATIONS{io_ok !== 1'b1}});
+      disabled[cycle % SHORTEST_WAKE] = ~enabled | {COMBINATIONS{io_ok !== 1'b1}};
       held = &on_route ? held + 1 : 0;
 
       if (!to_route && cycle == SHORT_RUN) break;
       if (to_route && (held > HOLD_CYCLES || cycle == LONGEST_RUN)) break;
+      if (cycle == loss_edges) io_ok = 1'b1;
 
       #(HALF_PERIOD_NS) clk = 1'b1;
       cycle++;
@@ -190,44 +203,52 @@ module seq_recovery_tb;
         else if (made[code])        fault = "both paths made after consistency";
         else if (lost[code])        fault = "left the consistent states";
         else if (misrouted[code])   fault = "ready on a route that tr does not select";
-        else if (early[code])       fault = "ready less than the shortest wake-up after en was low";
+        else if (early[code])       fault = "ready with io_ok low or less than the shortest wake-up after en or io_ok was low";
         else if (failed[code])      fault = "did not end with ready on the route that tr selects";
         else                        continue;
         if (unrecovered < REPORTED)
-          $display("FAIL  state %0d en %b iso_tx %b iso_rx %b ready %b selected %b count %0d run_sync %b tr_sync %b tr %b gap_sel %0d wake_sel %0d, %0d edges: %s",
-                   code[7:5], code[4], code[3], code[2], code[1], code[0], count, run_code, tr_code,
-                   tr, gap_sel, wake_sel, cycle, fault);
+          $display("FAIL  state %0d en %b iso_tx %b iso_rx %b ready %b selected %b count %0d run_sync %b io_sync %b tr_sync %b tr %b gap_sel %0d wake_sel %0d io_ok low for %0d edges, %0d edges: %s",
+                   code[7:5], code[4], code[3], code[2], code[1], code[0], count, run_code, io_code, tr_code,
+                   tr, gap_sel, wake_sel, loss_edges, cycle, fault);
         unrecovered++;
       end
   endtask
 
   // STARTS
   // Every combination of the registers runs until OFF has been left, with both select pins at one
-  // extreme and then at the other. The long runs start with the run synchroniser high and the tr
-  // synchroniser holding the other branch, and go on until every combination holds ready on the
-  // route that tr selects. They keep the shortest wake-up to save time, because the wake-up that
-  // follows OFF is checked in seq_tb.
+  // extreme and then at the other, once with the rail and once without it. The run and io
+  // synchronisers share their start value, because run acts only in OFF and io_good only outside
+  // it. Without the rail the io synchroniser is cleared, so those runs cover every pair of run
+  // and tr values instead. The long runs start with the run and io synchronisers high and the tr
+  // synchroniser holding the other branch, once with the rail and once with io_ok low for the
+  // first edges, and go on until every combination holds ready on the route that tr selects.
+  // They keep the shortest wake-up to save time, because the wake-up that follows OFF is checked
+  // in seq_tb.
   initial begin
     logic [8:0] count;
     logic [1:0] extreme;
 
     clk = 1'b0;
 
-    for (int run_code = 0; run_code < 4; run_code++)
-      for (int tr_code = 0; tr_code < 4; tr_code++)
-        for (int count_index = 0; count_index < COUNTS; count_index++)
-          for (int pins = 0; pins < 4; pins++) begin
-            count = COUNT_STARTS[count_index*9 +: 9];
-            extreme = pins[1] ? 2'd3 : 2'd0;
-            run_batch(run_code[1:0], tr_code[1:0], count, pins[0], extreme, extreme, 1'b0);
-          end
+    for (int loss = 0; loss < 2; loss++)
+      for (int sync_code = 0; sync_code < 4; sync_code++)
+        for (int tr_code = 0; tr_code < 4; tr_code++)
+          for (int count_index = 0; count_index < COUNTS; count_index++)
+            for (int pins = 0; pins < 4; pins++) begin
+              count = COUNT_STARTS[count_index*9 +: 9];
+              extreme = pins[1] ? 2'd3 : 2'd0;
+              run_batch(sync_code[1:0], sync_code[1:0], tr_code[1:0], count, pins[0], extreme, extreme,
+                        loss ? SHORT_RUN : 0, 1'b0);
+            end
 
-    for (int count_index = 0; count_index < COUNTS; count_index++)
-      for (int pins = 0; pins < 4; pins++) begin
-        count = COUNT_STARTS[count_index*9 +: 9];
-        extreme = pins[1] ? 2'd3 : 2'd0;
-        run_batch(2'b11, pins[0] ? 2'b00 : 2'b11, count, pins[0], extreme, 2'd0, 1'b1);
-      end
+    for (int loss = 0; loss < 2; loss++)
+      for (int count_index = 0; count_index < COUNTS; count_index++)
+        for (int pins = 0; pins < 4; pins++) begin
+          count = COUNT_STARTS[count_index*9 +: 9];
+          extreme = pins[1] ? 2'd3 : 2'd0;
+          run_batch(2'b11, 2'b11, pins[0] ? 2'b00 : 2'b11, count, pins[0], extreme, 2'd0,
+                    loss ? LOSS_EDGES : 0, 1'b1);
+        end
 
     $display("starts = %0d", starts);
     $display("recovery_cycles = %0d", longest);
