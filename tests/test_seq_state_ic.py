@@ -48,6 +48,15 @@ def test_ready_one_cycle_later_still_settles(tmp_path):
     assert ".ic v(xseq.xlate.net5)={vcore}" in output.read_text().splitlines()
 
 
+def test_ready_cleared_by_io_ok_still_settles(tmp_path):
+    # io_ok must be driven high in the gate-level run, or ready never rises
+    netlist = variant(tmp_path, "xready ready clk en rst_n", "xready ready clk en io_ok")
+    output = tmp_path / "out.ic"
+    done = run(netlist, output)
+    assert done.returncode == 0, done.stderr
+    assert output.read_text() == (CASES / "small.ic").read_text()
+
+
 # BAD INPUT
 
 def test_missing_netlist_fails(tmp_path):
@@ -72,3 +81,10 @@ def test_register_of_unknown_storage_fails(tmp_path):
 def test_other_ports_fail(tmp_path):
     netlist = variant(tmp_path, "rst_n tr gap_sel_1", "rst_n trx gap_sel_1")
     assert run(netlist, tmp_path / "out.ic").returncode != 0
+
+
+def test_ports_without_io_ok_fail(tmp_path):
+    netlist = variant(tmp_path, "clk en io_ok iso_rx", "clk en iso_rx")
+    done = run(netlist, tmp_path / "out.ic")
+    assert done.returncode != 0
+    assert "not the sequencer's" in done.stderr

@@ -4,7 +4,7 @@ The `sparam_tx.txt` and `sparam_rx.txt` files under `narrow/`, `worst_rx_il/` an
 
 The logs under `seq/` are written by hand in the format of the sequencer bench and its reset test. `test_seq_script.py` feeds them to `benches/seq.sh` through stand-ins for iverilog and vvp: a complete pair, a log cut short, a count printed twice and a count that is not a number. The `recovery*.log` files do the same for the recovery test: a known answer, a missing figure, a garbled figure and a log cut short.
 
-`state/small.spice` is a routed netlist of four kit registers with the sequencer's ports, written by hand, and `state/small.ic` the initial conditions that `scripts/seq_state_ic.py` must make of it, also written by hand. `test_seq_state_ic.py` also feeds it variants: registers loaded so that the gates settle in RX, a register one cycle later, a garbled line, a register whose storage node is not known and a port renamed.
+`state/small.spice` is a routed netlist of four kit registers with the sequencer's ports (io_ok among them), written by hand, and `state/small.ic` the initial conditions that `scripts/seq_state_ic.py` must make of it, also written by hand. `test_seq_state_ic.py` also feeds it variants: registers loaded so that the gates settle in RX, a register one cycle later, ready cleared by io_ok, which settles only when the script drives io_ok high, a garbled line, a register whose storage node is not known, a port renamed and the ports without io_ok.
 
 `routed/small.v` is a small routed netlist in the form that OpenROAD writes, with a filler, an antenna diode, an escaped register name, a bus and an open output pin. `routed/cells.spice` holds the few kit cell names that it uses with stand-in devices, and `routed/small.spice` is the subcircuit that `scripts/routed_spice.py` must make of the two, written by hand.
 
