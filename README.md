@@ -105,33 +105,85 @@ In the CI run above the model bench printed a wake-up of 211.9, 251.1 and 179.7 
 
 ## Sequencer
 
-ug_seq is a state machine of five states (OFF, WAKE, STEADY, GAP and MAKE) whose outputs en, iso_tx, iso_rx and ready come straight from flip-flops. The outputs are decoded from the next state and the selected branch, so after every clock edge they agree with the state register. The flip-flops on vdd_seq can power up holding any value when no reset comes from ug_pgate (case R10 of the design review), so every combination that the machine never makes goes to OFF on the next edge, and a normal wake-up follows. The reachable combinations are these:
+ug_seq is a state machine of six states (OFF, WAKE, STEADY, GAP, GAP_WAKE and MAKE) whose outputs en, iso_tx, iso_rx and ready come straight from flip-flops. It runs on vdd_seq from the 100 MHz clock.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 100 MHz clock |
+| rst_n | input | reset from ug_pgate, low clears every register |
+| pd | input | power-down, high clears every register |
+| io_ok | input | rail-good of vddio from the detector in ug_ireg, 0 whenever vddio is absent |
+| tr | input | route, 1 selects ANT to TX |
+| gap_sel | input | break-before-make gap of 2, 4, 8 or 16 cycles |
+| wake_sel | input | wake-up wait of 64, 128, 256 or 512 cycles |
+| en | output | enable of ug_ireg |
+| iso_tx, iso_rx | output | isolate the TX or RX branch by turning its pair on |
+| ready | output | the route that tr selects is made and its base current settled |
+
+After pd or rst_n is released, en rises on the third edge together with the iso bit of the branch that tr leaves out, and ready follows after the wake-up wait. A tr change is taken three edges after it arrives. Both iso bits are then high for the gap, the incoming branch is released, and ready rises two cycles after the release (MAKE). A change that arrives during a wait or a gap is taken when that step ends.
+
+The outputs are decoded from the next state and the selected branch, so after every clock edge they agree with the state register. The flip-flops on vdd_seq can power up holding any value when no reset comes from ug_pgate (case R10 of the design review), so every combination that the machine never makes goes to OFF on the next edge, and a normal wake-up follows. The reachable combinations are these:
 
 | state | en | iso bit of the selected branch | iso bit of the other branch | ready | count |
 |---|---|---|---|---|---|
 | OFF | low | low | low | low | any |
 | WAKE, MAKE | high | low | high | low | any |
-| GAP | high | high | high | low | any |
-| STEADY | high | low | high | high | zero |
+| GAP, GAP_WAKE | high | high | high | low | any |
+| STEADY | high | low | high | high, or low while io_good is low | zero |
 
-State codes 5 to 7 are never reachable. A count left over in STEADY would hold off a tr change while ready is high, but a long count in the other states only stretches a step with ready low. The state register carries the Yosys attribute fsm_encoding "none", because synthesis otherwise recodes it to one-hot, and the unused codes of the layout would then be ones that the RTL never names. Note that a power-up straight into a reachable combination is taken as it stands, because nothing in the registers tells it from a running machine. A power-up into STEADY with en high holds ready high while the regulator starts, and only the reset of ug_pgate covers that case.
+State codes 6 and 7 are never reachable. A count left over in STEADY would hold off a tr change while ready is high, but a long count in the other states only stretches a step with ready low. The state register carries the Yosys attribute fsm_encoding "none", because synthesis otherwise recodes it to one-hot, and the unused codes of the layout would then be ones that the RTL never names. Note that a power-up straight into a reachable combination is taken as it stands, because nothing in the registers tells it from a running machine. A power-up into STEADY with en high holds ready high while the regulator starts, and only the reset of ug_pgate covers that case.
 
-`benches/seq.sh` (the seq bench, a command bench with no corners) runs three Icarus testbenches. `benches/seq_tb.sv` drives ug_seq at 100 MHz around the real-number model with the typical corner's parameters and makes 95 checks: break-before-make on every toggle in both directions at every gap setting (on the pins, the outgoing iso bit high for exactly the gap before the incoming one falls, and in the model, the two paths never made at once after the first ready), a wake-up that follows pd from a settled state, a 3 ns pd pulse, pd with the clock stopped and then restarted, tr changed during the wake-up wait and during a gap, and every wake setting, each with the model's base current within 3% when ready rises. A failed check prints its trace and is counted in seq.failures. `benches/seq_reset_tb.sv` holds rst_n low, pd high and both, with the clock running and stopped, and counts every output left unknown in seq.unknown_outputs. The bench found the ready pulse of case R9 of the design review, which was fixed in ug_seq.
+### Loss of the I/O rail
 
-`benches/seq_recovery_tb.sv` is the reset test with no reset. rst_n is high and pd low from time zero, every register of ug_seq is forced to a start value and released, and the clock then runs. 256 instances hold every combination of the state code, en, iso_tx, iso_rx, ready and the selected bit. In each batch they share one value of the counter (0, 1, 2, 15, 16, 256 or 511), of each synchroniser (all four values) and of the pins. Every combination runs for 8 edges with tr at both values and both select pins at 0 and then at 3. The long runs start with the run synchroniser high and the tr synchroniser holding the other branch, with wake_sel at 0 and gap_sel at both extremes, and go on until every instance has held ready on the route that tr selects for 20 edges, or for at most 640 edges. That makes 121,856 starts. A start is consistent when its outputs are those of the table above for its state, whatever its count. It counts as unrecovered when
+The rail detector in ug_ireg holds the regulator's internal enable low while vddio is under its level and for a restart delay of about 100 to 150 ns after it returns. Its good signal reaches vdd_seq as io_ok. ug_seq takes io_ok in through a two-flop synchroniser whose second stage is io_good. io_ok low clears both stages and the ready flip-flop asynchronously, so ready falls within gate delays of io_ok, before the bias collapses, and a loss shorter than a clock cycle is still seen. When io_ok returns, only the first stage has a high input, so the release needs no timing and the flow takes io_ok as a false path.
+
+We keep en high through a loss, because the regulator's restart is gated inside ug_ireg. While io_good is low, WAKE, MAKE and STEADY go to WAKE with the count reloaded to the wake-up wait. ready therefore rises only after io_ok has been high through the whole wait, exactly the wait plus the synchroniser's 2 edges after io_ok returns. A tr change is still taken at once while io_good is low, with its whole gap, so the iso bits keep following tr with break-before-make.
+
+A gap always runs out its count. A gap in which io_good is low at any edge becomes GAP_WAKE, which has the outputs of GAP and ends in WAKE with the count reloaded instead of in MAKE. Without it, a loss that ended inside a gap would be followed by MAKE and by ready two cycles after the release, while the regulator was still restarting. STEADY with ready low lasts from the fall of io_ok to the next edge. It is reachable only while io_good is low. With io_good high it goes to OFF, because ready would otherwise rise again on the next edge without a wait.
+
+### Benches
+
+`benches/seq.sh` (the seq bench, a command bench with no corners) runs three Icarus testbenches. `benches/seq_tb.sv` drives ug_seq at 100 MHz around the real-number model with the typical corner's parameters and makes 141 checks. The model sees en only while io_ok is high, as the regulator does. The cases with io_ok high are these:
+
+- break-before-make on every toggle in both directions at every gap setting, on the pins (the outgoing iso bit high for exactly the gap before the incoming one falls) and in the model (the two paths never made at once after the first ready),
+- a wake-up that follows pd from a settled state, a 3 ns pd pulse, and pd with the clock stopped and then restarted,
+- tr changed during the wake-up wait and during a gap,
+- every wake setting, each with the model's base current within 3% when ready rises.
+
+The io_ok cases run at wake_sel 1 and gap_sel 3:
+
+- io_ok low through a wake-up and raised long after en,
+- io_ok lost in STEADY for 20 cycles,
+- a 3 ns glitch of io_ok between two edges,
+- io_ok lost and back within a gap,
+- io_ok lost during a gap until after it,
+- two toggles of tr while io_ok is low.
+
+They check on the pins that ready falls within 1 ns of io_ok, that en stays high, that the iso bits are held or follow tr with the whole gap, and that ready rises once, exactly 130 edges after io_ok returns or 128 edges after the release of a gap that the loss fell in. The model's base current must be within 3% of its final value when ready rises. A failed check prints its trace and is counted in seq.failures. `benches/seq_reset_tb.sv` holds rst_n low, pd high and both, with the clock running and stopped and with io_ok low and high, and counts every output left unknown in seq.unknown_outputs. The bench found the ready pulse of case R9 of the design review, which was fixed in ug_seq.
+
+`benches/seq_recovery_tb.sv` is the reset test with no reset. rst_n is high and pd low from time zero, every register of ug_seq is forced to a start value and released, and the clock then runs. 256 instances hold every combination of the state code, en, iso_tx, iso_rx, ready and the selected bit. In each batch they share one value of the counter (0, 1, 2, 15, 16, 256 or 511), of each synchroniser and of the pins. The run and io synchronisers share one of their four values, because run acts only in OFF and io_good only outside it.
+
+- Every combination runs for 8 edges with tr at both values and both select pins at 0 and then at 3, once with io_ok high and once with io_ok falling between the load and the first edge. The fall clears the io synchroniser and ready, as a rail that is absent at power-up would, so the runs without the rail cover every pair of run and tr synchroniser values instead.
+- The long runs start with the run and io synchronisers high and the tr synchroniser holding the other branch, with wake_sel at 0 and gap_sel at both extremes. They run once with io_ok high and once with io_ok low for the first 8 edges, and go on until every instance has held ready on the route that tr selects for 20 edges, or for at most 640 edges.
+
+That makes 243,712 starts. A start is consistent when its outputs are those of the table above for its state, whatever its count. It counts as unrecovered when
 
 - it is not consistent after at most one edge, which is the bound of the test,
 - it later leaves the consistent states or makes both paths (en high with both iso bits low),
-- ready is high on a route that tr does not select from the third edge on, or within 64 edges (the shortest wake-up) of a sample with en low,
+- ready is high on a route that tr does not select from the third edge on, while io_ok is low, or within 64 edges (the shortest wake-up) of a sample with en or io_ok low,
 - or a long run ends without ready on the selected route.
 
-seq.recovery_cycles is the largest number of edges that a start took to become consistent, and seq.unrecovered_starts the count of unrecovered starts. The first failures are printed. The test takes about 35 s on one core, most of it in the first edges of the short runs.
+seq.recovery_cycles is the largest number of edges that a start took to become consistent, and seq.unrecovered_starts the count of unrecovered starts. The first failures are printed. The test takes about 35 s on one core.
 
 `flow/run.sh` (the flow bench) puts ug_seq through the stock OpenROAD flow at 100 MHz, with the timing repaired at the slow and fast Liberty corners together. It then times the routed design with its parasitics at each of those corners alone with a 5% derate, counts the router's DRC and antenna violations, and writes the routed netlist as a SPICE subcircuit of kit cells with `scripts/routed_spice.py`. The bench fails when that subcircuit differs from the committed `spice/ug_seq_routed.spice`, which the pd bench simulates in place of the sequencer.
 
-The flow then writes the register values of the settled TX state with `scripts/seq_state_ic.py`, which runs the routed netlist at gate level in Icarus on the kit's Verilog cell models, wakes it into TX with the shortest wait and gap, and turns each register's value into an initial condition on its slave latch (spice/ug_seq_routed_tx.ic). The bench also fails when that file differs from the committed one. The flow takes about 2.5 minutes on 2 cores.
+The flow then writes the register values of the settled TX state with `scripts/seq_state_ic.py`, which runs the routed netlist at gate level in Icarus on the kit's Verilog cell models, wakes it into TX with io_ok high and the shortest wait and gap, and turns each register's value into an initial condition on its slave latch (spice/ug_seq_routed_tx.ic). The io synchroniser and ready are among them, so a bench that starts from that file must hold io_ok high. The bench also fails when that file differs from the committed one. The flow takes about 2.5 minutes on 2 cores.
 
-In the CI run named under the results table the seq bench gave 0 failures of 95 checks, 0 unknown outputs, a recovery within 1 edge and 0 unrecovered starts of 121,856, and the flow a worst setup slack of 7.165 ns, a worst hold slack of 0.123 ns and no violation. The routed subcircuit holds 181 kit cells, 21 of them flip-flops, against 151 before the recovery from unreachable states. The same recovery test on the RTL of commit 3931749, with its states written as plain codes so that they could be forced, left 110,032 of the 121,856 starts unrecovered (design notes).
+### Figures
+
+On commit 2ec913e, `signoff sim signoff/ullgate.toml seq` gave 0 failures of 141 checks, 0 unknown outputs, a recovery within 1 edge and 0 unrecovered starts of 243,712. `signoff sim signoff/ullgate.toml flow` on the same commit gave a worst setup slack of 7.1615 ns, a worst hold slack of 0.1165 ns (io_sync[0] to io_sync[1] at the fast corner) and no violation. The routed subcircuit holds 214 kit cells, 23 of them flip-flops, against 181 before io_ok and 151 before the recovery from unreachable states.
+
+The CI run named under the results table ran before io_ok. Its seq bench gave 0 failures of 95 checks, 0 unknown outputs, a recovery within 1 edge and 0 unrecovered starts of 121,856, and its flow a worst setup slack of 7.165 ns, a worst hold slack of 0.123 ns and no violation. The same recovery test on the RTL of commit 3931749, with its states written as plain codes so that they could be forced, left 110,032 of the 121,856 starts unrecovered (design notes).
 
 ## Blocks
 
@@ -144,7 +196,7 @@ In the CI run named under the results table the seq bench gave 0 failures of 95 
 | ug_pgate | spice/ug_pgate.spice | sg13_hv header for vdd_seq, decoupling, discharge of vdd_seq in power-down, and a level-sensing reset with hysteresis that holds seq_rst_n low until vdd_seq passes the sequencer's working level and asserts it again on a dip |
 | ug_top | spice/ug_top.spice | the macro of the diagram, included by every bench |
 | ug_seq | rtl/ug_seq.sv | T/R sequencer |
-| ug_seq_routed | spice/ug_seq_routed.spice, spice/ug_seq_routed_tx.ic, flow/ | the sequencer after the OpenROAD flow, 181 kit cells on vdd_seq, generated by `scripts/routed_spice.py` and simulated in the pd bench, which starts it from the register values of the settled TX state that `scripts/seq_state_ic.py` finds in a gate-level run of the same netlist |
+| ug_seq_routed | spice/ug_seq_routed.spice, spice/ug_seq_routed_tx.ic, flow/ | the sequencer after the OpenROAD flow, 214 kit cells on vdd_seq, generated by `scripts/routed_spice.py` and simulated in the pd bench, which starts it from the register values of the settled TX state that `scripts/seq_state_ic.py` finds in a gate-level run of the same netlist |
 | ug_model | model/ug_model.sv, model/fit.py | real-number model of the macro and its fit to one corner's transistor runs |
 
 The benches are in `benches/`, one for each row group of the specification, plus `ls_supply` (ug_ls losing its core supply), `supply` (both rails ramped in both orders, and each rail lost from the TX state), `pd_powerup` (power-up into power-down, the other entry of the power-down limit), `pgate` (ug_pgate alone over core ramps from 10 ns to 1 ms and brown-out dips, against a kit register's working level) and `bias_loss` (the insertion loss against the base bias of both pairs, for the switching time). The model bench is `model/bench.py`, the sequencer's bench `benches/seq.sh` and the flow `flow/run.sh`. The datasheet is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The findings of the design review and the bench that covers each are in `doc/design_review.rst`, the line-impedance sweep and the check of line Q against width (`scripts/line_q.py`) are in `doc/line_sweep.md`, the drawn cell in `doc/ug_shunt_layout.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.
