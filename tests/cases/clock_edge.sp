@@ -48,7 +48,7 @@ bpb pace_b 0 v = gate(time, tpace) * cos(2*pi*fpace*(time - tpace))
 cpa pace_a 0 1p
 cpb pace_b 0 1p
 
-xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n ug_top
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
 
 .control
 foreach start 5n 1u
