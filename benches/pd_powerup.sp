@@ -33,7 +33,7 @@ xbtr tr tr_src vdrive 0 sg13g2_buf_2
 
 * SEQUENCER ON VDD_SEQ
 .include ../spice/ug_seq_routed.spice
-xseq clk en iso_rx iso_tx pd ready seq_rst_n tr 0 0 0 0 vdd_seq 0 ug_seq_routed
+xseq clk en io_ok iso_rx iso_tx pd ready seq_rst_n tr 0 0 0 0 vdd_seq 0 ug_seq_routed
 xbready ready_chip ready vdrive 0 sg13g2_buf_2
 
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top

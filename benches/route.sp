@@ -65,8 +65,8 @@ bclk clk 0 v = {vcore} * u(time - 5n) * (rise(phase(time)/100p) - rise((phase(ti
 .model to_logic adc_bridge(in_low={0.5*vcore} in_high={0.5*vcore} rise_delay=10p fall_delay=10p)
 .model to_core dac_bridge(out_low=0 out_high={vcore} t_rise=50p t_fall=50p)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/ug_seq_cosim.vvp"]
-ain [clk seq_rst_n pd tr 0 0 0 0] [dclk drst dpd dtr dgap1 dgap0 dwake1 dwake0] to_logic
-aseq [dclk drst dpd dtr dgap1 dgap0 dwake1 dwake0] [den diso_tx diso_rx dready] sequencer
+ain [clk seq_rst_n pd io_ok tr 0 0 0 0] [dclk drst dpd dio_ok dtr dgap1 dgap0 dwake1 dwake0] to_logic
+aseq [dclk drst dpd dio_ok dtr dgap1 dgap0 dwake1 dwake0] [den diso_tx diso_rx dready] sequencer
 aout [den diso_tx diso_rx dready] [en_c iso_tx_c iso_rx_c ready] to_core
 xben en en_c vdd_seq 0 sg13g2_buf_2
 xbtx iso_tx iso_tx_c vdd_seq 0 sg13g2_buf_2

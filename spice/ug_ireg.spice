@@ -63,7 +63,8 @@ xre2 de gnd gnd rppd w=4u l=260u                  $ PTAT part that cancels the f
 xrl1 dsup dc1 gnd rhigh w=2u l=147u               $ 100 kohm
 xrl2 dsup dc2 gnd rhigh w=2u l=147u
 
-* Second stage. dgood is high while the Q1 side carries more current.
+* SECOND STAGE
+* dgood is high while the Q1 side carries more current.
 xdna dma dc2 dtl gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xdnb dgood dc1 dtl gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xdpa dma dma dsup dsup sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -74,6 +75,20 @@ xdi1p goodb dgood dsup dsup sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u 
 xdi1n goodb dgood gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdi2p good goodb dsup dsup sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdi2n good goodb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* FAST FALL
+* The Brokaw cell loses its current with the rail, so on a fall of tens of ns the level
+* above reads good until the rail has gone. dref follows the rail over 100 ns, and xdff
+* conducts once vddio falls a PMOS threshold under it, 0.7 to 1 V, which forces not-good
+* at once. Only a fall faster than about 8 V/us opens it.
+xrdref vddio dref gnd rhigh w=0.5u l=74u          $ about 200 kohm
+xcdref dref gnd cap_cmim w=18u l=18u              $ 0.49 pF
+xdff dfall vddio dref dref sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrdfall dfall gnd gnd rhigh w=0.5u l=370u         $ about 1 Mohm
+xdfn dgood dfall gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* dfall is held up by dref while the rail is low, so it also clears the restart delay and
+* io_ok itself, where the logic on a 1.5 V rail would take tens of ns at slow.
+xdclrf dly dfall gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xiof io_ok dfall gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdhys dsup goodb dx vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdoff good wakelb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ defined low in power-down
 
@@ -101,9 +116,11 @@ xnan ena enab gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * RAIL-GOOD TO THE CORE
 * io_ok must read low whenever vddio is absent, so its node is pulled to not-good on
 * vdd_seq and only the rail-good level, through a thick-oxide NMOS, pulls it the other way.
+* xion2 takes io_ok low directly on a loss, ahead of the weak pull-up.
 xion iookb iogood gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xion2 io_ok dlyb gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xiopu iookb gnd vdd_seq vdd_seq sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ about 1 uA, weak against xion
-xiokp iookb io_ok vdd_seq vdd_seq sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ keeper, speeds the loss
+xiokp iookb io_ok vdd_seq vdd_seq sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ keeper
 xioip io_ok iookb vdd_seq vdd_seq sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xioin io_ok iookb gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -228,6 +245,8 @@ cw_ena ena gnd 15f     $ estimate, internal enable to the stage clamps and the p
 cw_enab enab gnd 25f   $ estimate, internal enable to the reference, bias and vbase switches
 cw_dsup dsup gnd 10f   $ estimate
 cw_dgood dgood gnd 3f  $ estimate
+cw_dlyb dlyb gnd 3f    $ estimate
+cw_dfall dfall gnd 8f   $ estimate, to three gates across the detector
 cw_iogood iogood gnd 5f   $ estimate
 cw_iookb iookb gnd 3f  $ estimate
 cw_io_ok io_ok gnd 20f   $ estimate, io_ok route into the sequencer
