@@ -49,7 +49,7 @@ xbtr tr tr_src vdrive 0 sg13g2_buf_2
 .ic v(xtop.xpg.trip)=0 v(xtop.xpg.ok)={vcore} v(xtop.xpg.okb)=0 v(xtop.xpg.run)={vcore}
 .ic v(xtop.xpg.rc)={vcore} v(xtop.xpg.rcb)=0 v(seq_rst_n)={vcore}
 * The regulator's rail-good detector has hysteresis too, and it has found the rail good in TX.
-.ic v(xtop.xreg.dgood)={vdd} v(xtop.xreg.good)={vdd} v(xtop.xreg.goodb)=0 v(xtop.xreg.dly)={vdd}
+.ic v(xtop.xreg.dbad)=0 v(xtop.xreg.good)={vdd} v(xtop.xreg.goodb)=0 v(xtop.xreg.dly)={vdd}
 .ic v(xtop.xreg.iogood)={vdd} v(xtop.xreg.iookb)=0 v(io_ok)={vcore}
 xseq clk en io_ok iso_rx iso_tx pd ready seq_rst_n tr 0 0 0 0 vdd_seq 0 ug_seq_routed
 xbready ready_chip ready vdrive 0 sg13g2_buf_2

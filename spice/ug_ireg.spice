@@ -11,11 +11,15 @@ xlswake vdd pd wakel wakelb vdd vddio gnd ug_ls   $ input tied high, so wakel is
 * RAIL-GOOD DETECTOR
 * A Brokaw cell compares a tap of vddio with its own bandgap, about 1 V at the tap, so the
 * level holds within a few percent over process and temperature. It runs only while pd is low.
-xdsw dsup wakelb vddio vddio sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrdh dsup dx gnd rhigh w=4u l=18u                 $ shorted once good, for the hysteresis
+* The divider has a switch of its own, so that the cell's current and the inverters'
+* crowbar current on a slow ramp never move the tap. Through a shared switch they pulled
+* it down as the output switched and added 100 mV of hysteresis at fast.
+xdswd dtop wakelb vddio vddio sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xdsw dsup wakelb vddio vddio sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xrdh dtop dx gnd rhigh w=4u l=18u                 $ shorted once good, for the hysteresis
 xrdt dx tap gnd rhigh w=4u l=237u                 $ about 20 uA, so the bases load the tap little
 xrdb tap gnd gnd rhigh w=4u l=144u
-xcdt dsup tap cap_cmim w=8u l=8u                  $ 98 fF, with xcdb the tap follows a fast rail edge in ratio
+xcdt dtop tap cap_cmim w=8u l=8u                  $ 98 fF, with xcdb the tap follows a fast rail edge in ratio
 xcdb tap gnd cap_cmim w=10.7u l=10.7u
 * The kit draws each HBT's area on its own, about 10% at one sigma whatever Nx is, so
 * the 1:8 ratio is made of unit devices, 4 against 32. selft=0 because each dissipates
@@ -60,21 +64,29 @@ xre1 de2 de gnd rppd w=4u l=105u                 $ about 8 uA a side at the leve
 xre2 de gnd gnd rppd w=4u l=260u                  $ PTAT part that cancels the fall of VBE with temperature
 * Resistor loads follow dsup at once and keep both collectors far from saturation, which
 * in a mirror-loaded cell gave the level 280 mV of hysteresis of its own.
-xrl1 dsup dc1 gnd rhigh w=2u l=147u               $ 100 kohm
+xrl1 dsup dc1 gnd rhigh w=2u l=147u               $ 100 kohm, 0.7 V at the level, clear of saturation at 3.6 V and -40 C
 xrl2 dsup dc2 gnd rhigh w=2u l=147u
 
 * SECOND STAGE
-* dgood is high while the Q1 side carries more current.
-xdna dma dc2 dtl gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xdnb dgood dc1 dtl gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xdpa dma dma dsup dsup sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xdpb dgood dma dsup dsup sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* dbad is high while the Q2 side carries more current, and its low level is the tail
+* node, so the sense is chosen for a clean high under the level, where dsup may be under
+* 2 V. xdpb is 8/7 of xdpa, so equal inputs, as with no current in the cell, read
+* not-good, and good needs about 2% more current on the Q1 side.
+xdna dma dc1 dtl gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdnb dbad dc2 dtl gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdpa dma dma dsup dsup sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xdpb dbad dma dsup dsup sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrdtl dtl gnd gnd rhigh w=1u l=176u               $ 120 kohm tail, 10 to 17 uA
-xdpd dgood dsup gnd gnd sg13_hv_nmos w=0.3u l=50u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ not-good while the cell has no current
-xdi1p goodb dgood dsup dsup sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdi1n goodb dgood gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdi2p good goodb dsup dsup sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdi2n good goodb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrdpu dsup dbad gnd rhigh w=0.5u l=740u          $ about 2 Mohm, not-good while the cell has no current
+* dbad's low level is the tail node, 1.3 to 1.7 V under dsup, which the inverters below
+* could not read at 125 C. xdps switches a VSG under dsup, inside that swing, and its
+* resistor reads not-good while it is off.
+xdps dok dbad dsup dsup sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrdok dok gnd gnd rhigh w=0.5u l=370u             $ about 1 Mohm
+xdi1p goodb dok dsup dsup sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdi1n goodb dok gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdi2p good goodb dsup dsup sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdi2n good goodb gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * FAST FALL
 * The Brokaw cell loses its current with the rail, so on a fall of tens of ns the level
 * above reads good until the rail has gone. dref follows the rail over 100 ns, and xdff
@@ -84,12 +96,12 @@ xrdref vddio dref gnd rhigh w=0.5u l=74u          $ about 200 kohm
 xcdref dref gnd cap_cmim w=18u l=18u              $ 0.49 pF
 xdff dfall vddio dref dref sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrdfall dfall gnd gnd rhigh w=0.5u l=370u         $ about 1 Mohm
-xdfn dgood dfall gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdfn good dfall gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * dfall is held up by dref while the rail is low, so it also clears the restart delay and
 * io_ok itself, where the logic on a 1.5 V rail would take tens of ns at slow.
 xdclrf dly dfall gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xiof io_ok dfall gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdhys dsup goodb dx vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdhys dtop goodb dx vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdoff good wakelb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ defined low in power-down
 
 * RESTART DELAY
@@ -97,7 +109,7 @@ xdoff good wakelb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd
 * pin gate settle with the gate bypassed, as between pd and en. Any loss clears the delay
 * at once.
 xrdly good dly gnd rppd w=0.5u l=150u             $ about 80 kohm
-xcdly dly gnd cap_cmim w=10u l=10u                $ 0.15 pF
+xcdly dly gnd cap_cmim w=18u l=18u                $ 0.49 pF
 xdclr dly goodb gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdclrpd dly wakelb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdo1p dlyb dly vddio vddio sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -121,6 +133,7 @@ xion iookb iogood gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd
 xion2 io_ok dlyb gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xiopu iookb gnd vdd_seq vdd_seq sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ about 1 uA, weak against xion
 xiokp iookb io_ok vdd_seq vdd_seq sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ keeper
+xciok iookb vdd_seq cap_cmim w=3u l=3u            $ 14 fF, holds iookb with vdd_seq as the header closes, which the weak pull-up alone did not
 xioip io_ok iookb vdd_seq vdd_seq sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xioin io_ok iookb gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -244,7 +257,9 @@ cw_enlb enlb gnd 1f    $ estimate
 cw_ena ena gnd 15f     $ estimate, internal enable to the stage clamps and the pin switches
 cw_enab enab gnd 25f   $ estimate, internal enable to the reference, bias and vbase switches
 cw_dsup dsup gnd 10f   $ estimate
-cw_dgood dgood gnd 3f  $ estimate
+cw_dtop dtop gnd 5f    $ estimate
+cw_dbad dbad gnd 3f    $ estimate
+cw_dok dok gnd 3f      $ estimate
 cw_dlyb dlyb gnd 3f    $ estimate
 cw_dfall dfall gnd 8f   $ estimate, to three gates across the detector
 cw_iogood iogood gnd 5f   $ estimate
