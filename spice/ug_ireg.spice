@@ -87,6 +87,9 @@ xdi1p goodb dok dsup dsup sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2
 xdi1n goodb dok gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdi2p good goodb dsup dsup sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdi2n good goodb gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdhys dtop goodb dx vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdoff good wakelb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ defined low in power-down
+
 * FAST FALL
 * The Brokaw cell loses its current with the rail, so on a fall of tens of ns the level
 * above reads good until the rail has gone. dref follows the rail over 100 ns, and xdff
@@ -101,8 +104,6 @@ xdfn good dfall gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4
 * io_ok itself, where the logic on a 1.5 V rail would take tens of ns at slow.
 xdclrf dly dfall gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xiof io_ok dfall gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdhys dtop goodb dx vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdoff good wakelb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ defined low in power-down
 
 * RESTART DELAY
 * The internal enable follows the rail-good level only after the delay, so the pin and the
@@ -118,6 +119,8 @@ xdo2p iogood dlyb vddio vddio sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68
 xdo2n iogood dlyb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INTERNAL ENABLE
+* en from the sequencer and the delayed rail-good level. Every start, a late rail or the
+* return from a dip included, runs the same path as a wake-up from power-down.
 xna1p enab enl vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xna2p enab iogood vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xna1n enab enl nand gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -195,15 +198,15 @@ xswref vcas enab vref vddio sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u 
 * fall of vref after enable never move the pin, and the route capacitance on the pin draws no
 * charge from vref.
 xcg vcas pgate iref gnd sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ weak inversion at 20 uA, wide to charge the pin quickly
-* While en is low the drain is held at the rail, so the pin settles at its working voltage
-* between the fall of pd and en. vref is still at the rail when en rises, and the drain
-* changes over without a step.
+* While the internal enable (en and the rail-good level) is low the drain is held at the rail,
+* so the pin settles at its working voltage before the enable. vref is still at the rail when
+* the enable rises, and the drain changes over without a step.
 xswrail vcas ena vddio vddio sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * PIN GATE BIAS
 * Two diodes fed from the rail, on whenever pd is low. The stack moves about a quarter of a rail
-* step, so the gate sees it through a filter of about a microsecond once en is high. The filter
-* is bypassed while en is low, so the gate settles before en.
+* step, so the gate sees it through a filter of about a microsecond once the internal enable
+* is high. The filter is bypassed while it is low, so the gate settles before every start.
 xpbsw ptop wakelb vddio vddio sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrpb ptop pstack gnd rhigh w=1u l=8u               $ about 11 kohm, 40 to 90 uA over the corners
 xpd1 pstack pstack pmid gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
