@@ -60,3 +60,16 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - The flow bench took 4 to 5 minutes with the 181 cells of the recovering sequencer. The detailed router spent 19 iterations, two minutes of them, on one Metal3 spacing fault between the clock pin at y = 91 um on the west edge and a VDD shape. The pin placer now leaves 85 to 97 um of the west edge free, and the router finishes in 4 iterations. The flow bench took 2 min 16 s with a setup slack of 7.165 ns and a hold slack of 0.123 ns, and the routed netlist was regenerated.
 - The first whole CI run after these repairs failed twice at the slow corner. The power bench's operating point in power-down, with both rails up, failed outright ("source stepping failed"), and the wake, power and route benches reached theirs only through ngspice's transient fallback, around the new bias of the iref pin device in ug_ireg. The drive bench already ramps its rails from zero with pd high, and the wake, power and route benches now do the same over 20 ns. The model bench failed to fit the rail response at slow ("does not decay"), because the new ug_ireg answers a rising rail edge with a spike of about 6 uA the other way for a few ns before the decaying tail of 5 uA. The fit now takes the peak on the side of the tail, and the spike, which the model does not carry, is left out. At slow the model then reads 1.502% of ripple against the transistors' 1.527%.
 - In the same CI run the route bench at slow took 323 s with eight runs on the machine, 60% of its 21,775 points inside the step pacer's windows. The pacer now runs from 22 to 30 ns after each tr edge and each state after the first toggle lasts 300 ns. The bench at slow then took 2 min 28 s beside the typical run (18,831 points) with the same figures, and its largest step over the first 5 ns of every gap was 7.5 ps.
+- A dropout sweep of the regulator before the rail-good detector (a copy of the drive deck whose vddio fell from the corner's value to 1.6 V over 20 us, schematic ug_ireg, extracted ug_shunt, commit 97af9c3) held the pair current within 3% down to 1.92 V at typical, 1.94 V at slow, 2.17 V at fast, 2.14 V at fast_hot_low, 2.30 V at slow_bcs_hot and 1.83 V at fast_wcs_cold. The current falls by about 1% at 2.4 to 2.8 V already, from line regulation, not from the pass device leaving saturation. The detector's falling level was placed above 2.3 V, and the railgood bench judges the pass device's headroom at the trip.
+- The first rail-good detector was a Brokaw cell with a PMOS mirror load and a single NMOS-threshold stage behind it. On a 20 ns fall of vddio the mirror's gates lagged dsup and the cell's currents collapsed with the tap, so the output kept reading good until the rail reached the 1.5 V bottom, 60 to 100 ns after the fall began (a deck of the detector alone, eight crossings). With the mirror flipped and its gate held through an RC the trip came 10 to 20 ns after the fall, but the array saturated under the level and gave the level 300 to 450 mV of hysteresis of its own.
+- The kit's mismatch library draws the area of each npn13G2 on its own, 10% at one sigma whatever its Nx. With Q1 as two Nx=2 devices and Q2 as four Nx=8 devices, 30 mismatch samples of the railgood bench at typical spread the rising level with a sigma of 63 mV. The cell is now four unit devices against 32, and the same run gives 24 mV.
+- With 32 unit devices at about 0.2 uA each, the HBTs' base current loaded a 1 Mohm divider enough to pull the tap 40 mV down near the trip. The divider now carries about 20 uA.
+- The npn13G2's low Early voltage left the mirror-loaded cell with a gain of about 8 from the tap to its output, so the following stage's offset, set by a 4:1 sink and a 1 Mohm pull-down, moved the level by 100 to 300 mV between the corners and in mismatch. The cell now has 100 kohm resistor loads, which follow dsup at once and keep both collectors clear of saturation, and the second stage is a pair with a mirror of 8 to 7, so that it switches within about 2% of the balance. 150 kohm loads saturated Q1 at 3.6 V and -40 C.
+- The second stage's low level is its tail node, 1.3 to 1.7 V under dsup. At 125 C an inverter reading it never saw a low, so the fast corner's rising level came out at 2.90 V with 270 mV of hysteresis. A PMOS stage that switches a VSG under dsup, with a 1 Mohm resistor to ground, now reads it (rising level 2.61 to 2.79 V over ten corners and crossings).
+- On a slow ramp at slow and at typical the balanced second stage, with only a weak PMOS as its default, read good at 1.1 to 1.8 V, where the cell has no current, and the late-rail bench saw ready high for up to 6.8 us with no bias. A 2 Mohm resistor from dsup now takes the output to not-good whenever the cell is idle.
+- The detector drew its divider from the same switch as the cell. The inverters' crossbar current on a slow ramp pulled dsup, and so the tap, down as the output switched. The divider now has a switch of its own.
+- On a dip with 20 ns edges the cell's current collapses with the rail, so the level alone tripped 30 to 70 ns after the fall. A PMOS between a copy of the rail held over 100 ns and vddio now forces not-good once the rail falls 0.7 to 1 V faster than about 8 V/us. Its first copy was held over 1 us and was still charging 1.5 us after power-up, so it did not act in the rail-dip bench. Its output also clears the restart delay and io_ok directly, because at slow the logic on a 1.5 V rail took 50 ns. The trip now comes 10 to 19 ns after the rail begins to fall.
+- With vddio absent, io_ok pulsed high for a few ns as the header switched vdd_seq on, because the pull-up of its input needed that long to charge the node. A 14 fF capacitor from vdd_seq holds the node up with the rail.
+- A restart delay of 0.15 pF let the internal enable rise 10 to 20 ns after a dip to 0 V, before the pin gate's bias had recovered, and the pair ended the rail-dip bench at 0.6 mA, drifting up through the pin gate's megohm filter. The delay capacitor is 0.49 pF. The planted fault restart_delay_cut keeps this case.
+- In the rail-dip bench each d_cosim event, such as ready rising, cut the step and left a spike of one time point on the base currents, up to 0.502 mA at slow. The currents are judged on 1 ns means, as in the route bench. d_cosim does not start again after a reset, so the late-rail bench holds both ramps in one run.
+- The railgood bench with a step of up to 10 ns stopped with "timestep too small" in an off shunt HBT as the detector tripped, in 3 of 30 mismatch samples and at two crossings. Its step is held to 2 ns.
