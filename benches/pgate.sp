@@ -9,12 +9,28 @@ Ullgate sequencer supply and its power-on reset over core ramps, brown-out dips 
 .param t_up={20n + t_ramp}
 .param t_dip={t_up + 500n}
 .param vlow={vcore - dip_on*(vcore - 0.3)}
-vcore core_src 0 pwl(0 0 20n 0 {t_up} {vcore} {t_dip} {vcore} {t_dip + t_edge} {vlow}
+vcore core_base 0 pwl(0 0 20n 0 {t_up} {vcore} {t_dip} {vcore} {t_dip + t_edge} {vlow}
 + {t_dip + t_edge + t_bottom} {vlow} {t_dip + 2*t_edge + t_bottom} {vcore})
 rcore core_src vdd 1
-vdrive drive_src 0 pwl(0 0 20n 0 {t_up} {vcore} {t_dip} {vcore} {t_dip + t_edge} {vlow}
+vdrive drive_base 0 pwl(0 0 20n 0 {t_up} {vcore} {t_dip} {vcore} {t_dip + t_edge} {vlow}
 + {t_dip + t_edge + t_bottom} {vlow} {t_dip + 2*t_edge + t_bottom} {vcore})
 rdrive drive_src vdrive 1
+
+* SHORT DIPS
+* Where train_on is set, six dips to 0.3 V with 5 ns edges and bottoms of 5,
+* 10, 15, 20, 30 and 50 ns, t_space apart, are added to both rails in series.
+.param train_on=0 t_train=1 t_space=300n
+.param train_drop={train_on*(vcore - 0.3)}
+.param s0={t_train} s1={t_train + t_space} s2={t_train + 2*t_space}
+.param s3={t_train + 3*t_space} s4={t_train + 4*t_space} s5={t_train + 5*t_space}
+vtrain core_src core_base pwl(0 0
++ {s0} 0 {s0 + 5n} {-train_drop} {s0 + 10n} {-train_drop} {s0 + 15n} 0
++ {s1} 0 {s1 + 5n} {-train_drop} {s1 + 15n} {-train_drop} {s1 + 20n} 0
++ {s2} 0 {s2 + 5n} {-train_drop} {s2 + 20n} {-train_drop} {s2 + 25n} 0
++ {s3} 0 {s3 + 5n} {-train_drop} {s3 + 25n} {-train_drop} {s3 + 30n} 0
++ {s4} 0 {s4 + 5n} {-train_drop} {s4 + 35n} {-train_drop} {s4 + 40n} 0
++ {s5} 0 {s5 + 5n} {-train_drop} {s5 + 55n} {-train_drop} {s5 + 60n} 0)
+etrain drive_src drive_base core_src core_base 1
 
 * PD FROM THE CHIP
 vpd pd_src 0 pwl(0 0 {t_pd} 0 {t_pd + 1n} {vcore} {t_pd + t_pd_len} {vcore} {t_pd + t_pd_len + 1n} 0)
@@ -49,33 +65,39 @@ xpg vdd pd vdd_seq seq_rst_n 0 ug_pgate
 * RUNS
 * 0: 0.5 us ramp with the register clocked. 1: 10 ns ramp, a dip with 50 ns
 * edges, then pd high for 2 us and low again. 2: 10 us ramp. 3: 1 ms ramp and
-* a dip with 100 us edges.
-compose ramps values 0.5u 10n 10u 1m
-compose ff_runs values 1 0 0 0
-compose dips values 0 1 0 1
-compose edges values 50n 50n 50n 100u
-compose bottoms values 1u 1u 1u 50u
-compose pd_times values 1 2.2u 1 1
-compose steps values 0.2n 1n 5n 1u
-compose stops values 0.65u 4.7u 10.6u 1.3m
+* a dip with 100 us edges. 4: 10 ns ramp and the six short dips from 350 ns.
+compose ramps values 0.5u 10n 10u 1m 10n
+compose ff_runs values 1 0 0 0 0
+compose dips values 0 1 0 1 0
+compose edges values 50n 50n 50n 100u 50n
+compose bottoms values 1u 1u 1u 50u 1u
+compose pd_times values 1 2.2u 1 1 1
+compose trains values 0 0 0 0 1
+compose train_times values 1 1 1 1 350n
+compose steps values 0.2n 1n 5n 1u 0.2n
+compose stops values 0.65u 4.7u 10.6u 1.3m 2.15u
 * The 1 ms run stopped with "timestep too small" where the detector switches
 * when its steps could reach 0.5 us, so they are held to 0.2 us.
-compose max_steps values 1n 2n 20n 0.2u
+compose max_steps values 1n 2n 20n 0.2u 1n
 
 * EVENTS
 * Each window holds one rise of vdd_seq from below the registers' working
-* level and must end with seq_rst_n released.
-compose event_runs values 0 1 1 1 2 3 3
-compose event_starts values 0 0 530n 4.2u 0 0 1.00052m
-compose event_ends values 0.649u 530n 2.2u 4.699u 10.599u 1.00052m 1.2999m
-let events = 7
+* level and must end with seq_rst_n released. A short dip (event_dips set)
+* needs a reset only when vdd_seq fell under that level, but a reset that
+* it asserts must be held as long as any other.
+compose event_runs values 0 1 1 1 2 3 3 4 4 4 4 4 4
+compose event_starts values 0 0 530n 4.2u 0 0 1.00052m 350n 650n 950n 1.25u 1.55u 1.85u
+compose event_ends values 0.649u 530n 2.2u 4.699u 10.599u 1.00052m 1.2999m 645n 945n 1.245u 1.545u 1.845u 2.149u
+compose event_dips values 0 0 0 0 0 0 0 1 1 1 1 1 1
+compose event_bottoms values 0 0 0 0 0 0 0 5 10 15 20 30 50
+let events = 13
 
 set run_index = 0
 set missed_count = 0
 set release_level = 10
 set ff_level = 10
 set assert_level = -10
-while $run_index < 4
+while $run_index < 5
   let r = $run_index
   let value = ramps[r]
   alterparam t_ramp=$&value
@@ -89,6 +111,10 @@ while $run_index < 4
   alterparam t_bottom=$&value
   let value = pd_times[r]
   alterparam t_pd=$&value
+  let value = trains[r]
+  alterparam train_on=$&value
+  let value = train_times[r]
+  alterparam t_train=$&value
   let step_now = steps[r]
   let stop_now = stops[r]
   let max_now = max_steps[r]
@@ -150,7 +176,9 @@ while $run_index < 4
   * window, and it must still stand at the window's end. The reset counts as
   * held when seq_rst_n stayed under a fifth of vdd_seq for at least one
   * clock cycle while vdd_seq was above the registers' working level, between
-  * the last rise of vdd_seq through that level and the release.
+  * the last rise of vdd_seq through that level and the release. A short dip
+  * that stays above the level is judged from the window's start, and only
+  * when seq_rst_n fell under half of vdd_seq.
   let ff_v = $ff_level
   let rel_x = v(seq_rst_n) - 0.5 * v(vdd_seq)
   let held_x = (v(seq_rst_n) lt 0.2 * v(vdd_seq)) * (v(vdd_seq) gt ff_v)
@@ -166,25 +194,44 @@ while $run_index < 4
       meas tran t_rel when rel_x=0 rise=last from=$&t_start to=$&t_end
       meas tran end_x find rel_x at=$&t_end
       meas tran end_seq find v(vdd_seq) at=$&t_end
-      let released = (t_rel gt t_start) * (end_x gt 0.3 * end_seq)
-      let v_rel = 0
-      if released gt 0
-        meas tran v_at_release find v(vdd_seq) at=$&t_rel
-        let v_rel = v_at_release
-        if t_up gt t_start
-          if t_rel gt t_up
-            meas tran held integ held_x from=$&t_up to=$&t_rel
-          end
+      meas tran low_seq min v(vdd_seq) from=$&t_start to=$&t_end
+      meas tran low_rel min rel_x from=$&t_start to=$&t_end
+      let under = low_seq lt ff_v
+      let judged = 1
+      let t_from = t_up
+      if event_dips[k] gt 0
+        let judged = under + (low_rel lt 0)
+        if under eq 0
+          let t_from = t_start
         end
       end
-      let held_ns = held * 1e9
-      echo "event $&k run $&r: released $&released at vdd_seq $&v_rel V, reset held $&held_ns ns above the working level"
-      if v_rel lt $release_level
-        set release_level = "$&v_rel"
+      if judged gt 0
+        let released = (t_rel gt t_start) * (end_x gt 0.3 * end_seq)
+        let v_rel = 0
+        if released gt 0
+          meas tran v_at_release find v(vdd_seq) at=$&t_rel
+          let v_rel = v_at_release
+          if t_from gt t_start - 1p
+            if t_rel gt t_from
+              meas tran held integ held_x from=$&t_from to=$&t_rel
+            end
+          end
+        end
+        let held_ns = held * 1e9
+        echo "event $&k run $&r: released $&released at vdd_seq $&v_rel V, reset held $&held_ns ns above the working level"
+        if v_rel lt $release_level
+          set release_level = "$&v_rel"
+        end
+        if held_ns lt 10
+          let count = $missed_count + 1
+          set missed_count = "$&count"
+        end
       end
-      if held_ns lt 10
-        let count = $missed_count + 1
-        set missed_count = "$&count"
+      if event_dips[k] gt 0
+        let bottom_ns = event_bottoms[k]
+        let held_ns = held * 1e9
+        echo "short dip with a $&bottom_ns ns bottom: lowest vdd_seq $&low_seq V, reset held $&held_ns ns above the working level"
+        echo "short_dip_low_v = $&low_seq"
       end
     end
     let k = k + 1
