@@ -48,6 +48,7 @@ xbtr tr tr_src vdrive 0 sg13g2_buf_2
 * operating point found no solution without these.
 .ic v(xtop.xpg.trip)=0 v(xtop.xpg.ok)={vcore} v(xtop.xpg.okb)=0 v(xtop.xpg.run)={vcore}
 .ic v(xtop.xpg.rc)={vcore} v(xtop.xpg.rcb)=0 v(seq_rst_n)={vcore}
+.ic v(xtop.xpg.held)={vcore} v(xtop.xpg.clear)=0
 xseq clk en iso_rx iso_tx pd ready seq_rst_n tr 0 0 0 0 vdd_seq 0 ug_seq_routed
 xbready ready_chip ready vdrive 0 sg13g2_buf_2
 

@@ -76,9 +76,11 @@ compose trains values 0 0 0 0 1
 compose train_times values 1 1 1 1 350n
 compose steps values 0.2n 1n 5n 1u 0.2n
 compose stops values 0.65u 4.7u 10.6u 1.3m 2.15u
-* The 1 ms run stopped with "timestep too small" where the detector switches
-* when its steps could reach 0.5 us, so they are held to 0.2 us.
-compose max_steps values 1n 2n 20n 0.2u 1n
+* The 1 ms run can stop with "timestep too small" where the detector switches.
+* Which step limits do so is a matter of where the steps fall (0.2 us did at
+* slow once ug_pgate stretched its clear), so they are held to 0.15 us, which
+* runs through at every corner and crossing.
+compose max_steps values 1n 2n 20n 0.15u 1n
 
 * EVENTS
 * Each window holds one rise of vdd_seq from below the registers' working

@@ -20,7 +20,7 @@ xmsink iref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CONTROLS, TX STATE
 * The macro starts in power-down. pd falls 60 ns before en, less than the sequencer's shortest
-* wait (ug_pgate's 44 ns reset delay and two clock cycles), and the chip's sink holds iref at
+* wait (ug_pgate's 45 ns reset delay and two clock cycles), and the chip's sink holds iref at
 * ground until then.
 vlow low_src 0 0
 vhigh high_src 0 {vcore}
