@@ -23,15 +23,15 @@ xcdec vdd_seq gnd cap_cmim w=100u l=100u   $ about 15 pF, carries the clock-edge
 * vdd_seq. A PMOS load let a fast dip leave trip under ground, and the level
 * then read as good on the way back up. Once released, xhys shorts xra, so a
 * falling vdd_seq asserts the reset again about 10% lower.
-* The load is only 80 kohm, against a 5 um detector for the same levels. With
-* 0.4 Mohm and 1 um, xctrip held trip near ground for tens of ns after a fast
-* fall, and dips of 5 ns edges and 15 ns bottoms gave no reset at slow.
+* The load is only about 90 kohm, with a 5 um detector. With 0.4 Mohm and
+* 1 um, xctrip held trip near ground for tens of ns after a fast fall, and
+* dips with 5 ns edges and 15 ns bottoms gave no reset at slow.
 xra vdd_seq mid gnd rhigh w=0.5u l=30u    $ about 0.9 Mohm in all, 1.3 uA at 1.2 V
 xrb mid tap gnd rhigh w=0.5u l=3u
 xrbot tap gnd gnd rhigh w=0.5u l=270u     $ tap at 0.89 of vdd_seq held, 0.98 released
 xctap tap gnd cap_cmim w=4u l=4u          $ about 24 fF, keeps clock-edge dips off the detector
 xdet trip tap gnd gnd sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xload vdd_seq trip gnd rhigh w=0.5u l=27u   $ about 80 kohm, 13 to 16 uA once released
+xload vdd_seq trip gnd rhigh w=0.5u l=27u   $ about 90 kohm, 8 to 24 uA once released
 xctrip trip vdd_seq cap_cmim w=4u l=4u    $ holds trip at vdd_seq on a fast ramp
 xhys mid okb vdd_seq vdd_seq sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xokp ok trip vdd_seq vdd_seq sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

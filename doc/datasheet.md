@@ -28,7 +28,7 @@ Inside the macro the sequencer ug_seq runs from vdd_seq, which the header ug_pga
 
 iref leaves the macro through a common-gate NMOS whose gate is referred to ground, so the pin sits at about 1.30 V at slow, 1.49 V at typical and 1.78 V at fast with 20 uA, and it does not follow the I/O rail. The chip's sink must hold its current at those voltages. The macro assumes 2 pF from iref to ground, the route from the bias block, and every bench that sinks iref puts at least 2 pF on the pin at every cap corner.
 
-In power-down the macro draws nothing through iref, and the sink may pull the pin to ground. Once pd falls, the macro charges the pin from the I/O rail through the same device, so the pin is at its working voltage when en rises and none of that charge comes from the regulator's reference. This needs time between pd and en, and the sequencer leaves at least 64 ns (ug_pgate's shortest reset delay of 44 ns and two clock cycles). The wake and drive benches release pd only 60 ns before en.
+In power-down the macro draws nothing through iref, and the sink may pull the pin to ground. Once pd falls, the macro charges the pin from the I/O rail through the same device, so the pin is at its working voltage when en rises and none of that charge comes from the regulator's reference. This needs time between pd and en, and the sequencer leaves at least 65 ns (ug_pgate's shortest reset delay of 45 ns and two clock cycles). The wake and drive benches release pd only 60 ns before en.
 
 `make iref-sweep` on commit c0fae22 ran the wake, drive, ripple and loop benches at the three corners with 0, 2, 5, 10, 20 and 50 pF on iref (extracted ug_shunt, the rest schematic). Every row held up to 10 pF. With 20 pF the pin was still charging when en rose, and the highest base current of an on-device was 0.613 mA, over the 0.5 mA limit for each on-device. The ripple row rose from 2.01% at 2 pF to 2.40% at 10 pF and 4.54% at 50 pF (worst corner), and the loop's phase margin stayed at 65.1 degrees or more.
 
@@ -46,10 +46,27 @@ The supply currents above and the settling times below come from the run named u
 
 ### Sequence
 
-- Power-up. Either supply may come first, and pd need not be high while they ramp. While the core supply is down, a weak NMOS in each level shifter holds its output off, so no base current flows until pd is released with both rails up. ug_pgate holds the sequencer's reset until vdd_seq passes its release level, and asserts it again when vdd_seq falls below its assert level, so every core ramp from 10 ns to 1 ms, and every dip below the assert level, ends with a reset. The release level is 0.784, 0.848 and 0.703 V at typical, slow and fast, and the assert level 0.711, 0.764 and 0.636 V, a hysteresis of 72, 85 and 67 mV. The release lies 236, 204 and 327 mV above the supply from which a kit register toggles at 100 MHz. These come from `signoff sim signoff/ullgate.toml pgate --corner typical,slow,fast` on commit 82b8e19, schematic, with ug_pgate alone under a 15 kohm load for the sequencer. Should the registers still start in a combination that the sequencer never makes, it goes to OFF on the next clock edge and wakes up normally (the seq bench's recovery test, every start within one edge).
-- Wake-up. When pd falls, the header closes and ug_pgate releases the sequencer's reset once vdd_seq has passed the release level and a short delay has run, 59, 94 and 42 ns after pd at typical, slow and fast in the same run. In power-down an NMOS holds vdd_seq at zero (under 0.1 V within 80 to 91 ns of pd), so every wake-up starts from a full reset. The release and tr are each synchronised in two flip-flops. One clock edge then raises en and the iso bit of the branch that is not selected, and ready rises after the wake_sel count. The on-pair's base current settles within 3% of its final value in at most 500 ns from en (179 to 251 ns over the corners), so the shortest wait of 64 cycles (640 ns) covers it.
+- Power-up. Either supply may come first, and pd need not be high while they ramp. While the core supply is down, a weak NMOS in each level shifter holds its output off, so no base current flows until pd is released with both rails up. ug_pgate holds the sequencer's reset until vdd_seq passes its release level, and asserts it again when vdd_seq falls below its assert level, so every core ramp from 10 ns to 1 ms, and every dip below the assert level, ends with a reset. The release level is 0.822, 0.897 and 0.731 V at typical, slow and fast, and the assert level 0.741, 0.807 and 0.662 V, a hysteresis of 81, 90 and 70 mV. The release lies 274, 252 and 355 mV above the supply from which a kit register toggles at 100 MHz. The assert level lies 451, 263 and 650 mV under the settled vdd_seq, so the sequencer's own clock-edge dips of up to 50 mV leave at least 213 mV (slow) before they could reset a running macro. These figures are schematic and come from `signoff sim signoff/ullgate.toml pgate --corner typical,slow,fast` on commit b53ea05, with ug_pgate alone under a 15 kohm load for the sequencer. Should the registers still start in a combination that the sequencer never makes, it goes to OFF on the next clock edge and wakes up normally (the seq bench's recovery test, every start within one edge).
+- Wake-up. When pd falls, the header closes and ug_pgate releases the sequencer's reset once vdd_seq has passed the release level and a short delay has run, 66, 107 and 45 ns after pd at typical, slow and fast in the same run. In power-down an NMOS holds vdd_seq at zero (under 0.1 V within 79 to 91 ns of pd), so every wake-up starts from a full reset. The release and tr are each synchronised in two flip-flops. One clock edge then raises en and the iso bit of the branch that is not selected, and ready rises after the wake_sel count. The on-pair's base current settles within 3% of its final value in at most 500 ns from en (179 to 251 ns over the corners), so the shortest wait of 64 cycles (640 ns) covers it.
 - Toggle. A change of tr is synchronised, then the sequencer raises the iso bit of the branch that has been passing, so both pairs are on and both ports are isolated for the gap. It then drops the iso bit of the newly selected branch, and ready rises two cycles later. A tr change that arrives during the wake-up wait or a gap is taken once that step ends, and ready never rises on a route that tr has left.
 - Power-down. pd clears every flip-flop of the sequencer at once and forces every level-shifter input off, so a pd pulse shorter than a clock cycle, or one that arrives with the clock stopped, still ends in the power-down state and restarts the whole wake-up.
+
+### Core dips
+
+A dip of the core supply that takes vdd_seq under the assert level trips ug_pgate's level sense within a few ns, so even a dip with 5 ns edges and no flat bottom is caught if it reaches the register's working level. Each trip clears the reset delay and keeps it cleared for 3.5 to 11 ns after the level has come back, so the reset then lasts a full delay, as after pd. A trip too short to start that clear gives no reset at all, never a shortened one.
+
+The pgate bench dips vdd, and the rails of the chip's pd and clock drivers with it, to 0.3 V with 5 ns edges from a settled vdd_seq. The table gives the lowest vdd_seq of each dip and the time for which seq_rst_n was held low with vdd_seq above the register's working level (0.548, 0.645 and 0.377 V), from the same schematic run on commit b53ea05. Every dip gave a full reset, including the 5 ns dip at fast, which stays above the working level.
+
+| bottom | lowest vdd_seq, typical | slow | fast | reset, typical | slow | fast |
+|---|---|---|---|---|---|---|
+| 5 ns | 0.469 V | 0.541 V | 0.405 V | 56.6 ns | 86.4 ns | 40.7 ns |
+| 10 ns | 0.434 V | 0.511 V | 0.372 V | 57.1 ns | 87.3 ns | 41.1 ns |
+| 15 ns | 0.419 V | 0.497 V | 0.356 V | 57.4 ns | 87.9 ns | 41.2 ns |
+| 20 ns | 0.408 V | 0.486 V | 0.344 V | 57.5 ns | 88.0 ns | 41.8 ns |
+| 30 ns | 0.392 V | 0.469 V | 0.325 V | 57.7 ns | 88.3 ns | 42.5 ns |
+| 50 ns | 0.366 V | 0.440 V | 0.294 V | 57.7 ns | 88.5 ns | 42.3 ns |
+
+While the sequencer runs, the level sense draws 8 to 24 uA from vdd_seq (13 uA at typical), and in power-down it draws nothing, since vdd_seq is held at zero.
 
 ## Electrical characteristics
 

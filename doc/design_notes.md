@@ -60,3 +60,8 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - The flow bench took 4 to 5 minutes with the 181 cells of the recovering sequencer. The detailed router spent 19 iterations, two minutes of them, on one Metal3 spacing fault between the clock pin at y = 91 um on the west edge and a VDD shape. The pin placer now leaves 85 to 97 um of the west edge free, and the router finishes in 4 iterations. The flow bench took 2 min 16 s with a setup slack of 7.165 ns and a hold slack of 0.123 ns, and the routed netlist was regenerated.
 - The first whole CI run after these repairs failed twice at the slow corner. The power bench's operating point in power-down, with both rails up, failed outright ("source stepping failed"), and the wake, power and route benches reached theirs only through ngspice's transient fallback, around the new bias of the iref pin device in ug_ireg. The drive bench already ramps its rails from zero with pd high, and the wake, power and route benches now do the same over 20 ns. The model bench failed to fit the rail response at slow ("does not decay"), because the new ug_ireg answers a rising rail edge with a spike of about 6 uA the other way for a few ns before the decaying tail of 5 uA. The fit now takes the peak on the side of the tail, and the spike, which the model does not carry, is left out. At slow the model then reads 1.502% of ripple against the transistors' 1.527%.
 - In the same CI run the route bench at slow took 323 s with eight runs on the machine, 60% of its 21,775 points inside the step pacer's windows. The pacer now runs from 22 to 30 ns after each tr edge and each state after the first toggle lasts 300 ns. The bench at slow then took 2 min 28 s beside the typical run (18,831 points) with the same figures, and its largest step over the first 5 ns of every gap was 7.5 ps.
+- Core dips to 0.3 V with 5 ns edges gave no reset, or a short one, with the level sense of commit 82b8e19 (case R20 of the design review). The pgate bench with six such dips, bottoms of 5 to 50 ns (commit e282d46, `signoff sim signoff/ullgate.toml pgate --corner typical,slow,fast`, schematic), counted 2, 4 and 1 missed resets at typical, slow and fast. At slow the 5, 10 and 15 ns bottoms took vdd_seq to 0.541, 0.511 and 0.497 V, under the register's working level of 0.645 V, and seq_rst_n never fell. The 20 ns bottom gave 5.6 ns of reset. On the fast fall xctrip carried trip just under ground, and the 0.4 Mohm load took tens of ns to lift it past the first inverter, while vdd_seq stayed under the level for less than 10 ns. The detector is now 5 um wide on a load of about 90 kohm, which lifts trip within a few ns. It draws 8 to 24 uA from vdd_seq while released and nothing in power-down. The release level rose by 28 to 49 mV and the assert level by 26 to 43 mV over the corners.
+- The same runs showed trips that cut the reset delay short. The delay node was cleared only while okb was high, so a trip of a few ns left it partly charged. At fast the dips with 10 to 50 ns bottoms gave 21 to 35 ns of reset against 42 ns after pd, and the 5 ns bottom, which stays above the working level there, gave a runt of 3.0 ns. okb now empties a small timing node (held), which an rhigh resistor refills once the level is back, and the delay driver, the delay's clear device and the reset output follow its inverse (clear). On the new block, clear outlasted okb by 3.5 to 11 ns, and the delay node was under 1 mV whenever clear fell, at the three corners and six crossings (a copy of the pgate deck with dips to 0.3 to 0.6 V and bottoms of 0 to 12 ns). The release after pd now comes 66, 107 and 45 ns after pd at typical, slow and fast, against 59, 94 and 42 ns before.
+- A stretch set from ok through a PMOS, one stage shorter, was tried first. At slow a dip to 0.5 V with a 2 ns bottom set clear only part of the way, and the delay node stopped at 0.54 V, which is a runt reset (same copy of the deck). The set is now an NMOS driven from okb followed by an inverter, whose gain squares such marginal trips.
+- The review's dip figures (0.594 to 0.617 V for bottoms of 12 to 18 ns at slow) came from dips of vdd alone. The pgate bench dips the rail of the chip's pd and clock drivers with vdd, as it does for its other dips. The header's gate then pulls pd down to -0.22 V during a 5 ns dip at slow, the header opens wider, and vdd_seq falls to 0.541 V against 0.657 V with that rail held (copies of the pgate deck on the block of commit 82b8e19).
+- With the new block the bench's 1 ms run stopped at slow with "timestep too small" where the detector switches, with its steps held to 0.2 us. A copy of that run over 13 step limits from 0.12 to 0.3 us and 13 from 70 to 150 ns stopped 7 times in 78 runs at the three corners, always on the slow ramp or the slow dip. A reduced deck of ug_pgate alone on that ramp and dip at slow stopped at 12 of 154 step limits with the new block and at 9 of 154 with the block of commit 82b8e19, so the fault is not new. KLU, abstol from 1e-11 to 1e-9, reltol=1e-3, trtol=1, trapezoidal integration, 1 pF on vdd, and an ideal resistor in place of the header each still stopped at some limits. ngspice names vdd every time, also with the header replaced by a resistor, so that node is no guide. The run's step is now held to 0.15 us, at which the three corners and the eight crossings run through.
