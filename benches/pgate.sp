@@ -86,7 +86,7 @@ compose max_steps values 1n 2n 20n 0.15u 1n
 * Each window holds one rise of vdd_seq from below the registers' working
 * level and must end with seq_rst_n released. A short dip (event_dips set)
 * needs a reset only when vdd_seq fell under that level, but a reset that
-* it asserts must be held as long as any other.
+* it asserts must still be held for a clock cycle.
 compose event_runs values 0 1 1 1 2 3 3 4 4 4 4 4 4
 compose event_starts values 0 0 530n 4.2u 0 0 1.00052m 350n 650n 950n 1.25u 1.55u 1.85u
 compose event_ends values 0.649u 530n 2.2u 4.699u 10.599u 1.00052m 1.2999m 645n 945n 1.245u 1.545u 1.845u 2.149u
