@@ -48,6 +48,7 @@ xbtr tr tr_src vdrive 0 sg13g2_buf_2
 * operating point found no solution without these.
 .ic v(xtop.xpg.trip)=0 v(xtop.xpg.ok)={vcore} v(xtop.xpg.okb)=0 v(xtop.xpg.run)={vcore}
 .ic v(xtop.xpg.rc)={vcore} v(xtop.xpg.rcb)=0 v(seq_rst_n)={vcore}
+.ic v(xtop.xpg.held)={vcore} v(xtop.xpg.clear)=0
 * The regulator's rail-good detector has hysteresis too, and it has found the rail good in TX.
 .ic v(xtop.xreg.dbad)=0 v(xtop.xreg.good)={vdd} v(xtop.xreg.goodb)=0 v(xtop.xreg.dly)={vdd}
 .ic v(xtop.xreg.iogood)={vdd} v(xtop.xreg.iookb)=0 v(io_ok)={vcore}
