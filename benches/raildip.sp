@@ -93,6 +93,7 @@ set dip_end = ( 3.799e-6 5.999e-6 )
 set backs = ( )
 set trips = ( )
 set readies = ( )
+set returns = ( )
 foreach t_from $dip_start
   let t_back = -1
   let t_trip = -1
@@ -100,6 +101,9 @@ foreach t_from $dip_start
   meas tran t_back when v(vddio)=$&back_level rise=1 from=$t_from
   meas tran t_trip when io_hi=0.5 fall=1 from=$t_from
   meas tran ready_before find ready_hi at=$&t_before
+  let t_io = -1
+  meas tran t_io when io_hi=0.5 rise=1 from=$&t_back
+  set returns = ( $returns "$&t_io" )
   set backs = ( $backs "$&t_back" )
   set trips = ( $trips "$&t_trip" )
   set readies = ( $readies "$&ready_before" )
@@ -135,6 +139,7 @@ while k < 2
   let t_back = $backs[$&item]
   let t_trip = $trips[$&item]
   let ready_before = $readies[$&item]
+  let io_ns = ($returns[$&item] - t_back) * 1e9
   let in_dip = (tl ge t_from) * (tl le t_to)
   let peak = vecmax(m_high * in_dip)
   let t_out = vecmax(out * in_dip * tl)
@@ -175,6 +180,7 @@ while k < 2
   let dip_peak_ma = peak * 1e3
   let end_ma = pair_end * 1e3
   echo "dip $&k: back at $&t_back s, peak $&dip_peak_ma mA, pair $&end_ma mA at the end, within 3% $&after_ns ns after the return"
+  echo "dip $&k: io_ok back $&io_ns ns after the rail"
   echo "dip $&k: detector trip $&trip_ns ns after the rail starts to fall, ready high $&dip_trip_ns ns between the trip and the current's return, $&dip_wrong_ns ns while the current was outside 3%"
   if dip_peak_ma gt peak_ma
     let peak_ma = dip_peak_ma
