@@ -61,7 +61,7 @@ test: own-tests signoff
 # Crossings of the specification's ranges, outside CI. Every crossing runs even when one misses a
 # row, and the target fails at the end if any binding row was missed or not measured.
 CROSSINGS := slow slow_cold_split fast_hot_low slow_bcs_cold slow_bcs_hot fast_wcs_cold fast_wcs_hot slow_hot_iref
-CROSSING_BENCHES := drive loop ripple wake sparam ls_supply pgate
+CROSSING_BENCHES := drive loop ripple wake sparam ls_supply pgate railgood raildip
 
 crossings: all layout
 	rm -rf build/crossings

@@ -33,7 +33,8 @@ v1 ant 0 dc 0 ac 1 portnum 1 z0 50
 v2 tx 0 dc 0 ac 1 portnum 2 z0 50
 v3 rx 0 dc 0 ac 1 portnum 3 z0 50
 
-xdut ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
+.include op_guide.spice
 
 * RESIDUAL CURRENT OF THE RELEASED PAIR
 * Measurement stimulus of this characterisation only, never part of a bench of the macro's
@@ -41,8 +42,8 @@ xdut ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_t
 * remove from a released pair. Nearly all of it flows back through the base stub, where the
 * route bench reads base current, and the pull-down turns it into the base voltage that the
 * loss follows.
-iforce1 0 xdut.b1 {forced_ua*1u}
-iforce2 0 xdut.b2 {forced_ua*1u}
+iforce1 0 xtop.b1 {forced_ua*1u}
+iforce2 0 xtop.b2 {forced_ua*1u}
 
 .control
 set wr_singlescale
@@ -79,14 +80,24 @@ while k < release_points
   alterparam forced_ua = $&value
   reset
   op
-  let release_ib1[k] = -@r.xdut.xtl5a.r1[i]
-  let release_ib2[k] = -@r.xdut.xtl5b.r1[i]
-  let release_ib3[k] = -@r.xdut.xtl5c.r1[i]
-  let release_ib4[k] = -@r.xdut.xtl5d.r1[i]
-  let release_vb1[k] = v(xdut.b1)
-  let release_vb2[k] = v(xdut.b2)
-  let release_vb3[k] = v(xdut.b3)
-  let release_vb4[k] = v(xdut.b4)
+  if k eq 0
+  * The guide must not have held the detector against its own output.
+  let good_share = v(xtop.xreg.good) / v(vddio)
+  let guide_ua = abs(i(vguide)) * 1e6
+  echo "operating-point guide: $&guide_ua uA, detector output at $&good_share of vddio"
+  if good_share lt 0.9
+    echo "error: the operating-point guide held the rail-good detector against its own output"
+    let good_share = guide_against_detector
+  end
+  end
+  let release_ib1[k] = -@r.xtop.xtl5a.r1[i]
+  let release_ib2[k] = -@r.xtop.xtl5b.r1[i]
+  let release_ib3[k] = -@r.xtop.xtl5c.r1[i]
+  let release_ib4[k] = -@r.xtop.xtl5d.r1[i]
+  let release_vb1[k] = v(xtop.b1)
+  let release_vb2[k] = v(xtop.b2)
+  let release_vb3[k] = v(xtop.b3)
+  let release_vb4[k] = v(xtop.b4)
   sp lin 3 139e9 141e9
   set file = "release_{$&k}.txt"
   wrdata $file S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
@@ -101,14 +112,14 @@ while k < iso_points
   alterparam iso_share = $&value
   reset
   op
-  let iso_ib1[k] = -@r.xdut.xtl5a.r1[i]
-  let iso_ib2[k] = -@r.xdut.xtl5b.r1[i]
-  let iso_ib3[k] = -@r.xdut.xtl5c.r1[i]
-  let iso_ib4[k] = -@r.xdut.xtl5d.r1[i]
-  let iso_vb1[k] = v(xdut.b1)
-  let iso_vb2[k] = v(xdut.b2)
-  let iso_vb3[k] = v(xdut.b3)
-  let iso_vb4[k] = v(xdut.b4)
+  let iso_ib1[k] = -@r.xtop.xtl5a.r1[i]
+  let iso_ib2[k] = -@r.xtop.xtl5b.r1[i]
+  let iso_ib3[k] = -@r.xtop.xtl5c.r1[i]
+  let iso_ib4[k] = -@r.xtop.xtl5d.r1[i]
+  let iso_vb1[k] = v(xtop.b1)
+  let iso_vb2[k] = v(xtop.b2)
+  let iso_vb3[k] = v(xtop.b3)
+  let iso_vb4[k] = v(xtop.b4)
   sp lin 3 139e9 141e9
   set file = "iso_{$&k}.txt"
   wrdata $file S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3

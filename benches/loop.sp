@@ -26,6 +26,7 @@ xbrx iso_rx high_src vdd_seq 0 sg13g2_buf_2
 
 * MACRO
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
+.include op_guide.spice
 rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50
@@ -37,8 +38,16 @@ vprobe xtop.xreg.vgp xtop.xreg.vg dc 0 ac 0
 iprobe 0 xtop.xreg.vgp dc 0 ac 0
 
 .control
-save v(xtop.xreg.vg) v(xtop.xreg.vgp) i(vprobe)
+save v(xtop.xreg.vg) v(xtop.xreg.vgp) i(vprobe) v(xtop.xreg.good) v(vddio) i(vguide)
 op
+* The guide must not have held the detector against its own output.
+let good_share = v(xtop.xreg.good) / v(vddio)
+let guide_ua = abs(i(vguide)) * 1e6
+echo "operating-point guide: $&guide_ua uA, detector output at $&good_share of vddio"
+if good_share lt 0.9
+  echo "error: the operating-point guide held the rail-good detector against its own output"
+  let good_share = guide_against_detector
+end
 
 * voltage injection
 alter vprobe acmag=1

@@ -26,6 +26,10 @@ xbrx iso_rx high_src vdd_seq 0 sg13g2_buf_2
 
 * MACRO
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
+* ngspice finds no operating point of the enabled macro with ug_ireg's rail-good detector
+* live, so its delay node starts at the rail, as with the rail up, and is released for the
+* transient. The read below checks that the detector stayed good.
+.ic v(xtop.xreg.dly)={vdd} v(xtop.xreg.good)={vdd} v(xtop.xreg.goodb)=0
 rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50
@@ -33,7 +37,7 @@ rrx rx 0 50
 * PAIR CURRENT AND PASS DEVICE
 * The pass device's saturation voltage comes from its own PSP instance, so VDS - VDSAT is read
 * the way the model decides saturation.
-.save @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i] v(vddio)
+.save @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i] v(vddio) v(xtop.xreg.good)
 .save @n.xtop.xreg.xpass.nsg13_hv_pmos[vds] @n.xtop.xreg.xpass.nsg13_hv_pmos[vdss]
 
 .control
@@ -49,6 +53,12 @@ meas tran pair_max max pair from=1.095u to=3.095u
 meas tran pair_min min pair from=1.095u to=3.095u
 meas tran pair_mean avg pair from=1.095u to=3.095u
 meas tran sat_min min headroom from=1.095u to=3.095u
+let good_share = v(xtop.xreg.good) / v(vddio)
+meas tran good_min min good_share from=0.1u to=3.095u
+if good_min lt 0.9
+  echo "error: the rail-good detector did not stay good through the ripple"
+  let good_min = detector_not_good
+end
 let pair_pp_pct = 100 * (pair_max - pair_min) / pair_mean
 let pass_sat_mv = 1e3 * sat_min
 echo "pair_pp_pct = $&pair_pp_pct"

@@ -33,13 +33,23 @@ v1 ant 0 dc 0 ac 1 portnum 1 z0 50
 v2 tx 0 dc 0 ac 1 portnum 2 z0 50
 v3 rx 0 dc 0 ac 1 portnum 3 z0 50
 
-xdut ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
+.include op_guide.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * TX STATE
+op
+* The guide must not have held the detector against its own output.
+let good_share = v(xtop.xreg.good) / v(vddio)
+let guide_ua = abs(i(vguide)) * 1e6
+echo "operating-point guide: $&guide_ua uA, detector output at $&good_share of vddio"
+if good_share lt 0.9
+  echo "error: the operating-point guide held the rail-good detector against its own output"
+  let good_share = guide_against_detector
+end
 sp lin 121 110e9 170e9
 wrdata sparam_tx.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 

@@ -44,7 +44,11 @@ def deck(source, netlist, header, control=None):
 
 
 def sparam_control():
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    # The check of benches/sparam.sp: the operating-point guide must not hold the detector against itself.
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "op",
+             "let good_share = v(xtop.xreg.good) / v(vddio)",
+             "if good_share lt 0.9", "  echo \"error: the operating-point guide held the rail-good detector against its own output\"",
+             "  let good_share = guide_against_detector", "end"]
     for number, (name, isotx, isorx, scale) in enumerate(SPARAM_STATES):
         if number:
             lines += [f"alterparam isotx={isotx}", f"alterparam isorx={isorx}", f"alterparam iref_scale={scale}", "reset"]

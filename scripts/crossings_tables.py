@@ -28,6 +28,16 @@ ROWS = [
     ("loop_phase_margin", 1),
     ("shifter_core_loss", None),
     ("insertion_loss_stretch", 3),
+    ("pgate_release_margin", 1),
+    ("pgate_missed_reset", 0),
+    ("pgate_assert_margin", 1),
+    ("pgate_assert_headroom", 1),
+    ("pgate_discharge", 1),
+    ("railgood_rise_margin", 0),
+    ("railgood_hold", 0),
+    ("raildip_peak", 4),
+    ("raildip_settle", 1),
+    ("raildip_ready", 1),
 ]
 
 ROW_LINE = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) \S+ \([^)]*\) at (\S+)(?: (temp=\S+))?")

@@ -61,7 +61,7 @@ def deck(entry, temperature, lines):
     body = (ROOT / "benches/sparam.sp").read_text().split("\n", 1)[1]
     body = body.replace(".include ../spice/ug_top.spice", f".include ug_top.spice\n.include {STDCELLS}")
     overrides = " ".join(f"{name}={value}" for name, value in lines.items())
-    body, count = re.subn(r"^(xdut .* ug_top)$", rf"\1 {overrides}", body, flags=re.M)
+    body, count = re.subn(r"^(xtop .* ug_top)$", rf"\1 {overrides}", body, flags=re.M)
     if count != 1:
         sys.exit("sweep_lines: no ug_top instance in the sparam bench")
     return "Ullgate line sweep point\n" + header(entry, temperature) + body
