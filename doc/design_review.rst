@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work. Each finding below was accepted and the plan was changed. A second reading of the plan added case R1. A reading of the schematic macro's netlists and of the
-benches' waveforms added R2 to R8, and the sequencer's self-checking bench added R9. A review of the signed-off macro added R10 to R15, each checked with a run of its own. The last column names the bench or run that covers the finding. Where that bench does not exist yet, the finding is also on the pending list.
+benches' waveforms added R2 to R8, and the sequencer's self-checking bench added R9. A review of the signed-off macro added R10 to R15, each checked with a run of its own, and a review of the power-up and reference-pin repairs added R18 to R20, each run again before it became a repair. The last column names the bench or run that covers the finding. Where that bench does not exist yet, the finding is also on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -209,3 +209,33 @@ benches' waveforms added R2 to R8, and the sequencer's self-checking bench added
      - Fixed. The layout notes carry the RF table of the 90 ohm stubs with its runs, the comments give the measured
        figures, and the datasheet gives the switching time worst over the clock phase, 7.5 ns above the bench's.
      - doc/ug_shunt_layout.md, rtl/ug_seq.sv, spice/ug_ireg.spice, doc/datasheet.md.
+   * - R18
+     - From the settled TX state, vddio dips to 1.5 V with 20 ns edges and a 1 us bottom. The regulator restarts from a
+       collapsed pin and pin gate, not through its enable path, and after the return the highest RX-pair device
+       carried 1.073 mA at typical, 1.25 mA at fast and 0.88 mA at slow.
+     - serious
+     - A rail-good detector in ug_ireg (a Brokaw cell on a tap of vddio, with hysteresis, and a fast path for falls
+       of tens of ns) holds the regulator's internal enable low while vddio is under its level and for a restart
+       delay after it returns, so every restart runs the same path as a wake-up from power-down.
+     - raildip bench, rows raildip_peak (dips to 1.5 V and to 0 V, at most 0.5 mA) and raildip_settle (within 3% at
+       most 500 ns after the rail is back) at every corner, and railgood bench, rows railgood_rise_margin and
+       railgood_hold at every corner and in 30 mismatch samples. Planted fault restart_delay_cut.
+   * - R19
+     - With the core up and en and iso_rx high, vddio ramps from zero in 100 ns or 2 us. The pin gate charged through
+       its megohm filter with the bypass off, so the pair was within 3% only 4.85 and 6.06 us after the ramp began at
+       slow, and ready was high throughout, also before the rail was up.
+     - serious
+     - The same detector. Its delayed rail-good level reaches ug_seq as io_ok, which reads low whenever vddio is
+       absent. ug_seq raises ready only after io_ok has been high through the whole wake-up wait, and clears ready
+       and starts the wait again whenever io_ok falls. The iso bits keep following tr.
+     - raillate bench with ug_seq's RTL acting (rows raillate_settle, raillate_peak), raildip bench (row
+       raildip_ready), and the io_ok cases of the seq bench.
+   * - R20
+     - ug_pgate at slow. Dips of vdd to 0.3 V with 5 ns edges and 12 to 18 ns bottoms took vdd_seq to 0.594 to 0.617 V,
+       under the register's working level of 0.645 V, and seq_rst_n never fell. The trip node's capacitor pulled it
+       under ground on the fall and its 0.4 Mohm load brought it back in tens of ns.
+     - serious at slow
+     - A faster level sense (a wider detector on about 90 kohm) and a clear that outlasts every trip, so the reset
+       delay restarts from zero after any trip, however short.
+     - pgate bench, row pgate_missed_reset with dips of 5 to 50 ns at every corner, beside the other pgate rows.
+
