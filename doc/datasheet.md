@@ -20,7 +20,7 @@ All figures are untrimmed. Each figure below names whether it comes from the rea
 | tr | in | vdd | 1 selects ANT to TX, 0 selects ANT to RX, asynchronous |
 | gap_sel[1:0] | in | vdd | static, break-before-make gap of 2, 4, 8 or 16 clock cycles |
 | wake_sel[1:0] | in | vdd | static, wake-up wait of 64, 128, 256 or 512 clock cycles |
-| ready | out | vdd | high once the selected path has settled |
+| ready | out | vdd | high once the selected path has settled with the I/O rail good, low whenever the rail has been lost since |
 
 Inside the macro the sequencer ug_seq runs from vdd_seq, which the header ug_pgate switches off in power-down, and takes its reset from ug_pgate's seq_rst_n. Its outputs en, iso_tx and iso_rx drive the regulator's enable and the level shifters of the TX and RX pairs. pd, clk and tr come from the chip's always-on core domain. ready is not driven while vdd_seq is off, so it must be ignored while pd is high.
 
@@ -46,8 +46,8 @@ The supply currents above and the settling times below come from the run named u
 
 ### Sequence
 
-- Power-up. Either supply may come first, and pd need not be high while they ramp. While the core supply is down, a weak NMOS in each level shifter holds its output off, so no base current flows until pd is released with both rails up. ug_pgate holds the sequencer's reset until vdd_seq passes its release level, and asserts it again when vdd_seq falls below its assert level, so every core ramp from 10 ns to 1 ms, and every dip below the assert level, ends with a reset. The release level is 0.822, 0.897 and 0.731 V at typical, slow and fast, and the assert level 0.741, 0.807 and 0.662 V, a hysteresis of 81, 90 and 70 mV. The release lies 274, 252 and 355 mV above the supply from which a kit register toggles at 100 MHz. The assert level lies 451, 263 and 650 mV under the settled vdd_seq, so the sequencer's own clock-edge dips of up to 50 mV leave at least 213 mV (slow) before they could reset a running macro. These figures are schematic and come from `signoff sim signoff/ullgate.toml pgate --corner typical,slow,fast` on commit b53ea05, with ug_pgate alone under a 15 kohm load for the sequencer. Should the registers still start in a combination that the sequencer never makes, it goes to OFF on the next clock edge and wakes up normally (the seq bench's recovery test, every start within one edge).
-- Wake-up. When pd falls, the header closes and ug_pgate releases the sequencer's reset once vdd_seq has passed the release level and a short delay has run, 66, 107 and 45 ns after pd at typical, slow and fast in the same run. In power-down an NMOS holds vdd_seq at zero (under 0.1 V within 79 to 91 ns of pd), so every wake-up starts from a full reset. The release and tr are each synchronised in two flip-flops. One clock edge then raises en and the iso bit of the branch that is not selected, and ready rises after the wake_sel count. The on-pair's base current settles within 3% of its final value in at most 500 ns from en (179 to 251 ns over the corners), so the shortest wait of 64 cycles (640 ns) covers it.
+- Power-up. Either supply may come first, and pd need not be high while they ramp. The regulator starts only once vddio has passed its rail-good level (see I/O rail below), so a core that enables the macro before vddio is up only waits. While the core supply is down, a weak NMOS in each level shifter holds its output off, so no base current flows until pd is released with both rails up. ug_pgate holds the sequencer's reset until vdd_seq passes its release level, and asserts it again when vdd_seq falls below its assert level, so every core ramp from 10 ns to 1 ms, and every dip below the assert level, ends with a reset. The release level is 0.822, 0.897 and 0.731 V at typical, slow and fast, and the assert level 0.741, 0.807 and 0.662 V, a hysteresis of 81, 90 and 70 mV. The release lies 274, 252 and 355 mV above the supply from which a kit register toggles at 100 MHz. The assert level lies 451, 263 and 650 mV under the settled vdd_seq, so the sequencer's own clock-edge dips of up to 50 mV leave at least 213 mV (slow) before they could reset a running macro. These figures are schematic and come from `signoff sim signoff/ullgate.toml pgate --corner typical,slow,fast` on commit b53ea05, with ug_pgate alone under a 15 kohm load for the sequencer. Should the registers still start in a combination that the sequencer never makes, it goes to OFF on the next clock edge and wakes up normally (the seq bench's recovery test, every start within one edge).
+- Wake-up. When pd falls, the header closes and ug_pgate releases the sequencer's reset once vdd_seq has passed the release level and a short delay has run, 66, 107 and 45 ns after pd at typical, slow and fast in the same run. In power-down an NMOS holds vdd_seq at zero (under 0.1 V within 79 to 91 ns of pd), so every wake-up starts from a full reset. The release and tr are each synchronised in two flip-flops. One clock edge then raises en and the iso bit of the branch that is not selected, and ready rises after the wake_sel count. The regulator's internal enable is en and the delayed rail-good level, so it rises when the later of the two does. The on-pair's base current settles within 3% of its final value in at most 500 ns from en (172 to 243 ns over the corners), so the shortest wait of 64 cycles (640 ns) covers it. ready rises only after io_ok, the rail-good level in the core domain, has been high through the whole wait.
 - Toggle. A change of tr is synchronised, then the sequencer raises the iso bit of the branch that has been passing, so both pairs are on and both ports are isolated for the gap. It then drops the iso bit of the newly selected branch, and ready rises two cycles later. A tr change that arrives during the wake-up wait or a gap is taken once that step ends, and ready never rises on a route that tr has left.
 - Power-down. pd clears every flip-flop of the sequencer at once and forces every level-shifter input off, so a pd pulse shorter than a clock cycle, or one that arrives with the clock stopped, still ends in the power-down state and restarts the whole wake-up.
 
@@ -67,6 +67,28 @@ The pgate bench dips vdd, and the rails of the chip's pd and clock drivers with 
 | 50 ns | 0.366 V | 0.440 V | 0.294 V | 57.7 ns | 88.5 ns | 42.3 ns |
 
 While the sequencer runs, the level sense draws 8 to 24 uA from vdd_seq (13 uA at typical), and in power-down it draws nothing, since vdd_seq is held at zero.
+
+### I/O rail
+
+ug_ireg holds a rail-good detector on vddio. A Brokaw cell compares a tap of the rail with its own bandgap, so its level moves little over process and temperature, and a switched segment of the divider gives it hysteresis. While vddio is under the level, and for a restart delay of a few tens of ns after it has come back, the regulator's internal enable is held low. Every start, whether after power-down, after a late rail or after a dip, then runs the same path: vbase clamped, the reference at the rail, the pin and the pin gate charged with the gate's filter bypassed. A fall of the rail faster than about 8 V/us opens a second path, which forces not-good once vddio is 0.7 to 1 V under its own value of the last 100 ns, because on such a fall the Brokaw cell loses its current with the rail. The detector runs only while pd is low and draws nothing in power-down.
+
+The detector's level reaches the core domain as io_ok, which reads low whenever vddio is absent. ug_seq clears ready at once when io_ok falls and starts the whole wake-up wait again when it returns, while en and the iso bits stay as tr selects. So ready means that the selected path is routed with its pair biased.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| rising level | 2.720 V | 2.771 V | 2.643 V |
+| falling level | 2.534 V | 2.584 V | 2.477 V |
+| hysteresis | 186 mV | 187 mV | 166 mV |
+| pass-device headroom at the falling level | 510 mV | 461 mV | 544 mV |
+| trip on a dip to 1.5 V (0 V) with 20 ns edges, from the start of the fall | 16.3 (9.7) ns | 18.8 (10.3) ns | 15.7 (11.2) ns |
+| io_ok back after the rail returns to 3.0 V (1.5 V dip) | 50 ns | 24 ns | 38 ns |
+| pair within 3% after the rail returns, dips to 1.5 V and 0 V | 253 ns | 259 ns | 206 ns |
+| highest base current of any device, dips and late rail | 0.405 mA | 0.413 mA | 0.404 mA |
+| pair within 3% after a late vddio reaches 3.0 V, 100 ns and 100 us ramps | 241 ns | 191 ns | 200 ns |
+
+The levels, headroom and currents come from the railgood, raildip and raillate benches in `signoff run signoff/ullgate.toml` on commit 2951731, with ug_shunt extracted and the rest schematic. The levels are read on a ramp of 0.3 to 0.6 V/us, and the headroom is that of the regulator's pass device 20 ns before the falling trip, so the regulator still holds its current there. In 30 fixed-seed mismatch samples at typical the rising level had a mean of 2.723 V and a standard deviation of 24 mV, and the falling level 2.536 V and 23 mV. The falling level lies above 2.30 V, the highest rail at which a sweep without the detector saw the pair current 3% low at any corner or crossing (design notes), and the rising level lies at least 220 mV under 3.0 V at every corner and sample.
+
+On a dip with 20 ns edges the pair current leaves its 3% band a few ns into the fall, while vddio is still above the falling level, because the regulator follows the rail's slew. ready then stays high for 8 to 16 ns while the current is outside 3%, until the detector trips. From the trip on, ready is low within 1.1 ns (the raildip_ready row, whose bench sees io_ok through a bridge sampled every ns at most) until the current is back within 3%. A dip slower than the detector's response, or one that stays above the falling level, leaves ready high throughout.
 
 ## Electrical characteristics
 
