@@ -102,7 +102,8 @@ foreach t_from $dip_start
   meas tran t_trip when io_hi=0.5 fall=1 from=$t_from
   meas tran ready_before find ready_hi at=$&t_before
   let t_io = -1
-  meas tran t_io when io_hi=0.5 rise=1 from=$&t_back
+  let t_rising = $t_from + 1.02u
+  meas tran t_io when io_hi=0.5 rise=1 from=$&t_rising
   set returns = ( $returns "$&t_io" )
   set backs = ( $backs "$&t_back" )
   set trips = ( $trips "$&t_trip" )
@@ -139,7 +140,11 @@ while k < 2
   let t_back = $backs[$&item]
   let t_trip = $trips[$&item]
   let ready_before = $readies[$&item]
-  let io_ns = ($returns[$&item] - t_back) * 1e9
+  let t_io = $returns[$&item]
+  let io_ns = (t_io - t_back) * 1e9
+  if t_io lt 0
+    let io_ns = 1e4
+  end
   let in_dip = (tl ge t_from) * (tl le t_to)
   let peak = vecmax(m_high * in_dip)
   let t_out = vecmax(out * in_dip * tl)
@@ -180,7 +185,7 @@ while k < 2
   let dip_peak_ma = peak * 1e3
   let end_ma = pair_end * 1e3
   echo "dip $&k: back at $&t_back s, peak $&dip_peak_ma mA, pair $&end_ma mA at the end, within 3% $&after_ns ns after the return"
-  echo "dip $&k: io_ok back $&io_ns ns after the rail"
+  echo "dip $&k: io_ok back $&io_ns ns after the rail reached its level"
   echo "dip $&k: detector trip $&trip_ns ns after the rail starts to fall, ready high $&dip_trip_ns ns between the trip and the current's return, $&dip_wrong_ns ns while the current was outside 3%"
   if dip_peak_ma gt peak_ma
     let peak_ma = dip_peak_ma
