@@ -2,9 +2,13 @@ Ullgate base current with square ripple on the I/O rail
 .include ../spice/ug_top.spice
 
 * SUPPLIES
-vio vio_src 0 pulse({vdd-0.025} {vdd+0.025} 100n 1n 1n 499n 1u)
+* Both rails rise from zero in 20 ns with pd high and the macro wakes into TX, as in the wake
+* bench, because ngspice finds no operating point of the enabled macro with ug_ireg's
+* rail-good detector live. The square ripple rides on the rail from 100 ns.
+vio vio_ramp 0 pwl(0 0 20n {vdd-0.025})
+vripple vio_src vio_ramp pulse(0 0.05 100n 1n 1n 499n 1u)
 rio vio_src vddio 1
-vcore core_src 0 {vcore}
+vcore core_src 0 pwl(0 0 20n {vcore})
 rcore core_src vdd 1
 
 * REFERENCE CURRENT
@@ -18,18 +22,15 @@ xmsink iref nref 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CONTROLS, TX STATE
 vlow low_src 0 0
-vhigh high_src 0 {vcore}
-xbpd pd low_src vdd 0 sg13g2_buf_2
-xben en high_src vdd_seq 0 sg13g2_buf_2
+vpd pd_src 0 pwl(0 0 20n {vcore} 40n {vcore} 41n 0)
+xbpd pd pd_src vdd 0 sg13g2_buf_2
+ven en_src 0 pwl(0 0 100n 0 101n {vcore})
+xben en en_src vdd_seq 0 sg13g2_buf_2
 xbtx iso_tx low_src vdd_seq 0 sg13g2_buf_2
-xbrx iso_rx high_src vdd_seq 0 sg13g2_buf_2
+xbrx iso_rx en_src vdd_seq 0 sg13g2_buf_2
 
 * MACRO
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
-* ngspice finds no operating point of the enabled macro with ug_ireg's rail-good detector
-* live, so its delay node starts at the rail, as with the rail up, and is released for the
-* transient. The read below checks that the detector stayed good.
-.ic v(xtop.xreg.dly)={vdd} v(xtop.xreg.good)={vdd} v(xtop.xreg.goodb)=0
 rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50
@@ -54,7 +55,7 @@ meas tran pair_min min pair from=1.095u to=3.095u
 meas tran pair_mean avg pair from=1.095u to=3.095u
 meas tran sat_min min headroom from=1.095u to=3.095u
 let good_share = v(xtop.xreg.good) / v(vddio)
-meas tran good_min min good_share from=0.1u to=3.095u
+meas tran good_min min good_share from=1.095u to=3.095u
 if good_min lt 0.9
   echo "error: the rail-good detector did not stay good through the ripple"
   let good_min = detector_not_good
