@@ -137,8 +137,12 @@ class RippleFit:
 
 def fit_ripple(time, vddio, pair, settle_start):
     """Rail sensitivity of the pair current: at once after a rail edge, and once settled."""
-    middle = 0.5 * (vddio.max() + vddio.min())
-    step = vddio.max() - vddio.min()
+    # The levels come from the settled part alone, since the rail may ramp up from zero before it.
+    late = vddio[time >= settle_start]
+    if late.size < 3:
+        raise FitError("no rail samples after the start")
+    middle = 0.5 * (late.max() + late.min())
+    step = late.max() - late.min()
     if step <= 0:
         raise FitError("the rail does not move")
     edges = []

@@ -116,6 +116,16 @@ def test_ripple_fit_reads_the_tail_past_a_short_spike_the_other_way(sense):
     assert result.tau_ns == pytest.approx(50, rel=0.15)
 
 
+def test_ripple_fit_takes_its_levels_after_a_ramp_from_zero():
+    time, vddio, pair = ripple_wave()
+    ramp = time < 20e-9
+    vddio[ramp] = 3.275 * time[ramp] / 20e-9
+    result = fit.fit_ripple(time, vddio, pair, settle_start=1.1e-6)
+    assert result.fast_ua_per_v == pytest.approx(130, rel=0.03)
+    assert result.slow_ua_per_v == pytest.approx(5.0, rel=0.03)
+    assert result.vddio == pytest.approx(3.3, abs=1e-6)
+
+
 def test_ripple_fit_needs_a_moving_rail():
     time, vddio, pair = ripple_wave()
     with pytest.raises(fit.FitError):
