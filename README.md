@@ -23,7 +23,7 @@ Ullgate is a D-band transmit/receive switch macro for a 140 GHz imaging radar in
 
 ## Results
 
-The figures below come from the CI run named under the table, a whole `signoff run signoff/ullgate.toml` on a clean clone. Every transistor bench of the macro simulates the shunt cell ug_shunt from its extracted layout (the layout key of `signoff/ullgate.toml`, Magic extraction with wiring capacitance), in all four places. ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells are schematic in every run. The pd bench holds the routed sequencer as kit cells, started from its settled TX state. shifter_core_loss's and the pgate rows' benches hold no shunt, so those rows are schematic. The model's rows come from the model fitted at each corner to runs with the extracted cell, and the sequencer's rows from its RTL in Icarus and its routed layout. The source column says which. The last three columns give the same rows from a run on the schematics alone, `signoff sim signoff/ullgate.toml ls_supply sparam loop ripple wake drive pd pd_powerup power route supply model pgate --schematic -j 8` on the same commit, so that the cost of the layout can be read row by row (the seq and flow benches do not depend on it). Each cell gives the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged at that corner. The table is written by `scripts/results_table.py` from the two runs' `spec/values.csv`.
+The figures below come from the CI run named under the table, a whole `signoff run signoff/ullgate.toml` on a clean clone. Every transistor bench of the macro simulates the shunt cell ug_shunt from its extracted layout (the layout key of `signoff/ullgate.toml`, Magic extraction with wiring capacitance), in all four places. ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells are schematic in every run. The pd bench holds the routed sequencer as kit cells, started from its settled TX state. shifter_core_loss's and the pgate rows' benches hold no shunt, so those rows are schematic. The raildip and raillate benches hold ug_seq's RTL in d_cosim, as the route bench does. The model's rows come from the model fitted at each corner to runs with the extracted cell, and the sequencer's rows from its RTL in Icarus and its routed layout. The source column says which. The last three columns give the same rows from a run on the schematics alone, `signoff sim signoff/ullgate.toml ls_supply sparam loop ripple wake drive pd pd_powerup power route supply model pgate raildip raillate railgood --schematic -j 8` on the same commit, so that the cost of the layout can be read row by row (the seq and flow benches do not depend on it). Each cell gives the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged at that corner. The table is written by `scripts/results_table.py` from the two runs' `spec/values.csv`.
 
 | row | limit | typical | slow | fast | source | schematic, typical | schematic, slow | schematic, fast |
 |---|---|---|---|---|---|---|---|---|
@@ -66,17 +66,19 @@ The figures below come from the CI run named under the table, a whole `signoff r
 | pgate_assert_headroom | at least 100 mV | 481.2 | 307.1 | 676.3 | schematic | 481.2 | 307.1 | 676.3 |
 | pgate_discharge | at most 200 ns | 79.87 | 91.1 | 83.03 | schematic | 79.87 | 91.1 | 83.03 |
 
-Run: `.ci/run` on a clean clone of commit f1ea3e8, 2026-12-23, with an empty HOME, beside the schematic run above on the same commit. Both configurations ended in SIGNOFF PASS, and every planted fault failed its check. The commits after f1ea3e8 change docs and plots only.
+Run: `.ci/run` on a clean clone of commit 07a7a8c, 2026-12-23, with an empty HOME, beside the schematic run above on the same commit. Both configurations ended in SIGNOFF PASS, and every planted fault failed its check. The commits after 07a7a8c change docs and plots only.
 
-The layout costs 0.064 to 0.072 dB of insertion loss (2.761 against 2.689 dB at slow and 125 C), from the emitter's 4.9 fF to ground. Isolation moves by under 0.15 dB, and return loss is 2.2 to 6.0 dB higher with the extracted cell. The rows that the cell's DC behaviour sets (base current, damping drop, loop margin, settling) do not move. The ripple at slow reads 2.60% on the schematic against 1.53% extracted. Both runs read the same mean (0.7941 mA), and the difference lies in the highest sample (0.8085 against 0.8002 mA), 3 ns after a rising rail edge, in the spike of a few ns that each edge sets off since the reference-pin repair (design notes). No run here has shown which device sets its height. It is under 5% in both.
+The layout costs 0.064 to 0.072 dB of insertion loss (2.761 against 2.689 dB at slow and 125 C), from the emitter's 4.9 fF to ground. Isolation moves by under 0.15 dB, and return loss is 2.2 to 6.0 dB higher with the extracted cell. The rows that the cell's DC behaviour sets (base current, damping drop, loop margin, settling) do not move. The ripple bench now wakes the macro from zero before its read (design notes), and the ripple at slow reads SCHEM_RIPPLE_SLOW% on the schematic against 1.528% extracted. The spike of a few ns that each rising rail edge sets off since the reference-pin repair is still there. No run here has shown which device sets its height.
 
-In the same CI run the route bench printed, for each toggle, the lowest base current of the isolating pair in the gap, which is the margin of the break-before-make gap against the 0.1 mA at which both paths count as made: 0.199 mA at typical, 0.187 to 0.195 mA at slow and 0.194 mA at fast. The pair released at the end of the gap was under 1 uA of base current (1 ns means) 5 ns after its release at typical and fast and 6 ns at slow, 13.1 ns or more before ready rose. The pd bench read 0.799 mA on the RX pair over the five clock cycles before pd was asserted from TX, with ready and en high, and 0.1789 uA 0.4 to 0.5 us after pd. The pd_powerup bench read 0.1653 uA after power-up into power-down. The macro's power-down current rose from 0.115 uA to 0.18 uA with the iref pin's bias shifter in ug_ireg and the discharge device of ug_pgate.
+In the same CI run the route bench printed, for each toggle, the lowest base current of the isolating pair in the gap, which is the margin of the break-before-make gap against the 0.1 mA at which both paths count as made: 0.199 mA at typical, 0.188 to 0.189 mA at slow and 0.195 mA at fast. The pair released at the end of the gap was under 1 uA of base current (1 ns means) 5 ns after its release at typical and fast and 6 ns at slow, 13.1 ns or more before ready rose. The pd bench read 0.7989 mA on the RX pair over the five clock cycles before pd was asserted from TX, with ready and en high, and 0.184 uA 0.4 to 0.5 us after pd. The pd_powerup bench read 0.207 uA after power-up into power-down. The rail-good detector draws nothing in power-down, and the macro's power-down current rose from 0.179 to 0.184 uA with it and with ug_pgate's faster level sense. Active power at typical rose from 3.232 to 3.447 mW, about 0.2 mW of it the detector.
+
+The supply-fault benches read the following in the same run (datasheet, I/O rail). On dips of vddio to 1.5 V and to 0 V the highest base current of any device was 0.408 mA, the pair was within 3% 206 to 259 ns after the rail had returned, and ready was high for at most 1.1 ns between the detector's trip and the current's return. With vddio ramped from zero after the core had enabled the macro, the pair was within 3% 191 to 241 ns after vddio reached 3.0 V, and ready was never high while the current was outside 3%. The rail-good level rises at 2.643 to 2.771 V and falls at 2.477 to 2.584 V over the corners, and in 30 mismatch samples at typical the rising level had a standard deviation of 24 mV.
 
 Every row meets its limit. The insertion-loss stretch goal, which gates nothing, is missed at the slow corner with 2.761 dB at 125 C, and is met at typical (2.420 dB) and fast (2.123 dB). It rose by 0.04 dB when TL3 and TL5 went to 90 ohm, which can be drawn on TopMetal2 and loses 0.23 dB less once each line's Q follows its width (`doc/line_sweep.md`). Three recorded attempts (less emitter capacitance in the layout, a retune of the line impedances on the extracted cell, and a smaller shunt device) and an analysis of the loss floor, in the same note, show 2.5 dB out of reach at slow with this device and line Q. `signoff/pending`, which CI prints, is empty.
 
 ### Mismatch
 
-The base_current_mismatch row runs the drive bench at the typical corner with 30 fixed-seed mismatch samples. Each sample gives the highest base current of the four devices, each pair read while it is on. In the CI run above, with the extracted cell, the higher current of all four devices over both states had a mean of 0.3981 mA over the 30 samples, a standard deviation of 2.5 uA (0.63%) and a worst of 0.4051 mA. In the schematic run they had a mean of 0.3985 mA, a standard deviation of 2.3 uA and a worst of 0.4033 mA. Since case R14 of the design review each sample reads both pairs, the RX pair in TX and the TX pair in RX. The sample decks of both runs read the kit's mismatch libraries (mos_tt_mismatch for both MOS families, res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch), in which every instance of a kit device draws its own mismatch unless it sets mm_ok=0, and no instance in the project does. So every MOS device (threshold, mobility, width and length), every rppd, rsil and rhigh resistor (sheet resistance, width and length), every MIM capacitor (area) and every npn13G2 (emitter area) carries mismatch in that run, the regulator's sense resistor, its 40-unit reference string and the error amplifier's input pair among them. This was read from the decks and the kit's libraries. No run here has turned mismatch off device by device.
+The base_current_mismatch row runs the drive bench at the typical corner with 30 fixed-seed mismatch samples. Each sample gives the highest base current of the four devices, each pair read while it is on. In the CI run above, with the extracted cell, the higher current of all four devices over both states had a mean of 0.3982 mA over the 30 samples, a standard deviation of 2.6 uA (0.65%) and a worst of 0.4024 mA. In the schematic run they had a mean of SCHEM_MM_MEAN mA, a standard deviation of SCHEM_MM_SD uA and a worst of SCHEM_MM_MAX mA. The railgood rows run the same 30 samples: the rising level of the rail-good detector stayed at least 221 mV under 3.0 V, and the pass device had at least 458 mV of headroom at the falling level. Since case R14 of the design review each sample reads both pairs, the RX pair in TX and the TX pair in RX. The sample decks of both runs read the kit's mismatch libraries (mos_tt_mismatch for both MOS families, res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch), in which every instance of a kit device draws its own mismatch unless it sets mm_ok=0, and no instance in the project does. So every MOS device (threshold, mobility, width and length), every rppd, rsil and rhigh resistor (sheet resistance, width and length), every MIM capacitor (area) and every npn13G2 (emitter area) carries mismatch in that run, the regulator's sense resistor, its 40-unit reference string and the error amplifier's input pair among them. This was read from the decks and the kit's libraries. No run here has turned mismatch off device by device.
 
 ### Drawn cell
 
@@ -92,8 +94,9 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | miller_cap_width | the regulator's Miller capacitor drawn at a tenth of its area | loop_phase_margin |
 | reference_cap_size | the regulator's reference capacitor drawn at four times its area, which slows the wake-up tail fourfold and moves the model's wake-up time | model_settle (the model's wake-up, at most 500 ns), and settle as reference_cap_size_settle |
 | gap_count_short | ug_seq's gap counter loaded one cycle short | sequencer_bench |
+| restart_delay_cut | the rail-good detector's restart-delay capacitor drawn at a hundredth of its area, so the regulator restarts before its pin gate has recovered from a collapse | raildip_settle |
 
-In that CI run reference_cap_size gave a model wake-up of 638.6, 699.6 and 565.0 ns at typical, slow and fast, against the transistors' 668.9, 748.6 and 578.3 ns, so the model still tracks the slower circuit within 6.6%. miller_cap_width read -3.6, 0.3 and -5.9 degrees of phase margin, and gap_count_short failed 11 of the seq bench's 95 checks.
+In that CI run reference_cap_size gave a model wake-up of 633.6, 696.2 and 556.6 ns at typical, slow and fast, against the transistors' 663.2, 744.6 and 569.2 ns, so the model still tracks the slower circuit within 6.5%. miller_cap_width read -3.6, 0.3 and -5.9 degrees of phase margin, gap_count_short failed 15 of the seq bench's 141 checks, and restart_delay_cut left the pair at 0.62, 0.76 and 0.61 mA at typical, slow and fast at the end of the rail-dip bench, 1.1 us after the rail had come back from 0 V, against 0.80 mA before the dip.
 
 ## Model
 
@@ -101,7 +104,7 @@ In that CI run reference_cap_size gave a model wake-up of 638.6, 699.6 and 565.0
 
 `model/fit.py` fits these parameters at one corner. The model bench (`model/bench.py`, a command bench) runs the wake, ripple and S-parameter decks through the corner's header and netlist, fits the model, runs it in Icarus with `model/ug_model_tb.sv`, and prints the model's wake-up time against the transistors' settle_ns from the same run. The fit never reads settle_ns. `model/ug_model_params.svh` holds the typical corner's parameters for the sequencer bench and is written by `make model-params`.
 
-In the CI run above the model bench printed a wake-up of 211.9, 251.1 and 179.7 ns at typical, slow and fast against the transistors' 211.5, 250.8 and 179.4 ns, and a ripple of 1.508, 1.502 and 1.993% against 1.690, 1.527 and 2.014%. The model carries no term for the spike of a few ns that each rising rail edge now sets off (design notes), so its ripple reads up to 11% low at typical. The datasheet tabulates its fitted phases. `make model-sweep` on commit ed35757 gave 1.515% from 100 kHz to 0.5 MHz and 1.508% at 1 MHz, falling to 0.88% at 100 MHz, beside 1.69% from the transistors at 1 MHz. The transistors were run at 1 MHz only, so the curve above 1 MHz is the model's alone.
+In the CI run above the model bench printed a wake-up of 205.5, 243.8 and 172.3 ns at typical, slow and fast against the transistors' 205.1, 243.5 and 172.0 ns, and a ripple of 1.512, 1.502 and 1.999% against 1.691, 1.528 and 2.019%. The model has no rail-good detector, so it takes a lost I/O rail as nominal. The model carries no term for the spike of a few ns that each rising rail edge now sets off (design notes), so its ripple reads up to 11% low at typical. The datasheet tabulates its fitted phases. `make model-sweep` on commit ed35757, before the rail-good detector, gave 1.515% from 100 kHz to 0.5 MHz and 1.508% at 1 MHz, falling to 0.88% at 100 MHz, beside 1.69% from the transistors at 1 MHz. The transistors were run at 1 MHz only, so the curve above 1 MHz is the model's alone.
 
 ## Sequencer
 
@@ -181,9 +184,9 @@ The flow then writes the register values of the settled TX state with `scripts/s
 
 ### Figures
 
-On commit 2ec913e, `signoff sim signoff/ullgate.toml seq` gave 0 failures of 141 checks, 0 unknown outputs, a recovery within 1 edge and 0 unrecovered starts of 243,712. `signoff sim signoff/ullgate.toml flow` on the same commit gave a worst setup slack of 7.1615 ns, a worst hold slack of 0.1165 ns (io_sync[0] to io_sync[1] at the fast corner) and no violation. The routed subcircuit holds 214 kit cells, 23 of them flip-flops, against 181 before io_ok and 151 before the recovery from unreachable states.
+In the CI run named under the results table the seq bench gave 0 failures of 141 checks, 0 unknown outputs, a recovery within 1 edge and 0 unrecovered starts of 243,712, and the flow a worst setup slack of 7.1615 ns, a worst hold slack of 0.1165 ns (io_sync[0] to io_sync[1] at the fast corner) and no violation. The routed subcircuit holds 214 kit cells, 23 of them flip-flops, against 181 before io_ok and 151 before the recovery from unreachable states.
 
-The CI run named under the results table ran before io_ok. Its seq bench gave 0 failures of 95 checks, 0 unknown outputs, a recovery within 1 edge and 0 unrecovered starts of 121,856, and its flow a worst setup slack of 7.165 ns, a worst hold slack of 0.123 ns and no violation. The same recovery test on the RTL of commit 3931749, with its states written as plain codes so that they could be forced, left 110,032 of the 121,856 starts unrecovered (design notes).
+Before io_ok the seq bench made 95 checks and 121,856 starts. The same recovery test on the RTL of commit 3931749, with its states written as plain codes so that they could be forced, left 110,032 of the 121,856 starts unrecovered (design notes).
 
 ## Blocks
 
@@ -229,4 +232,4 @@ These commands work on a fresh machine:
 
 `make` builds a virtual environment under `build/venv` from `requirements.txt` and the Icarus image of the sequencer for the route bench. The layout script needs the klayout Python module in `PYTHON_EXE` (default `python3`), which `.ci/run` installs when it is missing.
 
-On 8 cores the CI run named under the results table took 9 min 21 s from a clean clone with an empty HOME (`time` around `.ci/run`), with 44.6 core-minutes of user time in all. Its signoff run of the macro took 325 s in the spec group and 133 s for the faults. From the times of the files in each run folder, the 83 ngspice runs of the spec group and the faults took 43.2 core-minutes together, and the longest run was the route bench at slow with 289 s. The pd bench at fast took 164 s and the flow 159 s. The previous CI run, on commit d6c8be7, took 58 minutes, 54.5 of them in the pd bench, which then ran the sequencer's clocked wake-up as transistors with its step held to 200 ps. The tries that brought it down are in the design notes.
+On 8 cores the CI run named under the results table took 11 min 16 s from a clean clone with an empty HOME (`time` around `.ci/run`), with 61.9 core-minutes of user time in all. Its signoff run of the macro took 403 s in the spec group and 204 s for the faults. From the times of the files in each run folder, the 115 runs of the spec group (mismatch samples and the seq, flow and model commands included) took 52.4 core-minutes and the 13 runs of the faults 13.9. The longest run was the pd bench at fast with 175 s, then the route bench at slow with 168 s and the flow with 116 s. The railgood bench's 30 mismatch samples take about 7 core-minutes. On a machine of 2 cores the same work would take about 35 minutes. The previous CI run, on commit d6c8be7, took 58 minutes, 54.5 of them in the pd bench, which then ran the sequencer's clocked wake-up as transistors with its step held to 200 ps. The tries that brought it down are in the design notes.

@@ -36,9 +36,9 @@ In power-down the macro draws nothing through iref, and the sink may pull the pi
 
 | mode | pd | state of the switch | supply current |
 |---|---|---|---|
-| power-down | 1 | all four shunts off, vbase clamped, sequencer unpowered | 0.179 uA at the fast corner and 125 C |
+| power-down | 1 | all four shunts off, vbase clamped, sequencer unpowered | 0.184 uA at the fast corner and 125 C |
 | wake-up | 0 | regulator starting, the pair of the branch not selected turning on | |
-| TX | 0, tr = 1 | RX pair on, ANT to TX made, ready high | 3.23 mW at typical |
+| TX | 0, tr = 1 | RX pair on, ANT to TX made, ready high | 3.45 mW at typical |
 | RX | 0, tr = 0 | TX pair on, ANT to RX made, ready high | the same as TX |
 | gap | 0 | both pairs on, both ports isolated, ready low | |
 
@@ -86,7 +86,7 @@ The detector's level reaches the core domain as io_ok, which reads low whenever 
 | highest base current of any device, dips and late rail | 0.405 mA | 0.413 mA | 0.404 mA |
 | pair within 3% after a late vddio reaches 3.0 V, 100 ns and 100 us ramps | 241 ns | 191 ns | 200 ns |
 
-The levels, headroom and currents come from the railgood, raildip and raillate benches in `signoff run signoff/ullgate.toml` on commit 2951731, with ug_shunt extracted and the rest schematic. The levels are read on a ramp of 0.3 to 0.6 V/us, and the headroom is that of the regulator's pass device 20 ns before the falling trip, so the regulator still holds its current there. In 30 fixed-seed mismatch samples at typical the rising level had a mean of 2.723 V and a standard deviation of 24 mV, and the falling level 2.536 V and 23 mV. The falling level lies above 2.30 V, the highest rail at which a sweep without the detector saw the pair current 3% low at any corner or crossing (design notes), and the rising level lies at least 220 mV under 3.0 V at every corner and sample.
+The levels, headroom and currents come from the railgood, raildip and raillate benches in the CI run on commit 07a7a8c named under the table below (the same figures as a whole `signoff run signoff/ullgate.toml` on commit 2951731), with ug_shunt extracted and the rest schematic. The levels are read on a ramp of 0.3 to 0.6 V/us, and the headroom is that of the regulator's pass device 20 ns before the falling trip, so the regulator still holds its current there. In 30 fixed-seed mismatch samples at typical the rising level had a mean of 2.723 V and a standard deviation of 24 mV, and the falling level 2.536 V and 23 mV. The falling level lies above 2.30 V, the highest rail at which a sweep without the detector saw the pair current 3% low at any corner or crossing (design notes), and the rising level lies at least 220 mV under 3.0 V at every corner and sample.
 
 On a dip with 20 ns edges the pair current leaves its 3% band a few ns into the fall, while vddio is still above the falling level, because the regulator follows the rail's slew. ready then stays high for 8 to 16 ns while the current is outside 3%, until the detector trips. From the trip on, ready is low within 1.1 ns (the raildip_ready row, whose bench sees io_ok through a bridge sampled every ns at most) until the current is back within 3%. A dip slower than the detector's response, or one that stays above the falling level, leaves ready high throughout.
 
@@ -101,41 +101,50 @@ The table gives every row of the specification and the project's own rows at eac
 | return_loss | at least 8 dB | 28.14 | 27 | 28.87 | extracted ug_shunt |
 | insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.42 | 2.761 | 2.123 | extracted ug_shunt |
 | isolation_stretch (stretch, gates nothing) | at least 22 dB | 30.12 | 27.35 | 33.48 | extracted ug_shunt |
-| ripple | at most 5 % | 1.69 | 1.527 | 2.014 | extracted ug_shunt |
-| pass_headroom | at least 100 mV | 947.8 | 839.1 | 1049 | extracted ug_shunt |
-| settle | at most 500 ns | 211.5 | 250.8 | 179.4 | extracted ug_shunt |
+| ripple | at most 5 % | 1.691 | 1.528 | 2.019 | extracted ug_shunt |
+| pass_headroom | at least 100 mV | 947.8 | 839 | 1049 | extracted ug_shunt |
+| settle | at most 500 ns | 205.1 | 243.5 | 172 | extracted ug_shunt |
 | base_current | at most 0.5 mA | 0.3949 | 0.3971 | 0.3933 | extracted ug_shunt |
 | damping_drop | at most 30 mV | 11.63 | 10.38 | 13.34 | extracted ug_shunt |
-| base_current_mismatch | at most 0.5 mA | 0.4051 | - | - | extracted ug_shunt |
-| loop_phase_margin | at least 50 deg | 67.18 | 69.44 | 65.09 | extracted ug_shunt |
-| powerdown_current | at most 2 uA | - | - | 0.1789 | extracted ug_shunt |
-| active_power | at most 7.5 mW | 3.232 | - | - | extracted ug_shunt |
+| base_current_mismatch | at most 0.5 mA | 0.4024 | - | - | extracted ug_shunt |
+| loop_phase_margin | at least 50 deg | 67.18 | 69.44 | 65.08 | extracted ug_shunt |
+| powerdown_current | at most 2 uA | - | - | 0.184 | extracted ug_shunt |
+| active_power | at most 7.5 mW | 3.447 | - | - | extracted ug_shunt |
 | route_typical | at most 0 states | 0 | - | - | extracted ug_shunt |
 | route | at most 0 states | 0 | 0 | 0 | extracted ug_shunt |
-| model_wakeup | at most 15 % | 0.179 | 0.134 | 0.187 | model, fitted to runs with extracted ug_shunt |
+| model_wakeup | at most 15 % | 0.192 | 0.14 | 0.199 | model, fitted to runs with extracted ug_shunt |
 | sequencer_bench | at most 0 checks | 0 | - | - | RTL of ug_seq in Icarus |
 | sequencer_reset | at most 0 outputs | 0 | - | - | RTL of ug_seq in Icarus |
-| flow_setup_slack | at least 0 ns | 7.165 | - | - | routed ug_seq |
-| flow_hold_slack | at least 0 ns | 0.1232 | - | - | routed ug_seq |
+| flow_setup_slack | at least 0 ns | 7.162 | - | - | routed ug_seq |
+| flow_hold_slack | at least 0 ns | 0.1165 | - | - | routed ug_seq |
 | flow_violations | at most 0 violations | 0 | - | - | routed ug_seq |
 | shifter_core_loss | at most 0.1 V | 2.847e-06 | 2.106e-07 | 2.345e-05 | schematic |
-| supply_ramp_off | at most 1 uA | 7.116e-14 | 1.879e-14 | 4.783e-14 | extracted ug_shunt |
+| supply_ramp_off | at most 1 uA | 7.126e-14 | 2.849e-14 | 2.625e-14 | extracted ug_shunt |
 | supply_ramp_active | at least 0.2 mA | 0.3992 | 0.3993 | 0.3994 | extracted ug_shunt |
-| sequencer_supply_drop | at most 50 mV | 27.8 | 24.18 | 36.57 | extracted ug_shunt |
-| model_settle | at most 500 ns | 211.9 | 251.1 | 179.7 | model, fitted to runs with extracted ug_shunt |
-| powerdown_entry_pair | at least 0.7 mA | - | - | 0.7988 | extracted ug_shunt |
-| powerdown_current_powerup | at most 2 uA | - | - | 0.1653 | extracted ug_shunt |
+| sequencer_supply_drop | at most 50 mV | 28.88 | 25.25 | 37.97 | extracted ug_shunt |
+| model_settle | at most 500 ns | 205.5 | 243.8 | 172.3 | model, fitted to runs with extracted ug_shunt |
+| powerdown_entry_pair | at least 0.7 mA | - | - | 0.7989 | extracted ug_shunt |
+| powerdown_current_powerup | at most 2 uA | - | - | 0.2065 | extracted ug_shunt |
 | sequencer_recovery | at most 0 starts | 0 | - | - | RTL of ug_seq in Icarus |
 | sequencer_recovery_cycles | at most 1 cycles | 1 | - | - | RTL of ug_seq in Icarus |
-| base_current_peak | at most 0.5 mA | 0.3962 | 0.3984 | 0.3941 | extracted ug_shunt |
-| base_current_peak_wake | at most 0.5 mA | 0.3949 | 0.3971 | 0.3936 | extracted ug_shunt |
-| pgate_release_margin | at least 100 mV | 236.1 | 203.6 | 326.5 | schematic |
+| base_current_peak | at most 0.5 mA | 0.397 | 0.3983 | 0.3941 | extracted ug_shunt |
+| base_current_peak_wake | at most 0.5 mA | 0.3949 | 0.3971 | 0.3934 | extracted ug_shunt |
+| pgate_release_margin | at least 100 mV | 274.2 | 252.2 | 354.8 | schematic |
 | pgate_missed_reset | at most 0 events | 0 | 0 | 0 | schematic |
-| pgate_assert_margin | at least 50 mV | 163.8 | 119.1 | 259.6 | schematic |
-| pgate_assert_headroom | at least 100 mV | 481.2 | 307.1 | 676.3 | schematic |
-| pgate_discharge | at most 200 ns | 79.87 | 91.1 | 83.03 | schematic |
+| pgate_assert_margin | at least 50 mV | 193.3 | 162.5 | 285 | schematic |
+| pgate_assert_headroom | at least 100 mV | 450.8 | 262.8 | 649.5 | schematic |
+| pgate_discharge | at most 200 ns | 79.26 | 90.82 | 82.08 | schematic |
+| raildip_peak | at most 0.5 mA | 0.4038 | 0.408 | 0.4035 | extracted ug_shunt |
+| raildip_settle | at most 500 ns | 252.7 | 259.3 | 205.9 | extracted ug_shunt |
+| raildip_ready | at most 2 ns | 1.1 | 1.051 | 1.1 | extracted ug_shunt |
+| raillate_settle | at most 500 ns | 240.6 | 191.1 | 200.3 | extracted ug_shunt |
+| raillate_peak | at most 0.5 mA | 0.4048 | 0.4129 | 0.4025 | extracted ug_shunt |
+| railgood_rise_margin | at least 100 mV | 280.3 | 229.5 | 357.3 | extracted ug_shunt |
+| railgood_hold | at least 100 mV | 509.6 | 460.8 | 543.6 | extracted ug_shunt |
+| railgood_rise_margin_mismatch | at least 100 mV | 220.9 | - | - | extracted ug_shunt |
+| railgood_hold_mismatch | at least 100 mV | 458.3 | - | - | extracted ug_shunt |
 
-Run: `.ci/run` on a clean clone of commit f1ea3e8, 2026-12-23, which ended in SIGNOFF PASS. The README gives the same rows beside a run on the schematics alone.
+Run: `.ci/run` on a clean clone of commit 07a7a8c, 2026-12-23, which ended in SIGNOFF PASS. The README gives the same rows beside a run on the schematics alone.
 
 The insertion-loss stretch goal of 2.5 dB, which gates nothing, is missed at the slow corner with 2.761 dB at 125 C and met at typical (2.420 dB) and fast (2.123 dB). Three recorded attempts and an analysis of the loss floor, in `doc/line_sweep.md`, show it out of reach with this device and line Q. The isolation stretch goal of 22 dB is met at every corner.
 
