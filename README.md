@@ -32,43 +32,52 @@ The figures below come from the CI run named under the table, a whole `signoff r
 | return_loss | at least 8 dB | 28.14 | 27 | 28.87 | extracted ug_shunt | 23.95 | 24.84 | 22.91 |
 | insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.42 | 2.761 | 2.123 | extracted ug_shunt | 2.354 | 2.689 | 2.059 |
 | isolation_stretch (stretch, gates nothing) | at least 22 dB | 30.12 | 27.35 | 33.48 | extracted ug_shunt | 30 | 27.27 | 33.33 |
-| ripple | at most 5 % | 1.69 | 1.527 | 2.014 | extracted ug_shunt | 1.69 | 2.602 | 2.016 |
-| pass_headroom | at least 100 mV | 947.8 | 839.1 | 1049 | extracted ug_shunt | 947.8 | 839.1 | 1049 |
-| settle | at most 500 ns | 211.5 | 250.8 | 179.4 | extracted ug_shunt | 211.6 | 250.8 | 179.4 |
+| ripple | at most 5 % | 1.691 | 1.528 | 2.019 | extracted ug_shunt | 1.691 | 1.564 | 2.021 |
+| pass_headroom | at least 100 mV | 947.8 | 839 | 1049 | extracted ug_shunt | 947.8 | 839 | 1049 |
+| settle | at most 500 ns | 205.1 | 243.5 | 172 | extracted ug_shunt | 205.1 | 243.5 | 172 |
 | base_current | at most 0.5 mA | 0.3949 | 0.3971 | 0.3933 | extracted ug_shunt | 0.3949 | 0.3971 | 0.3933 |
 | damping_drop | at most 30 mV | 11.63 | 10.38 | 13.34 | extracted ug_shunt | 11.63 | 10.38 | 13.34 |
-| base_current_mismatch | at most 0.5 mA | 0.4051 | - | - | extracted ug_shunt | 0.4033 | - | - |
-| loop_phase_margin | at least 50 deg | 67.18 | 69.44 | 65.09 | extracted ug_shunt | 67.18 | 69.44 | 65.09 |
-| powerdown_current | at most 2 uA | - | - | 0.1789 | extracted ug_shunt | - | - | 0.1789 |
-| active_power | at most 7.5 mW | 3.232 | - | - | extracted ug_shunt | 3.232 | - | - |
+| base_current_mismatch | at most 0.5 mA | 0.4024 | - | - | extracted ug_shunt | 0.4039 | - | - |
+| loop_phase_margin | at least 50 deg | 67.18 | 69.44 | 65.08 | extracted ug_shunt | 67.18 | 69.44 | 65.09 |
+| powerdown_current | at most 2 uA | - | - | 0.184 | extracted ug_shunt | - | - | - |
+| active_power | at most 7.5 mW | 3.447 | - | - | extracted ug_shunt | 3.447 | - | - |
 | route_typical | at most 0 states | 0 | - | - | extracted ug_shunt | 0 | - | - |
 | route | at most 0 states | 0 | 0 | 0 | extracted ug_shunt | 0 | 0 | 0 |
-| model_wakeup | at most 15 % | 0.179 | 0.134 | 0.187 | model, fitted to runs with extracted ug_shunt | 0.175 | 0.13 | 0.186 |
+| model_wakeup | at most 15 % | 0.192 | 0.14 | 0.199 | model, fitted to runs with extracted ug_shunt | 0.188 | 0.135 | 0.199 |
 | sequencer_bench | at most 0 checks | 0 | - | - | RTL of ug_seq in Icarus | - | - | - |
 | sequencer_reset | at most 0 outputs | 0 | - | - | RTL of ug_seq in Icarus | - | - | - |
-| flow_setup_slack | at least 0 ns | 7.165 | - | - | routed ug_seq | - | - | - |
-| flow_hold_slack | at least 0 ns | 0.1232 | - | - | routed ug_seq | - | - | - |
+| flow_setup_slack | at least 0 ns | 7.162 | - | - | routed ug_seq | - | - | - |
+| flow_hold_slack | at least 0 ns | 0.1165 | - | - | routed ug_seq | - | - | - |
 | flow_violations | at most 0 violations | 0 | - | - | routed ug_seq | - | - | - |
 | shifter_core_loss | at most 0.1 V | 2.847e-06 | 2.106e-07 | 2.345e-05 | schematic | 2.847e-06 | 2.106e-07 | 2.345e-05 |
-| supply_ramp_off | at most 1 uA | 7.116e-14 | 1.879e-14 | 4.783e-14 | extracted ug_shunt | 1.298e-13 | 5.626e-14 | 4.819e-14 |
+| supply_ramp_off | at most 1 uA | 7.126e-14 | 2.849e-14 | 2.625e-14 | extracted ug_shunt | 1e-13 | 6.199e-14 | 4.874e-14 |
 | supply_ramp_active | at least 0.2 mA | 0.3992 | 0.3993 | 0.3994 | extracted ug_shunt | 0.3992 | 0.3993 | 0.3994 |
-| sequencer_supply_drop | at most 50 mV | 27.8 | 24.18 | 36.57 | extracted ug_shunt | 27.84 | 24.18 | 36.56 |
-| model_settle | at most 500 ns | 211.9 | 251.1 | 179.7 | model, fitted to runs with extracted ug_shunt | 211.9 | 251.1 | 179.7 |
-| powerdown_entry_pair | at least 0.7 mA | - | - | 0.7988 | extracted ug_shunt | - | - | 0.7988 |
-| powerdown_current_powerup | at most 2 uA | - | - | 0.1653 | extracted ug_shunt | - | - | 0.1653 |
+| sequencer_supply_drop | at most 50 mV | 28.88 | 25.25 | 37.97 | extracted ug_shunt | 28.84 | 25.25 | 37.97 |
+| model_settle | at most 500 ns | 205.5 | 243.8 | 172.3 | model, fitted to runs with extracted ug_shunt | 205.5 | 243.8 | 172.3 |
+| powerdown_entry_pair | at least 0.7 mA | - | - | 0.7989 | extracted ug_shunt | - | - | - |
+| powerdown_current_powerup | at most 2 uA | - | - | 0.2065 | extracted ug_shunt | - | - | 0.2065 |
 | sequencer_recovery | at most 0 starts | 0 | - | - | RTL of ug_seq in Icarus | - | - | - |
 | sequencer_recovery_cycles | at most 1 cycles | 1 | - | - | RTL of ug_seq in Icarus | - | - | - |
-| base_current_peak | at most 0.5 mA | 0.3962 | 0.3984 | 0.3941 | extracted ug_shunt | 0.3962 | 0.3984 | 0.3941 |
-| base_current_peak_wake | at most 0.5 mA | 0.3949 | 0.3971 | 0.3936 | extracted ug_shunt | 0.3949 | 0.3971 | 0.3933 |
-| pgate_release_margin | at least 100 mV | 236.1 | 203.6 | 326.5 | schematic | 236.1 | 203.6 | 326.5 |
+| base_current_peak | at most 0.5 mA | 0.397 | 0.3983 | 0.3941 | extracted ug_shunt | 0.3963 | 0.4007 | 0.394 |
+| base_current_peak_wake | at most 0.5 mA | 0.3949 | 0.3971 | 0.3934 | extracted ug_shunt | 0.3949 | 0.3971 | 0.3933 |
+| pgate_release_margin | at least 100 mV | 274.2 | 252.2 | 354.8 | schematic | 274.2 | 252.2 | 354.8 |
 | pgate_missed_reset | at most 0 events | 0 | 0 | 0 | schematic | 0 | 0 | 0 |
-| pgate_assert_margin | at least 50 mV | 163.8 | 119.1 | 259.6 | schematic | 163.8 | 119.1 | 259.6 |
-| pgate_assert_headroom | at least 100 mV | 481.2 | 307.1 | 676.3 | schematic | 481.2 | 307.1 | 676.3 |
-| pgate_discharge | at most 200 ns | 79.87 | 91.1 | 83.03 | schematic | 79.87 | 91.1 | 83.03 |
+| pgate_assert_margin | at least 50 mV | 193.3 | 162.5 | 285 | schematic | 193.3 | 162.5 | 285 |
+| pgate_assert_headroom | at least 100 mV | 450.8 | 262.8 | 649.5 | schematic | 450.8 | 262.8 | 649.5 |
+| pgate_discharge | at most 200 ns | 79.26 | 90.82 | 82.08 | schematic | 79.26 | 90.82 | 82.08 |
+| raildip_peak | at most 0.5 mA | 0.4038 | 0.408 | 0.4035 | extracted ug_shunt | 0.4036 | 0.4092 | 0.4033 |
+| raildip_settle | at most 500 ns | 252.7 | 259.3 | 205.9 | extracted ug_shunt | 252.7 | 259.3 | 205.9 |
+| raildip_ready | at most 2 ns | 1.1 | 1.051 | 1.1 | extracted ug_shunt | 1.102 | 1.1 | 1.1 |
+| raillate_settle | at most 500 ns | 240.6 | 191.1 | 200.3 | extracted ug_shunt | 240.6 | 191.1 | 200.3 |
+| raillate_peak | at most 0.5 mA | 0.4048 | 0.4129 | 0.4025 | extracted ug_shunt | 0.4079 | 0.4134 | 0.4002 |
+| railgood_rise_margin | at least 100 mV | 280.3 | 229.5 | 357.3 | extracted ug_shunt | 280.3 | 229.5 | 357.3 |
+| railgood_hold | at least 100 mV | 509.6 | 460.8 | 543.6 | extracted ug_shunt | 509.6 | 460.8 | 543.7 |
+| railgood_rise_margin_mismatch | at least 100 mV | 220.9 | - | - | extracted ug_shunt | 220.9 | - | - |
+| railgood_hold_mismatch | at least 100 mV | 458.3 | - | - | extracted ug_shunt | 459.2 | - | - |
 
-Run: `.ci/run` on a clean clone of commit 07a7a8c, 2026-12-23, with an empty HOME, beside the schematic run above on the same commit. Both configurations ended in SIGNOFF PASS, and every planted fault failed its check. The commits after 07a7a8c change docs and plots only.
+Run: `.ci/run` on a clean clone of commit 07a7a8c, 2026-12-23, with an empty HOME, beside the schematic run above on the same commit. Both configurations ended in SIGNOFF PASS, and every planted fault failed its check. The commits after 07a7a8c change docs and plots only. In the schematic run the pd bench at fast stopped at 62 ns, as pd rose, with "timestep too small" in a shunt HBT of the schematic cell, so powerdown_current and powerdown_entry_pair have no schematic figure. The same bench with the extracted cell ran through in CI. No change was made for the schematic run.
 
-The layout costs 0.064 to 0.072 dB of insertion loss (2.761 against 2.689 dB at slow and 125 C), from the emitter's 4.9 fF to ground. Isolation moves by under 0.15 dB, and return loss is 2.2 to 6.0 dB higher with the extracted cell. The rows that the cell's DC behaviour sets (base current, damping drop, loop margin, settling) do not move. The ripple bench now wakes the macro from zero before its read (design notes), and the ripple at slow reads SCHEM_RIPPLE_SLOW% on the schematic against 1.528% extracted. The spike of a few ns that each rising rail edge sets off since the reference-pin repair is still there. No run here has shown which device sets its height.
+The layout costs 0.064 to 0.072 dB of insertion loss (2.761 against 2.689 dB at slow and 125 C), from the emitter's 4.9 fF to ground. Isolation moves by under 0.15 dB, and return loss is 2.2 to 6.0 dB higher with the extracted cell. The rows that the cell's DC behaviour sets (base current, damping drop, loop margin, settling) do not move. The ripple bench now wakes the macro from zero before its read (design notes), and the ripple at slow reads 1.564% on the schematic against 1.528% extracted. The spike of a few ns that each rising rail edge sets off since the reference-pin repair is still there. No run here has shown which device sets its height.
 
 In the same CI run the route bench printed, for each toggle, the lowest base current of the isolating pair in the gap, which is the margin of the break-before-make gap against the 0.1 mA at which both paths count as made: 0.199 mA at typical, 0.188 to 0.189 mA at slow and 0.195 mA at fast. The pair released at the end of the gap was under 1 uA of base current (1 ns means) 5 ns after its release at typical and fast and 6 ns at slow, 13.1 ns or more before ready rose. The pd bench read 0.7989 mA on the RX pair over the five clock cycles before pd was asserted from TX, with ready and en high, and 0.184 uA 0.4 to 0.5 us after pd. The pd_powerup bench read 0.207 uA after power-up into power-down. The rail-good detector draws nothing in power-down, and the macro's power-down current rose from 0.179 to 0.184 uA with it and with ug_pgate's faster level sense. Active power at typical rose from 3.232 to 3.447 mW, about 0.2 mW of it the detector.
 
@@ -78,7 +87,7 @@ Every row meets its limit. The insertion-loss stretch goal, which gates nothing,
 
 ### Mismatch
 
-The base_current_mismatch row runs the drive bench at the typical corner with 30 fixed-seed mismatch samples. Each sample gives the highest base current of the four devices, each pair read while it is on. In the CI run above, with the extracted cell, the higher current of all four devices over both states had a mean of 0.3982 mA over the 30 samples, a standard deviation of 2.6 uA (0.65%) and a worst of 0.4024 mA. In the schematic run they had a mean of SCHEM_MM_MEAN mA, a standard deviation of SCHEM_MM_SD uA and a worst of SCHEM_MM_MAX mA. The railgood rows run the same 30 samples: the rising level of the rail-good detector stayed at least 221 mV under 3.0 V, and the pass device had at least 458 mV of headroom at the falling level. Since case R14 of the design review each sample reads both pairs, the RX pair in TX and the TX pair in RX. The sample decks of both runs read the kit's mismatch libraries (mos_tt_mismatch for both MOS families, res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch), in which every instance of a kit device draws its own mismatch unless it sets mm_ok=0, and no instance in the project does. So every MOS device (threshold, mobility, width and length), every rppd, rsil and rhigh resistor (sheet resistance, width and length), every MIM capacitor (area) and every npn13G2 (emitter area) carries mismatch in that run, the regulator's sense resistor, its 40-unit reference string and the error amplifier's input pair among them. This was read from the decks and the kit's libraries. No run here has turned mismatch off device by device.
+The base_current_mismatch row runs the drive bench at the typical corner with 30 fixed-seed mismatch samples. Each sample gives the highest base current of the four devices, each pair read while it is on. In the CI run above, with the extracted cell, the higher current of all four devices over both states had a mean of 0.3982 mA over the 30 samples, a standard deviation of 2.6 uA (0.65%) and a worst of 0.4024 mA. In the schematic run they had a mean of 0.3986 mA, a standard deviation of 2.8 uA and a worst of 0.4039 mA. The railgood rows run the same 30 samples: the rising level of the rail-good detector stayed at least 221 mV under 3.0 V, and the pass device had at least 458 mV of headroom at the falling level. Since case R14 of the design review each sample reads both pairs, the RX pair in TX and the TX pair in RX. The sample decks of both runs read the kit's mismatch libraries (mos_tt_mismatch for both MOS families, res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch), in which every instance of a kit device draws its own mismatch unless it sets mm_ok=0, and no instance in the project does. So every MOS device (threshold, mobility, width and length), every rppd, rsil and rhigh resistor (sheet resistance, width and length), every MIM capacitor (area) and every npn13G2 (emitter area) carries mismatch in that run, the regulator's sense resistor, its 40-unit reference string and the error amplifier's input pair among them. This was read from the decks and the kit's libraries. No run here has turned mismatch off device by device.
 
 ### Drawn cell
 
