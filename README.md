@@ -113,7 +113,7 @@ In that CI run reference_cap_size gave a model wake-up of 633.6, 696.2 and 556.6
 
 `model/fit.py` fits these parameters at one corner. The model bench (`model/bench.py`, a command bench) runs the wake, ripple and S-parameter decks through the corner's header and netlist, fits the model, runs it in Icarus with `model/ug_model_tb.sv`, and prints the model's wake-up time against the transistors' settle_ns from the same run. The fit never reads settle_ns. `model/ug_model_params.svh` holds the typical corner's parameters for the sequencer bench and is written by `make model-params`.
 
-In the CI run above the model bench printed a wake-up of 205.5, 243.8 and 172.3 ns at typical, slow and fast against the transistors' 205.1, 243.5 and 172.0 ns, and a ripple of 1.512, 1.502 and 1.999% against 1.691, 1.528 and 2.019%. The model has no rail-good detector, so it takes a lost I/O rail as nominal. The model carries no term for the spike of a few ns that each rising rail edge now sets off (design notes), so its ripple reads up to 11% low at typical. The datasheet tabulates its fitted phases. `make model-sweep` on commit ed35757, before the rail-good detector, gave 1.515% from 100 kHz to 0.5 MHz and 1.508% at 1 MHz, falling to 0.88% at 100 MHz, beside 1.69% from the transistors at 1 MHz. The transistors were run at 1 MHz only, so the curve above 1 MHz is the model's alone.
+In the CI run above the model bench printed a wake-up of 205.5, 243.8 and 172.3 ns at typical, slow and fast against the transistors' 205.1, 243.5 and 172.0 ns, and a ripple of 1.512, 1.502 and 1.999% against 1.691, 1.528 and 2.019%. The model has no rail-good detector, so it takes a lost I/O rail as nominal. The model carries no term for the spike of a few ns that each rising rail edge now sets off (design notes), so its ripple reads up to 11% low at typical. The datasheet tabulates its fitted phases. `make model-sweep` on commit 4d26778 gave 1.519% from 100 kHz to 0.5 MHz and 1.512% at 1 MHz, falling to 0.89% at 100 MHz, beside 1.69% from the transistors at 1 MHz. The transistors were run at 1 MHz only, so the curve above 1 MHz is the model's alone.
 
 ## Sequencer
 

@@ -182,11 +182,11 @@ S-parameters from 110 to 170 GHz in both states, at each corner's own temperatur
 
 ![S-parameters](datasheet_sparam.png)
 
-On-pair base current from the enable edge, transistors and the model fitted at the same corner. At the fast corner the transistors' current first peaks at 0.50 mA for the pair (0.25 mA a device) about 35 ns after en and dips before the loop's tail, which the model's dead time and slew do not follow:
+On-pair base current from the enable edge, transistors and the model fitted at the same corner. At the fast corner the transistors' current first peaks at 0.52 mA for the pair (0.26 mA a device) about 35 ns after en and dips before the loop's tail, which the model's dead time and slew do not follow:
 
 ![wake-up](datasheet_wake.png)
 
-Peak-to-peak on-pair base current with a 50 mVpp square ripple of 1 ns edges on vddio, from `make model-sweep` at the typical corner on commit ed35757, beside the transistors at 1 MHz, which is the only rate at which the transistors were run. The ripple row of the specification is judged on the transistors at 1 MHz. Above about 2 MHz the half-period becomes comparable with the 95 ns over which the current recovers from each edge, so the model's peak-to-peak falls.
+Peak-to-peak on-pair base current with a 50 mVpp square ripple of 1 ns edges on vddio, from `make model-sweep` at the typical corner on commit 4d26778, beside the transistors at 1 MHz, which is the only rate at which the transistors were run. The ripple row of the specification is judged on the transistors at 1 MHz. Above about 2 MHz the half-period becomes comparable with the 95 ns over which the current recovers from each edge, so the model's peak-to-peak falls.
 
 ![ripple](datasheet_ripple.png)
 
