@@ -78,4 +78,4 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - A restart delay of 0.15 pF let the internal enable rise 10 to 20 ns after a dip to 0 V, before the pin gate's bias had recovered, and the pair ended the rail-dip bench at 0.6 mA, drifting up through the pin gate's megohm filter. The delay capacitor is 0.49 pF. The planted fault restart_delay_cut keeps this case.
 - In the rail-dip bench each d_cosim event, such as ready rising, cut the step and left a spike of one time point on the base currents, up to 0.502 mA at slow. The currents are judged on 1 ns means, as in the route bench. d_cosim does not start again after a reset, so the late-rail bench holds both ramps in one run.
 - The railgood bench with a step of up to 10 ns stopped with "timestep too small" in an off shunt HBT as the detector tripped, in 3 of 30 mismatch samples and at two crossings. Its step is held to 2 ns.
-- With the rail-good detector in ug_ireg, the benches that start from an operating point with the macro enabled (sparam, loop, ripple, bias_loss, and the model bench's S-parameter runs) found none: dynamic and true gmin stepping, source stepping and ngspice's transient operating point all failed, at most corners and temperatures, where before the detector they converged at once. Runs of ug_ireg alone at an operating point (a deck outside the project) converged at once with the internal enable taken from en alone, with the detector off, or with the Brokaw cell's output held, and failed with the detector live. Neither a full set of nodesets, KLU, more iterations, rshunt, gmin or reltol settings, a transient operating point with ramped supplies, nor cascodes on the cell's collectors made every corner converge. The small-signal benches now hold the detector's delay node at the rail through a resistor of 1 ohm at DC and 1e15 ohm in the analysis, and check after the operating point that the detector's own output stands good (above 0.99 of vddio in every run so far). The ripple bench starts the same node at the rail with .ic and releases it for the transient, and checks that the detector stays good through the read. The transient benches that ramp the rails from zero run the detector free.
+- With the rail-good detector in ug_ireg, the benches that start from an operating point with the macro enabled (sparam, loop, ripple, bias_loss, and the model bench's S-parameter runs) found none: dynamic and true gmin stepping, source stepping and ngspice's transient operating point all failed, at most corners and temperatures, where before the detector they converged at once. Runs of ug_ireg alone at an operating point (a deck outside the project) converged at once with the internal enable taken from en alone, with the detector off, or with the Brokaw cell's output held, and failed with the detector live. Neither a full set of nodesets, KLU, more iterations, rshunt, gmin or reltol settings, a transient operating point with ramped supplies, nor cascodes on the cell's collectors made every corner converge. The small-signal benches now hold the detector's delay node at the rail through a resistor of 1 ohm at DC and 1e15 ohm in the analysis, and check after the operating point that the detector's own output stands good (above 0.99 of vddio in every run so far). The ripple bench started the same node at the rail with .ic at first, which still failed with the schematic cell at typical. It now ramps both rails from zero with pd high and wakes the macro into TX before its read, like the wake bench, and checks that the detector stays good through the read. The model's ripple fit then took its levels from the whole rail, ramp included, and found no edge. It now takes them after the start of its window. The transient benches that ramp the rails from zero run the detector free.
