@@ -384,6 +384,19 @@ module seq_tb;
   endtask
 
   // Break-before-make of one toggle on the pins, between a tr change and a later time
+  // Starts a toggle to route_tx and drops io_ok three cycles into its gap
+  task automatic lose_in_gap(input logic route_tx, output real start, output int change_edge, output real lost_ns);
+    @(negedge clk);
+    start = $realtime;
+    change_edge = edges;
+    tr = route_tx;
+    for (int wait_count = 0; wait_count < 10 && (route_tx ? iso_tx : iso_rx) !== 1'b1; wait_count++) cycles(1);
+    cycles(3);
+    #(2.0);
+    lost_ns = $realtime;
+    io_ok = 1'b0;
+  endtask
+
   task automatic gap_checks(input string label, input real from_ns, input int change_edge, input real to_ns,
                             input logic route_tx, input int gap_cycles, input bit at_once, output int released);
     int    outgoing;
@@ -646,15 +659,7 @@ module seq_tb;
     // IO_OK LOST AND BACK WITHIN A GAP
     // The gap runs out, and the whole wait follows it because the regulator restarted meanwhile.
     begin_scenario("io_ok lost and back within a gap");
-    @(negedge clk);
-    start = $realtime;
-    change_edge = edges;
-    tr = 1'b0;
-    for (int wait_count = 0; wait_count < 10 && iso_rx !== 1'b1; wait_count++) cycles(1);
-    cycles(3);
-    #(2.0);
-    lost_ns = $realtime;
-    io_ok = 1'b0;
+    lose_in_gap(1'b0, start, change_edge, lost_ns);
     cycles(5);
     io_ok = 1'b1;
     rise_edge = edges;
@@ -675,15 +680,7 @@ module seq_tb;
 
     // IO_OK LOST DURING A GAP UNTIL AFTER IT
     begin_scenario("io_ok lost during a gap until after it");
-    @(negedge clk);
-    start = $realtime;
-    change_edge = edges;
-    tr = 1'b1;
-    for (int wait_count = 0; wait_count < 10 && iso_tx !== 1'b1; wait_count++) cycles(1);
-    cycles(3);
-    #(2.0);
-    lost_ns = $realtime;
-    io_ok = 1'b0;
+    lose_in_gap(1'b1, start, change_edge, lost_ns);
     cycles(gap_cycles + 20);
     io_ok = 1'b1;
     rise_edge = edges;
