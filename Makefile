@@ -61,6 +61,7 @@ test: own-tests signoff
 # Crossings of the specification's ranges, outside CI. Every crossing runs even when one misses a
 # row, and the target fails at the end if any binding row was missed or not measured.
 CROSSINGS := slow slow_cold_split fast_hot_low slow_bcs_cold slow_bcs_hot fast_wcs_cold fast_wcs_hot slow_hot_iref
+CROSS_JOBS ?= 2
 CROSSING_BENCHES := drive loop ripple wake sparam ls_supply pgate railgood raildip
 
 crossings: all layout
@@ -68,7 +69,7 @@ crossings: all layout
 	mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
 	  echo "crossing $$corner"; \
-	  signoff sim crossings/ullgate_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	  signoff sim crossings/ullgate_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(CROSS_JOBS) \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || { status=1; echo "  failed, see build/crossings/$$corner.log"; }; \
 	  grep -E '^row ' build/crossings/$$corner.log | sed 's/^/  /'; \
 	done; \

@@ -83,17 +83,23 @@ def at(network, frequency):
 
 
 def figures(networks):
-    """Insertion loss at 140 GHz, isolation and return loss, each the worst over the states."""
-    insertion, isolation, return_loss = [], [], []
+    """Insertion loss at 140 GHz, isolation and return losses, each the worst over the states."""
+    insertion, isolation, return_loss, output_return_loss, tx_rx_isolation = [], [], [], [], []
     for state, (_, selected, off) in STATES.items():
         network = networks[state]
+        isolation_band = band(network, *ISOLATION_BAND)
+        return_loss_band = band(network, *RETURN_LOSS_BAND)
         insertion.append(loss_db(network, selected)[at(network, IL_FREQUENCY)])
-        isolation.append(loss_db(network, off)[band(network, *ISOLATION_BAND)].min())
-        return_loss.append(loss_db(network, 1)[band(network, *RETURN_LOSS_BAND)].min())
+        isolation.append(loss_db(network, off)[isolation_band].min())
+        return_loss.append(loss_db(network, 1)[return_loss_band].min())
+        output_return_loss.append(loss_db(network, selected, selected)[return_loss_band].min())
+        tx_rx_isolation.append(loss_db(network, 3, 2)[isolation_band].min())
     return {
         "il_140_db": max(insertion),
         "iso_min_db": min(isolation),
         "rl_min_db": min(return_loss),
+        "orl_min_db": min(output_return_loss),
+        "iso_txrx_min_db": min(tx_rx_isolation),
     }
 
 

@@ -32,6 +32,8 @@ def test_worst_in_tx_insertion_rx_isolation_at_upper_edge():
     assert result["il_140_db"] == pytest.approx(2.6, abs=0.01)
     assert result["iso_min_db"] == pytest.approx(19.5, abs=0.01)
     assert result["rl_min_db"] == pytest.approx(MISMATCH_DB, abs=0.01)
+    assert result["orl_min_db"] == pytest.approx(9.0, abs=0.01)
+    assert result["iso_txrx_min_db"] == pytest.approx(19.0, abs=0.01)
 
 
 def test_worst_in_rx_insertion_tx_isolation_at_lower_edge():
@@ -39,6 +41,8 @@ def test_worst_in_rx_insertion_tx_isolation_at_lower_edge():
     assert result["il_140_db"] == pytest.approx(2.6, abs=0.01)
     assert result["iso_min_db"] == pytest.approx(18.5, abs=0.01)
     assert result["rl_min_db"] == pytest.approx(MISMATCH_DB, abs=0.01)
+    assert result["orl_min_db"] == pytest.approx(8.5, abs=0.01)
+    assert result["iso_txrx_min_db"] == pytest.approx(18.2, abs=0.01)
 
 
 def test_ports_follow_the_state():
@@ -46,16 +50,21 @@ def test_ports_follow_the_state():
     assert sparam_read.loss_db(networks["tx"], 2)[30] == pytest.approx(2.6, abs=0.01)
     assert sparam_read.loss_db(networks["rx"], 3)[30] == pytest.approx(2.1, abs=0.01)
     assert sparam_read.loss_db(networks["tx"], 3)[30] == pytest.approx(30, abs=0.01)
+    assert sparam_read.loss_db(networks["tx"], 2, 2)[30] == pytest.approx(16, abs=0.01)
+    assert sparam_read.loss_db(networks["rx"], 3, 3)[30] == pytest.approx(14, abs=0.01)
+    assert sparam_read.loss_db(networks["rx"], 2, 3)[30] == pytest.approx(35, abs=0.01)
 
 
 def test_script_prints_figures_and_writes_touchstone(tmp_path):
     done = run_script(CASES / "worst_rx_il", tmp_path)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert set(printed) == {"il_140_db", "iso_min_db", "rl_min_db"}
+    assert set(printed) == {"il_140_db", "iso_min_db", "rl_min_db", "orl_min_db", "iso_txrx_min_db"}
     assert float(printed["il_140_db"]) == pytest.approx(2.6, abs=0.01)
     assert float(printed["iso_min_db"]) == pytest.approx(18.5, abs=0.01)
     assert float(printed["rl_min_db"]) == pytest.approx(MISMATCH_DB, abs=0.01)
+    assert float(printed["orl_min_db"]) == pytest.approx(8.5, abs=0.01)
+    assert float(printed["iso_txrx_min_db"]) == pytest.approx(18.2, abs=0.01)
 
     network = skrf.Network(str(tmp_path / "build" / "sparam" / "ullgate_run_rx.s3p"))
     assert network.nports == 3

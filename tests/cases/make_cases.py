@@ -26,7 +26,7 @@ def dips(base, points):
     return values
 
 
-def state(selected, off, insertion_at_140, isolation, return_loss):
+def state(selected, off, insertion_at_140, isolation, return_loss, output_return_loss=20.0, tx_rx_isolation=40.0):
     # insertion loss rises 0.05 dB per GHz, so a wrong point or band reads a different number
     s = np.zeros((len(FREQUENCY), 3, 3), complex)
     through = pad(insertion_at_140 + 0.05 * (FREQUENCY / 1e9 - 140))
@@ -34,9 +34,9 @@ def state(selected, off, insertion_at_140, isolation, return_loss):
     s[:, 0, 0] = reflection(return_loss)
     s[:, selected - 1, 0] = s[:, 0, selected - 1] = through
     s[:, off - 1, 0] = s[:, 0, off - 1] = leak
-    s[:, selected - 1, selected - 1] = 0.1
+    s[:, selected - 1, selected - 1] = reflection(output_return_loss)
     s[:, off - 1, off - 1] = 0.95
-    s[:, 1, 2] = s[:, 2, 1] = 0.01
+    s[:, 1, 2] = s[:, 2, 1] = pad(tx_rx_isolation)
     return s
 
 
@@ -52,14 +52,20 @@ def write(name, s, frequency=FREQUENCY):
 # a 100 ohm load on a 50 ohm port reflects a third, 9.54 dB of return loss
 MISMATCH_DB = -20 * np.log10(1 / 3)
 
-# TX state holds the worst insertion loss, RX the worst isolation (155 GHz) and return loss (150 GHz).
-# The lowest values outside each band must be ignored.
-write("worst_tx_il/sparam_tx.txt", state(2, 3, 2.6, dips(30, {125: 21.0, 124: 12.0}), dips(15, {130: 11.0, 129: 4.0})))
-write("worst_tx_il/sparam_rx.txt", state(3, 2, 2.1, dips(28, {155: 19.5, 156: 10.0}), dips(14, {150: MISMATCH_DB, 151: 3.0})))
+# TX state holds the worst insertion loss and output return loss (130 GHz), RX the worst isolation
+# (155 GHz), return loss (150 GHz) and TX-to-RX isolation (155 GHz). The lowest values outside each band
+# must be ignored, and the off port's reflection of 0.95 (0.45 dB) must never be read as a return loss.
+write("worst_tx_il/sparam_tx.txt", state(2, 3, 2.6, dips(30, {125: 21.0, 124: 12.0}), dips(15, {130: 11.0, 129: 4.0}),
+                                         dips(16, {130: 9.0, 129: 3.0}), dips(35, {125: 24.0, 124: 6.0})))
+write("worst_tx_il/sparam_rx.txt", state(3, 2, 2.1, dips(28, {155: 19.5, 156: 10.0}), dips(14, {150: MISMATCH_DB, 151: 3.0}),
+                                         dips(14, {150: 11.0, 151: 2.0}), dips(35, {155: 19.0, 156: 5.0})))
 
-# the other order: RX holds the worst insertion loss, TX the worst isolation (125 GHz) and return loss (130 GHz)
-write("worst_rx_il/sparam_tx.txt", state(2, 3, 2.1, dips(28, {125: 18.5, 124: 10.0}), dips(14, {130: MISMATCH_DB, 129: 3.0})))
-write("worst_rx_il/sparam_rx.txt", state(3, 2, 2.6, dips(30, {155: 20.5, 156: 12.0}), dips(15, {150: 11.0, 151: 4.0})))
+# the other order: RX holds the worst insertion loss and output return loss (150 GHz), TX the worst
+# isolation (125 GHz), return loss (130 GHz) and TX-to-RX isolation (125 GHz)
+write("worst_rx_il/sparam_tx.txt", state(2, 3, 2.1, dips(28, {125: 18.5, 124: 10.0}), dips(14, {130: MISMATCH_DB, 129: 3.0}),
+                                         dips(14, {130: 10.0, 129: 2.0}), dips(35, {125: 18.2, 124: 6.0})))
+write("worst_rx_il/sparam_rx.txt", state(3, 2, 2.6, dips(30, {155: 20.5, 156: 12.0}), dips(15, {150: 11.0, 151: 4.0}),
+                                         dips(16, {150: 8.5, 151: 3.0}), dips(35, {155: 22.0, 156: 5.0})))
 
 # a sweep that stops at 150 GHz cannot cover the isolation band
 narrow = FREQUENCY <= 150e9
