@@ -47,6 +47,29 @@ def sparam_plot(run, out):
     figure.savefig(out / "datasheet_sparam.png", dpi=80)
 
 
+def ports_plot(run, out):
+    figure, axes = plt.subplots(1, 2, figsize=SIZE)
+    for corner, temp, style in SPARAM_RUNS:
+        folder = run / "spec" / "sparam" / f"{corner}_temp_{temp}"
+        for state, (file, selected, _) in sparam_read.STATES.items():
+            network = sparam_read.read_wrdata(folder / file)
+            label = f"{corner}, {temp} C, {state.upper()} state"
+            width = 1.2 if state == "tx" else 0.7
+            axes[0].plot(network.f / 1e9, -sparam_read.loss_db(network, selected, selected), style,
+                         color=COLOURS[corner], linewidth=width, label=label)
+            axes[1].plot(network.f / 1e9, -sparam_read.loss_db(network, 3, 2), style,
+                         color=COLOURS[corner], linewidth=width, label=label)
+    axes[0].set_title("made port (S22 in TX, S33 in RX)", fontsize=9)
+    axes[1].set_title("TX to RX (S32)", fontsize=9)
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_ylabel("dB")
+    axes[0].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_ports.png", dpi=80)
+
+
 def wake_plot(run, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
@@ -107,6 +130,7 @@ def main():
     arguments = parser.parse_args()
     try:
         sparam_plot(arguments.run, arguments.out)
+        ports_plot(arguments.run, arguments.out)
         wake_plot(arguments.run, arguments.out)
         ripple_plot(arguments.sweep, arguments.out)
         mismatch_plot(arguments.run, arguments.out)
