@@ -110,21 +110,24 @@ foreach t_from $dip_start
   set readies = ( $readies "$&ready_before" )
 end
 
-* MEANS OVER 1 NS
-* A d_cosim event, such as ready rising, cuts the step and leaves a spike of one time
-* point on the base currents that the circuit does not make (design notes), so the
-* currents are judged on 1 ns means, as in the route bench. ready itself is sampled
-* every 0.1 ns.
-linearize pair any_high ready_hi
+* MEANS OVER ONE CLOCK CYCLE
+* Each analog edge of the ready bridge sets the lines ringing and kicks the pair current by up
+* to 20% for a few hundred ps and 1% for tens of ns, although ready drives nothing but its
+* load resistor. A run with ready left out of the analog circuit shows no kick (design notes).
+* The pair current is therefore judged on its mean over the last 10 ns, one clock cycle, as
+* in the route bench, and the highest current on 1 ns means. The charges are integrated on
+* the simulator's own time points before they are resampled every 0.1 ns.
+let q_pair = integ(pair)
+let q_high = integ(any_high)
+linearize q_pair q_high ready_hi
 let n = length(time)
 let nm1 = n - 1
 let nm11 = n - 11
-let tl = time[10,$&nm1]
-let q_pair = integ(pair)
-let q_high = integ(any_high)
-let m_pair = (q_pair[10,$&nm1] - q_pair[0,$&nm11]) / 1n
-let m_high = (q_high[10,$&nm1] - q_high[0,$&nm11]) / 1n
-let rdy = ready_hi[10,$&nm1]
+let nm101 = n - 101
+let tl = time[100,$&nm1]
+let m_pair = (q_pair[100,$&nm1] - q_pair[0,$&nm101]) / 10n
+let m_high = (q_high[100,$&nm1] - q_high[90,$&nm11]) / 1n
+let rdy = ready_hi[100,$&nm1]
 let pb = $pair_before
 let out = abs(m_pair / pb - 1) gt 0.03
 

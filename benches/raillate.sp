@@ -105,19 +105,21 @@ foreach t_from $starts
   set readies = ( $readies "$&t_ready" )
 end
 
-* MEANS OVER 1 NS
-* As in the rail-dip bench, the currents are judged on 1 ns means, so that a spike of one
-* time point at a d_cosim event is left out.
-linearize pair any_high ready_hi
+* MEANS OVER ONE CLOCK CYCLE
+* As in the rail-dip bench, the pair current is judged on 10 ns means and the highest current
+* on 1 ns means, of charges integrated on the simulator's own time points, so that the kick at
+* each edge of the ready bridge is left out.
+let q_pair = integ(pair)
+let q_high = integ(any_high)
+linearize q_pair q_high ready_hi
 let n = length(time)
 let nm1 = n - 1
 let nm11 = n - 11
-let tl = time[10,$&nm1]
-let q_pair = integ(pair)
-let q_high = integ(any_high)
-let m_pair = (q_pair[10,$&nm1] - q_pair[0,$&nm11]) / 1n
-let m_high = (q_high[10,$&nm1] - q_high[0,$&nm11]) / 1n
-let rdy = ready_hi[10,$&nm1]
+let nm101 = n - 101
+let tl = time[100,$&nm1]
+let m_pair = (q_pair[100,$&nm1] - q_pair[0,$&nm101]) / 10n
+let m_high = (q_high[100,$&nm1] - q_high[90,$&nm11]) / 1n
+let rdy = ready_hi[100,$&nm1]
 
 let peak_ma = 0
 let settle_ns = 0

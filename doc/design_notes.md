@@ -76,6 +76,6 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - On a dip with 20 ns edges the cell's current collapses with the rail, so the level alone tripped 30 to 70 ns after the fall. A PMOS between a copy of the rail held over 100 ns and vddio now forces not-good once the rail falls 0.7 to 1 V faster than about 8 V/us. Its first copy was held over 1 us and was still charging 1.5 us after power-up, so it did not act in the rail-dip bench. Its output also clears the restart delay and io_ok directly, because at slow the logic on a 1.5 V rail took 50 ns. The trip now comes 10 to 19 ns after the rail begins to fall.
 - With vddio absent, io_ok pulsed high for a few ns as the header switched vdd_seq on, because the pull-up of its input needed that long to charge the node. A 14 fF capacitor from vdd_seq holds the node up with the rail.
 - A restart delay of 0.15 pF let the internal enable rise 10 to 20 ns after a dip to 0 V, before the pin gate's bias had recovered, and the pair ended the rail-dip bench at 0.6 mA, drifting up through the pin gate's megohm filter. The delay capacitor is 0.49 pF. The planted fault restart_delay_cut keeps this case.
-- In the rail-dip bench each d_cosim event, such as ready rising, cut the step and left a spike of one time point on the base currents, up to 0.502 mA at slow. The currents are judged on 1 ns means, as in the route bench. d_cosim does not start again after a reset, so the late-rail bench holds both ramps in one run.
+- In the rail-dip bench each d_cosim event, such as ready rising, cut the step and left a spike of one time point on the base currents, up to 0.502 mA at slow. The currents are judged on 1 ns means, as in the route bench. At the fast_wcs_cold crossing the rail-dip bench then read a settling of 683 ns and ready high for 2.2 ns after the trip, both set by one event. As ready rose, the pair's 1 ns mean jumped by 5%, and the current stood 0.7% low for about 30 ns after. The same kick came with a maximum step of 0.2 ns in place of 1 ns and with ready's bridge edges slowed from 50 ps to 0.5 ns, and it vanished in a run with ready left out of the analog circuit (settling 255 ns). ready drives nothing but its 1 Mohm load, so the kick comes from the simulator's handling of the bridge event and not from the macro. The rail-dip and late-rail benches now judge the pair current on its mean over one clock cycle (10 ns), as the route bench does, and the highest current still on 1 ns means. They also integrate the charges on the simulator's own time points before resampling them, so that no resampled point stands for 0.1 ns of ringing.
 - The railgood bench with a step of up to 10 ns stopped with "timestep too small" in an off shunt HBT as the detector tripped, in 3 of 30 mismatch samples and at two crossings. Its step is held to 2 ns.
 - With the rail-good detector in ug_ireg, the benches that start from an operating point with the macro enabled (sparam, loop, ripple, bias_loss, and the model bench's S-parameter runs) found none: dynamic and true gmin stepping, source stepping and ngspice's transient operating point all failed, at most corners and temperatures, where before the detector they converged at once. Runs of ug_ireg alone at an operating point (a deck outside the project) converged at once with the internal enable taken from en alone, with the detector off, or with the Brokaw cell's output held, and failed with the detector live. Neither a full set of nodesets, KLU, more iterations, rshunt, gmin or reltol settings, a transient operating point with ramped supplies, nor cascodes on the cell's collectors made every corner converge. The small-signal benches now hold the detector's delay node at the rail through a resistor of 1 ohm at DC and 1e15 ohm in the analysis, and check after the operating point that the detector's own output stands good (above 0.99 of vddio in every run so far). The ripple bench started the same node at the rail with .ic at first, which still failed with the schematic cell at typical. It now ramps both rails from zero with pd high and wakes the macro into TX before its read, like the wake bench, and checks that the detector stays good through the read. The model's ripple fit then took its levels from the whole rail, ramp included, and found no edge. It now takes them after the start of its window. The transient benches that ramp the rails from zero run the detector free.
