@@ -20,6 +20,8 @@ ROWS = [
     ("insertion_loss", 3),
     ("isolation", 2),
     ("return_loss", 2),
+    ("output_return_loss", 2),
+    ("tx_rx_isolation", 2),
     ("ripple", 2),
     ("pass_headroom", 0),
     ("settle", 1),
@@ -88,7 +90,7 @@ def tables(spec, log_dir, crossing):
             own = float(ripple["pass_sat_mv"])
             out.append(f"| pass headroom at the crossing's own supply and temperature | - | {own:.0f} mV |")
         if name == "shifter_core_loss":
-            out.append(f"| shifter output in the on state | - | {float(ls['ls_on_v']):.3f} V |")
+            out.append(f"| shifter outb with its input low, at vddio | - | {float(ls['ls_off_v']):.3f} V |")
     return "\n".join(out)
 
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The three corners of the specification move process, passives, supply and temperature together. The crossings move them against each other within the specification's ranges (3.0 to 3.6 V on vddio, 1.08 to 1.32 V on the core supply, -40 to 125 C), and each block's shortest bench is run once at each of them: drive, loop, ripple, wake, sparam and ls_supply. The route bench is left out because one run takes up to 12 minutes.
+The three corners of the specification move process, passives, supply and temperature together. The crossings move them against each other within the specification's ranges (3.0 to 3.6 V on vddio, 1.08 to 1.32 V on the core supply, -40 to 125 C), and each block's shortest bench is run once at each of them: drive, loop, ripple, wake, sparam, ls_supply, pgate, railgood and raildip. The route bench is left out because one run takes up to 12 minutes, and the late-rail bench because the rail-dip bench restarts the regulator through the same path at every crossing.
 
 Every binding row was met at every crossing, so no block was changed and no crossing became a row of its own. The only miss is the insertion-loss stretch goal with slow devices at 125 C, as at the slow corner. The shunt cell is the extracted ug_shunt (the layout key of signoff/ullgate.toml), and ug_ireg, ug_pgate and the rest of the macro are schematic.
 
@@ -9,10 +9,12 @@ Every binding row was met at every crossing, so no block was changed and no cros
 `make crossings` runs every crossing in turn with
 
 ```
-signoff sim crossings/ullgate_crossings.toml drive loop ripple wake sparam ls_supply --corner NAME --samples 0 -j 2
+signoff sim crossings/ullgate_crossings.toml drive loop ripple wake sparam ls_supply pgate railgood raildip --corner NAME --samples 0 -j 2
 ```
 
-and writes one log for each crossing under `build/crossings/`. The configuration includes signoff/ullgate.toml and adds the corners below, so CI never runs them. The target fails when a binding row is missed or cannot be measured at any crossing. The target then writes the tables under Results from those logs with `scripts/crossings_tables.py` into `build/crossings/tables.md`, and they are copied here from it unchanged. The run recorded here was made on commit 2b51d70 (the extracted shunt cell, the 40 degree TL3 stub and the repairs R2 to R8 of the design review) and took 3 minutes on 2 cores. An earlier run on commit 17c3313, all schematic and with the 60 degree stub, met the same rows; its worst insertion loss was 2.637 dB at slow.
+and writes one log for each crossing under `build/crossings/`. `CROSS_JOBS` sets the job count. The configuration includes signoff/ullgate.toml and adds the corners below, so CI never runs them. The target fails when a binding row is missed or cannot be measured at any crossing. The target then writes the tables under Results from those logs with `scripts/crossings_tables.py` into `build/crossings/tables.md`, and they are copied here from it unchanged.
+
+The run recorded here was made on commit 814690d (the rail-good detector, the io_ok path of the sequencer, ug_pgate's faster detector and the rail benches' clock-cycle means) with `CROSS_JOBS=3`, and took 13 minutes on an 8-core machine shared with other runs. An earlier run on commit db31885 missed raildip_settle (683 ns) and raildip_ready (2.2 ns) at fast_wcs_cold. Both came from a kick in the simulation at the edge of ready's bridge, which drives nothing in the macro (design notes), and the bench now judges the pair on one clock cycle's mean. Before the supply-fault repairs, a run on commit 2b51d70 met every binding row of the first six benches.
 
 ## Crossings
 
@@ -47,151 +49,249 @@ We chose the supplies as follows:
 
 | row | limit | figure |
 |---|---|---|
-| insertion_loss | at most 3 dB | 2.722 dB at 125 C |
-| isolation | at least 18 dB | 27.34 dB at 125 C |
-| return_loss | at least 8 dB | 25.69 dB at 125 C |
-| ripple | at most 5 % | 1.64 % |
-| pass_headroom, 3.0 V and -40 C | at least 100 mV | 832 mV |
-| pass headroom at the crossing's own supply and temperature | - | 832 mV |
-| settle | at most 500 ns | 224.2 ns |
-| base_current | at most 0.5 mA | 0.4000 mA |
-| damping_drop | at most 30 mV | 10.46 mV |
+| insertion_loss | at most 3 dB | 2.761 dB at 125 C |
+| isolation | at least 18 dB | 27.35 dB at 125 C |
+| return_loss | at least 8 dB | 27.00 dB at 125 C |
+| output_return_loss | at least 8 dB | 16.16 dB at 125 C |
+| tx_rx_isolation | at least 18 dB | 29.86 dB at 125 C |
+| ripple | at most 5 % | 1.53 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 839 mV |
+| pass headroom at the crossing's own supply and temperature | - | 839 mV |
+| settle | at most 500 ns | 243.5 ns |
+| base_current | at most 0.5 mA | 0.3971 mA |
+| damping_drop | at most 30 mV | 10.38 mV |
 | loop_phase_margin | at least 50 deg | 69.4 deg (UGF 11.6 MHz) |
-| shifter_core_loss | at most 0.1 V | 7.4e-09 V |
-| shifter output in the on state | - | 2.969 V |
-| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.722 dB at 125 C, missed |
+| shifter_core_loss | at most 0.1 V | 2.1e-07 V |
+| shifter outb with its input low, at vddio | - | 3.000 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.761 dB at 125 C, missed |
+| pgate_release_margin | at least 100 mV | 252.2 mV |
+| pgate_missed_reset | at most 0 events | 0 events |
+| pgate_assert_margin | at least 50 mV | 162.5 mV |
+| pgate_assert_headroom | at least 100 mV | 262.8 mV |
+| pgate_discharge | at most 200 ns | 90.8 ns |
+| railgood_rise_margin | at least 100 mV | 229 mV |
+| railgood_hold | at least 100 mV | 461 mV |
+| raildip_peak | at most 0.5 mA | 0.4072 mA |
+| raildip_settle | at most 500 ns | 263.9 ns |
+| raildip_ready | at most 2 ns | 1.1 ns |
 
 ### slow_cold_split
 
 | row | limit | figure |
 |---|---|---|
-| insertion_loss | at most 3 dB | 2.722 dB at 125 C |
-| isolation | at least 18 dB | 27.34 dB at 125 C |
-| return_loss | at least 8 dB | 25.69 dB at 125 C |
-| ripple | at most 5 % | 1.55 % |
-| pass_headroom, 3.0 V and -40 C | at least 100 mV | 832 mV |
-| pass headroom at the crossing's own supply and temperature | - | 1432 mV |
-| settle | at most 500 ns | 221.3 ns |
-| base_current | at most 0.5 mA | 0.4002 mA |
-| damping_drop | at most 30 mV | 10.46 mV |
+| insertion_loss | at most 3 dB | 2.761 dB at 125 C |
+| isolation | at least 18 dB | 27.35 dB at 125 C |
+| return_loss | at least 8 dB | 27.00 dB at 125 C |
+| output_return_loss | at least 8 dB | 16.16 dB at 125 C |
+| tx_rx_isolation | at least 18 dB | 29.86 dB at 125 C |
+| ripple | at most 5 % | 1.47 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 839 mV |
+| pass headroom at the crossing's own supply and temperature | - | 1435 mV |
+| settle | at most 500 ns | 240.7 ns |
+| base_current | at most 0.5 mA | 0.3990 mA |
+| damping_drop | at most 30 mV | 10.43 mV |
 | loop_phase_margin | at least 50 deg | 71.2 deg (UGF 14.0 MHz) |
-| shifter_core_loss | at most 0.1 V | 1.1e-09 V |
-| shifter output in the on state | - | 3.557 V |
-| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.722 dB at 125 C, missed |
+| shifter_core_loss | at most 0.1 V | 1.6e-07 V |
+| shifter outb with its input low, at vddio | - | 3.600 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.761 dB at 125 C, missed |
+| pgate_release_margin | at least 100 mV | 252.2 mV |
+| pgate_missed_reset | at most 0 events | 0 events |
+| pgate_assert_margin | at least 50 mV | 162.5 mV |
+| pgate_assert_headroom | at least 100 mV | 262.8 mV |
+| pgate_discharge | at most 200 ns | 90.8 ns |
+| railgood_rise_margin | at least 100 mV | 211 mV |
+| railgood_hold | at least 100 mV | 450 mV |
+| raildip_peak | at most 0.5 mA | 0.4076 mA |
+| raildip_settle | at most 500 ns | 257.5 ns |
+| raildip_ready | at most 2 ns | 1.1 ns |
 
 ### fast_hot_low
 
 | row | limit | figure |
 |---|---|---|
-| insertion_loss | at most 3 dB | 2.080 dB at 125 C |
-| isolation | at least 18 dB | 33.47 dB at 125 C |
-| return_loss | at least 8 dB | 26.79 dB at -40 C |
-| ripple | at most 5 % | 1.83 % |
-| pass_headroom, 3.0 V and -40 C | at least 100 mV | 1047 mV |
-| pass headroom at the crossing's own supply and temperature | - | 1003 mV |
-| settle | at most 500 ns | 145.5 ns |
-| base_current | at most 0.5 mA | 0.3997 mA |
-| damping_drop | at most 30 mV | 13.56 mV |
-| loop_phase_margin | at least 50 deg | 63.8 deg (UGF 16.3 MHz) |
-| shifter_core_loss | at most 0.1 V | 6.7e-08 V |
-| shifter output in the on state | - | 2.971 V |
-| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.080 dB at 125 C |
+| insertion_loss | at most 3 dB | 2.123 dB at 125 C |
+| isolation | at least 18 dB | 33.48 dB at 125 C |
+| return_loss | at least 8 dB | 28.87 dB at -40 C |
+| output_return_loss | at least 8 dB | 17.11 dB at 125 C |
+| tx_rx_isolation | at least 18 dB | 35.56 dB at 125 C |
+| ripple | at most 5 % | 2.12 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 1049 mV |
+| pass headroom at the crossing's own supply and temperature | - | 1047 mV |
+| settle | at most 500 ns | 174.8 ns |
+| base_current | at most 0.5 mA | 0.3806 mA |
+| damping_drop | at most 30 mV | 12.91 mV |
+| loop_phase_margin | at least 50 deg | 64.2 deg (UGF 16.1 MHz) |
+| shifter_core_loss | at most 0.1 V | 2.1e-05 V |
+| shifter outb with its input low, at vddio | - | 3.000 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.123 dB at 125 C |
+| pgate_release_margin | at least 100 mV | 360.0 mV |
+| pgate_missed_reset | at most 0 events | 0 events |
+| pgate_assert_margin | at least 50 mV | 290.2 mV |
+| pgate_assert_headroom | at least 100 mV | 408.5 mV |
+| pgate_discharge | at most 200 ns | 89.9 ns |
+| railgood_rise_margin | at least 100 mV | 372 mV |
+| railgood_hold | at least 100 mV | 547 mV |
+| raildip_peak | at most 0.5 mA | 0.4031 mA |
+| raildip_settle | at most 500 ns | 222.4 ns |
+| raildip_ready | at most 2 ns | 1.1 ns |
 
 ### slow_bcs_cold
 
 | row | limit | figure |
 |---|---|---|
-| insertion_loss | at most 3 dB | 2.718 dB at 125 C |
-| isolation | at least 18 dB | 27.34 dB at 125 C |
-| return_loss | at least 8 dB | 25.76 dB at 125 C |
-| ripple | at most 5 % | 1.91 % |
-| pass_headroom, 3.0 V and -40 C | at least 100 mV | 928 mV |
-| pass headroom at the crossing's own supply and temperature | - | 928 mV |
-| settle | at most 500 ns | 148.4 ns |
-| base_current | at most 0.5 mA | 0.4001 mA |
-| damping_drop | at most 30 mV | 8.24 mV |
+| insertion_loss | at most 3 dB | 2.756 dB at 125 C |
+| isolation | at least 18 dB | 27.35 dB at 125 C |
+| return_loss | at least 8 dB | 27.08 dB at 125 C |
+| output_return_loss | at least 8 dB | 16.17 dB at 125 C |
+| tx_rx_isolation | at least 18 dB | 29.86 dB at 125 C |
+| ripple | at most 5 % | 2.06 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 933 mV |
+| pass headroom at the crossing's own supply and temperature | - | 933 mV |
+| settle | at most 500 ns | 170.0 ns |
+| base_current | at most 0.5 mA | 0.3983 mA |
+| damping_drop | at most 30 mV | 8.20 mV |
 | loop_phase_margin | at least 50 deg | 65.1 deg (UGF 17.9 MHz) |
-| shifter_core_loss | at most 0.1 V | 7.4e-09 V |
-| shifter output in the on state | - | 2.969 V |
-| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.718 dB at 125 C, missed |
+| shifter_core_loss | at most 0.1 V | 2.1e-07 V |
+| shifter outb with its input low, at vddio | - | 3.000 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.756 dB at 125 C, missed |
+| pgate_release_margin | at least 100 mV | 299.2 mV |
+| pgate_missed_reset | at most 0 events | 0 events |
+| pgate_assert_margin | at least 50 mV | 206.1 mV |
+| pgate_assert_headroom | at least 100 mV | 216.4 mV |
+| pgate_discharge | at most 200 ns | 71.5 ns |
+| railgood_rise_margin | at least 100 mV | 217 mV |
+| railgood_hold | at least 100 mV | 601 mV |
+| raildip_peak | at most 0.5 mA | 0.4062 mA |
+| raildip_settle | at most 500 ns | 214.4 ns |
+| raildip_ready | at most 2 ns | 1.1 ns |
 
 ### slow_bcs_hot
 
 | row | limit | figure |
 |---|---|---|
-| insertion_loss | at most 3 dB | 2.718 dB at 125 C |
-| isolation | at least 18 dB | 27.34 dB at 125 C |
-| return_loss | at least 8 dB | 25.76 dB at 125 C |
-| ripple | at most 5 % | 1.87 % |
-| pass_headroom, 3.0 V and -40 C | at least 100 mV | 928 mV |
-| pass headroom at the crossing's own supply and temperature | - | 875 mV |
-| settle | at most 500 ns | 147.3 ns |
-| base_current | at most 0.5 mA | 0.3990 mA |
-| damping_drop | at most 30 mV | 13.53 mV |
-| loop_phase_margin | at least 50 deg | 64.1 deg (UGF 14.7 MHz) |
-| shifter_core_loss | at most 0.1 V | 5.2e-08 V |
-| shifter output in the on state | - | 2.970 V |
-| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.718 dB at 125 C, missed |
+| insertion_loss | at most 3 dB | 2.756 dB at 125 C |
+| isolation | at least 18 dB | 27.35 dB at 125 C |
+| return_loss | at least 8 dB | 27.08 dB at 125 C |
+| output_return_loss | at least 8 dB | 16.17 dB at 125 C |
+| tx_rx_isolation | at least 18 dB | 29.86 dB at 125 C |
+| ripple | at most 5 % | 2.20 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 933 mV |
+| pass headroom at the crossing's own supply and temperature | - | 953 mV |
+| settle | at most 500 ns | 177.3 ns |
+| base_current | at most 0.5 mA | 0.3669 mA |
+| damping_drop | at most 30 mV | 12.44 mV |
+| loop_phase_margin | at least 50 deg | 64.9 deg (UGF 14.3 MHz) |
+| shifter_core_loss | at most 0.1 V | 7.3e-06 V |
+| shifter outb with its input low, at vddio | - | 3.000 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.756 dB at 125 C, missed |
+| pgate_release_margin | at least 100 mV | 331.6 mV |
+| pgate_missed_reset | at most 0 events | 0 events |
+| pgate_assert_margin | at least 50 mV | 247.1 mV |
+| pgate_assert_headroom | at least 100 mV | 279.0 mV |
+| pgate_discharge | at most 200 ns | 106.2 ns |
+| railgood_rise_margin | at least 100 mV | 304 mV |
+| railgood_hold | at least 100 mV | 495 mV |
+| raildip_peak | at most 0.5 mA | 0.4047 mA |
+| raildip_settle | at most 500 ns | 232.4 ns |
+| raildip_ready | at most 2 ns | 1.1 ns |
 
 ### fast_wcs_cold
 
 | row | limit | figure |
 |---|---|---|
-| insertion_loss | at most 3 dB | 2.081 dB at 125 C |
-| isolation | at least 18 dB | 33.46 dB at 125 C |
-| return_loss | at least 8 dB | 26.72 dB at -40 C |
-| ripple | at most 5 % | 1.65 % |
-| pass_headroom, 3.0 V and -40 C | at least 100 mV | 950 mV |
-| pass headroom at the crossing's own supply and temperature | - | 1550 mV |
-| settle | at most 500 ns | 218.4 ns |
-| base_current | at most 0.5 mA | 0.4003 mA |
-| damping_drop | at most 30 mV | 10.47 mV |
+| insertion_loss | at most 3 dB | 2.125 dB at 125 C |
+| isolation | at least 18 dB | 33.48 dB at 125 C |
+| return_loss | at least 8 dB | 28.71 dB at -40 C |
+| output_return_loss | at least 8 dB | 17.08 dB at 125 C |
+| tx_rx_isolation | at least 18 dB | 35.56 dB at 125 C |
+| ripple | at most 5 % | 1.58 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 953 mV |
+| pass headroom at the crossing's own supply and temperature | - | 1552 mV |
+| settle | at most 500 ns | 237.8 ns |
+| base_current | at most 0.5 mA | 0.3996 mA |
+| damping_drop | at most 30 mV | 10.45 mV |
 | loop_phase_margin | at least 50 deg | 71.8 deg (UGF 15.2 MHz) |
-| shifter_core_loss | at most 0.1 V | 1.2e-08 V |
-| shifter output in the on state | - | 3.559 V |
-| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.081 dB at 125 C |
+| shifter_core_loss | at most 0.1 V | 2.4e-07 V |
+| shifter outb with its input low, at vddio | - | 3.600 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.125 dB at 125 C |
+| pgate_release_margin | at least 100 mV | 280.2 mV |
+| pgate_missed_reset | at most 0 events | 0 events |
+| pgate_assert_margin | at least 50 mV | 203.8 mV |
+| pgate_assert_headroom | at least 100 mV | 615.3 mV |
+| pgate_discharge | at most 200 ns | 63.3 ns |
+| railgood_rise_margin | at least 100 mV | 250 mV |
+| railgood_hold | at least 100 mV | 527 mV |
+| raildip_peak | at most 0.5 mA | 0.4203 mA |
+| raildip_settle | at most 500 ns | 259.6 ns |
+| raildip_ready | at most 2 ns | 1.1 ns |
 
 ### fast_wcs_hot
 
 | row | limit | figure |
 |---|---|---|
-| insertion_loss | at most 3 dB | 2.081 dB at 125 C |
-| isolation | at least 18 dB | 33.46 dB at 125 C |
-| return_loss | at least 8 dB | 26.72 dB at -40 C |
-| ripple | at most 5 % | 1.38 % |
-| pass_headroom, 3.0 V and -40 C | at least 100 mV | 950 mV |
-| pass headroom at the crossing's own supply and temperature | - | 1502 mV |
-| settle | at most 500 ns | 222.2 ns |
-| base_current | at most 0.5 mA | 0.4001 mA |
-| damping_drop | at most 30 mV | 17.22 mV |
+| insertion_loss | at most 3 dB | 2.125 dB at 125 C |
+| isolation | at least 18 dB | 33.48 dB at 125 C |
+| return_loss | at least 8 dB | 28.71 dB at -40 C |
+| output_return_loss | at least 8 dB | 17.08 dB at 125 C |
+| tx_rx_isolation | at least 18 dB | 35.56 dB at 125 C |
+| ripple | at most 5 % | 1.40 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 953 mV |
+| pass headroom at the crossing's own supply and temperature | - | 1532 mV |
+| settle | at most 500 ns | 246.5 ns |
+| base_current | at most 0.5 mA | 0.3885 mA |
+| damping_drop | at most 30 mV | 16.72 mV |
 | loop_phase_margin | at least 50 deg | 69.3 deg (UGF 13.0 MHz) |
-| shifter_core_loss | at most 0.1 V | 7.1e-08 V |
-| shifter output in the on state | - | 3.563 V |
-| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.081 dB at 125 C |
+| shifter_core_loss | at most 0.1 V | 2.3e-05 V |
+| shifter outb with its input low, at vddio | - | 3.600 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.125 dB at 125 C |
+| pgate_release_margin | at least 100 mV | 284.6 mV |
+| pgate_missed_reset | at most 0 events | 0 events |
+| pgate_assert_margin | at least 50 mV | 221.3 mV |
+| pgate_assert_headroom | at least 100 mV | 715.2 mV |
+| pgate_discharge | at most 200 ns | 104.3 ns |
+| railgood_rise_margin | at least 100 mV | 383 mV |
+| railgood_hold | at least 100 mV | 377 mV |
+| raildip_peak | at most 0.5 mA | 0.4034 mA |
+| raildip_settle | at most 500 ns | 302.6 ns |
+| raildip_ready | at most 2 ns | 1.1 ns |
 
 ### slow_hot_iref
 
 | row | limit | figure |
 |---|---|---|
-| insertion_loss | at most 3 dB | 2.713 dB at 125 C |
-| isolation | at least 18 dB | 27.50 dB at 125 C |
-| return_loss | at least 8 dB | 25.74 dB at 125 C |
-| ripple | at most 5 % | 1.81 % |
-| pass_headroom, 3.0 V and -40 C | at least 100 mV | 739 mV |
-| pass headroom at the crossing's own supply and temperature | - | 677 mV |
-| settle | at most 500 ns | 227.0 ns |
-| base_current | at most 0.5 mA | 0.4368 mA |
-| damping_drop | at most 30 mV | 18.80 mV |
-| loop_phase_margin | at least 50 deg | 67.6 deg (UGF 10.0 MHz) |
-| shifter_core_loss | at most 0.1 V | 5.2e-08 V |
-| shifter output in the on state | - | 2.970 V |
-| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.713 dB at 125 C, missed |
-
+| insertion_loss | at most 3 dB | 2.753 dB at 125 C |
+| isolation | at least 18 dB | 27.51 dB at 125 C |
+| return_loss | at least 8 dB | 27.07 dB at 125 C |
+| output_return_loss | at least 8 dB | 16.19 dB at 125 C |
+| tx_rx_isolation | at least 18 dB | 30.03 dB at 125 C |
+| ripple | at most 5 % | 2.08 % |
+| pass_headroom, 3.0 V and -40 C | at least 100 mV | 752 mV |
+| pass headroom at the crossing's own supply and temperature | - | 822 mV |
+| settle | at most 500 ns | 252.4 ns |
+| base_current | at most 0.5 mA | 0.3815 mA |
+| damping_drop | at most 30 mV | 16.42 mV |
+| loop_phase_margin | at least 50 deg | 68.0 deg (UGF 9.9 MHz) |
+| shifter_core_loss | at most 0.1 V | 7.3e-06 V |
+| shifter outb with its input low, at vddio | - | 3.000 V |
+| insertion_loss_stretch (stretch, gates nothing) | at most 2.5 dB | 2.753 dB at 125 C, missed |
+| pgate_release_margin | at least 100 mV | 253.7 mV |
+| pgate_missed_reset | at most 0 events | 0 events |
+| pgate_assert_margin | at least 50 mV | 178.1 mV |
+| pgate_assert_headroom | at least 100 mV | 350.9 mV |
+| pgate_discharge | at most 200 ns | 136.5 ns |
+| railgood_rise_margin | at least 100 mV | 333 mV |
+| railgood_hold | at least 100 mV | 336 mV |
+| raildip_peak | at most 0.5 mA | 0.4037 mA |
+| raildip_settle | at most 500 ns | 334.3 ns |
+| raildip_ready | at most 2 ns | 1.2 ns |
 
 ## Findings
 
-- The lowest phase margin is 63.8 degrees, with fast devices at 125 C and low supplies (fast_hot_low), against 65.0 degrees at the fast corner.
-- The highest damping drop is 18.8 mV at slow_hot_iref, where the base current is 0.437 mA. In the earlier schematic run on 17c3313, the drive bench's 30 mismatch samples at that crossing, run once with `signoff sim crossings/ullgate_crossings.toml drive --corner slow_hot_iref -j 2`, reached 0.450 mA and 19.3 mV at most.
-- The settling time is at most 227.0 ns everywhere. The crossings with best-case capacitors settle fastest (145 to 148 ns).
-- The lowest pass-device headroom at a crossing's own conditions is 677 mV at slow_hot_iref. The row's own condition gives at least 739 mV at every crossing.
-- The level shifter reaches 2.97 V at 3.0 V and 3.56 V at 3.6 V in the on state, and is pulled under 0.1 uV once its core supply is lost, at every crossing.
+- The lowest phase margin is 64.2 degrees, with fast devices at 125 C and low supplies (fast_hot_low).
+- The highest damping drop is 16.7 mV at fast_wcs_hot. The highest base current is 0.3996 mA at fast_wcs_cold.
+- The settling time from the enable edge is at most 252.4 ns (slow_hot_iref), and from the I/O rail's return after a dip at most 334.3 ns, also at slow_hot_iref. The peak base current over a dip is at most 0.4203 mA (fast_wcs_cold), and ready falls within 1.2 ns of the detector's trip everywhere.
+- The rail-good detector lets the regulator start at least 211 mV under 3.0 V (slow_cold_split), and the pass device keeps at least 336 mV of headroom where the detector stops it on a falling rail (slow_hot_iref).
+- ug_pgate releases at least 252 mV above the register's working level, asserts again at least 162 mV above it, and missed no reset at any crossing.
+- The output return loss is at least 16.16 dB and the TX-to-RX isolation at least 29.86 dB, both with slow devices at 125 C.
+- The lowest pass-device headroom at a crossing's own conditions is 822 mV at slow_hot_iref. The row's own condition gives at least 752 mV, also at slow_hot_iref.
+- The level shifter's outb reaches vddio with its input low, and stays within 25 uV of vddio once its core supply is lost, at every crossing.
