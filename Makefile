@@ -88,13 +88,14 @@ iref-sweep: all layout
 model-sweep: all layout
 	$(PYTHON) model/sweep.py build/model-sweep
 
-# Parameters of the typical corner for the sequencer bench, which runs the model without a transistor run
+# Parameters of every corner at -40, 27 and 125 C, outside CI (about 5 minutes on 2 cores). The model
+# bench in CI holds the shipped model against fresh transistor runs.
 model-params: all layout
 	rm -rf build/model-params
-	signoff sim signoff/ullgate.toml model --corner typical --out build/model-params
-	{ head -n 1 build/model-params/spec/model/typical/ug_model_params.svh; \
-	  echo "// Typical corner, from make model-params on commit $$(git rev-parse --short HEAD)."; \
-	  tail -n +2 build/model-params/spec/model/typical/ug_model_params.svh; } > model/ug_model_params.svh
+	signoff sim signoff/ullgate.toml model_fit --corner typical,slow,fast --at temp=-40,27,125 --samples 0 -j 2 \
+	  --out build/model-params
+	$(PYTHON) model/fit.py build/model-params/spec/model_fit/* --source "make model-params on commit $$(git rev-parse --short HEAD)" \
+	  --out model/ug_model_params.svh
 
 # Switching time at the three corners, from the bias_loss and route benches, outside CI (about 7 minutes on 6 cores)
 switching: all layout

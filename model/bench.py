@@ -1,4 +1,4 @@
-"""The model bench: transistor runs at signoff's corner, the fit, and the fitted model in Icarus."""
+"""The model's command benches: transistor runs for the fit, and the shipped model against fresh transistor runs."""
 
 import os
 import re
@@ -17,17 +17,24 @@ SPARAM_STATES = [  # file, isotx, isorx, scale of iref
     ("sparam_rx.txt", 1, 0, 1.0),
     ("sparam_gap.txt", 1, 1, 1.0),
     ("sparam_both_made.txt", 0, 0, 1.0),
-    ("sparam_tx_more.txt", 0, 1, 1.1),
+    ("sparam_tx_more.txt", 0, 1, fit.MORE_IREF),
 ]
 SPARAM_VECTORS = " ".join(f"S_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
+VALIDATION_TEMP_C = 85.0
+RIPPLE_MHZ = (10.0, 100.0)
+MODEL_SOURCES = ("model/ug_model.sv", "model/ug_model_tb.sv")
 
 
 class BenchError(Exception):
     pass
 
 
-def deck(source, netlist, header, control=None):
-    """A bench deck with signoff's cells ahead of the project's and the corner's header last, so its parameters win."""
+# DECKS
+
+def deck(source, netlist, header, control=None, params=None, temp=None):
+    """A bench deck with signoff's cells ahead of the project's and the corner's header after the body, so its parameters win.
+
+    params and temp come last of all, so that they win over the header's."""
     lines = (ROOT / source).read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -40,7 +47,10 @@ def deck(source, netlist, header, control=None):
     text = "\n".join(body)
     if control is not None:
         text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", lambda _: control, text)
-    return "\n".join([lines[0], f'.include "{netlist}"', text, f'.include "{header}"', ".end", ""])
+    tail = [f".param {name}={value}" for name, value in (params or {}).items()]
+    if temp is not None:
+        tail.append(f".temp {temp:g}")
+    return "\n".join([lines[0], f'.include "{netlist}"', text, f'.include "{header}"', *tail, ".end", ""])
 
 
 def sparam_control():
@@ -72,60 +82,138 @@ def printed(log, name):
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
     if len(found) != 1:
         raise BenchError(f"the run printed {name} {len(found)} times")
-    return float(found[0])
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"the run printed {name} as {found[0]}") from None
+    if not np.isfinite(value):
+        raise BenchError(f"the run printed {name} as {found[0]}")
+    return value
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def signoff_setting():
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as error:
+        raise BenchError(f"no {error.args[0]}: run under signoff") from None
 
-    # TRANSISTOR RUNS
-    wake_log = run_ngspice(folder, "wake", deck("benches/wake.sp", netlist, header))
-    ripple_log = run_ngspice(folder, "ripple", deck("benches/ripple.sp", netlist, header))
+
+# FIT RUNS
+
+def fit_runs():
+    """Transistor runs that model/fit.py reads, at signoff's corner and temperature."""
+    folder, netlist, header, corner, temp = signoff_setting()
+    run_ngspice(folder, "wake", deck("benches/wake.sp", netlist, header))
+    run_ngspice(folder, "rail_ac", deck("benches/rail_ac.sp", netlist, header))
+    run_ngspice(folder, "rail_dc", deck("benches/rail_dc.sp", netlist, header))
+    run_ngspice(folder, "rail_levels", deck("benches/rail_levels.sp", netlist, header))
     sparam = deck("benches/sparam.sp", netlist, header, sparam_control())
     sparam = sparam.replace("{iref_ua*1u}", "{iref_scale*iref_ua*1u}").replace(".param isotx=0 isorx=1", ".param isotx=0 isorx=1 iref_scale=1")
     if "iref_scale*iref_ua" not in sparam:
         raise BenchError("the sparam deck no longer sets its reference current as {iref_ua*1u}")
     run_ngspice(folder, "sparam", sparam)
-    settle_ns = printed(wake_log, "settle_ns")
-    ripple_pct = printed(ripple_log, "pair_pp_pct")
 
-    # FIT
-    wake = fit.read_wrdata(folder / "wake.txt", ["time", "v(en)", "pair"])
-    base_ma = 0.5e3 * wake["pair"][-200:].mean()
-    fitted = subprocess.run([sys.executable, str(ROOT / "model/fit.py"), str(folder), "--base-ma", f"{base_ma:.6g}",
-                             "--more-ma", f"{1.1 * base_ma:.6g}", "--out", str(folder / "ug_model_params.svh")],
-                            capture_output=True, text=True)
-    if fitted.returncode:
-        raise BenchError(fitted.stderr.strip() or "the fit failed")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    (folder / "fit_run.txt").write_text(f"corner={corner}\ntemp_c={temp:g}\nvddio={vdd:g}\n")
+    fitted = fit.fit_folder(folder)
+    (folder / "fit_summary.txt").write_text(fit.summary(fitted))
+    print(f"corner_temp_c = {temp:g}")
+    print(fit.summary(fitted), end="")
 
-    # MODEL IN ICARUS
-    image = folder / "ug_model_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", "ug_model_tb", "-o", str(image),
-                    str(ROOT / "model/ug_model.sv"), str(ROOT / "model/ug_model_tb.sv")], check=True)
-    model = subprocess.run(["vvp", "-n", str(image), f"+vddio={vdd}", "+ripple_mhz=1", "+wave=model_wave.csv"],
-                           cwd=folder, capture_output=True, text=True)
-    if model.returncode or "FATAL" in model.stdout.upper():
-        raise BenchError(f"the model run failed: {model.stdout[-300:]}{model.stderr[-300:]}")
 
-    wave = read_model_wave(folder / "model_wave.csv")
+# CHECK AGAINST THE TRANSISTORS
+
+def model_image(folder, corner, temp):
+    """The model testbench compiled with the shipped parameters of one corner at one temperature."""
+    image = folder / f"ug_model_tb_{temp:g}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "ug_model_tb",
+                               f'-Pug_model_tb.CORNER="{corner}"', f"-Pug_model_tb.TEMP_C={temp:.1f}",
+                               "-o", str(image), *(str(ROOT / source) for source in MODEL_SOURCES)],
+                              capture_output=True, text=True)
+    if compiled.returncode:
+        raise BenchError(f"the model does not compile: {compiled.stderr.strip()[-400:]}")
+    return image
+
+
+def run_model(folder, image, wave, vdd, ripple_mhz, stop_ns):
+    done = subprocess.run(["vvp", "-n", str(image), f"+vddio={vdd}", f"+ripple_mhz={ripple_mhz:g}",
+                           f"+stop_ns={stop_ns:g}", f"+wave={wave}"], cwd=folder, capture_output=True, text=True)
+    if done.returncode or "FATAL" in done.stdout.upper() or "ERROR" in done.stdout.upper():
+        raise BenchError(f"the model run failed: {done.stdout[-300:]}{done.stderr[-300:]}")
+    return read_model_wave(folder / wave)
+
+
+def ripple_window(ripple_mhz):
+    """Two whole periods from a quarter period before the rising edge at 1.5 us, as benches/ripple_freq.sp reads them."""
+    period = 1e-6 / ripple_mhz
+    start = 1.5e-6 - 0.25 * period
+    return start, start + 2 * period
+
+
+def ripple_pct(time, pair, ripple_mhz):
+    start, stop = ripple_window(ripple_mhz)
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 3:
+        raise BenchError(f"no samples in the read window at {ripple_mhz:g} MHz")
+    mean = pair[window].mean()
+    if mean <= 0:
+        raise BenchError(f"no current in the read window at {ripple_mhz:g} MHz")
+    return 100 * fit.peak_to_peak(time, pair, start, stop) / mean
+
+
+def model_wakeup_ns(wave):
     time = wave["time_ns"] * 1e-9
     pair = 2 * wave["ib_rx_ma"]
-    wakeup = 1e9 * fit.settle_time(time[time < 1.2e-6], pair[time < 1.2e-6], 100e-9)
-    start, stop = 2.2e-6, 4.2e-6
-    mean = pair[(time >= start) & (time <= stop)].mean()
-    model_ripple = 100 * fit.peak_to_peak(time, pair, start, stop) / mean
-    loss_pp = 1e3 * fit.peak_to_peak(time, wave["loss_tx_db"], start, stop)
+    early = time < 1.2e-6
+    return 1e9 * fit.settle_time(time[early], pair[early], fit.ENABLE_NS * 1e-9)
 
-    print(fitted.stdout.strip())
-    print(model.stdout.strip())
+
+def error_pct(model, transistors):
+    if transistors <= 0:
+        raise BenchError(f"the transistor figure {transistors:g} is not positive")
+    return 100 * abs(model - transistors) / transistors
+
+
+def check():
+    folder, netlist, header, corner, temp = signoff_setting()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # TRANSISTOR RUNS
+    settle_ns = printed(run_ngspice(folder, "wake", deck("benches/wake.sp", netlist, header)), "settle_ns")
+    validation_log = run_ngspice(folder, "wake_hot", deck("benches/wake.sp", netlist, header, temp=VALIDATION_TEMP_C))
+    validation_ns = printed(validation_log, "settle_ns")
+    transistor_ripple = {}
+    for ripple_mhz in RIPPLE_MHZ:
+        name = f"ripple_{ripple_mhz:g}"
+        log = run_ngspice(folder, name, deck("benches/ripple_freq.sp", netlist, header, params={"ripple_mhz": ripple_mhz}))
+        transistor_ripple[ripple_mhz] = printed(log, "pair_pp_pct")
+
+    # SHIPPED MODEL
+    image = model_image(folder, corner, temp)
+    wave = run_model(folder, image, "model_wave.csv", vdd, 1.0, 1200.0)
+    wakeup_ns = model_wakeup_ns(wave)
+    model_ripple = {}
+    for ripple_mhz in RIPPLE_MHZ:
+        stop_ns = 1e9 * ripple_window(ripple_mhz)[1] + 5.0
+        ripple_wave = run_model(folder, image, f"model_ripple_{ripple_mhz:g}.csv", vdd, ripple_mhz, stop_ns)
+        model_ripple[ripple_mhz] = ripple_pct(ripple_wave["time_ns"] * 1e-9, 2 * ripple_wave["ib_rx_ma"], ripple_mhz)
+    hot_image = model_image(folder, corner, VALIDATION_TEMP_C)
+    validation_model_ns = model_wakeup_ns(run_model(folder, hot_image, "model_wave_hot.csv", vdd, 1.0, 1200.0))
+
     print(f"settle_ns = {settle_ns:.4g}")
-    print(f"wakeup_ns = {wakeup:.4g}")
-    print(f"wakeup_error_pct = {100 * abs(wakeup - settle_ns) / settle_ns:.3g}")
-    print(f"pair_pp_pct = {ripple_pct:.4g}")
-    print(f"ripple_pp_pct = {model_ripple:.4g}")
-    print(f"ripple_il_pp_mdb = {loss_pp:.3g}")
+    print(f"wakeup_ns = {wakeup_ns:.4g}")
+    print(f"wakeup_error_pct = {error_pct(wakeup_ns, settle_ns):.3g}")
+    print(f"hot_settle_ns = {validation_ns:.4g}")
+    print(f"hot_wakeup_ns = {validation_model_ns:.4g}")
+    print(f"wake_validation_pct = {error_pct(validation_model_ns, validation_ns):.3g}")
+    errors = []
+    for ripple_mhz in RIPPLE_MHZ:
+        tag = f"{ripple_mhz:g}mhz"
+        errors.append(error_pct(model_ripple[ripple_mhz], transistor_ripple[ripple_mhz]))
+        print(f"pair_pp_{tag}_pct = {transistor_ripple[ripple_mhz]:.4g}")
+        print(f"model_pp_{tag}_pct = {model_ripple[ripple_mhz]:.4g}")
+    print(f"ripple_error_pct = {max(errors):.3g}")
 
 
 def read_model_wave(path):
@@ -151,6 +239,11 @@ def read_model_wave(path):
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["fit"]:
+            fit_runs()
+        elif sys.argv[1:] == []:
+            check()
+        else:
+            raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}")
     except (BenchError, fit.FitError, subprocess.CalledProcessError, KeyError, ValueError) as error:
         sys.exit(f"model bench: {error}")

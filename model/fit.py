@@ -1,6 +1,7 @@
-"""Fits the real-number model's parameters to one corner's transistor runs, and measures waveforms."""
+"""Fits the real-number model's parameters to the transistor runs of make model-params, and measures waveforms."""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,6 +19,17 @@ TAIL_POINTS = 10
 RIPPLE_PEAK_NS = 20.0
 FREQUENCIES_GHZ = np.arange(110.0, 170.1, 5.0)
 STATES = ("both_made", "tx", "rx", "gap")
+CORNERS = ("typical", "slow", "fast")
+FIT_TEMPS_C = (-40.0, 27.0, 125.0)
+ENABLE_NS = 100.0
+MORE_IREF = 1.1
+STEP_NS = 0.05            # the model's time step, for which the rail response is discretised
+RAIL_FIT_HZ = (1e2, 5e9)
+RAIL_PAIRS = 5            # starting pole pairs of the vector fit
+RAIL_ITERATIONS = 20
+RAIL_TERMS = 12           # room in the model for each fit's real poles and pole pairs
+RAIL_FIT_TOLERANCE = 0.02
+DC_VOLTS = np.round(np.arange(0.6, 3.6001, 0.05), 4)
 
 
 class FitError(Exception):
@@ -125,58 +137,270 @@ def fit_wake(time, enable, pair):
     return WakeFit(final * 1e3, dead * 1e9, rise * 1e3 * 1e-9, float(np.exp(intercept)), -1e9 / slope)
 
 
-# RIPPLE
+# RAIL RESPONSE
 
 @dataclass
-class RippleFit:
+class RailFit:
+    poles: np.ndarray      # rad/s, real poles and one of each conjugate pair
+    residues: np.ndarray   # A/V
+    pair: np.ndarray       # True where the term stands for a conjugate pair
+    direct: float          # A/V at infinite frequency
+    dc: float              # A/V at zero frequency
+    worst_error: float     # relative, over the fitted band
+
+
+def _basis(s, poles):
+    """Real-valued columns of 1/(s - p): one for a real pole, two for a pair."""
+    columns = []
+    for pole in poles:
+        if pole.imag == 0:
+            columns.append(1 / (s - pole))
+        else:
+            columns += [1 / (s - pole) + 1 / (s - pole.conjugate()), 1j / (s - pole) - 1j / (s - pole.conjugate())]
+    return np.array(columns).T
+
+
+def _solve(matrix, target):
+    """Least squares in real form, with the columns scaled, since the poles span seven decades."""
+    stacked = np.vstack([matrix.real, matrix.imag])
+    scale = np.linalg.norm(stacked, axis=0)
+    if np.any(scale == 0):
+        raise FitError("a column of the rail fit is empty")
+    solution, *_ = np.linalg.lstsq(stacked / scale, np.concatenate([target.real, target.imag]), rcond=None)
+    return solution / scale
+
+
+def vector_fit(frequency, response, pairs=RAIL_PAIRS, iterations=RAIL_ITERATIONS):
+    """Stable poles and residues of a rational function through a frequency response (Gustavsen's vector fitting).
+
+    Each pole stands once in the result, a pair by its member of positive imaginary part."""
+    frequency = np.asarray(frequency, float)
+    response = np.asarray(response, complex)
+    if frequency.size < 4 * pairs + 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise FitError("the rail response needs rising, positive frequencies, more of them than the fit has unknowns")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise FitError("the rail response holds a zero or a value that is not finite")
+    s = 2j * np.pi * frequency
+    weight = 1 / np.abs(response)
+    peaks = 2 * np.pi * np.logspace(np.log10(frequency[0]), np.log10(frequency[-1]), pairs)
+    poles = [complex(-peak / 100, peak) for peak in peaks]
+
+    # pole relocation: the zeros of the weighting function become the next poles
+    for _ in range(iterations):
+        phi = _basis(s, poles)
+        columns = phi.shape[1]
+        solution = _solve(np.hstack([phi, np.ones((len(s), 1)), -response[:, None] * phi]) * weight[:, None],
+                          response * weight)
+        weighting = solution[columns + 1:]
+        state = np.zeros((columns, columns))
+        feed = np.zeros(columns)
+        index = 0
+        for pole in poles:
+            if pole.imag == 0:
+                state[index, index] = pole.real
+                feed[index] = 1
+                index += 1
+            else:
+                state[index:index + 2, index:index + 2] = [[pole.real, pole.imag], [-pole.imag, pole.real]]
+                feed[index] = 2
+                index += 2
+        zeros = np.linalg.eigvals(state - np.outer(feed, weighting))
+        zeros = np.where(zeros.real > 0, -zeros.real + 1j * zeros.imag, zeros)
+        real = sorted(zero.real for zero in zeros if abs(zero.imag) <= 1e-6 * abs(zero))
+        paired = sorted((zero for zero in zeros if zero.imag > 1e-6 * abs(zero)), key=abs)
+        poles = [complex(value, 0) for value in real] + paired
+
+    # residues for the final poles
+    phi = _basis(s, poles)
+    solution = _solve(np.hstack([phi, np.ones((len(s), 1))]) * weight[:, None], response * weight)
+    residues, pair, index = [], [], 0
+    for pole in poles:
+        if pole.imag == 0:
+            residues.append(complex(solution[index], 0))
+            index += 1
+        else:
+            residues.append(complex(solution[index], solution[index + 1]))
+            index += 2
+        pair.append(pole.imag != 0)
+    poles, residues, pair = np.array(poles), np.array(residues), np.array(pair)
+    direct = float(solution[-1])
+    fitted = rail_response(frequency, poles, residues, pair, direct)
+    worst = float(np.max(np.abs(fitted - response) / np.abs(response)))
+    dc = float(rail_response(np.array([0.0]), poles, residues, pair, direct)[0].real)
+    return RailFit(poles, residues, pair, direct, dc, worst)
+
+
+def rail_response(frequency, poles, residues, pair, direct):
+    s = 2j * np.pi * np.asarray(frequency, float)
+    total = np.full(s.shape, complex(direct))
+    for pole, residue, both in zip(poles, residues, pair):
+        total += residue / (s - pole)
+        if both:
+            total += residue.conjugate() / (s - pole.conjugate())
+    return total
+
+
+def discretise(pole, residue, step):
+    """Update coefficients of one term for an input that is linear between steps:
+    x[k+1] = a x[k] + b0 u[k] + b1 u[k+1], with x = u * rest at rest."""
+    a = np.exp(pole * step)
+    b1 = residue * (a - 1 - pole * step) / (pole ** 2 * step)
+    b0 = residue * (a - 1) / pole - b1
+    return a, b0, b1, -residue / pole
+
+
+def step_response(rail, step, fitted):
+    """Dynamic part of the pair current (the fit's response less its DC gain) for a rail sampled every step, from rest."""
+    total = (fitted.direct - fitted.dc) * rail
+    for pole, residue, both in zip(fitted.poles, fitted.residues, fitted.pair):
+        a, b0, b1, rest = discretise(pole, residue, step)
+        state = rest * rail[0]
+        states = np.empty(len(rail), complex)
+        for index in range(len(rail)):
+            states[index] = state
+            if index + 1 < len(rail):
+                state = a * state + b0 * rail[index] + b1 * rail[index + 1]
+        total = total + (2 if both else 1) * states.real
+    return total
+
+
+def read_rail_ac(path):
+    table = read_wrdata(path, ["frequency", "pair_re", "pair_im"])
+    return table["frequency"], table["pair_re"] + 1j * table["pair_im"]
+
+
+def fit_rail(frequency, response):
+    band = (frequency >= RAIL_FIT_HZ[0]) & (frequency <= RAIL_FIT_HZ[1])
+    fitted = vector_fit(frequency[band], response[band])
+    if fitted.worst_error > RAIL_FIT_TOLERANCE:
+        raise FitError(f"the rail fit misses the AC run by {fitted.worst_error:.1%}")
+    if len(fitted.poles) > RAIL_TERMS:
+        raise FitError(f"the rail fit has {len(fitted.poles)} terms, more than the model's {RAIL_TERMS}")
+    return fitted
+
+
+# DROPOUT AND RAIL-GOOD LEVELS
+
+def dc_table(vddio, pair):
+    """Pair current at DC_VOLTS from a DC sweep of the rail, in mA."""
+    order = np.argsort(vddio)
+    vddio, pair = vddio[order], pair[order]
+    if vddio[0] > DC_VOLTS[0] + 0.01 or vddio[-1] < DC_VOLTS[-1] - 0.01:
+        raise FitError(f"the DC sweep covers {vddio[0]:.3g} to {vddio[-1]:.3g} V, not {DC_VOLTS[0]:g} to {DC_VOLTS[-1]:g} V")
+    if np.any(np.diff(vddio) <= 0):
+        raise FitError("the DC sweep's rail does not rise")
+    return 1e3 * np.interp(DC_VOLTS, vddio, pair)
+
+
+@dataclass
+class Levels:
+    rise_v: float
+    fall_v: float
+    restart_ns: float
+    io_fall_ns: float
+
+
+def read_levels(log):
+    values = {}
+    for name in ("rise_v", "fall_v", "restart_ns", "io_fall_ns"):
+        found = re.findall(rf"(?m)^{name} = (\S+)$", log)
+        if len(found) != 1:
+            raise FitError(f"the rail_levels run printed {name} {len(found)} times")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise FitError(f"the rail_levels run printed {name} as {found[0]}") from None
+    levels = Levels(**values)
+    if not levels.fall_v < levels.rise_v:
+        raise FitError(f"the rail-good level falls at {levels.fall_v:g} V, not under its rise at {levels.rise_v:g} V")
+    if levels.restart_ns <= 0 or levels.io_fall_ns < 0:
+        raise FitError("the restart delay or io_ok's fall is negative")
+    return levels
+
+
+# ONE RUN OF THE FIT BENCH
+
+@dataclass
+class Fit:
+    corner: str
+    temp_c: float
     vddio: float
-    slow_ua_per_v: float
-    fast_ua_per_v: float
-    tau_ns: float
+    wake: WakeFit
+    rail: RailFit
+    dc_ma: np.ndarray
+    levels: Levels
+    tables: dict
+    per_ma: float
 
 
-def fit_ripple(time, vddio, pair, settle_start):
-    """Rail sensitivity of the pair current: at once after a rail edge, and once settled."""
-    # The levels come from the settled part alone, since the rail may ramp up from zero before it.
-    late = vddio[time >= settle_start]
-    if late.size < 3:
-        raise FitError("no rail samples after the start")
-    middle = 0.5 * (late.max() + late.min())
-    step = late.max() - late.min()
-    if step <= 0:
-        raise FitError("the rail does not move")
-    edges = []
-    for rising in (True, False):
-        after = settle_start
-        while True:
-            try:
-                edge = crossing(time, vddio, middle, rising, after)
-            except FitError:
-                break
-            edges.append((edge, 1 if rising else -1))
-            after = edge + 1e-9
-    edges.sort()
-    if len(edges) < 3:
-        raise FitError(f"only {len(edges)} rail edges after the start")
+def fit_folder(folder):
+    """Every fitted figure of one run of the model_fit bench."""
+    folder = Path(folder)
+    setting = folder / "fit_run.txt"
+    if not setting.is_file():
+        raise FitError(f"{setting}: no such file")
+    words = dict(line.split("=", 1) for line in setting.read_text().split())
+    try:
+        corner, temp, vddio = words["corner"], float(words["temp_c"]), float(words["vddio"])
+    except (KeyError, ValueError):
+        raise FitError(f"{setting}: no corner, temp_c and vddio") from None
+    wake_run = read_wrdata(folder / "wake.txt", ["time", "v(en)", "pair"])
+    wake = fit_wake(wake_run["time"], wake_run["v(en)"], wake_run["pair"])
+    rail = fit_rail(*read_rail_ac(folder / "rail_ac.txt"))
+    dc_run = read_wrdata_sweep(folder / "rail_dc.txt")
+    dc_ma = dc_table(dc_run["v(vddio)"], dc_run["pair"])
+    log = folder / "rail_levels.log"
+    if not log.is_file():
+        raise FitError(f"{log}: no such file")
+    levels = read_levels(log.read_text())
+    networks = {}
+    for state in (*STATES, "tx_more"):
+        try:
+            networks[state] = sparam_read.read_wrdata(folder / f"sparam_{state}.txt")
+        except sparam_read.ReadError as error:
+            raise FitError(str(error)) from None
+    base_ma = 0.5 * wake.final_ma
+    per_ma = loss_per_ma(networks, base_ma, MORE_IREF * base_ma)
+    return Fit(corner, temp, vddio, wake, rail, dc_ma, levels, loss_tables(networks), per_ma)
 
-    slow, fast, tau = [], [], []
-    for (edge, sense), (next_edge, _) in zip(edges, edges[1:]):
-        half = next_edge - edge
-        before = pair[(time > edge - 0.25 * half) & (time < edge - 2e-9)].mean()
-        settled = pair[(time > next_edge - 0.25 * half) & (time < next_edge - 2e-9)].mean()
-        whole = (time > edge) & (time < next_edge - 2e-9)
-        area = np.trapezoid(pair[whole] - settled, time[whole])
-        # The peak is taken on the side of the decaying tail. A spike of a few ns the
-        # other way at the edge itself is left out, since the model carries no such term.
-        window = (time > edge) & (time < edge + RIPPLE_PEAK_NS * 1e-9)
-        deviation = (pair[window] - settled) * np.sign(area)
-        peak = np.sign(area) * deviation.max() if deviation.size else 0.0
-        if area == 0 or peak == 0 or area / peak <= 0:
-            raise FitError(f"the response to the rail edge at {edge:.4g} s does not decay")
-        slow.append(sense * (settled - before) / step)
-        fast.append(sense * (peak + settled - before) / step)
-        tau.append(area / peak)
-    return RippleFit(middle, 1e6 * float(np.mean(slow)), 1e6 * float(np.mean(fast)), 1e9 * float(np.mean(tau)))
+
+def read_wrdata_sweep(path):
+    """A DC sweep written by wrdata: the sweep falls, so its first column is not time."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise FitError(f"{path}: no data")
+    header = lines[0].split()
+    for name in ("v(vddio)", "pair"):
+        if name not in header:
+            raise FitError(f"{path}: no column {name}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise FitError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise FitError(f"{path}: garbled")
+    return {name: table[:, header.index(name)] for name in ("v(vddio)", "pair")}
+
+
+def summary(fitted):
+    rail = fitted.rail
+    return "".join([
+        f"dead_ns = {fitted.wake.dead_ns:.4g}\n",
+        f"rise_ma_per_ns = {fitted.wake.rise_ma_per_ns:.4g}\n",
+        f"tail_tau_ns = {fitted.wake.tail_tau_ns:.4g}\n",
+        f"tail_amp = {fitted.wake.tail_amp:.4g}\n",
+        f"rail_terms = {len(rail.poles)}\n",
+        f"rail_fit_error_pct = {100 * rail.worst_error:.3g}\n",
+        f"rail_dc_ua_per_v = {1e6 * rail.dc:.4g}\n",
+        f"slow_ua_per_v = {1e3 * (np.interp(3.6, DC_VOLTS, fitted.dc_ma) - np.interp(3.0, DC_VOLTS, fitted.dc_ma)) / 0.6:.4g}\n",
+        f"rise_v = {fitted.levels.rise_v:.4g}\n",
+        f"fall_v = {fitted.levels.fall_v:.4g}\n",
+        f"restart_ns = {fitted.levels.restart_ns:.4g}\n",
+        f"loss_per_ma_db = {fitted.per_ma:.4g}\n",
+    ])
 
 
 # RF
@@ -205,60 +429,68 @@ def loss_per_ma(networks, base_ma, more_ma):
 
 # PARAMETERS
 
-def parameters(wake, ripple, tables, per_ma):
-    lines = [
-        "// Generated by model/fit.py from one corner's transistor runs; do not edit.",
-        f"localparam real FINAL_MA = {wake.final_ma:.6g};",
-        f"localparam real T_DEAD_NS = {wake.dead_ns:.6g};",
-        f"localparam real RISE_MA_PER_NS = {wake.rise_ma_per_ns:.6g};",
-        f"localparam real TAIL_AMP = {wake.tail_amp:.6g};",
-        f"localparam real TAIL_TAU_NS = {wake.tail_tau_ns:.6g};",
-        f"localparam real VDDIO_FIT = {ripple.vddio:.6g};",
-        f"localparam real RIPPLE_SLOW_UA_PER_V = {ripple.slow_ua_per_v:.6g};",
-        f"localparam real RIPPLE_FAST_UA_PER_V = {ripple.fast_ua_per_v:.6g};",
-        f"localparam real RIPPLE_TAU_NS = {ripple.tau_ns:.6g};",
-        f"localparam real LOSS_PER_MA = {per_ma:.6g};",
-        "initial begin",
-    ]
-    for number, state in enumerate(STATES):
+def _set_lines(number, fitted):
+    """Statements that load one corner and temperature into the model's tables."""
+    wake, rail, levels = fitted.wake, fitted.rail, fitted.levels
+    lines = [f"// {fitted.corner}, {fitted.temp_c:g} C",
+             f"fit_vddio[{number}] = {fitted.vddio:.6g};",
+             f"fit_final_ma[{number}] = {wake.final_ma:.6g};",
+             f"fit_dead_ns[{number}] = {wake.dead_ns:.6g};",
+             f"fit_rise_ma_per_ns[{number}] = {wake.rise_ma_per_ns:.6g};",
+             f"fit_tail_amp[{number}] = {wake.tail_amp:.6g};",
+             f"fit_tail_tau_ns[{number}] = {wake.tail_tau_ns:.6g};",
+             f"fit_rise_v[{number}] = {levels.rise_v:.6g};",
+             f"fit_fall_v[{number}] = {levels.fall_v:.6g};",
+             f"fit_restart_ns[{number}] = {levels.restart_ns:.6g};",
+             f"fit_io_fall_ns[{number}] = {levels.io_fall_ns:.6g};",
+             f"fit_loss_per_ma[{number}] = {fitted.per_ma:.6g};",
+             f"rail_direct_ma_per_v[{number}] = {1e3 * (rail.direct - rail.dc):.9g};"]
+    for term, (pole, residue, both) in enumerate(zip(rail.poles, rail.residues, rail.pair)):
+        a, b0, b1, rest = discretise(pole, 1e3 * residue, STEP_NS * 1e-9)
+        index = number * RAIL_TERMS + term
+        for name, value in (("a", a), ("b0", b0), ("b1", b1), ("rest", rest)):
+            lines.append(f"rail_{name}_re[{index}] = {value.real:.12g}; rail_{name}_im[{index}] = {value.imag:.12g};")
+        lines.append(f"rail_weight[{index}] = {2 if both else 1};")
+    lines += [f"dc_ma[{number * len(DC_VOLTS) + k}] = {value:.7g};" for k, value in enumerate(fitted.dc_ma)]
+    for state_number, state in enumerate(STATES):
         for port, name in enumerate(("loss_tx_table", "loss_rx_table")):
-            values = tables[state][port]
-            lines += [f"  {name}[{number * len(FREQUENCIES_GHZ) + k}] = {value:.5f};" for k, value in enumerate(values)]
-    lines.append("end")
+            start = (number * len(STATES) + state_number) * len(FREQUENCIES_GHZ)
+            lines += [f"{name}[{start + k}] = {value:.5f};" for k, value in enumerate(fitted.tables[state][port])]
+    return lines
+
+
+def parameters(fits, source="make model-params"):
+    """The model's parameter file: statements for every corner at every fit temperature, in the order the model indexes them."""
+    lines = [f"// Generated by model/fit.py from the transistor runs of {source}; do not edit.",
+             "// Statements of the model's initial block, one group for each corner at each fit temperature."]
+    for corner_number, corner in enumerate(CORNERS):
+        for temp_number, temp in enumerate(FIT_TEMPS_C):
+            if (corner, temp) not in fits:
+                raise FitError(f"no fit run of {corner} at {temp:g} C")
+            lines += _set_lines(corner_number * len(FIT_TEMPS_C) + temp_number, fits[(corner, temp)])
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path, help="run folder with wake.txt, ripple.txt and the sparam_*.txt files")
-    parser.add_argument("--base-ma", type=float, required=True, help="each device's base current in the sparam runs")
-    parser.add_argument("--more-ma", type=float, required=True, help="the same in the run of sparam_tx_more.txt")
+    parser.add_argument("folders", type=Path, nargs="+", help="run folders of the model_fit bench, one for each corner and fit temperature")
     parser.add_argument("--out", type=Path, required=True, help="the parameter file to write")
+    parser.add_argument("--source", default="make model-params", help="the run named in the file's first line")
     arguments = parser.parse_args(argv)
+    fits = {}
     try:
-        wake_run = read_wrdata(arguments.folder / "wake.txt", ["time", "v(en)", "pair"])
-        wake = fit_wake(wake_run["time"], wake_run["v(en)"], wake_run["pair"])
-        ripple_run = read_wrdata(arguments.folder / "ripple.txt", ["time", "v(vddio)", "pair"])
-        ripple = fit_ripple(ripple_run["time"], ripple_run["v(vddio)"], ripple_run["pair"], 1.1e-6)
-        networks = {}
-        for state in (*STATES, "tx_more"):
-            try:
-                networks[state] = sparam_read.read_wrdata(arguments.folder / f"sparam_{state}.txt")
-            except sparam_read.ReadError as error:
-                raise FitError(str(error)) from None
-        tables = loss_tables(networks)
-        per_ma = loss_per_ma(networks, arguments.base_ma, arguments.more_ma)
+        for folder in arguments.folders:
+            fitted = fit_folder(folder)
+            key = (fitted.corner, fitted.temp_c)
+            if key in fits:
+                raise FitError(f"two fit runs of {fitted.corner} at {fitted.temp_c:g} C")
+            fits[key] = fitted
+        text = parameters(fits, arguments.source)
     except FitError as error:
         sys.exit(f"fit: {error}")
-    arguments.out.write_text(parameters(wake, ripple, tables, per_ma))
-    print(f"dead_ns = {wake.dead_ns:.4g}")
-    print(f"rise_ma_per_ns = {wake.rise_ma_per_ns:.4g}")
-    print(f"tail_tau_ns = {wake.tail_tau_ns:.4g}")
-    print(f"tail_amp = {wake.tail_amp:.4g}")
-    print(f"ripple_fast_ua_per_v = {ripple.fast_ua_per_v:.4g}")
-    print(f"ripple_slow_ua_per_v = {ripple.slow_ua_per_v:.4g}")
-    print(f"ripple_tau_ns = {ripple.tau_ns:.4g}")
-    print(f"loss_per_ma_db = {per_ma:.4g}")
+    arguments.out.write_text(text)
+    for (corner, temp), fitted in sorted(fits.items()):
+        print(f"{corner} {temp:g} C: " + ", ".join(summary(fitted).strip().splitlines()))
 
 
 if __name__ == "__main__":
