@@ -84,7 +84,8 @@ iref-sweep: all layout
 	  --at iref_cap_pf=$(IREF_CAPS) -j 2 --out build/iref-sweep > build/iref-sweep.log 2>&1
 	$(PYTHON) scripts/iref_sweep_table.py signoff/ullgate.toml build/iref-sweep/spec/values.csv | tee build/iref-sweep/table.md
 
-# Rail ripple from 100 kHz to 100 MHz through the model fitted at the typical corner (CORNER=slow for another)
+# Rail ripple from 100 kHz to 100 MHz through the shipped model at the typical corner (CORNER=slow for another),
+# beside fresh transistor runs at 1, 10 and 100 MHz (about 4 minutes on 2 cores)
 model-sweep: all layout
 	$(PYTHON) model/sweep.py build/model-sweep
 

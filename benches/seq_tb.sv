@@ -47,10 +47,11 @@ module seq_tb;
   ug_seq sequencer (.*);
 
   // The regulator holds its own enable low while io_ok is low and restarts when it returns,
-  // which the model sees as en.
-  ug_model model (
+  // which the model sees as en. The bench drives io_ok itself with the rail held at VDDIO_V,
+  // so the model's own io_ok, which follows the rail, is left open.
+  ug_model #(.CORNER("typical"), .TEMP_C(27.0)) model (
     .pd, .en(en & io_ok), .iso_tx, .iso_rx, .vddio, .freq_ghz,
-    .ib_tx_ma, .ib_rx_ma, .loss_tx_db, .loss_rx_db, .made_tx, .made_rx
+    .ib_tx_ma, .ib_rx_ma, .loss_tx_db, .loss_rx_db, .made_tx, .made_rx, .io_ok()
   );
 
   // CLOCK

@@ -136,18 +136,22 @@ def model_image(folder, corner, temp):
     return image
 
 
-def run_model(folder, image, wave, vdd, ripple_mhz, stop_ns):
-    done = subprocess.run(["vvp", "-n", str(image), f"+vddio={vdd}", f"+ripple_mhz={ripple_mhz:g}",
-                           f"+stop_ns={stop_ns:g}", f"+wave={wave}"], cwd=folder, capture_output=True, text=True)
+def run_model(folder, image, wave, vdd, stop_ns, ripple_mhz=None, write_ns=0.05):
+    """One model run, with a steady rail or with the 50 mVpp square ripple at ripple_mhz."""
+    ripple = ["+ripple_v=0"] if ripple_mhz is None else [f"+ripple_mhz={ripple_mhz:g}", "+ripple_v=0.05"]
+    done = subprocess.run(["vvp", "-n", str(image), f"+vddio={vdd}", *ripple, f"+stop_ns={stop_ns:g}",
+                           f"+write_ns={write_ns:g}", f"+wave={wave}"], cwd=folder, capture_output=True, text=True)
     if done.returncode or "FATAL" in done.stdout.upper() or "ERROR" in done.stdout.upper():
         raise BenchError(f"the model run failed: {done.stdout[-300:]}{done.stderr[-300:]}")
     return read_model_wave(folder / wave)
 
 
 def ripple_window(ripple_mhz):
-    """Two whole periods from a quarter period before the rising edge at 1.5 us, as benches/ripple_freq.sp reads them."""
+    """Two whole periods from a quarter period before the first rising edge at or after 1.5 us, as
+    benches/ripple_freq.sp reads them at 10 and 100 MHz. The ripple's first edge rises at 100 ns."""
     period = 1e-6 / ripple_mhz
-    start = 1.5e-6 - 0.25 * period
+    edge = 100e-9 + period * np.ceil((1.5e-6 - 100e-9) / period - 1e-9)
+    start = edge - 0.25 * period
     return start, start + 2 * period
 
 
@@ -175,6 +179,13 @@ def error_pct(model, transistors):
     return 100 * abs(model - transistors) / transistors
 
 
+def worst_error_pct(model, transistors):
+    """The largest error of the model's figures against the transistors', over the same keys."""
+    if not transistors or set(model) != set(transistors):
+        raise BenchError("the model and the transistors were not run at the same points")
+    return max(error_pct(model[key], transistors[key]) for key in transistors)
+
+
 def check():
     folder, netlist, header, corner, temp = signoff_setting()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -191,15 +202,15 @@ def check():
 
     # SHIPPED MODEL
     image = model_image(folder, corner, temp)
-    wave = run_model(folder, image, "model_wave.csv", vdd, 1.0, 1200.0)
+    wave = run_model(folder, image, "model_wave.csv", vdd, 1200.0)
     wakeup_ns = model_wakeup_ns(wave)
     model_ripple = {}
     for ripple_mhz in RIPPLE_MHZ:
         stop_ns = 1e9 * ripple_window(ripple_mhz)[1] + 5.0
-        ripple_wave = run_model(folder, image, f"model_ripple_{ripple_mhz:g}.csv", vdd, ripple_mhz, stop_ns)
+        ripple_wave = run_model(folder, image, f"model_ripple_{ripple_mhz:g}.csv", vdd, stop_ns, ripple_mhz)
         model_ripple[ripple_mhz] = ripple_pct(ripple_wave["time_ns"] * 1e-9, 2 * ripple_wave["ib_rx_ma"], ripple_mhz)
     hot_image = model_image(folder, corner, VALIDATION_TEMP_C)
-    validation_model_ns = model_wakeup_ns(run_model(folder, hot_image, "model_wave_hot.csv", vdd, 1.0, 1200.0))
+    validation_model_ns = model_wakeup_ns(run_model(folder, hot_image, "model_wave_hot.csv", vdd, 1200.0))
 
     print(f"settle_ns = {settle_ns:.4g}")
     print(f"wakeup_ns = {wakeup_ns:.4g}")
@@ -207,13 +218,10 @@ def check():
     print(f"hot_settle_ns = {validation_ns:.4g}")
     print(f"hot_wakeup_ns = {validation_model_ns:.4g}")
     print(f"wake_validation_pct = {error_pct(validation_model_ns, validation_ns):.3g}")
-    errors = []
     for ripple_mhz in RIPPLE_MHZ:
-        tag = f"{ripple_mhz:g}mhz"
-        errors.append(error_pct(model_ripple[ripple_mhz], transistor_ripple[ripple_mhz]))
-        print(f"pair_pp_{tag}_pct = {transistor_ripple[ripple_mhz]:.4g}")
-        print(f"model_pp_{tag}_pct = {model_ripple[ripple_mhz]:.4g}")
-    print(f"ripple_error_pct = {max(errors):.3g}")
+        print(f"pair_pp_{ripple_mhz:g}mhz_pct = {transistor_ripple[ripple_mhz]:.4g}")
+        print(f"model_pp_{ripple_mhz:g}mhz_pct = {model_ripple[ripple_mhz]:.4g}")
+    print(f"ripple_error_pct = {worst_error_pct(model_ripple, transistor_ripple):.3g}")
 
 
 def read_model_wave(path):

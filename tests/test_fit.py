@@ -78,58 +78,137 @@ def test_peak_to_peak_reads_only_its_window():
     assert fit.peak_to_peak(time, signal, 600e-9, 900e-9) == pytest.approx(0.5)
 
 
-# RIPPLE
+# RAIL RESPONSE
 
-def ripple_wave(fast=130e-6, slow=5e-6, tau=50e-9, sense=1.0):
-    time = np.arange(0, 3.1e-6, 0.1e-9)
-    period, step = 1e-6, 0.05
-    vddio = 3.3 + np.where(((time - 100e-9) % period) < period / 2, 0.025, -0.025)
-    vddio[time < 100e-9] = 3.275
-    pair = np.full_like(time, 0.8e-3) + sense * slow * (vddio - 3.3)
-    edges = np.arange(100e-9, 3.1e-6, period / 2)
-    for number, edge in enumerate(edges):
-        change = step if number % 2 == 0 else -step
-        after = time >= edge
-        pair[after] += sense * (fast - slow) * change * np.exp(-(time[after] - edge) / tau)
-    return time, vddio, pair
+def rail_case():
+    """A response with a real pole, a resonant pair and a direct term, in A/V."""
+    frequency = np.logspace(2, np.log10(5e9), 160)
+    s = 2j * np.pi * frequency
+    pole = -2 * np.pi * 1e6
+    pair = complex(-2 * np.pi * 20e6, 2 * np.pi * 50e6)
+    residue, pair_residue, direct = -2 * np.pi * 1e6 * 100e-6, complex(3e3, -1e3), -50e-6
+    response = direct + residue / (s - pole) + pair_residue / (s - pair) + pair_residue.conjugate() / (s - pair.conjugate())
+    dc = direct - residue / pole - 2 * (pair_residue / pair).real
+    return frequency, response, dc, direct
 
 
-@pytest.mark.parametrize("sense", [1.0, -1.0])
-def test_ripple_fit_recovers_its_sensitivities_with_their_sign(sense):
-    result = fit.fit_ripple(*ripple_wave(sense=sense), settle_start=1.1e-6)
-    assert result.fast_ua_per_v == pytest.approx(sense * 130, rel=0.03)
-    assert result.slow_ua_per_v == pytest.approx(sense * 5.0, rel=0.03)
-    assert result.tau_ns == pytest.approx(50, rel=0.05)
-    assert result.vddio == pytest.approx(3.3, abs=1e-6)
+def test_vector_fit_recovers_a_known_response():
+    frequency, response, dc, direct = rail_case()
+    fitted = fit.vector_fit(frequency, response, pairs=3)
+    assert fitted.worst_error < 1e-4
+    assert fitted.dc == pytest.approx(dc, rel=1e-4)
+    assert fitted.direct == pytest.approx(direct, rel=1e-3)
+    assert np.all(fitted.poles.real < 0)
 
 
-@pytest.mark.parametrize("sense", [1.0, -1.0])
-def test_ripple_fit_reads_the_tail_past_a_short_spike_the_other_way(sense):
-    time, vddio, pair = ripple_wave(sense=sense)
-    for number, edge in enumerate(np.arange(100e-9, 3.1e-6, 0.5e-6)):
-        change = 0.05 if number % 2 == 0 else -0.05
-        spike = (time >= edge) & (time < edge + 2e-9)
-        pair[spike] -= sense * 200e-6 * change
-    result = fit.fit_ripple(time, vddio, pair, settle_start=1.1e-6)
-    # the tail's peak is read where the spike ends, 2 ns down its 50 ns decay
-    assert result.fast_ua_per_v == pytest.approx(sense * (5 + 125 * np.exp(-2 / 50)), rel=0.01)
-    assert result.tau_ns == pytest.approx(50, rel=0.15)
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_vector_fit_keeps_the_sign_and_size(sign):
+    frequency, response, dc, _ = rail_case()
+    fitted = fit.vector_fit(frequency, 2 * sign * response, pairs=3)
+    assert fitted.dc == pytest.approx(2 * sign * dc, rel=1e-4)
 
 
-def test_ripple_fit_takes_its_levels_after_a_ramp_from_zero():
-    time, vddio, pair = ripple_wave()
-    ramp = time < 20e-9
-    vddio[ramp] = 3.275 * time[ramp] / 20e-9
-    result = fit.fit_ripple(time, vddio, pair, settle_start=1.1e-6)
-    assert result.fast_ua_per_v == pytest.approx(130, rel=0.03)
-    assert result.slow_ua_per_v == pytest.approx(5.0, rel=0.03)
-    assert result.vddio == pytest.approx(3.3, abs=1e-6)
+def test_step_response_of_one_pole_is_its_exponential():
+    # g0 + a s tau / (1 + s tau): a rail step of dv gives a dv exp(-t / tau) on top of the DC part
+    tau, gain, dc = 20e-9, 150e-6, 10e-6
+    frequency = np.logspace(3, 9.5, 120)
+    s = 2j * np.pi * frequency
+    fitted = fit.vector_fit(frequency, dc + gain * s * tau / (1 + s * tau), pairs=2)
+    step = fit.STEP_NS * 1e-9
+    time = np.arange(0, 200e-9, step)
+    rail = np.where(time < 10e-9, 3.0, 3.05)
+    dynamic = fit.step_response(rail, step, fitted)
+    after = time >= 30e-9
+    expected = gain * 0.05 * np.exp(-(time[after] - 10e-9) / tau)
+    assert dynamic[after] == pytest.approx(expected, rel=0.03, abs=1e-9)
+    assert dynamic[time < 10e-9] == pytest.approx(0.0, abs=1e-12)
 
 
-def test_ripple_fit_needs_a_moving_rail():
-    time, vddio, pair = ripple_wave()
+def test_rail_fit_refuses_a_response_it_cannot_follow():
+    frequency = np.logspace(2, 9, 100)
+    rng = np.random.default_rng(1)
+    response = 1e-4 * (1 + rng.uniform(-0.5, 0.5, frequency.size)) * np.exp(1j * rng.uniform(-3, 3, frequency.size))
     with pytest.raises(fit.FitError):
-        fit.fit_ripple(time, np.full_like(vddio, 3.3), pair, 1.1e-6)
+        fit.fit_rail(frequency, response)
+
+
+@pytest.mark.parametrize("frequency, response", [
+    (np.array([1e3, 1e4, 1e5]), np.ones(3, complex)),
+    (np.logspace(3, 8, 40)[::-1], np.ones(40, complex)),
+    (np.logspace(3, 8, 40), np.where(np.arange(40) == 5, np.nan, 1.0) + 0j),
+])
+def test_vector_fit_refuses_garbled_input(frequency, response):
+    with pytest.raises(fit.FitError):
+        fit.vector_fit(frequency, response)
+
+
+def test_rail_ac_reader(tmp_path):
+    case = ROOT / "tests" / "cases" / "model" / "rail_ac.txt"
+    frequency, response = fit.read_rail_ac(case)
+    fitted = fit.fit_rail(frequency, response)
+    # the case is 12 uA/V at DC, see tests/cases/model/make_cases.py
+    assert fitted.dc == pytest.approx(12e-6, rel=1e-3)
+
+
+# DROPOUT AND RAIL-GOOD LEVELS
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dc_table_in_either_sweep_direction(order):
+    vddio = np.arange(0.0, 3.61, 0.05)[::order]
+    pair = np.clip(0.8e-3 * (vddio - 0.5), 0, 0.8e-3)
+    table = fit.dc_table(vddio, pair)
+    assert table[0] == pytest.approx(0.08)
+    assert table[-1] == pytest.approx(0.8)
+    assert np.interp(1.0, fit.DC_VOLTS, table) == pytest.approx(0.4)
+
+
+def test_dc_table_needs_the_whole_range():
+    vddio = np.arange(1.0, 3.61, 0.05)
+    with pytest.raises(fit.FitError):
+        fit.dc_table(vddio, np.ones_like(vddio))
+
+
+def test_dc_sweep_reader(tmp_path):
+    write_table(tmp_path / "dc.txt", ["v-sweep", "v(vddio)", "pair"], [[3.6, 3.59, 8e-4], [3.0, 2.99, 7.9e-4], [0.6, 0.6, 0.0]])
+    table = fit.read_wrdata_sweep(tmp_path / "dc.txt")
+    assert list(table["pair"]) == [8e-4, 7.9e-4, 0.0]
+    write_table(tmp_path / "bad.txt", ["v-sweep", "v(vddio)", "pair"], [[3.6, 3.59, "x"], [3.0, 2.99, 7.9e-4], [0.6, 0.6, 0.0]])
+    with pytest.raises(fit.FitError):
+        fit.read_wrdata_sweep(tmp_path / "bad.txt")
+    with pytest.raises(fit.FitError):
+        fit.read_wrdata_sweep(tmp_path / "none.txt")
+
+
+LEVELS_LOG = "rise_v = 2.7705\nfall_v = 2.58395\nio_fall_ns = 2.597\nrestart_ns = 31.174\n"
+
+
+def test_levels_read_each_figure():
+    levels = fit.read_levels(LEVELS_LOG)
+    assert (levels.rise_v, levels.fall_v, levels.io_fall_ns, levels.restart_ns) == (2.7705, 2.58395, 2.597, 31.174)
+
+
+@pytest.mark.parametrize("log", [
+    LEVELS_LOG.replace("restart_ns = 31.174\n", ""),
+    LEVELS_LOG + "rise_v = 2.8\n",
+    LEVELS_LOG.replace("fall_v = 2.58395", "fall_v = x"),
+    LEVELS_LOG.replace("fall_v = 2.58395", "fall_v = 2.9"),
+])
+def test_levels_refuse_a_garbled_log(log):
+    with pytest.raises(fit.FitError):
+        fit.read_levels(log)
+
+
+def test_fit_folder_needs_its_runs(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.fit_folder(tmp_path)
+    (tmp_path / "fit_run.txt").write_text("corner=slow\ntemp_c=-40\nvddio=3.0\n")
+    with pytest.raises(fit.FitError):
+        fit.fit_folder(tmp_path)
+
+
+def test_parameters_need_every_corner_and_temperature():
+    with pytest.raises(fit.FitError):
+        fit.parameters({})
 
 
 # RF
@@ -193,7 +272,7 @@ def test_reader_rejects_a_missing_file(tmp_path):
 
 
 def test_script_fails_on_an_empty_folder(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "model" / "fit.py"), str(tmp_path), "--base-ma", "0.4",
-                           "--more-ma", "0.44", "--out", str(tmp_path / "p.svh")], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "fit.py"), str(tmp_path), "--out", str(tmp_path / "p.svh")],
+                          capture_output=True, text=True)
     assert done.returncode != 0
     assert not (tmp_path / "p.svh").exists()
