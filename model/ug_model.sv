@@ -84,6 +84,7 @@ module ug_model #(
   real restart_ns;
   real io_fall_ns;
   real loss_per_ma;
+  real static_fit_ma;
 
   function automatic real blend(input real cold, input real room, input real hot);
     return temp_weight[0] * cold + temp_weight[1] * room + temp_weight[2] * hot;
@@ -125,6 +126,8 @@ module ug_model #(
     restart_ns = blend(fit_restart_ns[first], fit_restart_ns[first + 1], fit_restart_ns[first + 2]);
     io_fall_ns = blend(fit_io_fall_ns[first], fit_io_fall_ns[first + 1], fit_io_fall_ns[first + 2]);
     loss_per_ma = blend(fit_loss_per_ma[first], fit_loss_per_ma[first + 1], fit_loss_per_ma[first + 2]);
+    static_fit_ma = static_ma(vddio_fit);
+    if (static_fit_ma <= 0.0) $fatal(1, "ug_model: no current at the fitted rail of %0s", CORNER);
   end
 
   // WAKE-UP
@@ -156,6 +159,7 @@ module ug_model #(
     fraction = position - index;
     total = 0.0;
     for (int temp = 0; temp < TEMPS; temp++) begin
+      if (temp_weight[temp] == 0.0) continue;
       first = (corner_number * TEMPS + temp) * DC_POINTS + index;
       total += temp_weight[temp] * (dc_ma[first] + fraction * (dc_ma[first + 1] - dc_ma[first]));
     end
@@ -177,6 +181,7 @@ module ug_model #(
     fraction = position - index;
     total = 0.0;
     for (int temp = 0; temp < TEMPS; temp++) begin
+      if (temp_weight[temp] == 0.0) continue;
       first = ((corner_number * TEMPS + temp) * 4 + state) * POINTS + index;
       total += temp_weight[temp] * (port ? loss_rx_table[first] + fraction * (loss_rx_table[first + 1] - loss_rx_table[first])
                                          : loss_tx_table[first] + fraction * (loss_tx_table[first + 1] - loss_tx_table[first]));
@@ -187,13 +192,22 @@ module ug_model #(
   // RAIL RESPONSE
   // The pair current's answer to the rail, less its DC part, as a sum of first-order terms
   // fitted to an AC run. Each term's update takes the rail as linear between steps, so a
-  // sampled edge gives the spike of a real one. At rest the state sits where a steady rail holds it.
+  // sampled edge gives the spike of a real one. At rest the state sits where a steady rail holds
+  // it. Once every state is that close to rest under a steady rail, the terms are skipped
+  // until the rail moves, which keeps long logic runs fast.
+  localparam real REST_MA = 1e-12;
+  bit  rail_settled;
+  real rail_settled_ma;
+
   function automatic real rail_response_ma(input real last, input real now, input bit run);
     real total;
     real set_total;
     real real_part;
+    bit  settled;
     int  set;
     int  index;
+    if (rail_settled && now == last) return rail_settled_ma;
+    settled = (now == last);
     total = 0.0;
     for (int temp = 0; temp < TEMPS; temp++) begin
       set = corner_number * TEMPS + temp;
@@ -208,6 +222,8 @@ module ug_model #(
           rail_state_im[index] = rail_a_re[index] * rail_state_im[index] + rail_a_im[index] * rail_state_re[index]
                                + rail_b0_im[index] * last + rail_b1_im[index] * now;
           rail_state_re[index] = real_part;
+          if (real_part - rail_rest_re[index] * now > REST_MA || real_part - rail_rest_re[index] * now < -REST_MA)
+            settled = 1'b0;
         end else begin
           rail_state_re[index] = rail_rest_re[index] * now;
           rail_state_im[index] = rail_rest_im[index] * now;
@@ -216,6 +232,8 @@ module ug_model #(
       end
       total += temp_weight[temp] * set_total;
     end
+    rail_settled = settled;
+    rail_settled_ma = total;
     return total;
   endfunction
 
@@ -281,7 +299,7 @@ module ug_model #(
     on_last = on;
     dynamic = rail_response_ma(vddio_last, vddio, on);
     vddio_last = vddio;
-    if (on) regulated_ma = wake_ma($realtime - t_on) * static_ma(vddio) / static_ma(vddio_fit) + dynamic;
+    if (on) regulated_ma = wake_ma($realtime - t_on) * static_ma(vddio) / static_fit_ma + dynamic;
     else    regulated_ma = regulated_ma * decay;
 
     // The regulated current splits over the bases that are switched in
