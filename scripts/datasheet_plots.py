@@ -93,14 +93,14 @@ def ripple_plot(sweep, out):
     frequency = [float(row["frequency_mhz"]) for row in rows]
     model = [float(row["model_pp_pct"]) for row in rows]
     points = [(float(row["frequency_mhz"]), float(row["transistor_pp_pct"])) for row in rows if row["transistor_pp_pct"]]
-    if len(points) != 1:
-        raise SystemExit(f"{sweep}: expected one transistor point")
+    if len(points) < 3:
+        raise SystemExit(f"{sweep}: expected transistor points at 1, 10 and 100 MHz, found {len(points)}")
     figure, axis = plt.subplots(figsize=SIZE)
     axis.semilogx(frequency, model, "o-", color="tab:blue", label="model, typical")
-    axis.semilogx(*points[0], "s", color="tab:red", markersize=8, label="transistors, typical")
+    axis.semilogx(*zip(*points), "s", color="tab:red", markersize=8, label="transistors, typical")
     axis.set_xlabel("frequency of the 50 mVpp square ripple on vddio (MHz)")
     axis.set_ylabel("on-pair base current, peak-to-peak (%)")
-    axis.set_ylim(0, 2)
+    axis.set_ylim(0, 1.2 * max(model + [value for _, value in points]))
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
