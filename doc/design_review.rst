@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work. Each finding below was accepted and the plan was changed. A second reading of the plan added case R1. A reading of the schematic macro's netlists and of the
-benches' waveforms added R2 to R8, and the sequencer's self-checking bench added R9. A review of the signed-off macro added R10 to R15, each checked with a run of its own, and a review of the power-up and reference-pin repairs added R18 to R20, each run again before it became a repair. The last column names the bench or run that covers the finding. Where that bench does not exist yet, the finding is also on the pending list.
+benches' waveforms added R2 to R8, and the sequencer's self-checking bench added R9. A review of the signed-off macro added R10 to R17, each checked with a run of its own, and a review of the power-up and reference-pin repairs added R18 to R20, each run again before it became a repair. The last column names the bench or run that covers the finding. Where that bench does not exist yet, the finding is also on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +209,27 @@ benches' waveforms added R2 to R8, and the sequencer's self-checking bench added
      - Fixed. The layout notes carry the RF table of the 90 ohm stubs with its runs, the comments give the measured
        figures, and the datasheet gives the switching time worst over the clock phase, 7.5 ns above the bench's.
      - doc/ug_shunt_layout.md, rtl/ug_seq.sv, spice/ug_ireg.spice, doc/datasheet.md.
+   * - R16
+     - model_wakeup compared the model with the settling of the very waveform that its tail was fitted to, so the row
+       could not fail, and the sequencer bench used the typical corner's parameters everywhere. At slow the typical
+       parameters read 182.6 ns against the transistors' 224.2 ns.
+     - risks model_wakeup
+     - Every corner is fitted at -40, 27 and 125 C by ``make model-params``, outside CI, and the model interpolates in
+       temperature. The corner is a parameter of the model, and the sequencer bench names the one it uses. The rail
+       response is fitted from an AC run from vddio to the pair current, in place of one 1 MHz step. In CI the model
+       bench fits nothing and holds the shipped model against fresh transistor runs.
+     - model bench, rows model_wake_validation (a wake-up at 85 C, which no fit saw, at most 15%), model_ripple_error
+       (ripple at 10 and 100 MHz, at most 15%) and model_wakeup at every corner. Planted fault reference_cap_size.
+   * - R17
+     - The model took a 0 V rail as the nominal one and had no dropout, so a system simulation kept both pairs biased
+       and the isolation when the I/O rail browned out.
+     - risks the model's use
+     - The rail is a required input, and a value that is not finite stops the simulation. The current follows the
+       transistors' DC sweep of vddio, and the model carries the rail-good detector's levels with their hysteresis,
+       the restart delay and io_ok's fall, which it gives as an output.
+     - model tests in ``tests/test_model_bench.py`` (a rail at 0 V makes both paths at every corner, a rail inside
+       the hysteresis never starts the macro, a rail that is not finite fails), from the fit runs of
+       ``make model-params``.
    * - R18
      - From the settled TX state, vddio dips to 1.5 V with 20 ns edges and a 1 us bottom. The regulator restarts from a
        collapsed pin and pin gate, not through its enable path, and after the return the highest RX-pair device
