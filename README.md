@@ -109,11 +109,16 @@ In that CI run reference_cap_size gave a model wake-up of 633.6, 696.2 and 556.6
 
 ## Model
 
-`model/ug_model.sv` is a real-number SystemVerilog model of the macro. It carries the on-pair's base current from the enable edge, its response to the I/O rail, and the loss from ANT to each port in each state, from 110 to 170 GHz in 5 GHz steps. Its wake-up has three phases, each read from the transistors' waveform. Nothing flows for a dead time, while the bias starts, the pass gate falls to its threshold and vbase and the bypasses charge. The current then rises at the rate that the pass gate's slew sets, until the loop takes over and brings in the rest exponentially. The tail's time constant is that of the regulator's reference node (design notes). A rail step moves the current at once by a fast sensitivity, which decays to a slow one with its own time constant. The isolating pair's current moves the loss of the made path by a fitted slope, so the model also gives the insertion-loss ripple. The pairs follow their iso bits with the 1 ns time constant of the route bench's releases, so the model shows both paths made only when both iso bits are low. The length of the gap is checked on the sequencer's pins instead.
+`model/ug_model.sv` is a real-number SystemVerilog model of the macro. It carries the on-pair's base current from the enable edge, its response to the I/O rail, the rail's dropout and the rail-good detector, and the loss from ANT to each port in each state, from 110 to 170 GHz in 5 GHz steps. Its parameters `CORNER` (typical, slow or fast) and `TEMP_C` select a corner's fits at -40, 27 and 125 C, between which it interpolates linearly.
 
-`model/fit.py` fits these parameters at one corner. The model bench (`model/bench.py`, a command bench) runs the wake, ripple and S-parameter decks through the corner's header and netlist, fits the model, runs it in Icarus with `model/ug_model_tb.sv`, and prints the model's wake-up time against the transistors' settle_ns from the same run. The fit never reads settle_ns. `model/ug_model_params.svh` holds the typical corner's parameters for the sequencer bench and is written by `make model-params`.
+- The wake-up has three phases, each read from the transistors' waveform. Nothing flows for a dead time, while the bias starts, the pass gate falls to its threshold and vbase and the bypasses charge. The current then rises at the rate that the pass gate's slew sets, until the loop brings in the rest with the time constant of the regulator's reference node (design notes).
+- The rail response is a rational fit of 7 to 9 poles to an AC run from vddio to the on-pair current (`benches/rail_ac.sp`), stepped every 0.05 ns. Its fast poles carry the spike that each rail edge sets off through the level shifters' outb node (design notes).
+- The rail is a required input, and a value that is not finite stops the simulation. The current follows a DC sweep of vddio from 3.6 V down to 0.6 V (`benches/rail_dc.sp`). The model holds the regulator off while its copy of the rail-good detector reads not-good, with the levels, hysteresis, restart delay and io_ok fall read by `benches/rail_levels.sp`, and gives io_ok as an output. A rail at 0 V leaves both paths made. The detector's fast path for falls faster than about 8 V/us is not modelled, so on a fast dip the model's io_ok falls at the level rather than 10 to 19 ns after the fall begins.
+- The isolating pair's current moves the loss of the made path by a fitted slope. The pairs follow their iso bits with the 1 ns time constant of the route bench's releases, so the model shows both paths made only when both iso bits are low. The length of the gap is checked on the sequencer's pins instead.
 
-In the CI run above the model bench printed a wake-up of 205.5, 243.8 and 172.3 ns at typical, slow and fast against the transistors' 205.1, 243.5 and 172.0 ns, and a ripple of 1.512, 1.502 and 1.999% against 1.691, 1.528 and 2.019%. The model has no rail-good detector, so it takes a lost I/O rail as nominal. The model carries no term for the spike of a few ns that each rising rail edge now sets off (design notes), so its ripple reads up to 11% low at typical. The datasheet tabulates its fitted phases. `make model-sweep` on commit 4d26778 gave 1.519% from 100 kHz to 0.5 MHz and 1.512% at 1 MHz, falling to 0.89% at 100 MHz, beside 1.69% from the transistors at 1 MHz. The transistors were run at 1 MHz only, so the curve above 1 MHz is the model's alone.
+`make model-params` runs the fit bench (`model/bench.py fit`) at each corner and temperature, outside CI, and `model/fit.py` writes `model/ug_model_params.svh` from those runs. The model bench in CI fits nothing. It runs the transistors' wake bench at the corner and at 85 C, and `benches/ripple_freq.sp` at 10 and 100 MHz, and holds the shipped model against them in Icarus with `model/ug_model_tb.sv`. No fit has seen the wake-up at 85 C, which the model interpolates between its fits at 27 and 125 C. The sequencer bench uses the typical corner at 27 C.
+
+MODEL_FIGURES_FROM_CI
 
 ## Sequencer
 
@@ -209,7 +214,7 @@ Before io_ok the seq bench made 95 checks and 121,856 starts. The same recovery 
 | ug_top | spice/ug_top.spice | the macro of the diagram, included by every bench |
 | ug_seq | rtl/ug_seq.sv | T/R sequencer |
 | ug_seq_routed | spice/ug_seq_routed.spice, spice/ug_seq_routed_tx.ic, flow/ | the sequencer after the OpenROAD flow, 214 kit cells on vdd_seq, generated by `scripts/routed_spice.py` and simulated in the pd bench, which starts it from the register values of the settled TX state that `scripts/seq_state_ic.py` finds in a gate-level run of the same netlist |
-| ug_model | model/ug_model.sv, model/fit.py | real-number model of the macro and its fit to one corner's transistor runs |
+| ug_model | model/ug_model.sv, model/fit.py | real-number model of the macro, with every corner's fits at three temperatures |
 
 The benches are in `benches/`, one for each row group of the specification, plus `ls_supply` (ug_ls losing its core supply), `supply` (both rails ramped in both orders, and each rail lost from the TX state), `pd_powerup` (power-up into power-down, the other entry of the power-down limit), `pgate` (ug_pgate alone over core ramps from 10 ns to 1 ms, brown-out dips and short core dips with 5 ns edges, against a kit register's working level), `raildip` (vddio dips to 1.5 V and to 0 V from the TX state, with ug_seq's RTL acting), `raillate` (vddio ramped from zero in 100 ns and in 100 us after the core has enabled the macro, with ug_seq's RTL acting), `railgood` (the rail-good levels on a slow ramp against the regulator's headroom, also in 30 mismatch samples) and `bias_loss` (the insertion loss against the base bias of both pairs, for the switching time). The model bench is `model/bench.py`, the sequencer's bench `benches/seq.sh` and the flow `flow/run.sh`. The datasheet is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The findings of the design review and the bench that covers each are in `doc/design_review.rst`, the line-impedance sweep and the check of line Q against width (`scripts/line_q.py`) are in `doc/line_sweep.md`, the drawn cell in `doc/ug_shunt_layout.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.
 
@@ -232,8 +237,8 @@ These commands work on a fresh machine:
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow/`, printing its worst setup and hold slack at the slow and fast corners and its routing and antenna violations, the flow bench of `signoff/ullgate.toml` |
 | `make test` | the project's own tests, then `signoff run` whole on each configuration in `signoff/` (ug_shunt, then ullgate). This is the CI command, called by `.ci/run` |
 | `make crossings` | outside CI: the short benches at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
-| `make model-sweep` | outside CI: the I/O-rail ripple from 100 kHz to 100 MHz through the model fitted at the typical corner, beside the transistors at 1 MHz, into `build/model-sweep/ripple_sweep.csv` |
-| `make model-params` | rewrites `model/ug_model_params.svh`, the typical corner's model parameters that the sequencer bench uses |
+| `make model-sweep` | outside CI: the I/O-rail ripple from 100 kHz to 100 MHz through the shipped model at the typical corner, beside fresh transistor runs at 1, 10 and 100 MHz, into `build/model-sweep/ripple_sweep.csv` |
+| `make model-params` | outside CI: the fit runs at every corner at -40, 27 and 125 C, and `model/ug_model_params.svh` rewritten from them |
 | `make switching` | outside CI: the switching time at the three corners, from the bias_loss and route benches, into `build/switching/table.md` |
 | `make iref-sweep` | outside CI: the wake, drive, ripple and loop benches at the three corners with 0 to 50 pF on the iref pin, tabulated by `scripts/iref_sweep_table.py` into `build/iref-sweep/table.md` |
 | `make touchstone` | Touchstone files of the extracted macro at the three corners, both states, into `build/touchstone/` |

@@ -85,8 +85,8 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 The model now carries the rail response as a rational fit to an AC run from vddio to the on-pair current (benches/rail_ac.sp, 100 Hz to 10 GHz), the dropout as a DC sweep of vddio from 3.6 V down to 0.6 V (benches/rail_dc.sp), and the rail-good detector's levels and delays from a slow dip to 2.2 V (benches/rail_levels.sp). Every corner is fitted at -40, 27 and 125 C by `make model-params`, and the model interpolates between the fits.
 
 - The model's ripple fell from 1.51% at 1 MHz to 0.88% at 100 MHz, while the transistors stay near 2% there. Its one step term, fitted at 1 MHz, had a 95 ns time constant and nothing faster. The AC run at slow shows why (`signoff sim signoff/ullgate.toml rail_ac --corner slow`, extracted ug_shunt, commit 7e0cae7). The response is 12.6 uA/V at DC, has a peak of 149 uA/V near 5 MHz and a notch near 18 MHz, and then rises again to 288 uA/V at 316 MHz and 606 uA/V at 1 GHz with a phase of -96 to -137 degrees, so the pair current answers each rail edge with a current of about -0.1 pF times dV/dt. A vector fit with 7 to 9 poles follows the AC run within 0.7% from 100 Hz to 5 GHz at every corner and temperature. Its transient answer to the 10 and 100 MHz square is within 3% of the transistors' at slow (2.205% and 2.172% against 2.248% and 2.216%, schematic of `benches/ripple_freq.sp` on the same commit).
-- The spike comes from the level shifters of the isolating pair. Their outb node (onb1 to onb4 in ug_top) is held low only by xmn1, whose 1.08 V gate at slow gives 0.75 mS. The gate of the core-loss detector's PMOS xdetp (w=0.3u l=40u, on in this state) puts 38.9 fF between outb and vddio (operating point at slow). Above about 100 MHz outb therefore follows the rail, by 0.12 of a rail step at 316 MHz and 0.29 at 1 GHz, and the base driver xsw, whose gate it is, carries the edge into drv and the base. With 1 pF added from onb3 and onb4 to ground in a copy of the AC deck, the response at 1 GHz fell from 606 to 81 uA/V, and a copy of the 10 MHz ripple run read 1.154% against 2.248% (both at slow, extracted cell). The extracted cell does not change this. The AC run with `--schematic` reads 284 against 288 uA/V at 316 MHz and 563 against 606 uA/V at 1 GHz. We did not reproduce the 2.60% against 1.53% between schematic and extracted cell that the issue quotes. The model carries the spike through its fast poles. The circuit is unchanged, and a smaller xdetp or a stronger hold on outb would cut the spike.
+- The spike comes from the level shifters of the isolating pair. Their outb node (onb1 to onb4 in ug_top) is held low only by xmn1, whose 1.08 V gate at slow gives 0.75 mS. The gate of the core-loss detector's PMOS xdetp (w=0.3u l=40u, on in this state) puts 38.9 fF between outb and vddio (operating point at slow). Above about 100 MHz outb therefore follows the rail, by 0.12 of a rail step at 316 MHz and 0.29 at 1 GHz, and the base driver xsw, whose gate it is, carries the edge into drv and the base. With 1 pF added from onb3 and onb4 to ground in a copy of the AC deck, the response at 1 GHz fell from 606 to 81 uA/V, and a copy of the 10 MHz ripple run read 1.154% against 2.248% (both at slow, extracted cell). The extracted cell does not change this. The AC run with `--schematic` reads 284 against 288 uA/V at 316 MHz and 563 against 606 uA/V at 1 GHz. We did not reproduce the earlier reading of 2.60% on the schematic against 1.53% with the extracted cell. The model carries the spike through its fast poles. The circuit is unchanged, and a smaller xdetp or a stronger hold on outb would cut the spike.
 - The model took a 0 V rail as the nominal one and had no dropout (case R17 of the design review). It now refuses a rail that is not finite, and a rail that was never driven when the macro is enabled. It scales the wake-up by the DC sweep's current at the rail and holds its regulator off while its own copy of the rail-good detector reads not-good, with the fitted levels, the restart delay from the detector's rise to io_ok and the few ns from its fall to io_ok's fall. A lost rail takes both pairs under 0.1 mA, so both paths are made, which tests/test_model_bench.py checks at each corner. The DC sweep from 0 V found no operating point at slow, so it runs downward from 3.6 V and stops at 0.6 V, where the pair carries under 1 nA.
 - The model bench fitted the wake-up to the same waveform that model_wakeup then compared it with, so that row could not fail (case R16). The shipped parameters now come from `make model-params`, and the model bench compares them with fresh transistor runs, among them a wake-up at 85 C that no fit has seen (model_wake_validation) and the ripple at 10 and 100 MHz (model_ripple_error).
-- With reference_cap_size applied to a copy of commit 3ef06da, the model bench read 67.3 to 69.8% on model_wakeup, 66.7 to 69.8% on model_wake_validation and 26.4 to 42.5% on model_ripple_error over the three corners (`signoff sim signoff/ullgate.toml model --corner typical,slow,fast`, extracted ug_shunt). model_settle reads the shipped model alone and stays at 172.2 to 243.6 ns, so it no longer catches the fault. The fault entry must name model_wake_validation instead.
+- With reference_cap_size applied to a copy of commit 3ef06da, the model bench read 67.3 to 69.8% on model_wakeup, 66.7 to 69.8% on model_wake_validation and 26.4 to 42.5% on model_ripple_error over the three corners (`signoff sim signoff/ullgate.toml model --corner typical,slow,fast`, extracted ug_shunt). model_settle reads the shipped model alone and stays at 172.2 to 243.6 ns, so it no longer catches the fault. The fault entry now names model_wake_validation.
 - The rail terms made the seq bench's Icarus run take 102 s against 16 s before. The model now skips them while the rail is steady and every state is within 1e-12 mA of rest, and the run takes 30 s with the same figures.
