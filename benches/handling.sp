@@ -1,0 +1,119 @@
+Ullgate large-signal drive at ANT in the TX and RX states
+.include ../spice/ug_top.spice
+
+.param isotx=0 isorx=1
+.param drive_ns = 0   $ a longer drive at one power for the study, 0 for the sweep
+
+* SUPPLIES
+vio vio_src 0 {vdd}
+rio vio_src vddio 1
+vcore core_src 0 {vcore}
+rcore core_src vdd 1
+
+* REFERENCE CURRENT SINK
+.param iref_ua = 20   $ a corner may set it
+iref_src vddio mref {iref_ua*1u}
+xmref mref mref 0 0 sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmout iref mref 0 0 sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* PIN LOAD
+.include iref_pin.spice
+
+* CONTROLS THROUGH KIT BUFFERS
+vtx tx_src 0 {isotx*vcore}
+vrx rx_src 0 {isorx*vcore}
+ven en_src 0 {vcore}
+xbtx iso_tx tx_src vdd_seq 0 sg13g2_buf_2
+xbrx iso_rx rx_src vdd_seq 0 sg13g2_buf_2
+xben en en_src vdd_seq 0 sg13g2_buf_2
+xbpd pd 0 vdd 0 sg13g2_buf_2
+
+* POWER STAIRCASE
+* The first time point kicks the on HBTs' substrate node away from the operating point, and
+* the macro takes about 1.5 ns to return, so the source stays quiet for 210 cycles. pdbm
+* carries the available power in dBm, -200 while quiet. Each power is held for 12 cycles and
+* changes over one cycle centred on a zero crossing, because a change within 0.5 ps stopped
+* the run with a timestep too small.
+.param f_rf = 140e9
+.param t_rf = {210/f_rf}
+.param t_hold = {12/f_rf}
+.param t_edge = {0.5/f_rf}
+.param steps = 11
+vsweep sweep 0 pwl(0 -200 {t_rf - t_edge} -200
++ {t_rf + t_edge} -10 {t_rf + 1*t_hold - t_edge} -10
++ {t_rf + 1*t_hold + t_edge} 0 {t_rf + 2*t_hold - t_edge} 0
++ {t_rf + 2*t_hold + t_edge} 10 {t_rf + 3*t_hold - t_edge} 10
++ {t_rf + 3*t_hold + t_edge} 12 {t_rf + 4*t_hold - t_edge} 12
++ {t_rf + 4*t_hold + t_edge} 14 {t_rf + 5*t_hold - t_edge} 14
++ {t_rf + 5*t_hold + t_edge} 15 {t_rf + 6*t_hold - t_edge} 15
++ {t_rf + 6*t_hold + t_edge} 16 {t_rf + 7*t_hold - t_edge} 16
++ {t_rf + 7*t_hold + t_edge} 17 {t_rf + 8*t_hold - t_edge} 17
++ {t_rf + 8*t_hold + t_edge} 18 {t_rf + 9*t_hold - t_edge} 18
++ {t_rf + 9*t_hold + t_edge} 20 {t_rf + 10*t_hold - t_edge} 20
++ {t_rf + 10*t_hold + t_edge} 23 {t_rf + 11*t_hold} 23)
+rsweep sweep 0 1meg
+
+* LONG DRIVE
+* With drive_ns set, +10 dBm is held from the end of the quiet time for that long, in the TX state alone.
+vlong long 0 pwl(0 -200 {t_rf - t_edge} -200 {t_rf + t_edge} 10 {t_rf + max(drive_ns, 1)*1n} 10)
+rlong long 0 1meg
+.param long_run = {drive_ns > 0 ? 1 : 0}
+.param t_stop = {long_run ? t_rf + drive_ns*1n : t_rf + steps*t_hold}
+vmode mode 0 {long_run}
+
+* RF SOURCE AND LOADS
+* The source is 50 ohm, so its open-circuit peak is sqrt(8 R P) for an available power P.
+bpower pdbm 0 v = v(mode) * v(long) + (1 - v(mode)) * v(sweep)
+brf src 0 v = sqrt(0.4*pow(10, v(pdbm)/10)) * sin(2*pi*{f_rf}*time)
+rsrc src ant 50
+rtx tx 0 50
+rrx rx 0 50
+
+xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
+.include op_guide.spice
+
+.tran 2p {t_stop}
+
+.save v(pdbm) v(src) v(tx) v(rx) v(vddio) v(xtop.xreg.good) v(mode) v(xtop.vbase)
+.save @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* TX STATE
+* The guide holds the detector's delay node through the transient as well, where it stays good.
+run
+let long_run = v(mode)[0]
+let good_share = vecmin(v(xtop.xreg.good) / v(vddio))
+echo "detector output at $&good_share of vddio at least"
+if good_share lt 0.9
+  echo "error: the operating-point guide held the rail-good detector against its own output"
+  let good_share = guide_against_detector
+end
+let ib1 = -@r.xtop.xtl5a.r1[i]
+let ib2 = -@r.xtop.xtl5b.r1[i]
+let ib3 = -@r.xtop.xtl5c.r1[i]
+let ib4 = -@r.xtop.xtl5d.r1[i]
+wrdata handling_tx.txt v(pdbm) v(src) v(tx) v(rx) ib1 ib2 ib3 ib4 v(xtop.vbase)
+
+* RX STATE
+if long_run lt 0.5
+  alterparam isotx=1
+  alterparam isorx=0
+  reset
+  run
+  let good_share = vecmin(v(xtop.xreg.good) / v(vddio))
+  echo "detector output at $&good_share of vddio at least"
+  if good_share lt 0.9
+    echo "error: the operating-point guide held the rail-good detector against its own output"
+    let good_share = guide_against_detector
+  end
+  let ib1 = -@r.xtop.xtl5a.r1[i]
+  let ib2 = -@r.xtop.xtl5b.r1[i]
+  let ib3 = -@r.xtop.xtl5c.r1[i]
+  let ib4 = -@r.xtop.xtl5d.r1[i]
+  wrdata handling_rx.txt v(pdbm) v(src) v(tx) v(rx) ib1 ib2 ib3 ib4 v(xtop.vbase)
+end
+.endc
+.end

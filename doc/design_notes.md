@@ -79,3 +79,12 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - In the rail-dip bench each d_cosim event, such as ready rising, cut the step and left a spike of one time point on the base currents, up to 0.502 mA at slow. The currents are judged on 1 ns means, as in the route bench. d_cosim does not start again after a reset, so the late-rail bench holds both ramps in one run.
 - The railgood bench with a step of up to 10 ns stopped with "timestep too small" in an off shunt HBT as the detector tripped, in 3 of 30 mismatch samples and at two crossings. Its step is held to 2 ns.
 - With the rail-good detector in ug_ireg, the benches that start from an operating point with the macro enabled (sparam, loop, ripple, bias_loss, and the model bench's S-parameter runs) found none: dynamic and true gmin stepping, source stepping and ngspice's transient operating point all failed, at most corners and temperatures, where before the detector they converged at once. Runs of ug_ireg alone at an operating point (a deck outside the project) converged at once with the internal enable taken from en alone, with the detector off, or with the Brokaw cell's output held, and failed with the detector live. Neither a full set of nodesets, KLU, more iterations, rshunt, gmin or reltol settings, a transient operating point with ramped supplies, nor cascodes on the cell's collectors made every corner converge. The small-signal benches now hold the detector's delay node at the rail through a resistor of 1 ohm at DC and 1e15 ohm in the analysis, and check after the operating point that the detector's own output stands good (above 0.99 of vddio in every run so far). The ripple bench started the same node at the rail with .ic at first, which still failed with the schematic cell at typical. It now ramps both rails from zero with pd high and wakes the macro into TX before its read, like the wake bench, and checks that the detector stays good through the read. The model's ripple fit then took its levels from the whole rail, ramp included, and found no edge. It now takes them after the start of its window. The transient benches that ramp the rails from zero run the detector free.
+
+## Power handling bench
+
+- The first handling deck started each power from the operating point. Its transient at -100 dBm, with no drive at all, moved the on pair's base current from 0.400 mA to 0.44 mA within 0.4 ps and took about 1.5 ns to return, with the on HBTs' substrate node going from 0.102 V to 0.014 V and back. The kick came at the first time point whatever the step limit (0.2 ps, 0.5 ps or free), so it is the start of the transient and not the drive. The deck now holds the source quiet for 210 cycles and then steps the power in one transient for each state.
+- At reltol 1e-4 a -40 dBm drive read 3.3 dB less gain than the .ac analysis at the same operating point, and -20 dBm 0.4 dB less (early deck at typical, extracted ug_shunt). reltol 1e-5 brought them to 0.43 and 0.24 dB at 1.8 times the points, and 1e-6 stopped at the first time point. The sweep starts at -10 dBm and keeps the project's tolerance.
+- With the power changed within 0.5 ps the TX run stopped at the 18 dBm step with "timestep too small" in the made path's off HBT at typical. Each change now takes one cycle, centred on a zero crossing.
+- A behavioural source that took its mode from two brace parameters, `{long_run} * v(long) + {1 - long_run} * v(sweep)`, evaluated to a constant 1 in ngspice. The mode now comes from a source node.
+- A reader test with the transient cut in half printed a P1dB of 10 dBm as a lower bound, because the last complete step was the top of what was left. The reader now requires the sweep to span -10 to 23 dBm and both states to be stepped alike.
+- With the power changed over one cycle, the run at fast and -40 C still stopped with "timestep too small" in xq1 at the change from 20 to 23 dBm, and a run at typical and 27 C in xq1 at the change from 14 to 15 dBm. A step limit of 0.5 ps in place of 2 ps made the typical run stop earlier, in xq4 at the change from 12 to 14 dBm. This is not fixed yet. The runs at typical, slow and fast at 125 C and at typical and slow at -40 C ran through.
