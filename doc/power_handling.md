@@ -30,7 +30,7 @@ Three effects of the simulator shape the bench and its reading:
 
 ## Results
 
-Extracted ug_shunt, schematic ug_ireg and ug_pgate, `signoff sim signoff/ullgate.toml handling --corner C --samples 0 -j 1 --at temp=-40,125` on commit db31885 with this bench added.
+Extracted ug_shunt, schematic ug_ireg and ug_pgate, `signoff sim signoff/ullgate.toml handling --corner C --samples 0 -j 1 --at temp=-40,125` with the deck and reader of commit 20f182b (run before it was committed, from the same files).
 
 | corner | temp (C) | p1db_dbm | iso_10dbm_db | gain at -10 dBm (dB) | isolating pair at +10 dBm (mA) | run time (s) |
 |---|---|---|---|---|---|---|
