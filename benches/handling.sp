@@ -29,13 +29,12 @@ xben en en_src vdd_seq 0 sg13g2_buf_2
 xbpd pd 0 vdd 0 sg13g2_buf_2
 
 * POWER STAIRCASE
-* The first time point kicks the on HBTs' substrate node away from the operating point, and
-* the macro takes about 1.5 ns to return, so the source stays quiet for 210 cycles. pdbm
-* carries the available power in dBm, -200 while quiet. Each power is held for 12 cycles and
-* changes over one cycle centred on a zero crossing, because a change within 0.5 ps stopped
-* the run with a timestep too small.
+* pdbm carries the available power in dBm, -200 while quiet. Each power is held for 12 cycles
+* and changes over one cycle centred on a zero crossing, because a change within 0.5 ps
+* stopped the run with a timestep too small. The four quiet cycles show that the transient
+* starts where the operating point left the macro.
 .param f_rf = 140e9
-.param t_rf = {210/f_rf}
+.param t_rf = {4/f_rf}
 .param t_hold = {12/f_rf}
 .param t_edge = {0.5/f_rf}
 .param steps = 11
@@ -81,6 +80,17 @@ xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_t
 set wr_singlescale
 set wr_vecnames
 
+* EPI CHARGE OF THE SHUNT HBTS
+* ngspice's VBIC drifts away from its own operating point in reverse saturation while qco is
+* set, by an amount that grows as the step shrinks (0.926 V to 0.874 V on one saturated device
+* in 300 ps at 0.2 ps, 0.918 V at 2 ps), so the epi charge is switched off in the four shunt
+* HBTs. qco is 1e-18 C, and the S-parameters at 140 GHz and the operating point read the same
+* with and without it.
+altermod xtop.xq1.xhbt:npn13g2_nx_vbic qco=0
+altermod xtop.xq2.xhbt:npn13g2_nx_vbic qco=0
+altermod xtop.xq3.xhbt:npn13g2_nx_vbic qco=0
+altermod xtop.xq4.xhbt:npn13g2_nx_vbic qco=0
+
 * TX STATE
 * The guide holds the detector's delay node through the transient as well, where it stays good.
 run
@@ -102,6 +112,10 @@ if long_run lt 0.5
   alterparam isotx=1
   alterparam isorx=0
   reset
+  altermod xtop.xq1.xhbt:npn13g2_nx_vbic qco=0
+  altermod xtop.xq2.xhbt:npn13g2_nx_vbic qco=0
+  altermod xtop.xq3.xhbt:npn13g2_nx_vbic qco=0
+  altermod xtop.xq4.xhbt:npn13g2_nx_vbic qco=0
   run
   let good_share = vecmin(v(xtop.xreg.good) / v(vddio))
   echo "detector output at $&good_share of vddio at least"

@@ -12,8 +12,11 @@ READ_CYCLES = 8            # whole cycles read at the end of each power step
 SAMPLES_PER_CYCLE = 64
 SOURCE_TOLERANCE_DB = 0.1
 QUIET_DBM = -100           # pdbm below this marks the quiet start
+QUIET_CYCLES = 3           # whole cycles that must stay quiet before the drive
+START_SHARE = 0.01         # and hold the base currents this close to the operating point
 ISOLATION_DBM = 10.0
 LOWEST_DBM = -10.0         # the sweep must start at or under this
+REFERENCE_DBM = 10.0       # the low-power gain is the highest at or under this
 TOP_DBM = 23.0             # and reach this, so a run cut short never reads as uncompressed
 LONG_MIN_NS = 5.0          # a single drive at least this long is the study's long drive
 
@@ -52,6 +55,24 @@ def read_wrdata(path):
     if np.any(np.diff(table[:, 0]) <= 0):
         raise ReadError(f"{path}: time does not rise")
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def quiet_start(data):
+    """The base currents must hold their operating point until the drive starts.
+
+    A transient that leaves the operating point on its own, as ngspice's VBIC did with its epi
+    charge in reverse saturation, would otherwise be read as the macro's answer to the drive.
+    """
+    time = data["time"]
+    quiet = data["v(pdbm)"] <= QUIET_DBM
+    end = np.argmin(quiet) if not quiet.all() else len(quiet)
+    if end == 0 or time[end - 1] * FREQUENCY < QUIET_CYCLES - 1e-6:
+        raise ReadError(f"the run is quiet for under {QUIET_CYCLES} cycles before the drive")
+    for name in ("ib1", "ib2", "ib3", "ib4"):
+        start = data[name][0]
+        drift = np.max(np.abs(data[name][:end] - start))
+        if abs(start) > 1e-4 and drift > START_SHARE * abs(start):
+            raise ReadError(f"{name} moved {drift * 1e6:.1f} uA from {start * 1e3:.3f} mA before the drive")
 
 
 def plateaus(data):
@@ -110,7 +131,8 @@ def point(data, made, off, pair, power, start, stop):
 
 
 def sweep(data, made, off, pair):
-    """Points of the power staircase, lowest power first, with compression against the first."""
+    """Points of the power staircase, lowest power first, with compression against the low-power gain."""
+    quiet_start(data)
     steps = plateaus(data)
     if len(steps) < 2:
         raise ReadError(f"{len(steps)} power steps, a sweep needs at least two")
@@ -122,13 +144,19 @@ def sweep(data, made, off, pair):
     points = []
     for power, first, last in steps:
         points.append(point(data, made, off, pair, power, *window(first, last, READ_CYCLES)))
+    # Take the highest gain up to +10 dBm as the reference, not the -10 dBm point alone. At the
+    # project's reltol the lowest drive reads up to 0.09 dB under the .ac loss, which would put
+    # P1dB higher by a tenth of a dB.
+    reference = max(item["gain_db"] for item in points if item["p_in_dbm"] <= REFERENCE_DBM)
     for item in points:
-        item["compression_db"] = item["gain_db"] - points[0]["gain_db"]
+        item["compression_db"] = item["gain_db"] - reference
     return points
 
 
 def p1db(points):
-    """Input power where the gain first falls 1 dB under the lowest-power gain, and whether it is only a lower bound."""
+    """Input power where the gain first falls 1 dB under the low-power gain, and whether it is only a lower bound."""
+    if points[0]["compression_db"] <= -1:
+        raise ReadError(f"the gain at {points[0]['p_in_dbm']:g} dBm is already 1 dB under the low-power gain")
     for earlier, later in zip(points, points[1:]):
         if later["compression_db"] <= -1:
             share = (earlier["compression_db"] + 1) / (earlier["compression_db"] - later["compression_db"])
@@ -153,7 +181,7 @@ def sweep_figures(folder):
         driven = at_power(points, ISOLATION_DBM)
         figures[f"p1db_{state}_dbm"] = compression
         figures[f"iso_10dbm_{state}_db"] = driven["isolation_db"]
-        figures[f"gain_low_{state}_db"] = points[0]["gain_db"]
+        figures[f"gain_low_{state}_db"] = points[0]["gain_db"] - points[0]["compression_db"]
         figures[f"ib_iso_10dbm_{state}_ma"] = driven["ib_iso_ma"]
         tables[state] = points
     steps = [[item["p_in_dbm"] for item in points] for points in tables.values()]
@@ -168,6 +196,7 @@ def long_figures(folder):
     """The TX state under one long drive: isolation and the isolating pair's current early and late."""
     _, made, off, pair = STATES["tx"]
     data = read_wrdata(Path(folder) / STATES["tx"][0])
+    quiet_start(data)
     steps = plateaus(data)
     if len(steps) != 1:
         raise ReadError(f"{len(steps)} power steps in the long drive, which holds one")

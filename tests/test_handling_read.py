@@ -169,3 +169,37 @@ def test_short_long_drive_fails(tmp_path):
     make_cases.write(tmp_path / "handling_tx.txt", make_cases.long_drive(nanoseconds=2.0))
     done = run_script(tmp_path, tmp_path / "out")
     assert done.returncode != 0
+
+
+def test_drift_before_the_drive_fails(tmp_path):
+    write_pair(
+        tmp_path,
+        make_cases.transient(make_cases.POWERS, make_cases.TX_COMPRESSION, 25.0, (0.45, 0.47), "tx", start_drift_ma=0.02),
+        make_cases.transient(make_cases.POWERS, make_cases.RX_COMPRESSION, 22.0, (0.52, 0.50), "rx"),
+    )
+    done = run_script(tmp_path, tmp_path / "out")
+    assert done.returncode != 0
+    assert "ib3 moved" in done.stderr
+
+
+def test_small_drift_before_the_drive_passes(tmp_path):
+    write_pair(
+        tmp_path,
+        make_cases.transient(make_cases.POWERS, make_cases.TX_COMPRESSION, 25.0, (0.45, 0.47), "tx", start_drift_ma=0.002),
+        make_cases.transient(make_cases.POWERS, make_cases.RX_COMPRESSION, 22.0, (0.52, 0.50), "rx"),
+    )
+    figures, _, _ = handling_read.sweep_figures(tmp_path)
+    assert figures["p1db_dbm"] == pytest.approx(15.0, abs=0.02)
+
+
+def test_low_power_gain_is_the_highest_up_to_ten_dbm(tmp_path):
+    low_first = {**make_cases.TX_COMPRESSION, -10: -0.1}
+    write_pair(
+        tmp_path,
+        make_cases.transient(make_cases.POWERS, low_first, 25.0, (0.45, 0.47), "tx"),
+        make_cases.transient(make_cases.POWERS, make_cases.RX_COMPRESSION, 22.0, (0.52, 0.50), "rx"),
+    )
+    figures, _, tables = handling_read.sweep_figures(tmp_path)
+    assert figures["p1db_tx_dbm"] == pytest.approx(16.5, abs=0.02)
+    assert figures["gain_low_tx_db"] == pytest.approx(-2.0, abs=0.02)
+    assert tables["tx"][0]["compression_db"] == pytest.approx(-0.1, abs=0.02)

@@ -32,13 +32,14 @@ def grid(cycles):
     return time
 
 
-def transient(powers, compression, isolation, pair_ma, made, gain_db=-2.0, source_error_db=None):
+def transient(powers, compression, isolation, pair_ma, made, gain_db=-2.0, source_error_db=None, start_drift_ma=0.0):
     """A run in one state.
 
     compression maps a power in dBm to the gain change in dB against the lowest power (0 where absent),
     isolation is in dB at every power, pair_ma the two isolating base currents in mA. The made port
     carries a 10% second harmonic and a DC offset, the off port a phase shift, so only the fundamental
-    read over whole cycles gives the answer.
+    read over whole cycles gives the answer. start_drift_ma moves the isolating pair's current
+    linearly over the quiet start, as a transient that leaves its operating point would.
     """
     time = grid(QUIET_CYCLES + len(powers) * HOLD_CYCLES)
     pdbm = staircase(time, powers)
@@ -60,8 +61,12 @@ def transient(powers, compression, isolation, pair_ma, made, gain_db=-2.0, sourc
     columns["v(src)"] = source_peak * np.sin(phase)
     columns["v(tx)"], columns["v(rx)"] = (made_wave, off_wave) if made == "tx" else (off_wave, made_wave)
     isolating = ("ib3", "ib4") if made == "tx" else ("ib1", "ib2")
+    driven = pdbm > -100
     for name, value in zip(isolating, pair_ma):
-        columns[name] = value * 1e-3 + 0.05e-3 * np.sin(phase)
+        columns[name] = value * 1e-3 + 0.05e-3 * np.sin(phase) * driven
+    if start_drift_ma:
+        quiet_end = QUIET_CYCLES / FREQUENCY
+        columns[isolating[0]] += start_drift_ma * 1e-3 * np.clip(time / quiet_end, 0, 1)
     columns["v(xtop.vbase)"] = np.full_like(time, 1.289)
     return columns
 
