@@ -3,6 +3,7 @@ Ullgate large-signal drive at ANT in the TX and RX states
 
 .param isotx=0 isorx=1
 .param drive_ns = 0   $ a longer drive at one power for the study, 0 for the sweep
+.param drive_dbm = 10   $ and its power
 
 * SUPPLIES
 vio vio_src 0 {vdd}
@@ -53,8 +54,8 @@ vsweep sweep 0 pwl(0 -200 {t_rf - t_edge} -200
 rsweep sweep 0 1meg
 
 * LONG DRIVE
-* With drive_ns set, +10 dBm is held from the end of the quiet time for that long, in the TX state alone.
-vlong long 0 pwl(0 -200 {t_rf - t_edge} -200 {t_rf + t_edge} 10 {t_rf + max(drive_ns, 1)*1n} 10)
+* With drive_ns set, drive_dbm is held from the end of the quiet time for that long, in the TX state alone.
+vlong long 0 pwl(0 -200 {t_rf - t_edge} -200 {t_rf + t_edge} {drive_dbm} {t_rf + max(drive_ns, 1)*1n} {drive_dbm})
 rlong long 0 1meg
 .param long_run = {drive_ns > 0 ? 1 : 0}
 .param t_stop = {long_run ? t_rf + drive_ns*1n : t_rf + steps*t_hold}

@@ -44,7 +44,8 @@ def main():
         inputs = [row["p_in_dbm"] for row in rows]
         label = f"{corner}, {temp} C"
         power_axis.plot(inputs, [row["p_out_dbm"] for row in rows], "o-", color=COLOURS[corner], label=label, markersize=3)
-        ideal = [value + rows[0]["gain_db"] for value in inputs]
+        low_gain = rows[0]["gain_db"] - rows[0]["compression_db"]
+        ideal = [value + low_gain for value in inputs]
         power_axis.plot(inputs, ideal, ":", color=COLOURS[corner], linewidth=0.8)
         isolation_axis.plot(inputs, [row["isolation_db"] for row in rows], "o-", color=COLOURS[corner], label=label, markersize=3)
 
@@ -58,7 +59,7 @@ def main():
     for axis in (power_axis, isolation_axis):
         axis.grid(True, linewidth=0.4)
         axis.legend(fontsize=8)
-    figure.suptitle("140 GHz transient, extracted core, 12 cycles a step", fontsize=10)
+    figure.suptitle("140 GHz transient from the operating point, extracted core, 12 cycles a step", fontsize=10)
     figure.tight_layout()
     figure.savefig(arguments.out, dpi=110)
 

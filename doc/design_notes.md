@@ -88,3 +88,10 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - A behavioural source that took its mode from two brace parameters, `{long_run} * v(long) + {1 - long_run} * v(sweep)`, evaluated to a constant 1 in ngspice. The mode now comes from a source node.
 - A reader test with the transient cut in half printed a P1dB of 10 dBm as a lower bound, because the last complete step was the top of what was left. The reader now requires the sweep to span -10 to 23 dBm and both states to be stepped alike.
 - With the power changed over one cycle, the run at fast and -40 C still stopped with "timestep too small" in xq1 at the change from 20 to 23 dBm, and a run at typical and 27 C in xq1 at the change from 14 to 15 dBm. A step limit of 0.5 ps in place of 2 ps made the typical run stop earlier, in xq4 at the change from 12 to 14 dBm. This is not fixed yet. The runs at typical, slow and fast at 125 C and at typical and slow at -40 C ran through.
+
+## Power handling: the transient's own drift
+
+- The jolt at the start of every handling transient was ngspice's VBIC, not the macro. One saturated npn13G2 (Nx = 10, 0.4 mA into the base, collector grounded, emitter to ground through 25 ohm) left its own operating point with no drive at all. Its base went from 0.926 V to 0.874 V in 300 ps at a 0.2 ps step, to 0.904 V at 0.5 ps and settled at 0.918 V at 2 ps, and a 0.1 ps step stopped at the first time point. With the model's epi charge off (qco = 0, in place of 1e-18 C) the base stays at 0.926 V at every step. The bench now sets qco = 0 on the four shunt HBTs with altermod, before each state's run, and the reader fails a run whose base currents move by more than 1% before the drive. The 210 quiet cycles are gone.
+- qco = 0 leaves the operating point and the S-parameters at 140 GHz of the macro unchanged (S21 -2.3372 dB and S31 -31.7269 dB with and without it, typical, 27 C, extracted ug_shunt). The transient at -10 dBm now reads 31.74 dB of isolation and 2.34 dB of loss at reltol 1e-5, where the drifting transient read 28.6 dB and 2.59 dB.
+- The stops with "timestep too small" at fast -40 C (20 to 23 dBm) and typical 27 C (14 to 15 dBm) were the same drift. Every corner at -40, 27 and 125 C now runs through.
+- At the project's reltol of 1e-4 the -10 dBm step still reads 0.04 to 0.09 dB under the .ac loss, while 0 and +10 dBm read within 0.05 dB. Taken as the reference, it put P1dB 0.1 dB high at typical 27 C against a run at reltol 1e-5 (18.59 against 18.45 dBm). The reader now takes the highest gain up to +10 dBm as the reference, which reads 18.50 dBm.
