@@ -34,6 +34,9 @@ xbpd pd 0 vdd 0 sg13g2_buf_2
 * and changes over one cycle centred on a zero crossing, because a change within 0.5 ps
 * stopped the run with a timestep too small. The four quiet cycles show that the transient
 * starts where the operating point left the macro.
+* The figures cover 86 ps at each power after the lower ones. The regulator answers a rectified
+* base current through the vbase reservoir over microseconds, which the sweep leaves out, so
+* drive_ns holds one power for longer to bound it.
 .param f_rf = 140e9
 .param t_rf = {4/f_rf}
 .param t_hold = {12/f_rf}

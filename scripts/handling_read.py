@@ -18,7 +18,7 @@ ISOLATION_DBM = 10.0
 LOWEST_DBM = -10.0         # the sweep must start at or under this
 REFERENCE_DBM = 10.0       # the low-power gain is the highest at or under this
 TOP_DBM = 23.0             # and reach this, so a run cut short never reads as uncompressed
-LONG_MIN_NS = 5.0          # a single drive at least this long is the study's long drive
+LONG_MIN_NS = 4.5          # a single drive at least this long is the study's long drive
 
 COLUMNS = ["time", "v(pdbm)", "v(src)", "v(tx)", "v(rx)", "ib1", "ib2", "ib3", "ib4", "v(xtop.vbase)"]
 

@@ -95,3 +95,4 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - qco = 0 leaves the operating point and the S-parameters at 140 GHz of the macro unchanged (S21 -2.3372 dB and S31 -31.7269 dB with and without it, typical, 27 C, extracted ug_shunt). The transient at -10 dBm now reads 31.74 dB of isolation and 2.34 dB of loss at reltol 1e-5, where the drifting transient read 28.6 dB and 2.59 dB.
 - The stops with "timestep too small" at fast -40 C (20 to 23 dBm) and typical 27 C (14 to 15 dBm) were the same drift. Every corner at -40, 27 and 125 C now runs through.
 - At the project's reltol of 1e-4 the -10 dBm step still reads 0.04 to 0.09 dB under the .ac loss, while 0 and +10 dBm read within 0.05 dB. Taken as the reference, it put P1dB 0.1 dB high at typical 27 C against a run at reltol 1e-5 (18.59 against 18.45 dBm). The reader now takes the highest gain up to +10 dBm as the reference, which reads 18.50 dBm.
+- A 5 ns long drive failed its own reader, which asked for at least 5 ns of plateau while the plateau starts after the one-cycle edge. The minimum is now 4.5 ns.
