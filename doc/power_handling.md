@@ -68,7 +68,7 @@ Run times are wall-clock on the shared machine with one other ngspice run beside
 
 Both rows hold at every corner, with at least 4.3 dB of P1dB margin (fast, 125 C) and 9.5 dB of isolation margin (slow, 125 C). At every corner P1dB is lowest at 125 C, by 1.3 dB against -40 C.
 
-doc/datasheet_handling.png shows output power and isolation against input power in the TX state at typical and 27 C, slow and -40 C and fast and 125 C. It is drawn by `build/venv/bin/python scripts/handling_plot.py TABLES` from the tables that the reader left for those three runs.
+doc/datasheet_handling.png shows output power and isolation against input power in the TX state at typical and 27 C, slow and -40 C and fast and 125 C. It is drawn by `build/venv/bin/python scripts/handling_plot.py` from the tables that the reader left in build/handling for those three runs.
 
 ## Figures made before the epi-charge fix
 
