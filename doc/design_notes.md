@@ -80,6 +80,8 @@ Each note gives what failed, why, and what changed. All were met in single-bench
 - The railgood bench with a step of up to 10 ns stopped with "timestep too small" in an off shunt HBT as the detector tripped, in 3 of 30 mismatch samples and at two crossings. Its step is held to 2 ns.
 - With the rail-good detector in ug_ireg, the benches that start from an operating point with the macro enabled (sparam, loop, ripple, bias_loss, and the model bench's S-parameter runs) found none: dynamic and true gmin stepping, source stepping and ngspice's transient operating point all failed, at most corners and temperatures, where before the detector they converged at once. Runs of ug_ireg alone at an operating point (a deck outside the project) converged at once with the internal enable taken from en alone, with the detector off, or with the Brokaw cell's output held, and failed with the detector live. Neither a full set of nodesets, KLU, more iterations, rshunt, gmin or reltol settings, a transient operating point with ramped supplies, nor cascodes on the cell's collectors made every corner converge. The small-signal benches now hold the detector's delay node at the rail through a resistor of 1 ohm at DC and 1e15 ohm in the analysis, and check after the operating point that the detector's own output stands good (above 0.99 of vddio in every run so far). The ripple bench started the same node at the rail with .ic at first, which still failed with the schematic cell at typical. It now ramps both rails from zero with pd high and wakes the macro into TX before its read, like the wake bench, and checks that the detector stays good through the read. The model's ripple fit then took its levels from the whole rail, ramp included, and found no edge. It now takes them after the start of its window. The transient benches that ramp the rails from zero run the detector free.
 
+- The kick at ready's bridge edge is the same VBIC drift that the handling bench found (Power handling, below). A copy of the rail-dip deck with qco = 0 on the four shunt HBTs and the pair judged again on 1 ns means read a settling of 255 ns, ready high for 1.0 ns after the trip and a peak of 0.4016 mA at fast_wcs_cold (`signoff sim crossings/ullgate_crossings.toml raildip --corner fast_wcs_cold`, commit 61495d1 with the copy's two changes), against 683 ns, 2.2 ns and 0.4203 mA with qco as in the kit. The step collapses to tens of fs at the bridge event, and the drift grows as the step shrinks. The transient benches other than the handling bench still run the kit's qco. There the drift raises peak currents and lengthens settling, so the rows that it touches read on the safe side, and the rail benches judge the pair on clock-cycle means.
+
 ## Model over frequency, temperature and a lost rail
 
 The model now carries the rail response as a rational fit to an AC run from vddio to the on-pair current (benches/rail_ac.sp, 100 Hz to 10 GHz), the dropout as a DC sweep of vddio from 3.6 V down to 0.6 V (benches/rail_dc.sp), and the rail-good detector's levels and delays from a slow dip to 2.2 V (benches/rail_levels.sp). Every corner is fitted at -40, 27 and 125 C by `make model-params`, and the model interpolates between the fits.
