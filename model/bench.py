@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -194,21 +195,10 @@ def check():
     settle_ns = printed(run_ngspice(folder, "wake", deck("benches/wake.sp", netlist, header)), "settle_ns")
     validation_log = run_ngspice(folder, "wake_hot", deck("benches/wake.sp", netlist, header, temp=VALIDATION_TEMP_C))
     validation_ns = printed(validation_log, "settle_ns")
-    transistor_ripple = {}
-    for ripple_mhz in RIPPLE_MHZ:
-        name = f"ripple_{ripple_mhz:g}"
-        log = run_ngspice(folder, name, deck("benches/ripple_freq.sp", netlist, header, params={"ripple_mhz": ripple_mhz}))
-        transistor_ripple[ripple_mhz] = printed(log, "pair_pp_pct")
 
     # SHIPPED MODEL
     image = model_image(folder, corner, temp)
-    wave = run_model(folder, image, "model_wave.csv", vdd, 1200.0)
-    wakeup_ns = model_wakeup_ns(wave)
-    model_ripple = {}
-    for ripple_mhz in RIPPLE_MHZ:
-        stop_ns = 1e9 * ripple_window(ripple_mhz)[1] + 5.0
-        ripple_wave = run_model(folder, image, f"model_ripple_{ripple_mhz:g}.csv", vdd, stop_ns, ripple_mhz)
-        model_ripple[ripple_mhz] = ripple_pct(ripple_wave["time_ns"] * 1e-9, 2 * ripple_wave["ib_rx_ma"], ripple_mhz)
+    wakeup_ns = model_wakeup_ns(run_model(folder, image, "model_wave.csv", vdd, 1200.0))
     hot_image = model_image(folder, corner, VALIDATION_TEMP_C)
     validation_model_ns = model_wakeup_ns(run_model(folder, hot_image, "model_wave_hot.csv", vdd, 1200.0))
 
@@ -218,6 +208,33 @@ def check():
     print(f"hot_settle_ns = {validation_ns:.4g}")
     print(f"hot_wakeup_ns = {validation_model_ns:.4g}")
     print(f"wake_validation_pct = {error_pct(validation_model_ns, validation_ns):.3g}")
+
+
+def ripple_check():
+    folder, netlist, header, corner, temp = signoff_setting()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # TRANSISTOR RUNS
+    # The two rates run side by side, each writing its own waveform, to keep the bench's wall time
+    # near one run's.
+    def transistor_run(ripple_mhz):
+        name = f"ripple_{ripple_mhz:g}"
+        text = deck("benches/ripple_freq.sp", netlist, header, params={"ripple_mhz": ripple_mhz})
+        if text.count("ripple_freq.txt") != 1:
+            raise BenchError("benches/ripple_freq.sp does not write ripple_freq.txt exactly once")
+        return printed(run_ngspice(folder, name, text.replace("ripple_freq.txt", f"{name}.txt")), "pair_pp_pct")
+
+    with ThreadPoolExecutor(max_workers=len(RIPPLE_MHZ)) as pool:
+        transistor_ripple = dict(zip(RIPPLE_MHZ, pool.map(transistor_run, RIPPLE_MHZ)))
+
+    # SHIPPED MODEL
+    image = model_image(folder, corner, temp)
+    model_ripple = {}
+    for ripple_mhz in RIPPLE_MHZ:
+        stop_ns = 1e9 * ripple_window(ripple_mhz)[1] + 5.0
+        ripple_wave = run_model(folder, image, f"model_ripple_{ripple_mhz:g}.csv", vdd, stop_ns, ripple_mhz)
+        model_ripple[ripple_mhz] = ripple_pct(ripple_wave["time_ns"] * 1e-9, 2 * ripple_wave["ib_rx_ma"], ripple_mhz)
+
     for ripple_mhz in RIPPLE_MHZ:
         print(f"pair_pp_{ripple_mhz:g}mhz_pct = {transistor_ripple[ripple_mhz]:.4g}")
         print(f"model_pp_{ripple_mhz:g}mhz_pct = {model_ripple[ripple_mhz]:.4g}")
@@ -249,6 +266,8 @@ if __name__ == "__main__":
     try:
         if sys.argv[1:] == ["fit"]:
             fit_runs()
+        elif sys.argv[1:] == ["ripple"]:
+            ripple_check()
         elif sys.argv[1:] == []:
             check()
         else:

@@ -24,17 +24,17 @@ def corner_setting(corner):
 
 
 def transistor_points(out, corner):
-    """Peak-to-peak ripple of the transistors: the ripple bench at 1 MHz and the model bench's runs at 10 and 100 MHz."""
+    """Peak-to-peak ripple of the transistors: the ripple bench at 1 MHz and the model_ripple bench's runs at 10 and 100 MHz."""
     run = out / "run"
-    done = subprocess.run(["signoff", "sim", "signoff/ullgate.toml", "ripple", "model", "--corner", corner, "--samples", "0",
+    done = subprocess.run(["signoff", "sim", "signoff/ullgate.toml", "ripple", "model_ripple", "--corner", corner, "--samples", "0",
                            "-j", "2", "--out", str(run)], cwd=ROOT, capture_output=True, text=True)
     (out / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise bench.BenchError(f"the transistor runs failed at {corner}, see {out / 'run.log'}")
     points = {}
     for frequency, pattern in ((1.0, r"^ripple \S+: .*\bpair_pp_pct=([^,\s]+)"),
-                               (10.0, r"^model \S+: .*\bpair_pp_10mhz_pct=([^,\s]+)"),
-                               (100.0, r"^model \S+: .*\bpair_pp_100mhz_pct=([^,\s]+)")):
+                               (10.0, r"^model_ripple \S+: .*\bpair_pp_10mhz_pct=([^,\s]+)"),
+                               (100.0, r"^model_ripple \S+: .*\bpair_pp_100mhz_pct=([^,\s]+)")):
         found = re.findall(pattern, done.stdout, re.M)
         if len(found) != 1:
             raise bench.BenchError(f"the transistor runs printed no single figure at {frequency:g} MHz")

@@ -82,6 +82,7 @@ def read_values(values_path, corners):
 # Command benches simulate no deck of their own that the table could read
 COMMAND_SOURCES = {
     "model": "model, fitted to runs with extracted ug_shunt",
+    "model_ripple": "model, fitted to runs with extracted ug_shunt",
     "seq": "RTL of ug_seq in Icarus",
     "flow": "routed ug_seq",
 }
