@@ -82,17 +82,17 @@ The detector's level reaches the core domain as io_ok, which reads low whenever 
 | pass-device headroom at the falling level | 510 mV | 461 mV | 544 mV |
 | trip on a dip to 1.5 V (0 V) with 20 ns edges, from the start of the fall | 16.3 (9.7) ns | 18.8 (10.3) ns | 15.7 (11.2) ns |
 | io_ok back after the rail returns to 3.0 V (1.5 V dip) | 50 ns | 24 ns | 38 ns |
-| pair within 3% after the rail returns, dips to 1.5 V and 0 V | 253 ns | 259 ns | 206 ns |
-| highest base current of any device, dips and late rail | 0.405 mA | 0.413 mA | 0.404 mA |
-| pair within 3% after a late vddio reaches 3.0 V, 100 ns and 100 us ramps | 241 ns | 191 ns | 200 ns |
+| pair within 3% after the rail returns, dips to 1.5 V and 0 V | 257 ns | 264 ns | 211 ns |
+| highest base current of any device, dips and late rail | 0.405 mA | 0.411 mA | 0.404 mA |
+| pair within 3% after a late vddio reaches 3.0 V, 100 ns and 100 us ramps | 245 ns | 196 ns | 205 ns |
 
-The levels, headroom and currents come from the railgood, raildip and raillate benches in the CI run on commit 07a7a8c named under the table below (the same figures as a whole `signoff run signoff/ullgate.toml` on commit 2951731), with ug_shunt extracted and the rest schematic. The levels are read on a ramp of 0.3 to 0.6 V/us, and the headroom is that of the regulator's pass device 20 ns before the falling trip, so the regulator still holds its current there. In 30 fixed-seed mismatch samples at typical the rising level had a mean of 2.723 V and a standard deviation of 24 mV, and the falling level 2.536 V and 23 mV. The falling level lies above 2.30 V, the highest rail at which a sweep without the detector saw the pair current 3% low at any corner or crossing (design notes), and the rising level lies at least 220 mV under 3.0 V at every corner and sample.
+The levels, headroom and currents come from the railgood, raildip and raillate benches in the CI run on commit 9f1e8f8 named under the table below, with ug_shunt extracted and the rest schematic. The pair is judged on its mean over one clock cycle (10 ns), and the highest current on 1 ns means. The levels are read on a ramp of 0.3 to 0.6 V/us, and the headroom is that of the regulator's pass device 20 ns before the falling trip, so the regulator still holds its current there. In 30 fixed-seed mismatch samples at typical the rising level had a mean of 2.723 V and a standard deviation of 24 mV, and the falling level 2.536 V and 23 mV. The falling level lies above 2.30 V, the highest rail at which a sweep without the detector saw the pair current 3% low at any corner or crossing (design notes), and the rising level lies at least 220 mV under 3.0 V at every corner and sample.
 
-On a dip with 20 ns edges the pair current leaves its 3% band a few ns into the fall, while vddio is still above the falling level, because the regulator follows the rail's slew. ready then stays high for 8 to 16 ns while the current is outside 3%, until the detector trips. From the trip on, ready is low within 1.1 ns (the raildip_ready row, whose bench sees io_ok through a bridge sampled every ns at most) until the current is back within 3%. A dip slower than the detector's response, or one that stays above the falling level, leaves ready high throughout.
+On a dip with 20 ns edges the pair current leaves its 3% band a few ns into the fall, while vddio is still above the falling level, because the regulator follows the rail's slew. ready then stays high for 5 to 11 ns while the current's 10 ns mean is outside 3%, until the detector trips. From the trip on, ready is low within 1.1 ns (the raildip_ready row, whose bench sees io_ok through a bridge sampled every ns at most) until the current is back within 3%. A dip slower than the detector's response, or one that stays above the falling level, leaves ready high throughout.
 
 ## Electrical characteristics
 
-The table gives every row of the specification and the project's own rows at each corner. Each cell is the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged there. The corners are typical (tt, vddio 3.3 V, vdd 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 1.32 V, 125 C, best-case). The RF rows run at -40, 27 and 125 C at every corner, and pass_headroom at 3.0 V and -40 C. Every transistor row except shifter_core_loss and the pgate rows, whose benches hold one level shifter or ug_pgate alone, simulates the whole macro with ug_shunt extracted from its layout in all four places, and with ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells as schematics. The pd bench also holds the routed sequencer as kit cells, started from its settled TX state. The sequencer's rows come from its RTL in Icarus and its routed layout, and the model's from the model fitted at each corner. The source column says which.
+The table gives every row of the specification and the project's own rows at each corner. Each cell is the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged there. The corners are typical (tt, vddio 3.3 V, vdd 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 1.32 V, 125 C, best-case). The RF rows, output_return_loss (the made port, S22 in TX and S33 in RX, 130 to 150 GHz) and tx_rx_isolation (S32, 125 to 155 GHz) run at -40, 27 and 125 C at every corner, the handling rows at -40 and 125 C, and pass_headroom at 3.0 V and -40 C. Every transistor row except shifter_core_loss and the pgate rows, whose benches hold one level shifter or ug_pgate alone, simulates the whole macro with ug_shunt extracted from its layout in all four places, and with ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells as schematics. The pd bench also holds the routed sequencer as kit cells, started from its settled TX state. The sequencer's rows come from its RTL in Icarus and its routed layout, and the model's from the model fitted at each corner. The source column says which.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
@@ -112,17 +112,21 @@ The table gives every row of the specification and the project's own rows at eac
 | active_power | at most 7.5 mW | 3.447 | - | - | extracted ug_shunt |
 | route_typical | at most 0 states | 0 | - | - | extracted ug_shunt |
 | route | at most 0 states | 0 | 0 | 0 | extracted ug_shunt |
-| model_wakeup | at most 15 % | 0.192 | 0.14 | 0.199 | model, fitted to runs with extracted ug_shunt |
+| model_wakeup | at most 15 % | 0.0696 | 0.0524 | 0.112 | model, fitted to runs with extracted ug_shunt |
 | sequencer_bench | at most 0 checks | 0 | - | - | RTL of ug_seq in Icarus |
 | sequencer_reset | at most 0 outputs | 0 | - | - | RTL of ug_seq in Icarus |
 | flow_setup_slack | at least 0 ns | 7.162 | - | - | routed ug_seq |
 | flow_hold_slack | at least 0 ns | 0.1165 | - | - | routed ug_seq |
 | flow_violations | at most 0 violations | 0 | - | - | routed ug_seq |
+| output_return_loss | at least 8 dB | 16.53 | 16.16 | 17.11 | extracted ug_shunt |
+| tx_rx_isolation | at least 18 dB | 32.39 | 29.86 | 35.57 | extracted ug_shunt |
 | shifter_core_loss | at most 0.1 V | 2.847e-06 | 2.106e-07 | 2.345e-05 | schematic |
 | supply_ramp_off | at most 1 uA | 7.126e-14 | 2.849e-14 | 2.625e-14 | extracted ug_shunt |
 | supply_ramp_active | at least 0.2 mA | 0.3992 | 0.3993 | 0.3994 | extracted ug_shunt |
 | sequencer_supply_drop | at most 50 mV | 28.88 | 25.25 | 37.97 | extracted ug_shunt |
-| model_settle | at most 500 ns | 205.5 | 243.8 | 172.3 | model, fitted to runs with extracted ug_shunt |
+| model_settle | at most 500 ns | 205.2 | 243.6 | 172.2 | model, fitted to runs with extracted ug_shunt |
+| model_wake_validation | at most 15 % | 0.191 | 0.224 | 0.273 | model, fitted to runs with extracted ug_shunt |
+| model_ripple_error | at most 15 % | 2.61 | 2.14 | 2.2 | model, fitted to runs with extracted ug_shunt |
 | powerdown_entry_pair | at least 0.7 mA | - | - | 0.7989 | extracted ug_shunt |
 | powerdown_current_powerup | at most 2 uA | - | - | 0.2065 | extracted ug_shunt |
 | sequencer_recovery | at most 0 starts | 0 | - | - | RTL of ug_seq in Icarus |
@@ -134,19 +138,43 @@ The table gives every row of the specification and the project's own rows at eac
 | pgate_assert_margin | at least 50 mV | 193.3 | 162.5 | 285 | schematic |
 | pgate_assert_headroom | at least 100 mV | 450.8 | 262.8 | 649.5 | schematic |
 | pgate_discharge | at most 200 ns | 79.26 | 90.82 | 82.08 | schematic |
-| raildip_peak | at most 0.5 mA | 0.4038 | 0.408 | 0.4035 | extracted ug_shunt |
-| raildip_settle | at most 500 ns | 252.7 | 259.3 | 205.9 | extracted ug_shunt |
+| raildip_peak | at most 0.5 mA | 0.4037 | 0.4072 | 0.4035 | extracted ug_shunt |
+| raildip_settle | at most 500 ns | 257.2 | 263.9 | 210.5 | extracted ug_shunt |
 | raildip_ready | at most 2 ns | 1.1 | 1.051 | 1.1 | extracted ug_shunt |
-| raillate_settle | at most 500 ns | 240.6 | 191.1 | 200.3 | extracted ug_shunt |
-| raillate_peak | at most 0.5 mA | 0.4048 | 0.4129 | 0.4025 | extracted ug_shunt |
+| raillate_settle | at most 500 ns | 245.1 | 195.6 | 204.9 | extracted ug_shunt |
+| raillate_peak | at most 0.5 mA | 0.4046 | 0.4113 | 0.4032 | extracted ug_shunt |
 | railgood_rise_margin | at least 100 mV | 280.3 | 229.5 | 357.3 | extracted ug_shunt |
 | railgood_hold | at least 100 mV | 509.6 | 460.8 | 543.6 | extracted ug_shunt |
 | railgood_rise_margin_mismatch | at least 100 mV | 220.9 | - | - | extracted ug_shunt |
 | railgood_hold_mismatch | at least 100 mV | 458.3 | - | - | extracted ug_shunt |
+| handling_p1db | at least 13 dBm | 17.66 | 17.94 | 17.34 | extracted ug_shunt |
+| handling_isolation | at least 18 dB | 30.21 | 27.48 | 33.53 | extracted ug_shunt |
 
-Run: `.ci/run` on a clean clone of commit 07a7a8c, 2026-12-23, which ended in SIGNOFF PASS. The README gives the same rows beside a run on the schematics alone.
+Run: `.ci/run` on a clean clone of commit 9f1e8f8, 2026-12-24, which ended in SIGNOFF PASS. The README gives the same rows beside a run on the schematics alone.
 
 The insertion-loss stretch goal of 2.5 dB, which gates nothing, is missed at the slow corner with 2.761 dB at 125 C and met at typical (2.420 dB) and fast (2.123 dB). Three recorded attempts and an analysis of the loss floor, in `doc/line_sweep.md`, show it out of reach with this device and line Q. The isolation stretch goal of 22 dB is met at every corner.
+
+## Power handling
+
+The made path compresses first. With TX made, the TX shunts are off with their bases held low at DC and open at 140 GHz, so the whole swing of the path stands across the off devices. The gain starts to fall near +15 dBm available at ANT and is 1 dB down at 17.3 to 19.2 dBm. The isolating pair holds its short well past that point, because its base current keeps far more charge in the saturated HBTs than the RF current takes out. The handling bench drives ANT from a 50 ohm source at 140 GHz, with TX and RX on 50 ohm, in both states, and steps the available power from -10 to +23 dBm, 12 RF cycles a step, from the macro's operating point with the regulator live (`doc/power_handling.md`). Its transient sets the epi charge (qco) of the four shunt HBTs to zero, because ngspice's VBIC drifts from its own operating point in reverse saturation while it is set (design notes). The operating point and the S-parameters do not change with it.
+
+| corner | temp (C) | input P1dB (dBm) | isolation with +10 dBm at ANT (dB) |
+|---|---|---|---|
+| typical | -40 | 18.93 | 32.48 |
+| typical | 27 | 18.50 | 31.70 |
+| typical | 125 | 17.66 | 30.21 |
+| slow | -40 | 19.20 | 29.55 |
+| slow | 27 | 18.76 | 28.87 |
+| slow | 125 | 17.94 | 27.48 |
+| fast | -40 | 18.68 | 36.28 |
+| fast | 27 | 18.23 | 35.30 |
+| fast | 125 | 17.34 | 33.53 |
+
+The -40 and 125 C rows come from the run named under the results table (rows handling_p1db, at least 13 dBm, and handling_isolation, at least 18 dB, the worse of the TX and RX states), and the 27 C rows from `signoff sim signoff/ullgate.toml handling --at temp=27` with the deck of commit b56ae09, all with the extracted ug_shunt. The TX and RX states read the same within 0.001 dB. Each step lasts 86 ps. Over 20 ns of +10 dBm at slow and -40 C the isolation moved from 29.553 to 29.533 dB and the isolating pair's base current from 0.400 to 0.399 mA, so the regulator's slow answer to the rectified base current leaves the figure as it is. The regulator's answer to a +20 dBm pulse over microseconds has not been run.
+
+![power handling](datasheet_handling.png)
+
+Output power at the made port and isolation to the off port against the available power at ANT, TX state, typical at 27 C, slow at -40 C and fast at 125 C, from the handling runs with the deck of commit b56ae09 at those temperatures (extracted ug_shunt), drawn by `scripts/handling_plot.py`.
 
 ## Switching time
 
@@ -162,31 +190,35 @@ The three toggles of the route bench (to RX, to TX and to RX, gap_sel = 0) agree
 
 ## Model
 
-The real-number model `model/ug_model.sv` is fitted at each corner by the model bench, from that corner's wake, ripple and S-parameter runs with the extracted ug_shunt. It takes the pins pd, en, iso_tx and iso_rx, the I/O rail in volts and the frequency, and gives each pair's base current, the loss from ANT to each port, and whether each path is made (its pair under 0.1 mA). Its wake-up is a dead time, a current slew and an exponential tail, each read from the transistors' waveform.
+The real-number model `model/ug_model.sv` takes the pins pd, en, iso_tx and iso_rx, the I/O rail in volts and the frequency, and gives each pair's base current, the loss from ANT to each port, whether each path is made (its pair under 0.1 mA), and io_ok. Its parameters `CORNER` and `TEMP_C` select one corner's fits, made at -40, 27 and 125 C by `make model-params` on commit 7e0cae7 with the extracted ug_shunt, between which it interpolates. Its wake-up is a dead time, a current slew and an exponential tail, each read from the transistors' waveform. Its rail response is a rational fit to an AC run from vddio to the pair current, and its dropout follows a DC sweep of vddio, with the rail-good detector's levels, restart delay and io_ok fall. The detector's fast path for falls faster than about 8 V/us is not modelled.
 
-| corner | dead time (ns) | current slew (mA/ns) | tail (ns) | model wake-up (ns) | transistors (ns) | difference (%) | model ripple (% pp) | transistors ripple (% pp) | insertion-loss ripple, model (mdB pp) |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | 37.0 | 0.0271 | 54.2 | 211.9 | 211.5 | 0.18 | 1.508 | 1.690 | 0.74 |
-| slow | 58.1 | 0.0274 | 64.2 | 251.1 | 250.8 | 0.13 | 1.502 | 1.527 | 0.56 |
-| fast | 21.0 | 0.0706 | 45.0 | 179.7 | 179.4 | 0.19 | 1.993 | 2.014 | 1.45 |
+| corner | dead time (ns) | current slew (mA/ns) | tail (ns) | wake-up, model / transistors (ns) | at 85 C, model / transistors (ns) | ripple at 10 MHz, model / transistors (% pp) | at 100 MHz (% pp) |
+|---|---|---|---|---|---|---|---|
+| typical | 37.9 | 0.0372 | 54.2 | 205.2 / 205.1 | 208.3 / 207.9 | 1.923 / 1.970 | 1.796 / 1.844 |
+| slow | 58.5 | 0.0322 | 64.2 | 243.6 / 243.5 | 250.2 / 249.7 | 2.201 / 2.248 | 2.169 / 2.216 |
+| fast | 22.5 | 0.0743 | 45.0 | 172.2 / 172.0 | 170.4 / 169.9 | 1.840 / 1.875 | 1.622 / 1.659 |
 
-All come from the model bench in the run named under the results table. The transistors' columns are the settle_ns and pair_pp_pct of the wake and ripple decks that the bench runs, and the fit reads neither. The other columns are the fitted model's. A rail step moves the on-pair's current at once by 131 to 169 uA/V, which decays with 71 to 96 ns to 21 to 22 uA/V, and each mA of isolating-device current moves the made path's loss by -0.09 to -0.18 dB. Since the reference-pin repair each rising rail edge also sets off a spike of a few ns the other way, which the model does not carry, so its ripple reads 1 to 11% under the transistors'.
+The fitted phases are those of each corner at its own temperature. The other columns come from the model and model_ripple benches in the run named under the results table, which run the shipped model and fresh transistor decks side by side. No fit saw the runs at 85 C or the ripple at 10 and 100 MHz.
 
-The model's pairs follow their iso bits with a time constant of 1 ns, taken from the route bench's releases. It shows both paths made only when both iso bits are low at once, so the length of the break-before-make gap is checked on the sequencer's pins, not through the model. The sequencer's own bench (`benches/seq.sh`) runs ug_seq around this model with the typical corner's parameters.
+The model's pairs follow their iso bits with a time constant of 1 ns, taken from the route bench's releases. It shows both paths made only when both iso bits are low at once, so the length of the break-before-make gap is checked on the sequencer's pins, not through the model. The sequencer's own bench (`benches/seq.sh`) runs ug_seq around this model with the typical corner at 27 C.
 
 ## Curves
 
-All curves come from the run named under the results table, with the extracted ug_shunt, except the ripple sweep, which is the model's. They are drawn by `scripts/datasheet_plots.py` (`make plots`).
+All curves come from the run named under the results table, with the extracted ug_shunt, except the ripple sweep and the power-handling curve, whose runs are named beside them. They are drawn by `scripts/datasheet_plots.py` (`make plots`).
 
 S-parameters from 110 to 170 GHz in both states, at each corner's own temperature, and at the slow corner and 125 C, where the insertion loss is highest:
 
 ![S-parameters](datasheet_sparam.png)
 
-On-pair base current from the enable edge, transistors and the model fitted at the same corner. At the fast corner the transistors' current first peaks at 0.52 mA for the pair (0.26 mA a device) about 35 ns after en and dips before the loop's tail, which the model's dead time and slew do not follow:
+Output return loss of the made port and isolation between TX and RX in both states, at the same corners and temperatures:
+
+![ports](datasheet_ports.png)
+
+On-pair base current from the enable edge, transistors and the shipped model of the same corner. At the fast corner the transistors' current first peaks at 0.52 mA for the pair (0.26 mA a device) about 35 ns after en and dips before the loop's tail, which the model's dead time and slew do not follow:
 
 ![wake-up](datasheet_wake.png)
 
-Peak-to-peak on-pair base current with a 50 mVpp square ripple of 1 ns edges on vddio, from `make model-sweep` at the typical corner on commit 4d26778, beside the transistors at 1 MHz, which is the only rate at which the transistors were run. The ripple row of the specification is judged on the transistors at 1 MHz. Above about 2 MHz the half-period becomes comparable with the 95 ns over which the current recovers from each edge, so the model's peak-to-peak falls.
+Peak-to-peak on-pair base current with a 50 mVpp square ripple of 1 ns edges on vddio, from `make model-sweep` at the typical corner on commit c9455d2, the shipped model beside the transistors at 1, 10 and 100 MHz. The ripple row of the specification is judged on the transistors at 1 MHz. The model's dips at 5 and 50 MHz come where half a period of the square meets the rail response's notch and peak, and the transistors were not run there.
 
 ![ripple](datasheet_ripple.png)
 
