@@ -23,7 +23,7 @@ Ullgate is a D-band transmit/receive switch macro for a 140 GHz imaging radar in
 
 ## Results
 
-The figures below come from the CI run named under the table, a whole `signoff run signoff/ullgate.toml` on a clean clone. Every transistor bench of the macro simulates the shunt cell ug_shunt from its extracted layout (the layout key of `signoff/ullgate.toml`, Magic extraction with wiring capacitance), in all four places. ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells are schematic in every run. The pd bench holds the routed sequencer as kit cells, started from its settled TX state. shifter_core_loss's and the pgate rows' benches hold no shunt, so those rows are schematic. The raildip and raillate benches hold ug_seq's RTL in d_cosim, as the route bench does. The model's rows come from the model fitted at each corner to runs with the extracted cell, and the sequencer's rows from its RTL in Icarus and its routed layout. The source column says which. The last three columns give the same rows from a run on the schematics alone, `signoff sim signoff/ullgate.toml ls_supply sparam loop ripple wake drive pd pd_powerup power route supply model pgate raildip raillate railgood --schematic -j 8` on the same commit, so that the cost of the layout can be read row by row (the seq and flow benches do not depend on it). Each cell gives the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged at that corner. The table is written by `scripts/results_table.py` from the two runs' `spec/values.csv`.
+The figures below come from the CI run named under the table, a whole `signoff run signoff/ullgate.toml` on a clean clone. Every transistor bench of the macro simulates the shunt cell ug_shunt from its extracted layout (the layout key of `signoff/ullgate.toml`, Magic extraction with wiring capacitance), in all four places. ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells are schematic in every run. The pd bench holds the routed sequencer as kit cells, started from its settled TX state. shifter_core_loss's and the pgate rows' benches hold no shunt, so those rows are schematic. The raildip and raillate benches hold ug_seq's RTL in d_cosim, as the route bench does. The handling bench sets the epi charge of the four shunt HBTs to zero for its transient (design notes). The output_return_loss and tx_rx_isolation rows come from the same S-parameter runs as the specification's RF rows, and the handling rows from a 140 GHz large-signal staircase (`doc/power_handling.md`). The model's rows compare the shipped model, fitted outside CI to runs with the extracted cell, with fresh transistor runs of the same benches in each run (the schematic columns compare it with schematic transistor runs), and the sequencer's rows from its RTL in Icarus and its routed layout. The source column says which. The last three columns give the same rows from a run on the schematics alone, `signoff sim signoff/ullgate.toml ls_supply sparam loop ripple wake drive pd pd_powerup power route supply model model_ripple handling pgate raildip raillate railgood --schematic -j 3` on the same commit, so that the cost of the layout can be read row by row (the seq and flow benches do not depend on it). Each cell gives the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged at that corner. The table is written by `scripts/results_table.py` from the two runs' `spec/values.csv`.
 
 | row | limit | typical | slow | fast | source | schematic, typical | schematic, slow | schematic, fast |
 |---|---|---|---|---|---|---|---|---|
@@ -43,17 +43,21 @@ The figures below come from the CI run named under the table, a whole `signoff r
 | active_power | at most 7.5 mW | 3.447 | - | - | extracted ug_shunt | 3.447 | - | - |
 | route_typical | at most 0 states | 0 | - | - | extracted ug_shunt | 0 | - | - |
 | route | at most 0 states | 0 | 0 | 0 | extracted ug_shunt | 0 | 0 | 0 |
-| model_wakeup | at most 15 % | 0.192 | 0.14 | 0.199 | model, fitted to runs with extracted ug_shunt | 0.188 | 0.135 | 0.199 |
+| model_wakeup | at most 15 % | 0.0696 | 0.0524 | 0.112 | model, fitted to runs with extracted ug_shunt | 0.0603 | 0.0466 | 0.1 |
 | sequencer_bench | at most 0 checks | 0 | - | - | RTL of ug_seq in Icarus | - | - | - |
 | sequencer_reset | at most 0 outputs | 0 | - | - | RTL of ug_seq in Icarus | - | - | - |
 | flow_setup_slack | at least 0 ns | 7.162 | - | - | routed ug_seq | - | - | - |
 | flow_hold_slack | at least 0 ns | 0.1165 | - | - | routed ug_seq | - | - | - |
 | flow_violations | at most 0 violations | 0 | - | - | routed ug_seq | - | - | - |
+| output_return_loss | at least 8 dB | 16.53 | 16.16 | 17.11 | extracted ug_shunt | 16.97 | 16.78 | 17 |
+| tx_rx_isolation | at least 18 dB | 32.39 | 29.86 | 35.57 | extracted ug_shunt | 32.39 | 29.88 | 35.55 |
 | shifter_core_loss | at most 0.1 V | 2.847e-06 | 2.106e-07 | 2.345e-05 | schematic | 2.847e-06 | 2.106e-07 | 2.345e-05 |
 | supply_ramp_off | at most 1 uA | 7.126e-14 | 2.849e-14 | 2.625e-14 | extracted ug_shunt | 1e-13 | 6.199e-14 | 4.874e-14 |
 | supply_ramp_active | at least 0.2 mA | 0.3992 | 0.3993 | 0.3994 | extracted ug_shunt | 0.3992 | 0.3993 | 0.3994 |
 | sequencer_supply_drop | at most 50 mV | 28.88 | 25.25 | 37.97 | extracted ug_shunt | 28.84 | 25.25 | 37.97 |
-| model_settle | at most 500 ns | 205.5 | 243.8 | 172.3 | model, fitted to runs with extracted ug_shunt | 205.5 | 243.8 | 172.3 |
+| model_settle | at most 500 ns | 205.2 | 243.6 | 172.2 | model, fitted to runs with extracted ug_shunt | 205.2 | 243.6 | 172.2 |
+| model_wake_validation | at most 15 % | 0.191 | 0.224 | 0.273 | model, fitted to runs with extracted ug_shunt | 0.182 | 0.216 | 0.26 |
+| model_ripple_error | at most 15 % | 2.61 | 2.14 | 2.2 | model, fitted to runs with extracted ug_shunt | 1.05 | 0.654 | 0.763 |
 | powerdown_entry_pair | at least 0.7 mA | - | - | 0.7989 | extracted ug_shunt | - | - | - |
 | powerdown_current_powerup | at most 2 uA | - | - | 0.2065 | extracted ug_shunt | - | - | 0.2065 |
 | sequencer_recovery | at most 0 starts | 0 | - | - | RTL of ug_seq in Icarus | - | - | - |
@@ -65,17 +69,19 @@ The figures below come from the CI run named under the table, a whole `signoff r
 | pgate_assert_margin | at least 50 mV | 193.3 | 162.5 | 285 | schematic | 193.3 | 162.5 | 285 |
 | pgate_assert_headroom | at least 100 mV | 450.8 | 262.8 | 649.5 | schematic | 450.8 | 262.8 | 649.5 |
 | pgate_discharge | at most 200 ns | 79.26 | 90.82 | 82.08 | schematic | 79.26 | 90.82 | 82.08 |
-| raildip_peak | at most 0.5 mA | 0.4038 | 0.408 | 0.4035 | extracted ug_shunt | 0.4036 | 0.4092 | 0.4033 |
-| raildip_settle | at most 500 ns | 252.7 | 259.3 | 205.9 | extracted ug_shunt | 252.7 | 259.3 | 205.9 |
+| raildip_peak | at most 0.5 mA | 0.4037 | 0.4072 | 0.4035 | extracted ug_shunt | 0.4036 | 0.409 | 0.4034 |
+| raildip_settle | at most 500 ns | 257.2 | 263.9 | 210.5 | extracted ug_shunt | 257.3 | 263.9 | 210.5 |
 | raildip_ready | at most 2 ns | 1.1 | 1.051 | 1.1 | extracted ug_shunt | 1.102 | 1.1 | 1.1 |
-| raillate_settle | at most 500 ns | 240.6 | 191.1 | 200.3 | extracted ug_shunt | 240.6 | 191.1 | 200.3 |
-| raillate_peak | at most 0.5 mA | 0.4048 | 0.4129 | 0.4025 | extracted ug_shunt | 0.4079 | 0.4134 | 0.4002 |
+| raillate_settle | at most 500 ns | 245.1 | 195.6 | 204.9 | extracted ug_shunt | 245.2 | 195.7 | 204.9 |
+| raillate_peak | at most 0.5 mA | 0.4046 | 0.4113 | 0.4032 | extracted ug_shunt | 0.4064 | 0.4139 | 0.4018 |
 | railgood_rise_margin | at least 100 mV | 280.3 | 229.5 | 357.3 | extracted ug_shunt | 280.3 | 229.5 | 357.3 |
 | railgood_hold | at least 100 mV | 509.6 | 460.8 | 543.6 | extracted ug_shunt | 509.6 | 460.8 | 543.7 |
 | railgood_rise_margin_mismatch | at least 100 mV | 220.9 | - | - | extracted ug_shunt | 220.9 | - | - |
 | railgood_hold_mismatch | at least 100 mV | 458.3 | - | - | extracted ug_shunt | 459.2 | - | - |
+| handling_p1db | at least 13 dBm | 17.66 | 17.94 | 17.34 | extracted ug_shunt | 17.7 | 18.02 | 17.33 |
+| handling_isolation | at least 18 dB | 30.21 | 27.48 | 33.53 | extracted ug_shunt | 30.21 | 27.45 | 33.59 |
 
-Run: `.ci/run` on a clean clone of commit 07a7a8c, 2026-12-23, with an empty HOME, beside the schematic run above on the same commit. Both configurations ended in SIGNOFF PASS, and every planted fault failed its check. The commits after 07a7a8c change docs and plots only. In the schematic run the pd bench at fast stopped at 62 ns, as pd rose, with "timestep too small" in a shunt HBT of the schematic cell, so powerdown_current and powerdown_entry_pair have no schematic figure. The same bench with the extracted cell ran through in CI. No change was made for the schematic run.
+Run: `.ci/run` on a clean clone of commit 9f1e8f8, 2026-12-24, with an empty HOME, beside the schematic run above on the same commit. Both configurations ended in SIGNOFF PASS, and every planted fault failed its check. The commits after 9f1e8f8 on this branch change docs and plots only. In the schematic run the pd bench at fast stopped at 62 ns, as pd rose, with "timestep too small" in a shunt HBT of the schematic cell, so powerdown_current and powerdown_entry_pair have no schematic figure. The same bench with the extracted cell ran through in CI. No change was made for the schematic run.
 
 The layout costs 0.064 to 0.072 dB of insertion loss (2.761 against 2.689 dB at slow and 125 C), from the emitter's 4.9 fF to ground. Isolation moves by under 0.15 dB, and return loss is 2.2 to 6.0 dB higher with the extracted cell. The rows that the cell's DC behaviour sets (base current, damping drop, loop margin, settling) do not move. The ripple bench now wakes the macro from zero before its read (design notes), and the ripple at slow reads 1.564% on the schematic against 1.528% extracted. The spike of a few ns that each rising rail edge sets off since the reference-pin repair is still there. No run here has shown which device sets its height.
 
@@ -101,11 +107,11 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 |---|---|---|
 | bypass_return_open | the bypass capacitor's ground return cut in the drawn cell | LVS of ug_shunt |
 | miller_cap_width | the regulator's Miller capacitor drawn at a tenth of its area | loop_phase_margin |
-| reference_cap_size | the regulator's reference capacitor drawn at four times its area, which slows the wake-up tail fourfold and moves the model's wake-up time | model_settle (the model's wake-up, at most 500 ns), and settle as reference_cap_size_settle |
+| reference_cap_size | the regulator's reference capacitor drawn at four times its area, which slows the wake-up tail fourfold, so the transistors no longer follow the shipped model | model_wake_validation (the shipped model against a transistor wake-up at 85 C, at most 15%), and settle as reference_cap_size_settle |
 | gap_count_short | ug_seq's gap counter loaded one cycle short | sequencer_bench |
 | restart_delay_cut | the rail-good detector's restart-delay capacitor drawn at a hundredth of its area, so the regulator restarts before its pin gate has recovered from a collapse | raildip_settle |
 
-In that CI run reference_cap_size gave a model wake-up of 633.6, 696.2 and 556.6 ns at typical, slow and fast, against the transistors' 663.2, 744.6 and 569.2 ns, so the model still tracks the slower circuit within 6.5%. miller_cap_width read -3.6, 0.3 and -5.9 degrees of phase margin, gap_count_short failed 15 of the seq bench's 141 checks, and restart_delay_cut left the pair at 0.62, 0.76 and 0.61 mA at typical, slow and fast at the end of the rail-dip bench, 1.1 us after the rail had come back from 0 V, against 0.80 mA before the dip.
+In that CI run reference_cap_size took the transistors' wake-up at 85 C to 668.0, 751.9 and 564.9 ns at typical, slow and fast, against the shipped model's 208.3, 250.2 and 170.4 ns, an error of 66.7 to 69.8%. miller_cap_width read -5.9 to 0.3 degrees of phase margin over the three corners, gap_count_short failed the seq bench, and restart_delay_cut left the pair at 0.62, 0.76 and 0.61 mA at typical, slow and fast at the end of the rail-dip bench, 1.1 us after the rail had come back from 0 V, against 0.80 mA before the dip.
 
 ## Model
 
@@ -118,7 +124,7 @@ In that CI run reference_cap_size gave a model wake-up of 633.6, 696.2 and 556.6
 
 `make model-params` runs the fit bench (`model/bench.py fit`) at each corner and temperature, outside CI, and `model/fit.py` writes `model/ug_model_params.svh` from those runs. The model bench in CI fits nothing. It runs the transistors' wake bench at the corner and at 85 C, and `benches/ripple_freq.sp` at 10 and 100 MHz, and holds the shipped model against them in Icarus with `model/ug_model_tb.sv`. No fit has seen the wake-up at 85 C, which the model interpolates between its fits at 27 and 125 C. The sequencer bench uses the typical corner at 27 C.
 
-MODEL_FIGURES_FROM_CI
+In the CI run above the model bench read a wake-up of 205.2, 243.6 and 172.2 ns at typical, slow and fast against the transistors' 205.1, 243.5 and 172.0 ns, and at 85 C, which no fit saw, 208.3, 250.2 and 170.4 ns against 207.9, 249.7 and 169.9 ns (model_wake_validation, at most 0.27%). The model_ripple bench read 1.923, 2.201 and 1.840% at 10 MHz against the transistors' 1.970, 2.248 and 1.875%, and 1.796, 2.169 and 1.622% at 100 MHz against 1.844, 2.216 and 1.659% (model_ripple_error, at most 2.61%). `make model-sweep` at the typical corner on commit c9455d2 gave 1.704% at 100 kHz and 1.691% at 1 MHz, where the transistors read 1.691%. The model dips to 1.48% at 5 MHz and 1.49% at 50 MHz, where half a period of the square meets the rail response's notch and peak, and the transistors were not run there.
 
 ## Sequencer
 
@@ -216,7 +222,7 @@ Before io_ok the seq bench made 95 checks and 121,856 starts. The same recovery 
 | ug_seq_routed | spice/ug_seq_routed.spice, spice/ug_seq_routed_tx.ic, flow/ | the sequencer after the OpenROAD flow, 214 kit cells on vdd_seq, generated by `scripts/routed_spice.py` and simulated in the pd bench, which starts it from the register values of the settled TX state that `scripts/seq_state_ic.py` finds in a gate-level run of the same netlist |
 | ug_model | model/ug_model.sv, model/fit.py | real-number model of the macro, with every corner's fits at three temperatures |
 
-The benches are in `benches/`, one for each row group of the specification, plus `ls_supply` (ug_ls losing its core supply), `supply` (both rails ramped in both orders, and each rail lost from the TX state), `pd_powerup` (power-up into power-down, the other entry of the power-down limit), `pgate` (ug_pgate alone over core ramps from 10 ns to 1 ms, brown-out dips and short core dips with 5 ns edges, against a kit register's working level), `raildip` (vddio dips to 1.5 V and to 0 V from the TX state, with ug_seq's RTL acting), `raillate` (vddio ramped from zero in 100 ns and in 100 us after the core has enabled the macro, with ug_seq's RTL acting), `railgood` (the rail-good levels on a slow ramp against the regulator's headroom, also in 30 mismatch samples) and `bias_loss` (the insertion loss against the base bias of both pairs, for the switching time). The model bench is `model/bench.py`, the sequencer's bench `benches/seq.sh` and the flow `flow/run.sh`. The datasheet is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The findings of the design review and the bench that covers each are in `doc/design_review.rst`, the line-impedance sweep and the check of line Q against width (`scripts/line_q.py`) are in `doc/line_sweep.md`, the drawn cell in `doc/ug_shunt_layout.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.
+The benches are in `benches/`, one for each row group of the specification, plus `ls_supply` (ug_ls losing its core supply), `supply` (both rails ramped in both orders, and each rail lost from the TX state), `pd_powerup` (power-up into power-down, the other entry of the power-down limit), `pgate` (ug_pgate alone over core ramps from 10 ns to 1 ms, brown-out dips and short core dips with 5 ns edges, against a kit register's working level), `raildip` (vddio dips to 1.5 V and to 0 V from the TX state, with ug_seq's RTL acting), `raillate` (vddio ramped from zero in 100 ns and in 100 us after the core has enabled the macro, with ug_seq's RTL acting), `railgood` (the rail-good levels on a slow ramp against the regulator's headroom, also in 30 mismatch samples), `handling` (a 140 GHz staircase of input power at ANT in both states, for the compression point and the isolation under drive, described in `doc/power_handling.md`) and `bias_loss` (the insertion loss against the base bias of both pairs, for the switching time). `ripple_freq` (the ripple at 10 and 100 MHz), `rail_ac`, `rail_dc` and `rail_levels` are the model's transistor runs. The model benches are `model/bench.py` (model, model_ripple, and model_fit for `make model-params`), the sequencer's bench `benches/seq.sh` and the flow `flow/run.sh`. The datasheet is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The findings of the design review and the bench that covers each are in `doc/design_review.rst`, the line-impedance sweep and the check of line Q against width (`scripts/line_q.py`) are in `doc/line_sweep.md`, the drawn cell in `doc/ug_shunt_layout.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.
 
 ## Running
 
@@ -246,4 +252,4 @@ These commands work on a fresh machine:
 
 `make` builds a virtual environment under `build/venv` from `requirements.txt` and the Icarus image of the sequencer for the route bench. The layout script needs the klayout Python module in `PYTHON_EXE` (default `python3`), which `.ci/run` installs when it is missing.
 
-On 8 cores the CI run named under the results table took 11 min 16 s from a clean clone with an empty HOME (`time` around `.ci/run`), with 61.9 core-minutes of user time in all. Its signoff run of the macro took 403 s in the spec group and 204 s for the faults. From the times of the files in each run folder, the 115 runs of the spec group (mismatch samples and the seq, flow and model commands included) took 52.4 core-minutes and the 13 runs of the faults 13.9. The longest run was the pd bench at fast with 175 s, then the route bench at slow with 168 s and the flow with 116 s. The railgood bench's 30 mismatch samples take about 7 core-minutes. On a machine of 2 cores the same work would take about 35 minutes. The previous CI run, on commit d6c8be7, took 58 minutes, 54.5 of them in the pd bench, which then ran the sequencer's clocked wake-up as transistors with its step held to 200 ps. The tries that brought it down are in the design notes.
+On 8 cores the CI run named under the results table took 13 min 13 s from a clean clone with an empty HOME (`time` around `.ci/run`), with 77.3 core-minutes of user and system time in all. Its signoff run of the macro took 542 s in the spec group and 187 s for the faults. From the times of the files in each run folder, the 124 runs of the spec group (mismatch samples and the seq, flow and model commands included) took 67.9 core-minutes and the 13 runs of the faults 11.6. The longest run was the route bench at slow with 196 s, then the pd bench at fast with 190 s and the model_ripple bench at slow with 155 s, whose two transistor runs go side by side. The handling bench's six runs take about 11 core-minutes and the railgood bench's 30 mismatch samples about 7. On a machine of 2 cores the same work would take about 40 minutes. The run before on commit 19321f9, with the model's transistor runs all in one model bench, passed but took 24 min 16 s: the planted fault reference_cap_size reran that bench for up to 527 s at each corner, over the 5-minute aim for one run. The model bench was split so that the fault reruns only the wake-up.
