@@ -166,7 +166,7 @@ A gap always runs out its count. A gap in which io_good is low at any edge becom
 
 ### Benches
 
-`benches/seq.sh` (the seq bench, a command bench with no corners) runs three Icarus testbenches. `benches/seq_tb.sv` drives ug_seq at 100 MHz around the real-number model with the typical corner's parameters and makes 141 checks. The model sees en only while io_ok is high, as the regulator does. The cases with io_ok high are these:
+`benches/seq.sh` (the seq bench, a command bench with no corners) runs three Icarus testbenches. `benches/seq_tb.sv` drives ug_seq at 100 MHz around the real-number model of the typical corner at 27 C and makes 141 checks. The model sees en only while io_ok is high, as the regulator does. The cases with io_ok high are these:
 
 - break-before-make on every toggle in both directions at every gap setting, on the pins (the outgoing iso bit high for exactly the gap before the incoming one falls) and in the model (the two paths never made at once after the first ready),
 - a wake-up that follows pd from a settled state, a 3 ns pd pulse, and pd with the clock stopped and then restarted,

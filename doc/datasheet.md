@@ -92,7 +92,7 @@ On a dip with 20 ns edges the pair current leaves its 3% band a few ns into the 
 
 ## Electrical characteristics
 
-The table gives every row of the specification and the project's own rows at each corner. Each cell is the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged there. The corners are typical (tt, vddio 3.3 V, vdd 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 1.32 V, 125 C, best-case). The RF rows, output_return_loss (the made port, S22 in TX and S33 in RX, 130 to 150 GHz) and tx_rx_isolation (S32, 125 to 155 GHz) run at -40, 27 and 125 C at every corner, the handling rows at -40 and 125 C, and pass_headroom at 3.0 V and -40 C. Every transistor row except shifter_core_loss and the pgate rows, whose benches hold one level shifter or ug_pgate alone, simulates the whole macro with ug_shunt extracted from its layout in all four places, and with ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells as schematics. The pd bench also holds the routed sequencer as kit cells, started from its settled TX state. The sequencer's rows come from its RTL in Icarus and its routed layout, and the model's from the model fitted at each corner. The source column says which.
+The table gives every row of the specification and the project's own rows at each corner. Each cell is the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged there. The corners are typical (tt, vddio 3.3 V, vdd 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 1.32 V, 125 C, best-case). The RF rows, output_return_loss (the made port, S22 in TX and S33 in RX, 130 to 150 GHz) and tx_rx_isolation (S32, 125 to 155 GHz) run at -40, 27 and 125 C at every corner, the handling rows at -40 and 125 C, and pass_headroom at 3.0 V and -40 C. Every transistor row except shifter_core_loss and the pgate rows, whose benches hold one level shifter or ug_pgate alone, simulates the whole macro with ug_shunt extracted from its layout in all four places, and with ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells as schematics. The pd bench also holds the routed sequencer as kit cells, started from its settled TX state. The sequencer's rows come from its RTL in Icarus and its routed layout, and the model's from the shipped model against fresh transistor runs at each corner. The source column says which.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
