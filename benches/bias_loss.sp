@@ -42,8 +42,8 @@ xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_t
 * remove from a released pair. Nearly all of it flows back through the base stub, where the
 * route bench reads base current, and the pull-down turns it into the base voltage that the
 * loss follows.
-iforce1 0 xtop.b1 {forced_ua*1u}
-iforce2 0 xtop.b2 {forced_ua*1u}
+iforce1 0 xtop.xsw.b1 {forced_ua*1u}
+iforce2 0 xtop.xsw.b2 {forced_ua*1u}
 
 .control
 set wr_singlescale
@@ -90,14 +90,14 @@ while k < release_points
     let good_share = guide_against_detector
   end
   end
-  let release_ib1[k] = -@r.xtop.xtl5a.r1[i]
-  let release_ib2[k] = -@r.xtop.xtl5b.r1[i]
-  let release_ib3[k] = -@r.xtop.xtl5c.r1[i]
-  let release_ib4[k] = -@r.xtop.xtl5d.r1[i]
-  let release_vb1[k] = v(xtop.b1)
-  let release_vb2[k] = v(xtop.b2)
-  let release_vb3[k] = v(xtop.b3)
-  let release_vb4[k] = v(xtop.b4)
+  let release_ib1[k] = -@r.xtop.xsw.xtl5a.r1[i]
+  let release_ib2[k] = -@r.xtop.xsw.xtl5b.r1[i]
+  let release_ib3[k] = -@r.xtop.xsw.xtl5c.r1[i]
+  let release_ib4[k] = -@r.xtop.xsw.xtl5d.r1[i]
+  let release_vb1[k] = v(xtop.xsw.b1)
+  let release_vb2[k] = v(xtop.xsw.b2)
+  let release_vb3[k] = v(xtop.xsw.b3)
+  let release_vb4[k] = v(xtop.xsw.b4)
   sp lin 3 139e9 141e9
   set file = "release_{$&k}.txt"
   wrdata $file S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
@@ -112,14 +112,14 @@ while k < iso_points
   alterparam iso_share = $&value
   reset
   op
-  let iso_ib1[k] = -@r.xtop.xtl5a.r1[i]
-  let iso_ib2[k] = -@r.xtop.xtl5b.r1[i]
-  let iso_ib3[k] = -@r.xtop.xtl5c.r1[i]
-  let iso_ib4[k] = -@r.xtop.xtl5d.r1[i]
-  let iso_vb1[k] = v(xtop.b1)
-  let iso_vb2[k] = v(xtop.b2)
-  let iso_vb3[k] = v(xtop.b3)
-  let iso_vb4[k] = v(xtop.b4)
+  let iso_ib1[k] = -@r.xtop.xsw.xtl5a.r1[i]
+  let iso_ib2[k] = -@r.xtop.xsw.xtl5b.r1[i]
+  let iso_ib3[k] = -@r.xtop.xsw.xtl5c.r1[i]
+  let iso_ib4[k] = -@r.xtop.xsw.xtl5d.r1[i]
+  let iso_vb1[k] = v(xtop.xsw.b1)
+  let iso_vb2[k] = v(xtop.xsw.b2)
+  let iso_vb3[k] = v(xtop.xsw.b3)
+  let iso_vb4[k] = v(xtop.xsw.b4)
   sp lin 3 139e9 141e9
   set file = "iso_{$&k}.txt"
   wrdata $file S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3

@@ -42,20 +42,20 @@ rrx rx 0 50
 * BASE CURRENT
 * Taken from the first section resistor of each base stub, which is ideal, so no temperature
 * coefficient enters the figure.
-.save @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
-.save v(xtop.xq1.drv) v(xtop.byp1) v(xtop.xq2.drv) v(xtop.byp2)
-.save v(xtop.xq3.drv) v(xtop.byp3) v(xtop.xq4.drv) v(xtop.byp4)
+.save @r.xtop.xsw.xtl5a.r1[i] @r.xtop.xsw.xtl5b.r1[i] @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i]
+.save v(xtop.xsw.xq1.drv) v(xtop.xsw.byp1) v(xtop.xsw.xq2.drv) v(xtop.xsw.byp2)
+.save v(xtop.xsw.xq3.drv) v(xtop.xsw.byp3) v(xtop.xsw.xq4.drv) v(xtop.xsw.byp4)
 
 .control
 tran 1n 1.55u
-let ib_q1 = -@r.xtop.xtl5a.r1[i]
-let ib_q2 = -@r.xtop.xtl5b.r1[i]
-let ib_q3 = -@r.xtop.xtl5c.r1[i]
-let ib_q4 = -@r.xtop.xtl5d.r1[i]
-let damp_q1 = v(xtop.xq1.drv) - v(xtop.byp1)
-let damp_q2 = v(xtop.xq2.drv) - v(xtop.byp2)
-let damp_q3 = v(xtop.xq3.drv) - v(xtop.byp3)
-let damp_q4 = v(xtop.xq4.drv) - v(xtop.byp4)
+let ib_q1 = -@r.xtop.xsw.xtl5a.r1[i]
+let ib_q2 = -@r.xtop.xsw.xtl5b.r1[i]
+let ib_q3 = -@r.xtop.xsw.xtl5c.r1[i]
+let ib_q4 = -@r.xtop.xsw.xtl5d.r1[i]
+let damp_q1 = v(xtop.xsw.xq1.drv) - v(xtop.xsw.byp1)
+let damp_q2 = v(xtop.xsw.xq2.drv) - v(xtop.xsw.byp2)
+let damp_q3 = v(xtop.xsw.xq3.drv) - v(xtop.xsw.byp3)
+let damp_q4 = v(xtop.xsw.xq4.drv) - v(xtop.xsw.byp4)
 
 * SETTLED STATES
 * The RX pair is on in the TX state and the TX pair in the RX state, each read 540 ns or more

@@ -78,7 +78,7 @@ xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_t
 .tran 2p {t_stop}
 
 .save v(pdbm) v(src) v(tx) v(rx) v(vddio) v(xtop.xreg.good) v(mode) v(xtop.vbase)
-.save @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
+.save @r.xtop.xsw.xtl5a.r1[i] @r.xtop.xsw.xtl5b.r1[i] @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i]
 
 .control
 set wr_singlescale
@@ -90,10 +90,10 @@ set wr_vecnames
 * in 300 ps at 0.2 ps, 0.918 V at 2 ps), so the epi charge is switched off in the four shunt
 * HBTs. qco is 1e-18 C, and the S-parameters at 140 GHz and the operating point read the same
 * with and without it.
-altermod xtop.xq1.xhbt:npn13g2_nx_vbic qco=0
-altermod xtop.xq2.xhbt:npn13g2_nx_vbic qco=0
-altermod xtop.xq3.xhbt:npn13g2_nx_vbic qco=0
-altermod xtop.xq4.xhbt:npn13g2_nx_vbic qco=0
+altermod xtop.xsw.xq1.xhbt:npn13g2_nx_vbic qco=0
+altermod xtop.xsw.xq2.xhbt:npn13g2_nx_vbic qco=0
+altermod xtop.xsw.xq3.xhbt:npn13g2_nx_vbic qco=0
+altermod xtop.xsw.xq4.xhbt:npn13g2_nx_vbic qco=0
 
 * TX STATE
 * The guide holds the detector's delay node through the transient as well, where it stays good.
@@ -105,10 +105,10 @@ if good_share lt 0.9
   echo "error: the operating-point guide held the rail-good detector against its own output"
   let good_share = guide_against_detector
 end
-let ib1 = -@r.xtop.xtl5a.r1[i]
-let ib2 = -@r.xtop.xtl5b.r1[i]
-let ib3 = -@r.xtop.xtl5c.r1[i]
-let ib4 = -@r.xtop.xtl5d.r1[i]
+let ib1 = -@r.xtop.xsw.xtl5a.r1[i]
+let ib2 = -@r.xtop.xsw.xtl5b.r1[i]
+let ib3 = -@r.xtop.xsw.xtl5c.r1[i]
+let ib4 = -@r.xtop.xsw.xtl5d.r1[i]
 wrdata handling_tx.txt v(pdbm) v(src) v(tx) v(rx) ib1 ib2 ib3 ib4 v(xtop.vbase)
 
 * RX STATE
@@ -116,10 +116,10 @@ if long_run lt 0.5
   alterparam isotx=1
   alterparam isorx=0
   reset
-  altermod xtop.xq1.xhbt:npn13g2_nx_vbic qco=0
-  altermod xtop.xq2.xhbt:npn13g2_nx_vbic qco=0
-  altermod xtop.xq3.xhbt:npn13g2_nx_vbic qco=0
-  altermod xtop.xq4.xhbt:npn13g2_nx_vbic qco=0
+  altermod xtop.xsw.xq1.xhbt:npn13g2_nx_vbic qco=0
+  altermod xtop.xsw.xq2.xhbt:npn13g2_nx_vbic qco=0
+  altermod xtop.xsw.xq3.xhbt:npn13g2_nx_vbic qco=0
+  altermod xtop.xsw.xq4.xhbt:npn13g2_nx_vbic qco=0
   run
   let good_share = vecmin(v(xtop.xreg.good) / v(vddio))
   echo "detector output at $&good_share of vddio at least"
@@ -127,10 +127,10 @@ if long_run lt 0.5
     echo "error: the operating-point guide held the rail-good detector against its own output"
     let good_share = guide_against_detector
   end
-  let ib1 = -@r.xtop.xtl5a.r1[i]
-  let ib2 = -@r.xtop.xtl5b.r1[i]
-  let ib3 = -@r.xtop.xtl5c.r1[i]
-  let ib4 = -@r.xtop.xtl5d.r1[i]
+  let ib1 = -@r.xtop.xsw.xtl5a.r1[i]
+  let ib2 = -@r.xtop.xsw.xtl5b.r1[i]
+  let ib3 = -@r.xtop.xsw.xtl5c.r1[i]
+  let ib4 = -@r.xtop.xsw.xtl5d.r1[i]
   wrdata handling_rx.txt v(pdbm) v(src) v(tx) v(rx) ib1 ib2 ib3 ib4 v(xtop.vbase)
 end
 .endc

@@ -60,14 +60,14 @@ xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_t
 .options klu
 
 .control
-save v(vdd_seq) v(xtop.vbase) v(ready) v(en) i(vio) i(vcore) @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
+save v(vdd_seq) v(xtop.vbase) v(ready) v(en) i(vio) i(vcore) @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i]
 tran 1n 0.5u
 
 * TX STATE
 * The RX pair must carry its current before pd, else the entry proves nothing.
 * It is read over the five clock cycles before pd, to average the edge ringing,
 * and counts as zero unless ready and en stayed high through them.
-let rx_pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
+let rx_pair = -@r.xtop.xsw.xtl5c.r1[i] - @r.xtop.xsw.xtl5d.r1[i]
 meas tran rx_pair_on avg rx_pair from=12n to=62n
 meas tran ready_low min v(ready) from=12n to=62n
 meas tran en_low min v(en) from=12n to=62n

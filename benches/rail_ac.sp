@@ -41,13 +41,13 @@ if good_share lt 0.9
   echo "error: the operating-point guide held the rail-good detector against its own output"
   let good_share = guide_against_detector
 end
-let pair_dc = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
+let pair_dc = -@r.xtop.xsw.xtl5c.r1[i] - @r.xtop.xsw.xtl5d.r1[i]
 print pair_dc
 ac dec 20 100 10g
 * The ladder's first series resistor carries the base current, read from its two nodes
-let rs = (v(xtop.xtl5c.n1a) - v(xtop.xtl5c.n1)) / @r.xtop.xtl5c.r1[resistance]
-let pair_re = -real(v(xtop.xtl5c.n1a) - v(xtop.xtl5c.n1) + v(xtop.xtl5d.n1a) - v(xtop.xtl5d.n1)) / @r.xtop.xtl5c.r1[resistance]
-let pair_im = -imag(v(xtop.xtl5c.n1a) - v(xtop.xtl5c.n1) + v(xtop.xtl5d.n1a) - v(xtop.xtl5d.n1)) / @r.xtop.xtl5c.r1[resistance]
+let rs = (v(xtop.xsw.xtl5c.n1a) - v(xtop.xsw.xtl5c.n1)) / @r.xtop.xsw.xtl5c.r1[resistance]
+let pair_re = -real(v(xtop.xsw.xtl5c.n1a) - v(xtop.xsw.xtl5c.n1) + v(xtop.xsw.xtl5d.n1a) - v(xtop.xsw.xtl5d.n1)) / @r.xtop.xsw.xtl5c.r1[resistance]
+let pair_im = -imag(v(xtop.xsw.xtl5c.n1a) - v(xtop.xsw.xtl5c.n1) + v(xtop.xsw.xtl5d.n1a) - v(xtop.xsw.xtl5d.n1)) / @r.xtop.xsw.xtl5c.r1[resistance]
 wrdata rail_ac.txt pair_re pair_im
 .endc
 .end

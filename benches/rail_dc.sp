@@ -35,7 +35,7 @@ rrx rx 0 50
 * transient of their own.
 .include op_guide.spice
 
-.save @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i] v(vddio)
+.save @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i] v(vddio)
 
 .control
 set wr_singlescale
@@ -43,7 +43,7 @@ set wr_vecnames
 * Downward from the top, where the operating point is the working one. Under 0.6 V the pair
 * carries under 1 nA, and at slow the sweep found no operating point there.
 dc vio 3.6 0.6 -0.05
-let pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
+let pair = -@r.xtop.xsw.xtl5c.r1[i] - @r.xtop.xsw.xtl5d.r1[i]
 wrdata rail_dc.txt v(vddio) pair
 meas dc pair_36 find pair at=3.6
 meas dc pair_30 find pair at=3.0

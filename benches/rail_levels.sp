@@ -33,12 +33,12 @@ rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50
 
-.save v(vddio) v(io_ok) v(vdd_seq) v(xtop.xreg.good) v(xtop.xreg.dsup) @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
+.save v(vddio) v(io_ok) v(vdd_seq) v(xtop.xreg.good) v(xtop.xreg.dsup) @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i]
 
 .control
 * The step is held to 2 ns, as in the railgood bench.
 tran 1n 6u 0 2n
-let pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
+let pair = -@r.xtop.xsw.xtl5c.r1[i] - @r.xtop.xsw.xtl5d.r1[i]
 let good_x = v(xtop.xreg.good) - 0.5 * v(xtop.xreg.dsup)
 let io_x = v(io_ok) - 0.5 * v(vdd_seq)
 set wr_singlescale

@@ -33,7 +33,7 @@ rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50
 
-.save v(vddio) v(xtop.xreg.good) v(xtop.xreg.dsup) @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
+.save v(vddio) v(xtop.xreg.good) v(xtop.xreg.dsup) @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i]
 .save @n.xtop.xreg.xpass.nsg13_hv_pmos[vds] @n.xtop.xreg.xpass.nsg13_hv_pmos[vdss]
 
 .control
@@ -42,7 +42,7 @@ rrx rx 0 50
 let t_turn = 3.5u
 let t_stop = 6u
 tran 1n 6u 0 2n
-let pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
+let pair = -@r.xtop.xsw.xtl5c.r1[i] - @r.xtop.xsw.xtl5d.r1[i]
 let headroom = @n.xtop.xreg.xpass.nsg13_hv_pmos[vds] - @n.xtop.xreg.xpass.nsg13_hv_pmos[vdss]
 let good_x = v(xtop.xreg.good) - 0.5 * v(xtop.xreg.dsup)
 

@@ -65,14 +65,14 @@ rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50
 
-.save v(vddio) v(vdd) v(io_ok) v(ready) v(en) @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
+.save v(vddio) v(vdd) v(io_ok) v(ready) v(en) @r.xtop.xsw.xtl5a.r1[i] @r.xtop.xsw.xtl5b.r1[i] @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i]
 
 .control
 tran 0.1n 108u 0 20n
-let ib1 = -@r.xtop.xtl5a.r1[i]
-let ib2 = -@r.xtop.xtl5b.r1[i]
-let ib3 = -@r.xtop.xtl5c.r1[i]
-let ib4 = -@r.xtop.xtl5d.r1[i]
+let ib1 = -@r.xtop.xsw.xtl5a.r1[i]
+let ib2 = -@r.xtop.xsw.xtl5b.r1[i]
+let ib3 = -@r.xtop.xsw.xtl5c.r1[i]
+let ib4 = -@r.xtop.xsw.xtl5d.r1[i]
 let tx_high = (ib1 + ib2 + abs(ib1 - ib2)) / 2
 let rx_high = (ib3 + ib4 + abs(ib3 - ib4)) / 2
 let any_high = (tx_high + rx_high + abs(tx_high - rx_high)) / 2

@@ -38,12 +38,12 @@ rrx rx 0 50
 * PAIR CURRENT AND PASS DEVICE
 * The pass device's saturation voltage comes from its own PSP instance, so VDS - VDSAT is read
 * the way the model decides saturation.
-.save @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i] v(vddio) v(xtop.xreg.good)
+.save @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i] v(vddio) v(xtop.xreg.good)
 .save @n.xtop.xreg.xpass.nsg13_hv_pmos[vds] @n.xtop.xreg.xpass.nsg13_hv_pmos[vdss]
 
 .control
 tran 0.5n 3.1u
-let pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
+let pair = -@r.xtop.xsw.xtl5c.r1[i] - @r.xtop.xsw.xtl5d.r1[i]
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.txt v(vddio) pair

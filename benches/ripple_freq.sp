@@ -37,7 +37,7 @@ rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50
 
-.save @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i] v(vddio) v(xtop.xreg.good)
+.save @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i] v(vddio) v(xtop.xreg.good)
 
 .control
 * Two whole periods from a quarter period before the rising edge at 1.5 us, so that the
@@ -48,7 +48,7 @@ let t_start = 1.5u - 0.25 * period
 let t_stop = t_start + 2 * period
 let t_end = t_stop + 2n
 tran 0.1n $&t_end 0 0.1n
-let pair = -@r.xtop.xtl5c.r1[i] - @r.xtop.xtl5d.r1[i]
+let pair = -@r.xtop.xsw.xtl5c.r1[i] - @r.xtop.xsw.xtl5d.r1[i]
 set wr_singlescale
 set wr_vecnames
 wrdata ripple_freq.txt v(vddio) pair

@@ -86,23 +86,23 @@ xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_t
 .options klu
 
 .control
-save v(tr) v(ready) v(iso_tx) v(iso_rx) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.b4) @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
+save v(tr) v(ready) v(iso_tx) v(iso_rx) v(xtop.xsw.b1) v(xtop.xsw.b2) v(xtop.xsw.b3) v(xtop.xsw.b4) @r.xtop.xsw.xtl5a.r1[i] @r.xtop.xsw.xtl5b.r1[i] @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i]
 tran 100p 1.9u 0 1n
 
 * BASE CURRENTS
 * Taken in the first section of each TL5 ladder, next to the base
-let ib1 = -@r.xtop.xtl5a.r1[i]
-let ib2 = -@r.xtop.xtl5b.r1[i]
-let ib3 = -@r.xtop.xtl5c.r1[i]
-let ib4 = -@r.xtop.xtl5d.r1[i]
+let ib1 = -@r.xtop.xsw.xtl5a.r1[i]
+let ib2 = -@r.xtop.xsw.xtl5b.r1[i]
+let ib3 = -@r.xtop.xsw.xtl5c.r1[i]
+let ib4 = -@r.xtop.xsw.xtl5d.r1[i]
 
 * WAVEFORMS FOR THE SWITCHING TIME
 * A released base's current says little about its loss while the driver's pull-down is still
 * turning on, so the base voltages are written too.
-let vb1 = v(xtop.b1)
-let vb2 = v(xtop.b2)
-let vb3 = v(xtop.b3)
-let vb4 = v(xtop.b4)
+let vb1 = v(xtop.xsw.b1)
+let vb2 = v(xtop.xsw.b2)
+let vb3 = v(xtop.xsw.b3)
+let vb4 = v(xtop.xsw.b4)
 set wr_singlescale
 set wr_vecnames
 wrdata route_wave.txt v(tr) v(ready) ib1 ib2 ib3 ib4 vb1 vb2 vb3 vb4

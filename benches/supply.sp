@@ -39,15 +39,15 @@ xbrx iso_rx on_c vdd_seq 0 sg13g2_buf_2
 xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_top
 
 .control
-save v(vddio) v(vdd) @r.xtop.xtl5a.r1[i] @r.xtop.xtl5b.r1[i] @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i]
+save v(vddio) v(vdd) @r.xtop.xsw.xtl5a.r1[i] @r.xtop.xsw.xtl5b.r1[i] @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i]
 tran 2n 47u 0 10n
 
 * BASE CURRENTS
 * Taken in the first section of each TL5 ladder, next to the base
-let ib1 = -@r.xtop.xtl5a.r1[i]
-let ib2 = -@r.xtop.xtl5b.r1[i]
-let ib3 = -@r.xtop.xtl5c.r1[i]
-let ib4 = -@r.xtop.xtl5d.r1[i]
+let ib1 = -@r.xtop.xsw.xtl5a.r1[i]
+let ib2 = -@r.xtop.xsw.xtl5b.r1[i]
+let ib3 = -@r.xtop.xsw.xtl5c.r1[i]
+let ib4 = -@r.xtop.xsw.xtl5d.r1[i]
 let tx_high = (abs(ib1) + abs(ib2) + abs(ib1 - ib2)) / 2
 let rx_high = (abs(ib3) + abs(ib4) + abs(ib3 - ib4)) / 2
 let any_high = (tx_high + rx_high + abs(tx_high - rx_high)) / 2

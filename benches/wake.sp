@@ -38,12 +38,12 @@ rtx tx 0 50
 rrx rx 0 50
 
 * PAIR CURRENT AND PASS GATE
-.save @r.xtop.xtl5c.r1[i] @r.xtop.xtl5d.r1[i] v(en) v(xtop.xreg.vgp)
+.save @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i] v(en) v(xtop.xreg.vgp)
 
 .control
 tran 0.5n 1.2u
-let ib_q3 = -@r.xtop.xtl5c.r1[i]
-let ib_q4 = -@r.xtop.xtl5d.r1[i]
+let ib_q3 = -@r.xtop.xsw.xtl5c.r1[i]
+let ib_q4 = -@r.xtop.xsw.xtl5d.r1[i]
 let pair = ib_q3 + ib_q4
 let gate = v(xtop.xreg.vgp)
 set wr_singlescale

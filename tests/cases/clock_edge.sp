@@ -54,11 +54,11 @@ xtop ant tx rx vddio vdd 0 iref pd en iso_tx iso_rx vdd_seq seq_rst_n io_ok ug_t
 foreach start 5n 1u
   alterparam clock_start=$start
   reset
-  save @r.xtop.xtl5c.r1[i] @r.xtop.xtl5c.r6[i] @r.xtop.xtl5d.r1[i]
+  save @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5c.r6[i] @r.xtop.xsw.xtl5d.r1[i]
   tran 100p 470n 0 1n
-  let ib3 = -@r.xtop.xtl5c.r1[i]
-  let ib3_bypass = -@r.xtop.xtl5c.r6[i]
-  let rx_pair = (ib3 - @r.xtop.xtl5d.r1[i] - abs(ib3 + @r.xtop.xtl5d.r1[i])) / 2
+  let ib3 = -@r.xtop.xsw.xtl5c.r1[i]
+  let ib3_bypass = -@r.xtop.xsw.xtl5c.r6[i]
+  let rx_pair = (ib3 - @r.xtop.xsw.xtl5d.r1[i] - abs(ib3 + @r.xtop.xsw.xtl5d.r1[i])) / 2
   * one clock cycle of the TX state, edges at 415 and 420 ns, taken next to
   * the base and next to the bypass
   meas tran on_max max ib3 from=412n to=422n
