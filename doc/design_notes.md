@@ -109,3 +109,27 @@ The model now carries the rail response as a rational fit to an AC run from vddi
 - The stops with "timestep too small" at fast -40 C (20 to 23 dBm) and typical 27 C (14 to 15 dBm) were the same drift. Every corner at -40, 27 and 125 C now runs through.
 - At the project's reltol of 1e-4 the -10 dBm step still reads 0.04 to 0.09 dB under the .ac loss, while 0 and +10 dBm read within 0.05 dB. Taken as the reference, it put P1dB 0.1 dB high at typical 27 C against a run at reltol 1e-5 (18.59 against 18.45 dBm). The reader now takes the highest gain up to +10 dBm as the reference, which reads 18.50 dBm.
 - A 5 ns long drive failed its own reader, which asked for at least 5 ns of plateau while the plateau starts after the one-cycle edge. The minimum is now 4.5 ns.
+
+## Array sequencer ug_seq4
+
+ug_seq4 wraps one ug_seq, so the four elements follow one tr, one pd, one io_ok and one wake-up. elem_en[3:0] passes a two-flop synchroniser, and the per-element outputs (elem_on, iso_tx and iso_rx of each element) are flip-flops whose inputs are the shared outputs ANDed with the synchronised enable. en, ready and every element pin are therefore one edge behind ug_seq, and the gap and the two cycles from the release to ready are kept exactly. A disabled element has elem_on, iso_tx and iso_rx low, so its leg carries no base current.
+
+We chose the following behaviour for a radar controller, which reads ready as "every element it has enabled is routed and settled":
+
+- ready covers the enabled elements only and stays low with none enabled, because nothing then passes.
+- An element enabled while the array runs turns on its leg and the iso bit of the unselected branch on one edge, and ready falls on that edge. The element restarts the shared wake-up wait through a one-cycle low on ug_seq's io_ok input, so ready returns exactly 68 edges after the leg turns on at wake_sel = 0, with the new leg within 3%. The elements already on keep their pins, and a tr change during the wait is taken as during a lost rail. Holding ready high instead would let the controller transmit through an element whose isolation is still rising.
+- An element disabled while routed drops its three pins on one edge, and ready is kept unless it was the last one.
+
+Failures and fixes:
+
+- The first run of the bench reported a disabled element drawing 0.39 mA in two scenarios. The watcher read the currents on the falling edge on which the scenario had just cleared elem_en, before the edge counter of that change was updated. It now reads 1 ps after the falling edge.
+
+Results, all on commit 87ecf1b (logic simulation in Icarus with one real-number model per element at typical and 27 C, and the routed layout of the OpenROAD flow on ihp-sg13g2):
+
+| Run | Result |
+| --- | --- |
+| `benches/seq4.sh` | 861 checks, failures = 0, unknown_outputs = 0, 2 min 9 s |
+| `benches/seq4.sh` with tests/faults/elem_en_toggle.patch on a copy | failures = 291 |
+| `flow/run_seq4.sh` | setup slack 7.047 ns, hold slack 0.113 ns, 0 violations, 258 synthesised cells, 104 s on 2 cores |
+
+The flow reads flow/timing.tcl through a copy that names flow/ug_seq4.sdc, because that script names the single sequencer's constraints. The restart flip-flop's path to ug_seq's io_ok clear is timed as a recovery check.
