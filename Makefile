@@ -15,11 +15,14 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# Icarus image of the sequencer for the route bench's d_cosim
-rtl: build/ug_seq_cosim.vvp
+# Icarus images of the sequencers for the decks' d_cosim
+rtl: build/ug_seq_cosim.vvp build/ug_seq4_cosim.vvp
 build/ug_seq_cosim.vvp: rtl/ug_seq.sv benches/ug_seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s ug_seq_cosim -o $@ rtl/ug_seq.sv benches/ug_seq_cosim.sv
+build/ug_seq4_cosim.vvp: rtl/ug_seq.sv rtl/ug_seq4.sv benches/ug_seq4_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -s ug_seq4_cosim -o $@ rtl/ug_seq.sv rtl/ug_seq4.sv benches/ug_seq4_cosim.sv
 
 # Drawn shunt cell, rebuilt every time because a planted fault patches its script
 layout:

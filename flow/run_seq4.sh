@@ -42,17 +42,13 @@ antenna=$(sed -n 's/^antenna_violations = \([0-9]\+\)$/\1/p' routed.log)
 drc=$(grep -c '^violation type' "$reports/5_route_drc.rpt" || true)
 
 # TIMING
-# flow/timing.tcl reads the single sequencer's constraints by name, so it runs
-# from a copy that reads ours. The copy must differ in that one line.
-sed 's|/flow/ug_seq\.sdc|/flow/ug_seq4.sdc|' "$root/flow/timing.tcl" > timing_seq4.tcl
-[ "$(diff "$root/flow/timing.tcl" timing_seq4.tcl | grep -c '^[<>]')" -eq 2 ] \
-  || fail "flow/timing.tcl no longer names flow/ug_seq.sdc in exactly one line"
-
+# One corner loaded at a time, with derates and the routed parasitics
+export FLOW_SDC=$root/flow/ug_seq4.sdc
 setup=""
 hold=""
 for corner in slow_1p08V_125C fast_1p32V_m40C; do
   log=timing_${corner%%_*}.log
-  CORNER_LIB=$lib/sg13g2_stdcell_$corner.lib openroad -exit -no_init -threads 2 timing_seq4.tcl > "$log" 2>&1 \
+  CORNER_LIB=$lib/sg13g2_stdcell_$corner.lib openroad -exit -no_init -threads 2 "$root/flow/timing.tcl" > "$log" 2>&1 \
     || fail "timing at $corner failed, see build/flow_seq4/$log"
   corner_setup=$(sed -n 's/^setup_slack_ns = \(-\?[0-9.]\+\)$/\1/p' "$log")
   corner_hold=$(sed -n 's/^hold_slack_ns = \(-\?[0-9.]\+\)$/\1/p' "$log")
