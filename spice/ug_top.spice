@@ -11,7 +11,7 @@
 xsw ant tx rx vbase iso_tx iso_rx pd vdd vddio gnd ug_switch z1={z1} z2={z2} z3={z3} d3={d3} z5={z5} q3={q3} q5={q5}
 
 * BASE DRIVE AND SEQUENCER SUPPLY
-xreg vbase en pd iref vdd vddio gnd io_ok vdd_seq ug_ireg
+xreg vbase en pd iref vdd vddio gnd io_ok vdd_seq vgate ug_ireg
 xpg vdd pd vdd_seq seq_rst_n gnd ug_pgate
 cwire_vbase vbase gnd 60f   $ estimate, vbase route to four shunts
 cwire_pd pd gnd 30f         $ estimate, pd route to five shifters
