@@ -1,7 +1,5 @@
 Ullgate array base drive from power-down, then element 0 disabled and enabled again
-.include ../spice/ug_switch.spice
-.include ../spice/ug_ireg4.spice
-.include ../spice/ug_pgate.spice
+.include ../spice/ug_array4.spice
 
 * SUPPLIES
 vio vio_src 0 pwl(0 0 20n {vdd})
@@ -42,12 +40,9 @@ xbrx2 iso_rx2 en_src vdd_seq 0 sg13g2_buf_2
 xbrx3 iso_rx3 en_src vdd_seq 0 sg13g2_buf_2
 
 * ARRAY
-xreg vbase0 vbase1 vbase2 vbase3 elem0 elem1 elem2 elem3 en pd iref vdd vddio 0 io_ok vdd_seq ug_ireg4
-xpg vdd pd vdd_seq seq_rst_n 0 ug_pgate
-xsw0 ant0 tx0 rx0 vbase0 iso_tx0 iso_rx0 pd vdd vddio 0 ug_switch
-xsw1 ant1 tx1 rx1 vbase1 iso_tx1 iso_rx1 pd vdd vddio 0 ug_switch
-xsw2 ant2 tx2 rx2 vbase2 iso_tx2 iso_rx2 pd vdd vddio 0 ug_switch
-xsw3 ant3 tx3 rx3 vbase3 iso_tx3 iso_rx3 pd vdd vddio 0 ug_switch
+xtop ant0 tx0 rx0 ant1 tx1 rx1 ant2 tx2 rx2 ant3 tx3 rx3 vddio vdd 0 iref pd en
++ iso_tx0 iso_rx0 iso_tx1 iso_rx1 iso_tx2 iso_rx2 iso_tx3 iso_rx3 elem0 elem1 elem2 elem3
++ vdd_seq seq_rst_n io_ok ug_array4
 rant0 ant0 0 50
 rtx0 tx0 0 50
 rrx0 rx0 0 50
@@ -65,10 +60,10 @@ rrx3 rx3 0 50
 * Taken from the first section resistor of each base stub, which is ideal. The on-pair of the
 * TX state is q3 and q4 (stubs c and d).
 .save v(en) v(elem0) v(vio_src) v(core_src) i(vio) i(vcore)
-.save @r.xsw0.xtl5a.r1[i] @r.xsw0.xtl5b.r1[i] @r.xsw0.xtl5c.r1[i] @r.xsw0.xtl5d.r1[i]
-.save @r.xsw1.xtl5c.r1[i] @r.xsw1.xtl5d.r1[i]
-.save @r.xsw2.xtl5c.r1[i] @r.xsw2.xtl5d.r1[i]
-.save @r.xsw3.xtl5c.r1[i] @r.xsw3.xtl5d.r1[i]
+.save @r.xtop.xsw0.xtl5a.r1[i] @r.xtop.xsw0.xtl5b.r1[i] @r.xtop.xsw0.xtl5c.r1[i] @r.xtop.xsw0.xtl5d.r1[i]
+.save @r.xtop.xsw1.xtl5c.r1[i] @r.xtop.xsw1.xtl5d.r1[i]
+.save @r.xtop.xsw2.xtl5c.r1[i] @r.xtop.xsw2.xtl5d.r1[i]
+.save @r.xtop.xsw3.xtl5c.r1[i] @r.xtop.xsw3.xtl5d.r1[i]
 
 .control
 tran 1n 3u
@@ -83,8 +78,8 @@ let base_max_ma = 0
 let base_peak_ma = 0
 let settle_ns = 0
 foreach e 0 1 2 3
-  set dev3 = "@r.xsw{$e}.xtl5c.r1[i]"
-  set dev4 = "@r.xsw{$e}.xtl5d.r1[i]"
+  set dev3 = "@r.xtop.xsw{$e}.xtl5c.r1[i]"
+  set dev4 = "@r.xtop.xsw{$e}.xtl5d.r1[i]"
   let ib{$e}q3 = -$dev3
   let ib{$e}q4 = -$dev4
   let pair{$e} = ib{$e}q3 + ib{$e}q4
@@ -183,7 +178,7 @@ echo "other_settle_ns = $&toggle_settle_ns"
 * All four devices of element 0, whose iso_rx stays high.
 let off_ua = 0
 foreach q a b c d
-  set dev = "@r.xsw0.xtl5{$q}.r1[i]"
+  set dev = "@r.xtop.xsw0.xtl5{$q}.r1[i]"
   let ib_off = abs($dev)
   meas tran idle max ib_off from=1.85u to=1.99u
   let value_ua = 1e6 * idle

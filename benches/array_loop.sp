@@ -1,7 +1,5 @@
 Ullgate array regulator loop gain by double injection
-.include ../spice/ug_switch.spice
-.include ../spice/ug_ireg4.spice
-.include ../spice/ug_pgate.spice
+.include ../spice/ug_array4.spice
 
 * SUPPLIES
 vio vio_src 0 {vdd}
@@ -37,12 +35,9 @@ xbrx2 iso_rx2 high_src vdd_seq 0 sg13g2_buf_2
 xbrx3 iso_rx3 high_src vdd_seq 0 sg13g2_buf_2
 
 * ARRAY
-xreg vbase0 vbase1 vbase2 vbase3 elem0 elem1 elem2 elem3 en pd iref vdd vddio 0 io_ok vdd_seq ug_ireg4
-xpg vdd pd vdd_seq seq_rst_n 0 ug_pgate
-xsw0 ant0 tx0 rx0 vbase0 iso_tx0 iso_rx0 pd vdd vddio 0 ug_switch
-xsw1 ant1 tx1 rx1 vbase1 iso_tx1 iso_rx1 pd vdd vddio 0 ug_switch
-xsw2 ant2 tx2 rx2 vbase2 iso_tx2 iso_rx2 pd vdd vddio 0 ug_switch
-xsw3 ant3 tx3 rx3 vbase3 iso_tx3 iso_rx3 pd vdd vddio 0 ug_switch
+xtop ant0 tx0 rx0 ant1 tx1 rx1 ant2 tx2 rx2 ant3 tx3 rx3 vddio vdd 0 iref pd en
++ iso_tx0 iso_rx0 iso_tx1 iso_rx1 iso_tx2 iso_rx2 iso_tx3 iso_rx3 elem0 elem1 elem2 elem3
++ vdd_seq seq_rst_n io_ok ug_array4
 rant0 ant0 0 50
 rtx0 tx0 0 50
 rrx0 rx0 0 50
@@ -60,17 +55,17 @@ rrx3 rx3 0 50
 * The single macro's guide, moved to the master's restart-delay node. It holds the node at the
 * rail through 1 ohm at DC and through 1e15 ohm in the .ac analyses.
 vguide op_guide 0 {vdd}
-rguide op_guide xreg.xmaster.dly 1 ac=1e15
+rguide op_guide xtop.xreg.xmaster.dly 1 ac=1e15
 
 * PROBE ACROSS THE GATE STRAP
 * The four element legs hang on the pass gate beyond the strap, so the probe sees their load.
-vprobe xreg.xmaster.vgp xreg.xmaster.vg dc 0 ac 0
-iprobe 0 xreg.xmaster.vgp dc 0 ac 0
+vprobe xtop.xreg.xmaster.vgp xtop.xreg.xmaster.vg dc 0 ac 0
+iprobe 0 xtop.xreg.xmaster.vgp dc 0 ac 0
 
 .control
-save v(xreg.xmaster.vg) v(xreg.xmaster.vgp) i(vprobe) v(xreg.xmaster.good) v(vddio) i(vguide)
+save v(xtop.xreg.xmaster.vg) v(xtop.xreg.xmaster.vgp) i(vprobe) v(xtop.xreg.xmaster.good) v(vddio) i(vguide)
 op
-let good_share = v(xreg.xmaster.good) / v(vddio)
+let good_share = v(xtop.xreg.xmaster.good) / v(vddio)
 let guide_ua = abs(i(vguide)) * 1e6
 echo "operating-point guide: $&guide_ua uA, detector output at $&good_share of vddio"
 if good_share lt 0.9
@@ -82,7 +77,7 @@ end
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 10 1 1g
-let tv = -v(xreg.xmaster.vg) / v(xreg.xmaster.vgp)
+let tv = -v(xtop.xreg.xmaster.vg) / v(xtop.xreg.xmaster.vgp)
 
 * current injection
 alter vprobe acmag=0

@@ -1,7 +1,5 @@
 Ullgate array base current with square ripple on the I/O rail
-.include ../spice/ug_switch.spice
-.include ../spice/ug_ireg4.spice
-.include ../spice/ug_pgate.spice
+.include ../spice/ug_array4.spice
 
 * SUPPLIES
 * Both rails rise from zero in 20 ns with pd high and the array wakes into TX, as in the drive
@@ -41,12 +39,9 @@ xbrx2 iso_rx2 en_src vdd_seq 0 sg13g2_buf_2
 xbrx3 iso_rx3 en_src vdd_seq 0 sg13g2_buf_2
 
 * ARRAY
-xreg vbase0 vbase1 vbase2 vbase3 elem0 elem1 elem2 elem3 en pd iref vdd vddio 0 io_ok vdd_seq ug_ireg4
-xpg vdd pd vdd_seq seq_rst_n 0 ug_pgate
-xsw0 ant0 tx0 rx0 vbase0 iso_tx0 iso_rx0 pd vdd vddio 0 ug_switch
-xsw1 ant1 tx1 rx1 vbase1 iso_tx1 iso_rx1 pd vdd vddio 0 ug_switch
-xsw2 ant2 tx2 rx2 vbase2 iso_tx2 iso_rx2 pd vdd vddio 0 ug_switch
-xsw3 ant3 tx3 rx3 vbase3 iso_tx3 iso_rx3 pd vdd vddio 0 ug_switch
+xtop ant0 tx0 rx0 ant1 tx1 rx1 ant2 tx2 rx2 ant3 tx3 rx3 vddio vdd 0 iref pd en
++ iso_tx0 iso_rx0 iso_tx1 iso_rx1 iso_tx2 iso_rx2 iso_tx3 iso_rx3 elem0 elem1 elem2 elem3
++ vdd_seq seq_rst_n io_ok ug_array4
 rant0 ant0 0 50
 rtx0 tx0 0 50
 rrx0 rx0 0 50
@@ -63,14 +58,14 @@ rrx3 rx3 0 50
 * PAIR CURRENTS AND PASS DEVICES
 * Each saturation voltage comes from the device's own PSP instance, as in the single macro's
 * ripple bench. The master's pass device is read with the four element legs.
-.save v(vddio) v(xreg.xmaster.good)
-.save @r.xsw0.xtl5c.r1[i] @r.xsw0.xtl5d.r1[i] @r.xsw1.xtl5c.r1[i] @r.xsw1.xtl5d.r1[i]
-.save @r.xsw2.xtl5c.r1[i] @r.xsw2.xtl5d.r1[i] @r.xsw3.xtl5c.r1[i] @r.xsw3.xtl5d.r1[i]
-.save @n.xreg.xmaster.xpass.nsg13_hv_pmos[vds] @n.xreg.xmaster.xpass.nsg13_hv_pmos[vdss]
-.save @n.xreg.xpass0.nsg13_hv_pmos[vds] @n.xreg.xpass0.nsg13_hv_pmos[vdss]
-.save @n.xreg.xpass1.nsg13_hv_pmos[vds] @n.xreg.xpass1.nsg13_hv_pmos[vdss]
-.save @n.xreg.xpass2.nsg13_hv_pmos[vds] @n.xreg.xpass2.nsg13_hv_pmos[vdss]
-.save @n.xreg.xpass3.nsg13_hv_pmos[vds] @n.xreg.xpass3.nsg13_hv_pmos[vdss]
+.save v(vddio) v(xtop.xreg.xmaster.good)
+.save @r.xtop.xsw0.xtl5c.r1[i] @r.xtop.xsw0.xtl5d.r1[i] @r.xtop.xsw1.xtl5c.r1[i] @r.xtop.xsw1.xtl5d.r1[i]
+.save @r.xtop.xsw2.xtl5c.r1[i] @r.xtop.xsw2.xtl5d.r1[i] @r.xtop.xsw3.xtl5c.r1[i] @r.xtop.xsw3.xtl5d.r1[i]
+.save @n.xtop.xreg.xmaster.xpass.nsg13_hv_pmos[vds] @n.xtop.xreg.xmaster.xpass.nsg13_hv_pmos[vdss]
+.save @n.xtop.xreg.xpass0.nsg13_hv_pmos[vds] @n.xtop.xreg.xpass0.nsg13_hv_pmos[vdss]
+.save @n.xtop.xreg.xpass1.nsg13_hv_pmos[vds] @n.xtop.xreg.xpass1.nsg13_hv_pmos[vdss]
+.save @n.xtop.xreg.xpass2.nsg13_hv_pmos[vds] @n.xtop.xreg.xpass2.nsg13_hv_pmos[vdss]
+.save @n.xtop.xreg.xpass3.nsg13_hv_pmos[vds] @n.xtop.xreg.xpass3.nsg13_hv_pmos[vdss]
 
 .control
 tran 0.5n 2.1u
@@ -78,7 +73,7 @@ tran 0.5n 2.1u
 * One whole period that ends 5 ns before the rail's rising edge at 2.1 us, so no sample is
 * taken inside an edge. One period, not the single macro's two, keeps the run under 5 minutes
 * at slow.
-let good_share = v(xreg.xmaster.good) / v(vddio)
+let good_share = v(xtop.xreg.xmaster.good) / v(vddio)
 meas tran good_min min good_share from=1.095u to=2.095u
 if good_min lt 0.9
   echo "error: the rail-good detector did not stay good through the ripple"
@@ -87,8 +82,8 @@ end
 
 let pair_pp_pct = 0
 foreach e 0 1 2 3
-  set dev3 = "@r.xsw{$e}.xtl5c.r1[i]"
-  set dev4 = "@r.xsw{$e}.xtl5d.r1[i]"
+  set dev3 = "@r.xtop.xsw{$e}.xtl5c.r1[i]"
+  set dev4 = "@r.xtop.xsw{$e}.xtl5d.r1[i]"
   let pair = -$dev3 - $dev4
   let pair_max = 1
   let pair_min = 0
@@ -106,13 +101,13 @@ echo "pair_pp_pct = $&pair_pp_pct"
 
 * A measure that finds nothing leaves its preset, which fails the row.
 let sat_min = -1
-let headroom = @n.xreg.xmaster.xpass.nsg13_hv_pmos[vds] - @n.xreg.xmaster.xpass.nsg13_hv_pmos[vdss]
+let headroom = @n.xtop.xreg.xmaster.xpass.nsg13_hv_pmos[vds] - @n.xtop.xreg.xmaster.xpass.nsg13_hv_pmos[vdss]
 meas tran sat_min min headroom from=1.095u to=2.095u
 let pass_sat_mv = 1e3 * sat_min
 echo "pass_sat_mv_master = $&pass_sat_mv"
 foreach e 0 1 2 3
-  set vds = "@n.xreg.xpass{$e}.nsg13_hv_pmos[vds]"
-  set vdss = "@n.xreg.xpass{$e}.nsg13_hv_pmos[vdss]"
+  set vds = "@n.xtop.xreg.xpass{$e}.nsg13_hv_pmos[vds]"
+  set vdss = "@n.xtop.xreg.xpass{$e}.nsg13_hv_pmos[vdss]"
   let headroom = $vds - $vdss
   let sat_min = -1
   meas tran sat_min min headroom from=1.095u to=2.095u
