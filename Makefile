@@ -47,13 +47,18 @@ touchstone: all layout
 	rm -rf build/touchstone build/touchstone-runs
 	$(PYTHON) scripts/touchstone.py signoff/ullgate.toml build/touchstone
 
-# Every configuration in signoff/ runs whole and must end in PASS or OPEN
+# Every configuration in signoff/ runs whole and must end in PASS or OPEN. The configurations
+# run side by side, so that one's last long runs overlap the next one's, and their logs are
+# printed in turn once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all layout
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait
 	status=0; for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
-	  signoff run $$config | tee $$log; \
+	  cat $$log; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 

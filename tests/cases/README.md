@@ -11,3 +11,5 @@ The logs under `seq/` are written by hand in the format of the sequencer bench a
 The files under `iref_sweep/` are written by hand in the format of signoff's spec/values.csv, with a small configuration of two rows. `test_iref_sweep_table.py` feeds them to `scripts/iref_sweep_table.py`: a sweep whose answer is 10 pF, one that misses at 2 pF and holds again at 5 pF, a row without a value at one capacitance, a run without the sweep and a garbled file.
 
 `model/rail_ac.txt` is written by `model/make_cases.py` (`python3 tests/cases/model/make_cases.py`) in the format of the rail_ac bench. It holds a response of 12 uA/V at DC with a 20 ns step term and a resonant pair at 50 MHz, which `test_fit.py` fits and reads back.
+
+The logs under `seq4/` are written by hand in the format of the array sequencer's bench and its reset test, and `test_seq4_script.py` feeds them to `benches/seq4.sh` through stand-ins for iverilog and vvp, as for the single sequencer.
