@@ -5,9 +5,9 @@ Ullgate array base current with square ripple on the I/O rail
 
 * SUPPLIES
 * Both rails rise from zero in 20 ns with pd high and the array wakes into TX, as in the drive
-* bench. The square ripple rides on the rail from 100 ns.
+* bench. The square ripple rides on the rail from 400 ns.
 vio vio_ramp 0 pwl(0 0 20n {vdd-0.025})
-vripple vio_src vio_ramp pulse(0 0.05 100n 1n 1n 499n 1u)
+vripple vio_src vio_ramp pulse(0 0.05 400n 1n 1n 499n 1u)
 rio vio_src vddio 1
 vcore core_src 0 pwl(0 0 20n {vcore})
 rcore core_src vdd 1
@@ -73,13 +73,12 @@ rrx3 rx3 0 50
 .save @n.xreg.xpass3.nsg13_hv_pmos[vds] @n.xreg.xpass3.nsg13_hv_pmos[vdss]
 
 .control
-tran 0.5n 2.1u
+tran 0.5n 1.9u
 
-* One whole period that ends 5 ns before the rail's rising edge at 2.1 us, so no sample is
-* taken inside an edge. One period, not the single macro's two, keeps the run under 5 minutes
-* at slow.
+* One whole period that ends 5 ns before the rail's falling edge at 1.9 us, so no sample is
+* taken inside an edge. One period, not the single macro's two, keeps the run under 5 minutes.
 let good_share = v(xreg.xmaster.good) / v(vddio)
-meas tran good_min min good_share from=1.095u to=2.095u
+meas tran good_min min good_share from=0.895u to=1.895u
 if good_min lt 0.9
   echo "error: the rail-good detector did not stay good through the ripple"
   let good_min = detector_not_good
@@ -93,9 +92,9 @@ foreach e 0 1 2 3
   let pair_max = 1
   let pair_min = 0
   let pair_mean = 1e-12
-  meas tran pair_max max pair from=1.095u to=2.095u
-  meas tran pair_min min pair from=1.095u to=2.095u
-  meas tran pair_mean avg pair from=1.095u to=2.095u
+  meas tran pair_max max pair from=0.895u to=1.895u
+  meas tran pair_min min pair from=0.895u to=1.895u
+  meas tran pair_mean avg pair from=0.895u to=1.895u
   let value_pct = 100 * (pair_max - pair_min) / pair_mean
   echo "pair_pp_pct_e{$e} = $&value_pct"
   if value_pct gt pair_pp_pct
@@ -107,7 +106,7 @@ echo "pair_pp_pct = $&pair_pp_pct"
 * A measure that finds nothing leaves its preset, which fails the row.
 let sat_min = -1
 let headroom = @n.xreg.xmaster.xpass.nsg13_hv_pmos[vds] - @n.xreg.xmaster.xpass.nsg13_hv_pmos[vdss]
-meas tran sat_min min headroom from=1.095u to=2.095u
+meas tran sat_min min headroom from=0.895u to=1.895u
 let pass_sat_mv = 1e3 * sat_min
 echo "pass_sat_mv_master = $&pass_sat_mv"
 foreach e 0 1 2 3
@@ -115,7 +114,7 @@ foreach e 0 1 2 3
   set vdss = "@n.xreg.xpass{$e}.nsg13_hv_pmos[vdss]"
   let headroom = $vds - $vdss
   let sat_min = -1
-  meas tran sat_min min headroom from=1.095u to=2.095u
+  meas tran sat_min min headroom from=0.895u to=1.895u
   let value_mv = 1e3 * sat_min
   echo "pass_sat_mv_e{$e} = $&value_mv"
   if value_mv lt pass_sat_mv
