@@ -15,11 +15,14 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# Icarus image of the sequencer for the route bench's d_cosim
-rtl: build/ug_seq_cosim.vvp
+# Icarus images of the sequencers for the decks' d_cosim
+rtl: build/ug_seq_cosim.vvp build/ug_seq4_cosim.vvp
 build/ug_seq_cosim.vvp: rtl/ug_seq.sv benches/ug_seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s ug_seq_cosim -o $@ rtl/ug_seq.sv benches/ug_seq_cosim.sv
+build/ug_seq4_cosim.vvp: rtl/ug_seq.sv rtl/ug_seq4.sv benches/ug_seq4_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -s ug_seq4_cosim -o $@ rtl/ug_seq.sv rtl/ug_seq4.sv benches/ug_seq4_cosim.sv
 
 # Drawn shunt cell, rebuilt every time because a planted fault patches its script
 layout:
@@ -44,13 +47,18 @@ touchstone: all layout
 	rm -rf build/touchstone build/touchstone-runs
 	$(PYTHON) scripts/touchstone.py signoff/ullgate.toml build/touchstone
 
-# Every configuration in signoff/ runs whole and must end in PASS or OPEN
+# Every configuration in signoff/ runs whole and must end in PASS or OPEN. The configurations
+# run side by side, so that one's last long runs overlap the next one's, and their logs are
+# printed in turn once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all layout
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait
 	status=0; for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
-	  signoff run $$config | tee $$log; \
+	  cat $$log; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
