@@ -109,3 +109,13 @@ The model now carries the rail response as a rational fit to an AC run from vddi
 - The stops with "timestep too small" at fast -40 C (20 to 23 dBm) and typical 27 C (14 to 15 dBm) were the same drift. Every corner at -40, 27 and 125 C now runs through.
 - At the project's reltol of 1e-4 the -10 dBm step still reads 0.04 to 0.09 dB under the .ac loss, while 0 and +10 dBm read within 0.05 dB. Taken as the reference, it put P1dB 0.1 dB high at typical 27 C against a run at reltol 1e-5 (18.59 against 18.45 dBm). The reader now takes the highest gain up to +10 dBm as the reference, which reads 18.50 dBm.
 - A 5 ns long drive failed its own reader, which asked for at least 5 ns of plateau while the plateau starts after the one-cycle edge. The minimum is now 4.5 ns.
+
+## ug_ireg4
+
+All runs below used the extracted ug_shunt and the schematics of every other block, through a scratch configuration that includes signoff/ullgate.toml and adds the array benches. The intermediate circuits were uncommitted states of the branch on top of 532928c.
+
+- The first legs were switched off by an NMOS switch in the drain. The disabled pass device went into the triode region, and its channel charge moved the shared gate by 0.2 V, so the other elements' base current moved by 21.6% at the edge (array_drive, typical). A disabled leg now keeps its current and steers it into a 1.6 kohm dump resistor, so its pass device stays in saturation.
+- With the dump behind a second switch driven from ug_ls directly, the peak was still 13%. The shifter's weak pull-up made the closing switch late, and for a few ns both paths were open and the leg's drain rose to the rail. Each switch now has a driver that pulls up hard and down weakly, so the new path closes before the old one opens, and the peak fell to 2.5%.
+- With the four leg gates wired straight to the master's pass gate, the loop's phase margin fell to 50.3, 54.6 and 46.9 degrees at typical, slow and fast (array_loop), against 67.2, 69.4 and 65.1 for the single macro (loop, same states). Each leg gate now sees the shared gate through a resistor.
+- A first filter of 50 kohm with 0.49 pF from each leg gate to the rail gave 66.4, 68.9 and 62.5 degrees and 1.3% ripple at typical. At slow, though, the four capacitors loaded the master's gate, which fell at under 10 V/us against the single macro's 59 V/us (wake, slow). The amplifier wound up, the master undershot its gate by 0.4 V, and the on-devices peaked at 0.490 mA and settled in 413 ns (array_drive, slow). 200 kohm alone gives 66.7 and 62.7 degrees at slow and fast, 0.397 mA and 347 ns at slow, and 3.5% and 3.7% ripple at typical and slow.
+- At slow the control buffers on vdd_seq crossed 0.5 V as the header closed, so the first rising edge of en read 50 ns. The drive bench now takes the last edge in a window.
