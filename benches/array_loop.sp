@@ -59,11 +59,11 @@ rguide op_guide xtop.xreg.xmaster.dly 1 ac=1e15
 
 * PROBE ACROSS THE GATE STRAP
 * The four element legs hang on the pass gate beyond the strap, so the probe sees their load.
-vprobe xtop.xreg.xmaster.vgp xtop.xreg.xmaster.vg dc 0 ac 0
-iprobe 0 xtop.xreg.xmaster.vgp dc 0 ac 0
+vprobe xtop.xreg.gate xtop.xreg.xmaster.vg dc 0 ac 0
+iprobe 0 xtop.xreg.gate dc 0 ac 0
 
 .control
-save v(xtop.xreg.xmaster.vg) v(xtop.xreg.xmaster.vgp) i(vprobe) v(xtop.xreg.xmaster.good) v(vddio) i(vguide)
+save v(xtop.xreg.xmaster.vg) v(xtop.xreg.gate) i(vprobe) v(xtop.xreg.xmaster.good) v(vddio) i(vguide)
 op
 let good_share = v(xtop.xreg.xmaster.good) / v(vddio)
 let guide_ua = abs(i(vguide)) * 1e6
@@ -77,7 +77,7 @@ end
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 10 1 1g
-let tv = -v(xtop.xreg.xmaster.vg) / v(xtop.xreg.xmaster.vgp)
+let tv = -v(xtop.xreg.xmaster.vg) / v(xtop.xreg.gate)
 
 * current injection
 alter vprobe acmag=0

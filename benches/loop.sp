@@ -34,11 +34,11 @@ rrx rx 0 50
 * PROBE ACROSS THE GATE STRAP
 * The voltage source sits across the strap, so the pair acts as a series source. Only its current
 * is read in the current run, where its voltage is zero and the strap carries nothing.
-vprobe xtop.xreg.vgp xtop.xreg.vg dc 0 ac 0
-iprobe 0 xtop.xreg.vgp dc 0 ac 0
+vprobe xtop.vgate xtop.xreg.vg dc 0 ac 0
+iprobe 0 xtop.vgate dc 0 ac 0
 
 .control
-save v(xtop.xreg.vg) v(xtop.xreg.vgp) i(vprobe) v(xtop.xreg.good) v(vddio) i(vguide)
+save v(xtop.xreg.vg) v(xtop.vgate) i(vprobe) v(xtop.xreg.good) v(vddio) i(vguide)
 op
 * The guide must not have held the detector against its own output.
 let good_share = v(xtop.xreg.good) / v(vddio)
@@ -53,7 +53,7 @@ end
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 10 1 1g
-let tv = -v(xtop.xreg.vg) / v(xtop.xreg.vgp)
+let tv = -v(xtop.xreg.vg) / v(xtop.vgate)
 
 * current injection
 alter vprobe acmag=0

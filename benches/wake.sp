@@ -38,14 +38,14 @@ rtx tx 0 50
 rrx rx 0 50
 
 * PAIR CURRENT AND PASS GATE
-.save @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i] v(en) v(xtop.xreg.vgp)
+.save @r.xtop.xsw.xtl5c.r1[i] @r.xtop.xsw.xtl5d.r1[i] v(en) v(xtop.vgate)
 
 .control
 tran 0.5n 1.2u
 let ib_q3 = -@r.xtop.xsw.xtl5c.r1[i]
 let ib_q4 = -@r.xtop.xsw.xtl5d.r1[i]
 let pair = ib_q3 + ib_q4
-let gate = v(xtop.xreg.vgp)
+let gate = v(xtop.vgate)
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(en) pair gate

@@ -85,6 +85,8 @@ COMMAND_SOURCES = {
     "model_ripple": "model, fitted to runs with extracted ug_shunt",
     "seq": "RTL of ug_seq in Icarus",
     "flow": "routed ug_seq",
+    "seq4": "RTL of ug_seq4 in Icarus",
+    "flow_seq4": "routed ug_seq4",
 }
 
 

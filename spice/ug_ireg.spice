@@ -2,7 +2,7 @@
 
 .include ug_ls.spice
 
-.subckt ug_ireg vbase en pd iref vdd vddio gnd io_ok vdd_seq gate
+.subckt ug_ireg vbase en pd iref vdd vddio gnd io_ok vdd_seq vgp
 
 * ENABLE
 xls en pd enl enlb vdd vddio gnd ug_ls
@@ -145,8 +145,8 @@ xrs vddio vs gnd rppd w=4u l=9.35u                 $ 625 ohm, one unit of the re
 xpass vbase vgp vs vs sg13_hv_pmos w=200u l=0.5u as=68p ad=68p ps=400.68u pd=400.68u   $ VDSAT near 0.25 V at 0.8 mA
 
 * The strap splits the pass gate from the stage-two output so that the loop probe can sit between them.
+* The pass gate vgp is also a port, for the array's matched legs.
 xstrap vg vgp gnd rsil w=2u l=2u                  $ about 10 ohm
-xgateout vgp gate gnd rsil w=2u l=2u              $ pass gate out to matched legs, if any
 
 * REFERENCE STRING, 40 units of the sense resistor
 xrref1 vddio r1 gnd rppd w=4u l=9.35u

@@ -21,7 +21,7 @@ ug_ireg4 feeds the four elements of the array from one reference and one error a
 
 ## Benches
 
-All three run through a scratch configuration that includes signoff/ullgate.toml and adds them as benches. Each deck loads every vbaseN with one ug_switch and powers vdd_seq through ug_pgate, with the controls on sg13g2_buf_2 buffers.
+They are benches of signoff/ug_array4.toml and simulate ug_array4 whole, so every vbaseN drives its own ug_switch and vdd_seq comes through ug_pgate, with the controls on sg13g2_buf_2 buffers.
 
 | bench | run | figures |
 |---|---|---|
@@ -33,7 +33,7 @@ other_static_pct is the larger settled change of any on-device of elements 1 to 
 
 ## Results
 
-The figures below come from `signoff sim` with the scratch configuration, the extracted ug_shunt and the schematics of every other block, without mismatch. array_drive and array_loop ran on commit ff33726 and array_ripple on commit 7b783db. All four elements read the same figures without mismatch, so the table gives one value for each.
+The figures below come from the block's first `signoff sim` runs, whose decks then instantiated ug_ireg4, ug_pgate and four ug_switch directly, with the extracted ug_shunt and the schematics of every other block, without mismatch. The CI run's figures of the same rows, with ug_array4 whole, are in doc/datasheet_array4.md. array_drive and array_loop ran on commit ff33726 and array_ripple on commit 7b783db. All four elements read the same figures without mismatch, so the table gives one value for each.
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
@@ -52,12 +52,12 @@ The figures below come from `signoff sim` with the scratch configuration, the ex
 | pm_deg | 64.5 | 66.7 | 62.7 | at least 50 |
 | ugf_mhz | 13.8 | 10.6 | 16.7 | |
 
-The wake-up is slower than the single macro's (205 and 243 ns at typical and slow, wake bench, same commit), because each leg's gate follows the master's through its 200 kohm filter. The ripple is also higher than with the leg gates wired straight to the shared gate (3.0% at typical), and it is the price of the phase margin. active_mw includes the bench's own 20 uA mirror reference, and at fast (3.6 V) it is over 15 mW. The power-down current of the array has not been simulated yet.
+The wake-up is slower than the single macro's (205 and 243 ns at typical and slow, wake bench, same commit), because each leg's gate follows the master's through its 200 kohm filter. The ripple is also higher than with the leg gates wired straight to the shared gate (3.0% at typical), and it is the price of the phase margin. active_mw includes the bench's own 20 uA mirror reference, and at fast (3.6 V) it is over 15 mW. The array's power-down current is read by array_pd (doc/datasheet_array4.md).
 
 Over 30 mismatch samples at typical (`--samples 30 --seed 1`, array_drive, commit 7b783db, extracted ug_shunt), the 240 on-device base currents have a mean of 0.3947 mA and a sigma of 0.0037 mA, from 0.3847 to 0.4036 mA. The worst device is 0.4036 mA, against the 0.5 mA limit. An element's pair current has a sigma of 0.61% of its mean, and the spread from the highest to the lowest element in one sample is 0.78% on average and 1.14% at worst. The toggle of element 0 moved the others by at most 0.0006% settled and 1.15% peak in any sample, and the slowest wake-up settled in 276.2 ns.
 
 ## Open items
 
 - vbaseN is pulled low only while elemN is low or pd is high. While en is low, or the rail-good detector holds the regulator off, the legs carry no current because the shared gate is at vddio, but vbaseN is not clamped. ug_ireg's internal enable is not a port, so the legs cannot follow it yet.
-- The supply-fault benches (raildip, raillate, railgood) and a power-down current run have not been made for the array.
+- The array's rail-dip bench (array_raildip) judges the peak base current. The late-rail and rail-good benches have not been made for the array, whose detector is ug_ireg's.
 - Matching rests on a common-centroid layout of the master's and the legs' pass devices and sense resistors, which is not drawn.
