@@ -21,6 +21,16 @@ Ullgate is a D-band transmit/receive switch macro for a 140 GHz imaging radar in
   PD  -----'  and every level-shifter input
 ```
 
+A second macro, ug_array4, is a four-element phased-array front end: four copies of the switch's RF part (ug_switch) on one base-current regulator with a leg for each element, and a sequencer for all four with a static enable for each element. Its datasheet is `doc/datasheet_array4.md`, and its results are under Array macro below.
+
+```
+  ant0 tx0 rx0     ant1 tx1 rx1     ant2 tx2 rx2     ant3 tx3 rx3
+  [ug_switch]      [ug_switch]      [ug_switch]      [ug_switch]      lines, four ug_shunt, four ug_ls each
+       ^ vbase0         ^ vbase1         ^ vbase2         ^ vbase3
+       +--------- ug_ireg4: ug_ireg as master, four legs on its pass gate, each with its own sense resistor
+  VDD -- ug_pgate -- vdd_seq -- ug_seq4 (one tr, elem_en[3:0]) -- en, elem_on[3:0], iso_tx[3:0], iso_rx[3:0]
+```
+
 ## Results
 
 The figures below come from the CI run named under the table, a whole `signoff run signoff/ullgate.toml` on a clean clone. Every transistor bench of the macro simulates the shunt cell ug_shunt from its extracted layout (the layout key of `signoff/ullgate.toml`, Magic extraction with wiring capacitance), in all four places. ug_ireg, ug_pgate, the level shifters, the lines and the kit's logic cells are schematic in every run. The pd bench holds the routed sequencer as kit cells, started from its settled TX state. shifter_core_loss's and the pgate rows' benches hold no shunt, so those rows are schematic. The raildip and raillate benches hold ug_seq's RTL in d_cosim, as the route bench does. The handling bench sets the epi charge of the four shunt HBTs to zero for its transient (design notes). The output_return_loss and tx_rx_isolation rows come from the same S-parameter runs as the specification's RF rows, and the handling rows from a 140 GHz large-signal staircase (`doc/power_handling.md`). The model's rows compare the shipped model, fitted outside CI to runs with the extracted cell, with fresh transistor runs of the same benches in each run (the schematic columns compare it with schematic transistor runs), and the sequencer's rows from its RTL in Icarus and its routed layout. The source column says which. The last three columns give the same rows from a run on the schematics alone, `signoff sim signoff/ullgate.toml ls_supply sparam loop ripple wake drive pd pd_powerup power route supply model model_ripple handling pgate raildip raillate railgood --schematic -j 3` on the same commit, so that the cost of the layout can be read row by row (the seq and flow benches do not depend on it). Each cell gives the worst value over the temperatures or samples run at that corner, and a dash means that the row is not judged at that corner. The table is written by `scripts/results_table.py` from the two runs' `spec/values.csv`.
@@ -81,7 +91,7 @@ The figures below come from the CI run named under the table, a whole `signoff r
 | handling_p1db | at least 13 dBm | 17.66 | 17.94 | 17.34 | extracted ug_shunt | 17.7 | 18.02 | 17.33 |
 | handling_isolation | at least 18 dB | 30.21 | 27.48 | 33.53 | extracted ug_shunt | 30.21 | 27.45 | 33.59 |
 
-Run: `.ci/run` on a clean clone of commit 9f1e8f8, 2026-12-24, with an empty HOME, beside the schematic run above on the same commit. Both configurations ended in SIGNOFF PASS, and every planted fault failed its check. The commits after 9f1e8f8 on this branch change docs and plots only. In the schematic run the pd bench at fast stopped at 62 ns, as pd rose, with "timestep too small" in a shunt HBT of the schematic cell, so powerdown_current and powerdown_entry_pair have no schematic figure. The same bench with the extracted cell ran through in CI. No change was made for the schematic run.
+Run: `.ci/run` on a clean clone of commit 9f1e8f8, 2026-12-24, with an empty HOME, beside the schematic run above on the same commit. Both configurations ended in SIGNOFF PASS, and every planted fault failed its check. A later `.ci/run` on a clean clone of commit 99f9848, after ug_switch, ug_ireg's pass-gate port and the array's blocks had landed, ended in SIGNOFF PASS for both configurations with every planted fault failing its check, and gave the same figure in every row of this table. In the schematic run the pd bench at fast stopped at 62 ns, as pd rose, with "timestep too small" in a shunt HBT of the schematic cell, so powerdown_current and powerdown_entry_pair have no schematic figure. The same bench with the extracted cell ran through in CI. No change was made for the schematic run.
 
 The layout costs 0.064 to 0.072 dB of insertion loss (2.761 against 2.689 dB at slow and 125 C), from the emitter's 4.9 fF to ground. Isolation moves by under 0.15 dB, and return loss is 2.2 to 6.0 dB higher with the extracted cell. The rows that the cell's DC behaviour sets (base current, damping drop, loop margin, settling) do not move. The ripple bench now wakes the macro from zero before its read (design notes), and the ripple at slow reads 1.564% on the schematic against 1.528% extracted. The spike of a few ns that each rising rail edge sets off since the reference-pin repair is still there. No run here has shown which device sets its height.
 
@@ -112,6 +122,43 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | restart_delay_cut | the rail-good detector's restart-delay capacitor drawn at a hundredth of its area, so the regulator restarts before its pin gate has recovered from a collapse | raildip_settle |
 
 In that CI run reference_cap_size took the transistors' wake-up at 85 C to 668.0, 751.9 and 564.9 ns at typical, slow and fast, against the shipped model's 208.3, 250.2 and 170.4 ns, an error of 66.7 to 69.8%. miller_cap_width read -5.9 to 0.3 degrees of phase margin over the three corners, gap_count_short failed the seq bench, and restart_delay_cut left the pair at 0.62, 0.76 and 0.61 mA at typical, slow and fast at the end of the rail-dip bench, 1.1 us after the rail had come back from 0 V, against 0.80 mA before the dip.
+
+## Array macro
+
+ug_array4 holds four ug_switch elements, ug_ireg4 and ug_pgate, and ug_seq4 sequences them (blocks below, `doc/datasheet_array4.md`). Its configuration, `array/ug_array4.toml` with its own limits file, holds the array's own rows. It is not in CI yet. With it in signoff/, the CI run on commit d8250a8 took 23 min 15 s and 147 core-minutes, over the 20-minute aim, and its mismatch row failed because two of its 30 samples found no operating point (design notes). Every other array row and both of the array's planted faults passed in that run. The figures below come from a run of its transistor benches on commit 99f9848.
+
+| row | limit | typical | slow | fast | source |
+|---|---|---|---|---|---|
+| array_base_current | at most 0.5 mA | 0.3948 | 0.3971 | 0.3933 | extracted ug_shunt |
+| array_base_current_peak | at most 0.5 mA | 0.3948 | 0.3971 | 0.3933 | extracted ug_shunt |
+| array_base_current_states | at most 0.5 mA | 0.3999 | 0.3996 | 0.4003 | extracted ug_shunt |
+| array_base_current_mismatch | at most 0.5 mA | - | - | - | not run in this run |
+| array_settle | at most 500 ns | 272.3 | 347.5 | 208 | extracted ug_shunt |
+| array_ripple | at most 5 % | - | - | - | not run in this run |
+| array_pass_headroom | at least 100 mV | - | - | - | not run in this run |
+| array_loop_phase_margin | at least 50 deg | 64.47 | 66.74 | 62.71 | extracted ug_shunt |
+| array_toggle_static | at most 1 % | 0.0005066 | 0.005893 | 7.628e-05 | extracted ug_shunt |
+| array_toggle_peak | at most 5 % | 0.533 | 0.4656 | 1.061 | extracted ug_shunt |
+| array_toggle_settle | at most 500 ns | 0 | 0 | 0 | extracted ug_shunt |
+| array_disabled_current | at most 1 uA | 0.001469 | 0.001287 | 0.001507 | extracted ug_shunt |
+| array_raildip_peak | at most 0.5 mA | 0.4027 | 0.4046 | 0.4021 | extracted ug_shunt |
+| array_powerdown_current | at most 2 uA | - | - | 0.5484 | extracted ug_shunt |
+| array_active_power | at most 15 mW | 13.89 | - | - | extracted ug_shunt |
+| array_insertion_loss | at most 3 dB | 2.42 | 2.761 | 2.123 | extracted ug_shunt |
+| array_isolation | at least 18 dB | 30.12 | 27.35 | 33.48 | extracted ug_shunt |
+| array_return_loss | at least 8 dB | 28.14 | 27 | 28.87 | extracted ug_shunt |
+| array_sequencer_bench | at most 0 checks | - | - | - | not run in this run |
+| array_sequencer_reset | at most 0 outputs | - | - | - | not run in this run |
+| array_flow_setup_slack | at least 0 ns | - | - | - | not run in this run |
+| array_flow_hold_slack | at least 0 ns | - | - | - | not run in this run |
+| array_flow_violations | at most 0 violations | - | - | - | not run in this run |
+
+Run: `signoff sim array/ug_array4.toml array_drive array_loop array_sparam array_pd array_raildip array_match --samples 0 -j 2` on commit 99f9848, with ug_array4 whole, ug_shunt extracted in all sixteen places and every other block schematic (array_pd with the routed ug_seq4). The rows marked not run in this run come from other runs: array_ripple read 3.46, 3.67 and 3.22% peak-to-peak with at least 1210, 805 and 1595 mV of pass-device headroom at typical, slow and fast (runs of the deck on commit 7b783db, whose blocks were instantiated directly rather than through ug_array4); the seq4 bench made 861 checks with no failure and its reset test left no output unknown, and the flow closed ug_seq4 with 7.047 ns of setup slack, 0.113 ns of hold slack and no violation (commit 87ecf1b); the mismatch row's 30 samples of array_match ran in the CI run on commit d8250a8, where two samples found no operating point, so the row failed there (design notes). A 30-sample run of array_drive at typical on commit 7b783db (seed 1) read a worst device of 0.4036 mA, a mean of 0.3947 mA and a sigma of 3.7 uA over the 240 on-devices, a sigma of 0.61% on an element's pair current, and an element-to-element spread within one sample of 0.78% on average and 1.14% at worst.
+
+| fault | slip | fails |
+|---|---|---|
+| leg_resistor_half | the sense resistor of element 1's leg in ug_ireg4 drawn at half its length | array_base_current_states (0.630 mA at typical on a copy) |
+| elem_en_toggle | ug_seq4's element gating dropped from iso_rx | array_sequencer_bench (291 failed checks on a copy) |
 
 ## Model
 
@@ -217,7 +264,12 @@ Before io_ok the seq bench made 95 checks and 121,856 starts. The same recovery 
 | ug_shunt | spice/ug_shunt.spice, layout/ug_shunt.py | the drawn cell: one npn13G2 (inverted, Nx=10), sg13_hv PMOS switch from vbase, sg13_hv NMOS pull-down, rsil damping resistor, cap_rfcmim bypass |
 | ug_ireg | spice/ug_ireg.spice | two-stage base-current regulator, vbase reservoir, enable shifter, power-down clamps, the iref pin's common-gate device, whose drain is held at the rail while the regulator is off so that the pin's capacitance never reaches the reference node, and a rail-good detector on vddio (a Brokaw cell with hysteresis and a fast-fall path) that holds the internal enable low while the rail is low and for a restart delay, and gives io_ok to the sequencer |
 | ug_pgate | spice/ug_pgate.spice | sg13_hv header for vdd_seq, decoupling, discharge of vdd_seq in power-down, and a level-sensing reset with hysteresis that holds seq_rst_n low until vdd_seq passes the sequencer's working level and asserts it again on a dip |
-| ug_top | spice/ug_top.spice | the macro of the diagram, included by every bench |
+| ug_switch | spice/ug_switch.spice | the RF part of one SPDT: the six lines, four ug_shunt and their four ug_ls, included by ug_top and ug_array4 |
+| ug_top | spice/ug_top.spice | the macro of the diagram, ug_switch with ug_ireg and ug_pgate, included by every bench of the single macro |
+| ug_ireg4 | spice/ug_ireg4.spice, doc/ug_ireg4.md | the array's regulator: ug_ireg as master into a replica of one on-pair, and four legs on its pass gate, each with its own sense resistor, reservoir and enable, which steers a disabled leg's current into a dump resistor |
+| ug_array4 | spice/ug_array4.spice | the array macro: four ug_switch, ug_ireg4 and ug_pgate |
+| ug_seq4 | rtl/ug_seq4.sv | the array's sequencer: ug_seq for all four elements, with elem_en synchronised and registered element outputs |
+| ug_seq4_routed | spice/ug_seq4_routed.spice, flow/run_seq4.sh | ug_seq4 after the same OpenROAD flow, simulated in the array's power-down bench |
 | ug_seq | rtl/ug_seq.sv | T/R sequencer |
 | ug_seq_routed | spice/ug_seq_routed.spice, spice/ug_seq_routed_tx.ic, flow/ | the sequencer after the OpenROAD flow, 214 kit cells on vdd_seq, generated by `scripts/routed_spice.py` and simulated in the pd bench, which starts it from the register values of the settled TX state that `scripts/seq_state_ic.py` finds in a gate-level run of the same netlist |
 | ug_model | model/ug_model.sv, model/fit.py | real-number model of the macro, with every corner's fits at three temperatures |
@@ -248,8 +300,9 @@ These commands work on a fresh machine:
 | `make switching` | outside CI: the switching time at the three corners, from the bias_loss and route benches, into `build/switching/table.md` |
 | `make iref-sweep` | outside CI: the wake, drive, ripple and loop benches at the three corners with 0 to 50 pF on the iref pin, tabulated by `scripts/iref_sweep_table.py` into `build/iref-sweep/table.md` |
 | `make touchstone` | Touchstone files of the extracted macro at the three corners, both states, into `build/touchstone/` |
+| `signoff run array/ug_array4.toml` | outside CI for now: the array macro's configuration whole (see Array macro) |
 | `make plots` | the datasheet's curves from a whole signoff run (`RUN`, default `build/signoff/ullgate`) and the model sweep |
 
 `make` builds a virtual environment under `build/venv` from `requirements.txt` and the Icarus image of the sequencer for the route bench. The layout script needs the klayout Python module in `PYTHON_EXE` (default `python3`), which `.ci/run` installs when it is missing.
 
-On 8 cores the CI run named under the results table took 13 min 13 s from a clean clone with an empty HOME (`time` around `.ci/run`), with 77.3 core-minutes of user and system time in all. Its signoff run of the macro took 542 s in the spec group and 187 s for the faults. From the times of the files in each run folder, the 124 runs of the spec group (mismatch samples and the seq, flow and model commands included) took 67.9 core-minutes and the 13 runs of the faults 11.6. The longest run was the route bench at slow with 196 s, then the pd bench at fast with 190 s and the model_ripple bench at slow with 155 s, whose two transistor runs go side by side. The handling bench's six runs take about 11 core-minutes and the railgood bench's 30 mismatch samples about 7. On a machine of 2 cores the same work would take about 40 minutes. The run before on commit 19321f9, with the model's transistor runs all in one model bench, passed but took 24 min 16 s: the planted fault reference_cap_size reran that bench for up to 527 s at each corner, over the 5-minute aim for one run. The model bench was split so that the fault reruns only the wake-up.
+On 8 cores the CI run named under the results table took 13 min 13 s from a clean clone with an empty HOME (`time` around `.ci/run`), with 77.3 core-minutes of user and system time in all. Its signoff run of the macro took 542 s in the spec group and 187 s for the faults. From the times of the files in each run folder, the 124 runs of the spec group (mismatch samples and the seq, flow and model commands included) took 67.9 core-minutes and the 13 runs of the faults 11.6. The longest run was the route bench at slow with 196 s, then the pd bench at fast with 190 s and the model_ripple bench at slow with 155 s, whose two transistor runs go side by side. The handling bench's six runs take about 11 core-minutes and the railgood bench's 30 mismatch samples about 7. On a machine of 2 cores the same work would take about 40 minutes. The run before on commit 19321f9, with the model's transistor runs all in one model bench, passed but took 24 min 16 s: the planted fault reference_cap_size reran that bench for up to 527 s at each corner, over the 5-minute aim for one run. The model bench was split so that the fault reruns only the wake-up. The run on 99f9848 took 16 min 1 s and 84.4 core-minutes, with ug_shunt and ullgate run side by side and, for most of it, a two-job simulation of the array's benches on the same machine.

@@ -143,3 +143,9 @@ All runs below used the extracted ug_shunt and the schematics of every other blo
 - With the four leg gates wired straight to the master's pass gate, the loop's phase margin fell to 50.3, 54.6 and 46.9 degrees at typical, slow and fast (array_loop), against 67.2, 69.4 and 65.1 for the single macro (loop, same states). Each leg gate now sees the shared gate through a resistor.
 - A first filter of 50 kohm with 0.49 pF from each leg gate to the rail gave 66.4, 68.9 and 62.5 degrees and 1.3% ripple at typical. At slow, though, the four capacitors loaded the master's gate, which fell at under 10 V/us against the single macro's 59 V/us (wake, slow). The amplifier wound up, the master undershot its gate by 0.4 V, and the on-devices peaked at 0.490 mA and settled in 413 ns (array_drive, slow). 200 kohm alone gives 66.7 and 62.7 degrees at slow and fast, 0.397 mA and 347 ns at slow, and 3.5% and 3.7% ripple at typical and slow.
 - At slow the control buffers on vdd_seq crossed 0.5 V as the header closed, so the first rising edge of en read 50 ns. The drive bench now takes the last edge in a window.
+
+## The array in CI
+
+- The first CI run with the array (commit d8250a8) ran the three configurations side by side and took 23 min 15 s with 147 core-minutes, over the 20-minute aim. The array's share was about 65 core-minutes, above all its mismatch run (56 core-minutes, because many samples needed long gmin stepping to find their operating point, and two of them, sample 21 among them, found none after about 12 minutes) and its ripple bench (35 core-minutes, 530 s at slow). The array's configuration now sits in array/ outside CI, until its mismatch run finds every operating point and its benches fit the budget.
+- In the same run the single macro's sparam bench at fast and -40 C found no operating point ("Transient op failed"), where the run before on 9f1e8f8 had found one. ug_ireg's pass gate had been brought out through a second 10 ohm strap to a new port, which in ug_top was a node with nothing else on it. The port is now the pass-gate node vgp itself, so the single macro's netlist has no new element or node, and the same run finds its operating point again.
+

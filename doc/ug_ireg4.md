@@ -21,7 +21,7 @@ ug_ireg4 feeds the four elements of the array from one reference and one error a
 
 ## Benches
 
-They are benches of signoff/ug_array4.toml and simulate ug_array4 whole, so every vbaseN drives its own ug_switch and vdd_seq comes through ug_pgate, with the controls on sg13g2_buf_2 buffers.
+They are benches of array/ug_array4.toml and simulate ug_array4 whole, so every vbaseN drives its own ug_switch and vdd_seq comes through ug_pgate, with the controls on sg13g2_buf_2 buffers.
 
 | bench | run | figures |
 |---|---|---|
