@@ -125,7 +125,7 @@ In that CI run reference_cap_size took the transistors' wake-up at 85 C to 668.0
 
 ## Array macro
 
-ug_array4 holds four ug_switch elements, ug_ireg4 and ug_pgate, and ug_seq4 sequences them (blocks below, `doc/datasheet_array4.md`). Its configuration, `array/ug_array4.toml` with its own limits file, holds the array's own rows. It is not in CI yet. With it in signoff/, the CI run on commit d8250a8 took 23 min 15 s and 147 core-minutes, over the 20-minute aim, and its mismatch row failed because two of its 30 samples found no operating point (design notes). Every other array row and both of the array's planted faults passed in that run. The figures below come from a run of its transistor benches on commit 99f9848.
+ug_array4 holds four ug_switch elements, ug_ireg4 and ug_pgate, and ug_seq4 sequences them (blocks below, `doc/datasheet_array4.md`). Its configuration, `array/ug_array4.toml` with its own limits file, holds the array's own rows. It is not in CI yet. With it in signoff/, the CI run on commit d8250a8 took 23 min 15 s and 147 core-minutes, over the 20-minute aim, and its mismatch row failed because two of its 30 samples found no operating point (design notes). Every other array row and both of the array's planted faults passed in that run. On commit 99f9848 the same 30 samples took 12.1 core-minutes, and one of them still found no operating point. The figures below come from a run of its transistor benches on commit 99f9848.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|

@@ -146,6 +146,6 @@ All runs below used the extracted ug_shunt and the schematics of every other blo
 
 ## The array in CI
 
-- The first CI run with the array (commit d8250a8) ran the three configurations side by side and took 23 min 15 s with 147 core-minutes, over the 20-minute aim. The array's share was about 65 core-minutes, above all its mismatch run (56 core-minutes, because many samples needed long gmin stepping to find their operating point, and two of them, sample 21 among them, found none after about 12 minutes) and its ripple bench (35 core-minutes, 530 s at slow). The array's configuration now sits in array/ outside CI, until its mismatch run finds every operating point and its benches fit the budget.
+- The first CI run with the array (commit d8250a8) ran the three configurations side by side and took 23 min 15 s with 147 core-minutes, over the 20-minute aim. The array's share was about 65 core-minutes, above all its mismatch run (56 core-minutes, because many samples needed long gmin stepping to find their operating point, and two of them, sample 21 among them, found none after about 12 minutes) and its ripple bench (35 core-minutes, 530 s at slow). The array's configuration now sits in array/ outside CI, until its mismatch run finds every operating point and its benches fit the budget. On commit 99f9848, with ug_ireg's pass gate as its own port, the same 30 samples took 12.1 core-minutes and one of them (sample 1) still found no operating point (`signoff sim array/ug_array4.toml array_match --corner typical --samples 30 -j 8`).
 - In the same run the single macro's sparam bench at fast and -40 C found no operating point ("Transient op failed"), where the run before on 9f1e8f8 had found one. ug_ireg's pass gate had been brought out through a second 10 ohm strap to a new port, which in ug_top was a node with nothing else on it. The port is now the pass-gate node vgp itself, so the single macro's netlist has no new element or node, and the same run finds its operating point again.
 
