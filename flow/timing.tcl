@@ -1,11 +1,6 @@
 read_db $::env(ROUTED_ODB)
 read_liberty $::env(CORNER_LIB)
-# The array's sequencer names its own constraints
-if {[info exists ::env(FLOW_SDC)]} {
-  read_sdc $::env(FLOW_SDC)
-} else {
-  read_sdc $::env(PROJECT_ROOT)/flow/ug_seq.sdc
-}
+read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(ROUTED_SPEF)
 

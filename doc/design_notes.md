@@ -130,9 +130,9 @@ Results, all on commit 87ecf1b (logic simulation in Icarus with one real-number 
 | --- | --- |
 | `benches/seq4.sh` | 861 checks, failures = 0, unknown_outputs = 0, 2 min 9 s |
 | `benches/seq4.sh` with tests/faults/elem_en_toggle.patch on a copy | failures = 291 |
-| `flow/run_seq4.sh` | setup slack 7.047 ns, hold slack 0.113 ns, 0 violations, 258 synthesised cells, 104 s on 2 cores |
+| `flow/run_seq4.sh` (since folded into `flow/run.sh ug_seq4`) | setup slack 7.047 ns, hold slack 0.113 ns, 0 violations, 258 synthesised cells, 104 s on 2 cores |
 
-The flow reads flow/timing.tcl through a copy that names flow/ug_seq4.sdc, because that script names the single sequencer's constraints. The restart flip-flop's path to ug_seq's io_ok clear is timed as a recovery check.
+The flow first read flow/timing.tcl through a copy that named flow/ug_seq4.sdc. flow/run.sh now takes the design as its argument and passes its constraints to flow/timing.tcl in FLOW_SDC. The restart flip-flop's path to ug_seq's io_ok clear is timed as a recovery check.
 
 ## ug_ireg4
 
