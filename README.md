@@ -305,4 +305,4 @@ These commands work on a fresh machine:
 
 `make` builds a virtual environment under `build/venv` from `requirements.txt` and the Icarus image of the sequencer for the route bench. The layout script needs the klayout Python module in `PYTHON_EXE` (default `python3`), which `.ci/run` installs when it is missing.
 
-On 8 cores the CI run named under the results table took 13 min 13 s from a clean clone with an empty HOME (`time` around `.ci/run`), with 77.3 core-minutes of user and system time in all. Its signoff run of the macro took 542 s in the spec group and 187 s for the faults. From the times of the files in each run folder, the 124 runs of the spec group (mismatch samples and the seq, flow and model commands included) took 67.9 core-minutes and the 13 runs of the faults 11.6. The longest run was the route bench at slow with 196 s, then the pd bench at fast with 190 s and the model_ripple bench at slow with 155 s, whose two transistor runs go side by side. The handling bench's six runs take about 11 core-minutes and the railgood bench's 30 mismatch samples about 7. On a machine of 2 cores the same work would take about 40 minutes. The run before on commit 19321f9, with the model's transistor runs all in one model bench, passed but took 24 min 16 s: the planted fault reference_cap_size reran that bench for up to 527 s at each corner, over the 5-minute aim for one run. The model bench was split so that the fault reruns only the wake-up. The run on 99f9848 took 16 min 1 s and 84.4 core-minutes, with ug_shunt and ullgate run side by side and, for most of it, a two-job simulation of the array's benches on the same machine.
+On 8 cores the CI run named under the results table took 13 min 13 s from a clean clone with an empty HOME (`time` around `.ci/run`), with 77.3 core-minutes of user and system time in all. Its signoff run of the macro took 542 s in the spec group and 187 s for the faults. From the times of the files in each run folder, the 124 runs of the spec group (mismatch samples and the seq, flow and model commands included) took 67.9 core-minutes and the 13 runs of the faults 11.6. The longest run was the route bench at slow with 196 s, then the pd bench at fast with 190 s and the model_ripple bench at slow with 155 s, whose two transistor runs go side by side. The handling bench's six runs take about 11 core-minutes and the railgood bench's 30 mismatch samples about 7. On a machine of 2 cores the same work would take about 40 minutes. The run before on commit 19321f9, with the model's transistor runs all in one model bench, passed but took 24 min 16 s: the planted fault reference_cap_size reran that bench for up to 527 s at each corner, over the 5-minute aim for one run. The model bench was split so that the fault reruns only the wake-up. The run on 99f9848 took 16 min 1 s and 84.4 core-minutes, with ug_shunt and ullgate run side by side and, for most of it, a two-job simulation of the array's benches on the same machine. The last run, `.ci/run` in a fresh clone of commit aa34c45 with the shared specification folder beside it (so the lock check ran and passed) and an empty HOME, ended in SIGNOFF PASS for ug_shunt and ullgate in 11 min 1 s with 64.4 core-minutes, on an otherwise idle machine. Its longest run was the pd bench at fast with 155 s.
