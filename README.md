@@ -97,7 +97,7 @@ The layout costs 0.064 to 0.072 dB of insertion loss (2.761 against 2.689 dB at 
 
 In the same CI run the route bench printed, for each toggle, the lowest base current of the isolating pair in the gap, which is the margin of the break-before-make gap against the 0.1 mA at which both paths count as made: 0.199 mA at typical, 0.188 to 0.189 mA at slow and 0.195 mA at fast. The pair released at the end of the gap was under 1 uA of base current (1 ns means) 5 ns after its release at typical and fast and 6 ns at slow, 13.1 ns or more before ready rose. The pd bench read 0.7989 mA on the RX pair over the five clock cycles before pd was asserted from TX, with ready and en high, and 0.184 uA 0.4 to 0.5 us after pd. The pd_powerup bench read 0.207 uA after power-up into power-down. The rail-good detector draws nothing in power-down, and the macro's power-down current rose from 0.179 to 0.184 uA with it and with ug_pgate's faster level sense. Active power at typical rose from 3.232 to 3.447 mW, about 0.2 mW of it the detector.
 
-The supply-fault benches read the following in the same run (datasheet, I/O rail). On dips of vddio to 1.5 V and to 0 V the highest base current of any device was 0.408 mA, the pair was within 3% 206 to 259 ns after the rail had returned, and ready was high for at most 1.1 ns between the detector's trip and the current's return. With vddio ramped from zero after the core had enabled the macro, the pair was within 3% 191 to 241 ns after vddio reached 3.0 V, and ready was never high while the current was outside 3%. The rail-good level rises at 2.643 to 2.771 V and falls at 2.477 to 2.584 V over the corners, and in 30 mismatch samples at typical the rising level had a standard deviation of 24 mV.
+The supply-fault benches read the following in the same run (datasheet, I/O rail). On dips of vddio to 1.5 V and to 0 V the highest base current of any device was 0.407 mA, the pair was within 3% 211 to 264 ns after the rail had returned after a 1 us bottom, and ready was high for at most 1.1 ns between the detector's trip and the current's return. With vddio ramped from zero after the core had enabled the macro, the pair was within 3% 196 to 245 ns after vddio reached 3.0 V, and ready was never high while the current was outside 3%. The rail-good level rises at 2.643 to 2.771 V and falls at 2.477 to 2.584 V over the corners, and in 30 mismatch samples at typical the rising level had a standard deviation of 24 mV.
 
 Every row meets its limit. The insertion-loss stretch goal, which gates nothing, is missed at the slow corner with 2.761 dB at 125 C, and is met at typical (2.420 dB) and fast (2.123 dB). It rose by 0.04 dB when TL3 and TL5 went to 90 ohm, which can be drawn on TopMetal2 and loses 0.23 dB less once each line's Q follows its width (`doc/line_sweep.md`). Three recorded attempts (less emitter capacitance in the layout, a retune of the line impedances on the extracted cell, and a smaller shunt device) and an analysis of the loss floor, in the same note, show 2.5 dB out of reach at slow with this device and line Q. `signoff/pending`, which CI prints, is empty.
 
@@ -205,7 +205,7 @@ State codes 6 and 7 are never reachable. A count left over in STEADY would hold 
 
 ### Loss of the I/O rail
 
-The rail-good detector in ug_ireg holds the regulator's internal enable low while vddio is under its level and for a restart delay after it returns. In the raildip bench io_ok came back 24 to 50 ns after the rail had returned to 3.0 V. Its good signal reaches vdd_seq as io_ok. ug_seq takes io_ok in through a two-flop synchroniser whose second stage is io_good. io_ok low clears both stages and the ready flip-flop asynchronously, so ready falls within gate delays of io_ok, and a loss shorter than a clock cycle is still seen. When io_ok returns, only the first stage has a high input, so the release needs no timing and the flow takes io_ok as a false path.
+The rail-good detector in ug_ireg holds the regulator's internal enable low while vddio is under its level and for a restart delay after it returns. In the raildip bench io_ok came back 24 to 50 ns after the rail had returned to 3.0 V after a 1 us bottom. Its good signal reaches vdd_seq as io_ok. ug_seq takes io_ok in through a two-flop synchroniser whose second stage is io_good. io_ok low clears both stages and the ready flip-flop asynchronously, so ready falls within gate delays of io_ok, and a loss shorter than a clock cycle is still seen. When io_ok returns, only the first stage has a high input, so the release needs no timing and the flow takes io_ok as a false path.
 
 We keep en high through a loss, because the regulator's restart is gated inside ug_ireg. While io_good is low, WAKE, MAKE and STEADY go to WAKE with the count reloaded to the wake-up wait. ready therefore rises only after io_ok has been high through the whole wait, exactly the wait plus the synchroniser's 2 edges after io_ok returns. A tr change is still taken at once while io_good is low, with its whole gap, so the iso bits keep following tr with break-before-make.
 
@@ -274,7 +274,7 @@ Before io_ok the seq bench made 95 checks and 121,856 starts. The same recovery 
 | ug_seq_routed | spice/ug_seq_routed.spice, spice/ug_seq_routed_tx.ic, flow/ | the sequencer after the OpenROAD flow, 214 kit cells on vdd_seq, generated by `scripts/routed_spice.py` and simulated in the pd bench, which starts it from the register values of the settled TX state that `scripts/seq_state_ic.py` finds in a gate-level run of the same netlist |
 | ug_model | model/ug_model.sv, model/fit.py | real-number model of the macro, with every corner's fits at three temperatures |
 
-The benches are in `benches/`, one for each row group of the specification, plus `ls_supply` (ug_ls losing its core supply), `supply` (both rails ramped in both orders, and each rail lost from the TX state), `pd_powerup` (power-up into power-down, the other entry of the power-down limit), `pgate` (ug_pgate alone over core ramps from 10 ns to 1 ms, brown-out dips and short core dips with 5 ns edges, against a kit register's working level), `raildip` (vddio dips to 1.5 V and to 0 V from the TX state, with ug_seq's RTL acting), `raillate` (vddio ramped from zero in 100 ns and in 100 us after the core has enabled the macro, with ug_seq's RTL acting), `railgood` (the rail-good levels on a slow ramp against the regulator's headroom, also in 30 mismatch samples), `handling` (a 140 GHz staircase of input power at ANT in both states, for the compression point and the isolation under drive, described in `doc/power_handling.md`) and `bias_loss` (the insertion loss against the base bias of both pairs, for the switching time). `ripple_freq` (the ripple at 10 and 100 MHz), `rail_ac`, `rail_dc` and `rail_levels` are the model's transistor runs. The model benches are `model/bench.py` (model, model_ripple, and model_fit for `make model-params`), the sequencer's bench `benches/seq.sh` and the flow `flow/run.sh`. The datasheet is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The findings of the design review and the bench that covers each are in `doc/design_review.rst`, the line-impedance sweep and the check of line Q against width (`scripts/line_q.py`) are in `doc/line_sweep.md`, the drawn cell in `doc/ug_shunt_layout.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.
+The benches are in `benches/`, one for each row group of the specification, plus `ls_supply` (ug_ls losing its core supply), `supply` (both rails ramped in both orders, and each rail lost from the TX state), `pd_powerup` (power-up into power-down, the other entry of the power-down limit), `pgate` (ug_pgate alone over core ramps from 10 ns to 1 ms, brown-out dips and short core dips with 5 ns edges, against a kit register's working level), `raildip` (vddio dips to 1.5 V and to 0 V with 20 ns edges and a 1 us bottom, from the TX state, with ug_seq's RTL acting), `raillate` (vddio ramped from zero in 100 ns and in 100 us after the core has enabled the macro, with ug_seq's RTL acting), `railgood` (the rail-good levels on a slow ramp against the regulator's headroom, also in 30 mismatch samples), `handling` (a 140 GHz staircase of input power at ANT in both states, for the compression point and the isolation under drive, described in `doc/power_handling.md`) and `bias_loss` (the insertion loss against the base bias of both pairs, for the switching time). `ripple_freq` (the ripple at 10 and 100 MHz), `rail_ac`, `rail_dc` and `rail_levels` are the model's transistor runs. The model benches are `model/bench.py` (model, model_ripple, and model_fit for `make model-params`), the sequencer's bench `benches/seq.sh` and the flow `flow/run.sh`. The datasheet is `doc/datasheet.md`. Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The findings of the design review and the bench that covers each are in `doc/design_review.rst`, the line-impedance sweep and the check of line Q against width (`scripts/line_q.py`) are in `doc/line_sweep.md`, the drawn cell in `doc/ug_shunt_layout.md`, and the runs at the crossings of the specification's ranges in `doc/crossings.md`.
 
 ## Running
 

@@ -81,12 +81,12 @@ The detector's level reaches the core domain as io_ok, which reads low whenever 
 | hysteresis | 186 mV | 187 mV | 166 mV |
 | pass-device headroom at the falling level | 510 mV | 461 mV | 544 mV |
 | trip on a dip to 1.5 V (0 V) with 20 ns edges, from the start of the fall | 16.3 (9.7) ns | 18.8 (10.3) ns | 15.7 (11.2) ns |
-| io_ok back after the rail returns to 3.0 V (1.5 V dip) | 50 ns | 24 ns | 38 ns |
-| pair within 3% after the rail returns, dips to 1.5 V and 0 V | 257 ns | 264 ns | 211 ns |
+| io_ok back after the rail returns to 3.0 V (1.5 V dip, 1 us at the bottom) | 50 ns | 24 ns | 38 ns |
+| pair within 3% after the rail returns, dips to 1.5 V and 0 V with 1 us at the bottom | 257 ns | 264 ns | 211 ns |
 | highest base current of any device, dips and late rail | 0.405 mA | 0.411 mA | 0.404 mA |
 | pair within 3% after a late vddio reaches 3.0 V, 100 ns and 100 us ramps | 245 ns | 196 ns | 205 ns |
 
-The levels, headroom and currents come from the railgood, raildip and raillate benches in the CI run on commit 9f1e8f8 named under the table below, with ug_shunt extracted and the rest schematic. The pair is judged on its mean over one clock cycle (10 ns), and the highest current on 1 ns means. The levels are read on a ramp of 0.3 to 0.6 V/us, and the headroom is that of the regulator's pass device 20 ns before the falling trip, so the regulator still holds its current there. In 30 fixed-seed mismatch samples at typical the rising level had a mean of 2.723 V and a standard deviation of 24 mV, and the falling level 2.536 V and 23 mV. The falling level lies above 2.30 V, the highest rail at which a sweep without the detector saw the pair current 3% low at any corner or crossing (design notes), and the rising level lies at least 220 mV under 3.0 V at every corner and sample.
+The levels, headroom and currents come from the railgood, raildip and raillate benches in the CI run on commit 9f1e8f8 named under the table below, with ug_shunt extracted and the rest schematic. The pair is judged on its mean over one clock cycle (10 ns), and the highest current on 1 ns means. The levels are read on a ramp of 0.3 to 0.6 V/us, and the headroom is that of the regulator's pass device 20 ns before the falling trip, so the regulator still holds its current there. In 30 fixed-seed mismatch samples at typical the rising level had a mean of 2.723 V and a standard deviation of 24 mV, and the falling level 2.536 V and 23 mV. The falling level lies above 2.30 V, the highest rail at which a sweep without the detector saw the pair current 3% low at any corner or crossing (design notes), and the rising level lies at least 220 mV under 3.0 V at every corner and sample. A dip with a shorter bottom returns io_ok and settles the pair later, most at slow, because the fast-fall path still holds the rail-good level low and the restart delay cleared after the rail is back.
 
 On a dip with 20 ns edges the pair current leaves its 3% band a few ns into the fall, while vddio is still above the falling level, because the regulator follows the rail's slew. ready then stays high for 5 to 11 ns while the current's 10 ns mean is outside 3%, until the detector trips. From the trip on, ready is low within 1.1 ns (the raildip_ready row, whose bench sees io_ok through a bridge sampled every ns at most) until the current is back within 3%. A dip slower than the detector's response, or one that stays above the falling level, leaves ready high throughout.
 
