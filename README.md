@@ -305,4 +305,4 @@ These commands work on a fresh machine:
 
 `make` builds a virtual environment under `build/venv` from `requirements.txt` and the Icarus image of the sequencer for the route bench. The layout script needs the klayout Python module in `PYTHON_EXE` (default `python3`), which `.ci/run` installs when it is missing.
 
-On 8 cores the CI run named under the results table took 13 min 13 s from a clean clone with an empty HOME (`time` around `.ci/run`), with 77.3 core-minutes of user and system time in all. Its signoff run of the macro took 542 s in the spec group and 187 s for the faults. From the times of the files in each run folder, the 124 runs of the spec group (mismatch samples and the seq, flow and model commands included) took 67.9 core-minutes and the 13 runs of the faults 11.6. The longest run was the route bench at slow with 196 s, then the pd bench at fast with 190 s and the model_ripple bench at slow with 155 s, whose two transistor runs go side by side. The handling bench's six runs take about 11 core-minutes and the railgood bench's 30 mismatch samples about 7. On a machine of 2 cores the same work would take about 40 minutes. The run before on commit 19321f9, with the model's transistor runs all in one model bench, passed but took 24 min 16 s: the planted fault reference_cap_size reran that bench for up to 527 s at each corner, over the 5-minute aim for one run. The model bench was split so that the fault reruns only the wake-up. The run on 99f9848 took 16 min 1 s and 84.4 core-minutes, with ug_shunt and ullgate run side by side and, for most of it, a two-job simulation of the array's benches on the same machine. The run after it, `.ci/run` in a fresh clone of commit aa34c45 with the shared specification folder beside it (so the lock check ran and passed) and an empty HOME, ended in SIGNOFF PASS for ug_shunt and ullgate in 11 min 1 s with 64.4 core-minutes, on an otherwise idle machine. Its longest run was the pd bench at fast with 155 s. The last run, `.ci/run` in a fresh clone of commit 0cb374a (which changed documents only) with the shared specification folder beside it and an empty HOME, ended in SIGNOFF PASS for ug_shunt and ullgate (lock, 51 of 51 spec items, 5 of 5 faults) in 26 min 27 s with 162.9 core-minutes, on an otherwise idle machine of 8 cores (Intel Xeon at 2.00 GHz) that needed about 2.5 times the core time of the machine of the run on aa34c45 for the same runs. Its spec group took 1188 s and the faults 287 s. The route bench at slow took 336 s in that run and 299 s when run alone on the same machine, and the pd bench at fast 292 s. On that machine the CI is therefore over its 20-minute aim and the route bench at slow over the 5-minute aim for one run; neither has been mended.
+On 8 cores the CI run named under the results table took 13 min 13 s from a clean clone with an empty HOME (`time` around `.ci/run`), with 77.3 core-minutes of user and system time in all. Its signoff run of the macro took 542 s in the spec group and 187 s for the faults. From the times of the files in each run folder, the 124 runs of the spec group (mismatch samples and the seq, flow and model commands included) took 67.9 core-minutes and the 13 runs of the faults 11.6. The longest run was the route bench at slow with 196 s, then the pd bench at fast with 190 s and the model_ripple bench at slow with 155 s, whose two transistor runs go side by side. The handling bench's six runs take about 11 core-minutes and the railgood bench's 30 mismatch samples about 7. On a machine of 2 cores the same work would take about 40 minutes. The run before on commit 19321f9, with the model's transistor runs all in one model bench, passed but took 24 min 16 s: the planted fault reference_cap_size reran that bench for up to 527 s at each corner, over the 5-minute aim for one run. The model bench was split so that the fault reruns only the wake-up. The run on 99f9848 took 16 min 1 s and 84.4 core-minutes, with ug_shunt and ullgate run side by side and, for most of it, a two-job simulation of the array's benches on the same machine. The run after it, `.ci/run` in a fresh clone of commit aa34c45 with the shared specification folder beside it (so the lock check ran and passed) and an empty HOME, ended in SIGNOFF PASS for ug_shunt and ullgate in 11 min 1 s with 64.4 core-minutes, on an otherwise idle machine. Its longest run was the pd bench at fast with 155 s. The run after it, `.ci/run` in a fresh clone of commit 0cb374a (which changed documents only) with the shared specification folder beside it and an empty HOME, ended in SIGNOFF PASS for ug_shunt and ullgate (lock, 51 of 51 spec items, 5 of 5 faults) in 26 min 27 s with 162.9 core-minutes, on an otherwise idle machine of 8 cores (Intel Xeon at 2.00 GHz) that needed about 2.5 times the core time of the machine of the run on aa34c45 for the same runs. Its spec group took 1188 s and the faults 287 s. The route bench at slow took 336 s in that run and 299 s when run alone on the same machine, and the pd bench at fast 292 s. The last run, `.ci/run` in a fresh clone of commit e54e33d (which changed this paragraph only) on the same machine, again with the shared specification folder beside it and an empty HOME, ended in SIGNOFF PASS for ug_shunt and ullgate (lock, 51 of 51 spec items, 5 of 5 faults) in 22 min 6 s with 131.0 core-minutes; its spec group took 934 s and the faults 285 s, and its longest runs were the route bench at slow with 266 s and the pd bench at fast with 236 s. On that machine the CI is therefore over its 20-minute aim in both runs, and the route bench at slow was over the 5-minute aim for one run in the first of them; neither has been mended.
